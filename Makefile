@@ -1,0 +1,90 @@
+# picoregulator build
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+KIT := $(PDK_ROOT)/ihp-sg13g2
+XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+BUILD := build
+
+LEAVES := ladder tap_mux bias preamp strongarm power_slice
+
+.PHONY: all netlists controller sim test unit-tests signoff clean
+
+all: netlists controller
+
+netlists: $(BUILD)/spice/window.spice $(BUILD)/spice/power_array.spice \
+	$(foreach leaf,$(LEAVES),$(BUILD)/lvs/$(leaf).spice)
+
+# window block: leaves in front of the hand-written level
+WINDOW_LEAVES := ladder tap_mux bias preamp strongarm
+$(BUILD)/spice/window.spice: $(foreach leaf,$(WINDOW_LEAVES),$(BUILD)/spice/$(leaf).spice) cells/window.spice
+	cat $^ > $@
+
+# power array: slice in front of the typed-out array
+$(BUILD)/spice/power_array.spice: $(BUILD)/spice/power_slice.spice cells/power_array.spice
+	cat $^ > $@
+
+cells/power_array.spice: scripts/gen_power_array.py
+	$(PYTHON) $< --output $@
+
+# controller: Icarus build for d_cosim, and gates on the kit cells
+CELL_VERILOG := $(KIT)/libs.ref/sg13g2_stdcell/verilog
+CELL_SPICE := $(KIT)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+controller: $(BUILD)/cosim/controller.vvp $(BUILD)/spice/controller_gates.spice
+
+# The kit's cell models draw "sorry" notes from Icarus on their specify
+# blocks, which Icarus skips, so those lines are filtered out.
+$(BUILD)/cosim/controller.vvp: rtl/controller_cosim.sv rtl/controller.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $^ $(CELL_VERILOG)/sg13g2_udp.v $(CELL_VERILOG)/sg13g2_stdcell.v \
+	  2>&1 | { grep -v 'sorry: ifnone with an edge-sensitive path' || true; }
+	@test -s $@
+
+$(BUILD)/synth/controller.json: rtl/controller.sv scripts/synth_controller.tcl
+	@mkdir -p $(dir $@)
+	OUTPUT=$@ yosys -q -c scripts/synth_controller.tcl
+	@cat $(BUILD)/synth/controller.stat | grep -E 'cells|Chip area'
+
+$(BUILD)/spice/controller_gates.spice: $(BUILD)/synth/controller.json scripts/gates_to_spice.py
+	@mkdir -p $(dir $@)
+	$(PYTHON) scripts/gates_to_spice.py $< $(CELL_SPICE) $@
+
+# netlist a leaf schematic as a subcircuit
+# xschem leaves the top-level .subckt commented out, so uncomment it here.
+$(BUILD)/spice/%.spice: xschem/%.sch xschem/%.sym xschem/lv_nmos.sym xschem/lv_pmos.sym
+	@mkdir -p $(BUILD)/xschem $(dir $@) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl "append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem; set undo_type memory" \
+	  -o $(CURDIR)/$(BUILD)/xschem -N $*.spice $<
+	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' \
+	  $(BUILD)/xschem/$*.spice > $@
+
+# drop estimated wire loads for LVS
+$(BUILD)/lvs/%.spice: $(BUILD)/spice/%.spice
+	@mkdir -p $(dir $@)
+	grep -v -i '^Cw' $< > $@
+
+# regulation bench at the typical corner
+sim: all
+	signoff sim signoff/picoregulator.toml regulation --corner tt
+
+unit-tests:
+	$(PYTHON) tests/run_tests.py
+
+# whole sign-off on every configuration, then the project's own tests
+signoff: all
+	@status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  signoff run $$config | tee $(BUILD)/signoff-$$(basename $$config .toml).log; \
+	  tail -n 1 $(BUILD)/signoff-$$(basename $$config .toml).log | grep -q -E '^SIGNOFF (PASS|OPEN)' || status=1; \
+	done; \
+	echo "pending items:"; grep -v -E '^\s*(#|$$)' signoff/pending || true; \
+	exit $$status
+
+# run the project's own tests first, so that a sign-off failure cannot hide them
+test: unit-tests signoff
+
+clean:
+	rm -rf $(BUILD)

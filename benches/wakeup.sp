@@ -1,0 +1,34 @@
+picoregulator wake-up bench
+
+.param iload = 0.001 window_mv = 20 gain = 4
+.param tcode_start = 0 tm_start = 0 t_tm = 1n
+* power-down released at 50 ns with VOUT at 0 V
+.param pd_start = 1 pd_end = 0 t_pd = 50n
+
+.include sg13g2_stdcell.spice
+.include $ROOT/cells/picoregulator.spice
+.include $ROOT/cosim/controller_cosim.spice
+.include $ROOT/benches/macro_drive.spice
+
+* resistive load
+Rload VOUT 0 {0.9/iload}
+
+.control
+save v(VOUT)
+tran 0.2n 3u
+* last sample outside 0.9 V +/- 35 mV, counted from the middle of the PD edge
+let tend = time[length(time) - 1]
+if tend < 2.999u
+  echo "error: the transient stopped at $&tend s"
+else
+let outside = abs(v(VOUT) - 0.9) gt 0.035
+let last = vecmax(time*outside)
+let settle = 1e9*(last - 50.1e-9)
+let final = v(VOUT)[length(time) - 1]
+let finalmv = 1000*final
+echo "settle_ns = $&settle"
+echo "final_mv = $&finalmv"
+end
+.endc
+
+.end

@@ -1,0 +1,348 @@
+#!/usr/bin/env python3
+"""Quiescent current of the macro at a settled load, in two simulations.
+
+The loop runs first with the d_cosim controller. Its supply, reference and
+VOUT pin currents are recorded with the comparator decisions and the code.
+The synthesized controller then runs on transistors, loaded by the power
+array, under the same clock and the recorded decisions of the first whole
+drift periods of the settled part. It starts from the register code that the
+loop had there, loaded in TM. The loop is averaged over every whole drift
+period of its settled part, the replay over the periods that it replays.
+"""
+
+import os
+import subprocess
+import sys
+
+import numpy
+
+CLOCK_PERIOD = 10e-9
+CLOCK_DELAY = 5e-9
+TM_RELEASE = 50e-9
+SETTLE_START = 1e-6
+STOP = 2e-6
+PRESET = 24
+BOOST = 8
+UNITS = 64
+REPLAY_PERIODS = 2
+REPLAY_HELD_CYCLES = 10
+REPLAY_LEAD = 2 * CLOCK_PERIOD
+REPLAY_TM = 30e-9
+
+
+class MeasureError(Exception):
+    pass
+
+
+# reading ngspice output
+
+def read_table(path, names):
+    """Read a wrdata file written with wr_singlescale and wr_vecnames."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"no data file {path}")
+    with open(path) as handle:
+        header = handle.readline().split()
+        rows = []
+        for number, line in enumerate(handle, start=2):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != len(header):
+                raise MeasureError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number: {line.strip()}")
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two samples")
+    data = numpy.array(rows)
+    columns = {}
+    lowered = [name.lower() for name in header]
+    for name in names:
+        if name.lower() not in lowered:
+            raise MeasureError(f"{path}: no column {name}")
+        columns[name] = data[:, lowered.index(name.lower())]
+    time = columns[names[0]]
+    if numpy.any(numpy.diff(time) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    return columns
+
+
+# waveform measures
+
+def average(time, value, start, stop):
+    """Time average of a sampled waveform over [start, stop], linear between samples."""
+    if not stop > start:
+        raise MeasureError(f"empty interval {start} to {stop}")
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError(f"interval {start} to {stop} outside the record {time[0]} to {time[-1]}")
+    inside = (time > start) & (time < stop)
+    grid = numpy.concatenate(([start], time[inside], [stop]))
+    samples = numpy.concatenate(([numpy.interp(start, time, value)], value[inside],
+                                 [numpy.interp(stop, time, value)]))
+    return numpy.trapezoid(samples, grid) / (stop - start)
+
+
+def sample(time, value, instants):
+    return numpy.interp(instants, time, value)
+
+
+def drift_starts(instants, below, above):
+    """Instants where an upward correction follows a stretch without one.
+
+    A drift period runs from one such start to the next: the code steps up,
+    VOUT crosses the window, the code steps down or holds, and VOUT drifts
+    back below the lower edge.
+    """
+    starts = []
+    previous = True
+    for instant, low, high in zip(instants, below, above):
+        stepping_up = bool(low) and not bool(high)
+        if stepping_up and not previous:
+            starts.append(instant)
+        previous = stepping_up
+    return starts
+
+
+def averaging_interval(starts, settle_start, stop):
+    """Whole drift periods inside the settled part, or the whole settled part if the code holds."""
+    inside = [start for start in starts if settle_start <= start <= stop]
+    if len(inside) >= 2:
+        return inside[0], inside[-1], len(inside) - 1
+    return settle_start, stop, 0
+
+
+def replay_window(starts, interval, periods):
+    """Loop time span to replay: the first whole drift periods of the interval.
+
+    With no drift period the code holds, and a fixed count of cycles from the
+    start of the interval stands for all of it.
+    """
+    start, stop, whole = interval
+    if whole == 0:
+        return start, min(stop, start + REPLAY_HELD_CYCLES * CLOCK_PERIOD)
+    inside = [instant for instant in starts if start <= instant <= stop]
+    count = min(periods, whole)
+    return inside[0], inside[count]
+
+
+def register_code(code_on, below, above):
+    """Register content from the units on in CODE and the decisions standing.
+
+    CODE carries BOOST more units than the register while BELOW alone stands
+    and BOOST fewer while ABOVE alone stands.
+    """
+    if code_on < 0 or code_on > UNITS:
+        raise MeasureError(f"{code_on} units on out of {UNITS}")
+    if below and not above:
+        return max(code_on - BOOST, 0)
+    if above and not below:
+        return min(code_on + BOOST, UNITS)
+    return code_on
+
+
+def clock_shift(start, tm_end):
+    """Whole clock periods by which the replay runs ahead of the loop."""
+    periods = numpy.floor((start - tm_end) / CLOCK_PERIOD)
+    if periods < 0:
+        raise MeasureError(f"replay start {start} lies before the end of its TM load {tm_end}")
+    return periods * CLOCK_PERIOD
+
+
+def quiescent_current(supply, reference, pin, controller):
+    """Currents as ngspice reports them through their sources, in A.
+
+    Supply, reference and controller sources deliver current, so ngspice
+    gives them negative. The VOUT sense source carries the pin current out
+    of the macro, which ngspice gives positive.
+    """
+    return -supply - reference - pin - controller
+
+
+def pwl_from_samples(time, value, step):
+    """Decimate a recorded waveform to a PWL list, keeping every edge."""
+    points = [(time[0], value[0])]
+    for index in range(1, len(time)):
+        if time[index] - points[-1][0] >= step or abs(value[index] - points[-1][1]) > 0.02:
+            points.append((time[index], value[index]))
+    if points[-1][0] != time[-1]:
+        points.append((time[-1], value[-1]))
+    return points
+
+
+# decks
+
+def bits(code, width):
+    return [(code >> bit) & 1 for bit in range(width)]
+
+
+def code_nodes():
+    return [f"v(xdut.code{unit})" for unit in range(UNITS)]
+
+
+def loop_deck(root, header, netlist, stdcells, iload, data):
+    cosim = open(os.path.join(root, "cosim", "controller_cosim.spice")).read().replace("$ROOT", root)
+    codes = " ".join(code_nodes())
+    drive = open(os.path.join(root, "benches", "macro_drive.spice")).read()
+    return f"""quiescent loop run
+.include {header}
+.include {netlist}
+.include {stdcells}
+.include {root}/cells/picoregulator.spice
+{cosim}
+.param window_mv = 20 gain = 4
+.param tcode_start = {PRESET} tm_start = 1 t_tm = {TM_RELEASE}
+.param pd_start = 1 pd_end = 0 t_pd = 1n
+{drive}
+Rload VOUT 0 {{0.9/{iload}}}
+.control
+set wr_singlescale
+set wr_vecnames
+save v(CLK) v(xdut.DBELOW) v(xdut.DABOVE) v(VOUT) i(Vsupply) i(Vreference) i(Vsense) {codes}
+tran 0.2n {STOP}
+wrdata {data} v(CLK) v(xdut.DBELOW) v(xdut.DABOVE) v(VOUT) i(Vsupply) i(Vreference) i(Vsense) {codes}
+.endc
+.end
+"""
+
+
+def replay_deck(root, header, netlist, stdcells, below, above, vout, code, stop, data):
+    def pwl(points):
+        return " ".join(f"{time:.6g} {value:.6g}" for time, value in points)
+
+    codes = " ".join(f"CODE{index}" for index in range(64))
+    tcode = bits(code, 7)
+    tcode_sources = "\n".join(
+        f"Vtcode{bit} TCODE{bit} 0 {{vdd*{tcode[bit]}}}" for bit in range(7))
+    return f"""quiescent controller replay
+.include {header}
+.include {netlist}
+.include {stdcells}
+.include {root}/build/spice/controller_gates.spice
+Vcontroller VDDC 0 {{vdd}}
+Vother VDDO 0 {{vdd}}
+Vclock CLKS 0 PULSE(0 {{vdd}} {CLOCK_DELAY} 100p 100p 4.9n {CLOCK_PERIOD})
+Rclock CLKS CLK 50
+Vpd PD 0 PWL(0 {{vdd}} 1n {{vdd}} 1.2n 0)
+Xcoreclk CORECLK PD CLK VDDO 0 sg13g2_nor2b_1
+Vbelow BELOW 0 PWL({pwl(below)})
+Vabove ABOVE 0 PWL({pwl(above)})
+Vtm TM 0 PWL(0 {{vdd}} {REPLAY_TM} {{vdd}} {REPLAY_TM + 200e-12} 0)
+Vgain1 GAIN1 0 {{vdd}}
+Vgain0 GAIN0 0 {{vdd}}
+{tcode_sources}
+Xcontroller VDDC 0 CORECLK PD BELOW ABOVE GAIN1 GAIN0 TM
++ TCODE6 TCODE5 TCODE4 TCODE3 TCODE2 TCODE1 TCODE0 BELOW_PIN ABOVE_PIN
++ {codes} controller
+Cbelowpin BELOW_PIN 0 100f
+Cabovepin ABOVE_PIN 0 100f
+Xarray VDDO 0 VOUT
++ {codes} power_array
+Vout VOUT 0 {vout:.6g}
+.control
+set wr_singlescale
+set wr_vecnames
+save i(Vcontroller)
+tran 0.5n {stop:.6g}
+wrdata {data} i(Vcontroller)
+.endc
+.end
+"""
+
+
+def run_ngspice(deck_path, log_path):
+    with open(log_path, "w") as log:
+        result = subprocess.run(["ngspice", "-b", deck_path], stdout=log, stderr=subprocess.STDOUT,
+                                cwd=os.path.dirname(deck_path))
+    text = open(log_path).read()
+    if result.returncode != 0 or "Error" in text or "error:" in text.lower():
+        raise MeasureError(f"ngspice failed on {deck_path}, see {log_path}")
+
+
+def main():
+    root = os.getcwd()
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        folder = os.environ["SIGNOFF_DIR"]
+        iload = float(os.environ["SIGNOFF_ILOAD"])
+        kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
+    except (KeyError, ValueError) as missing:
+        print(f"error: bench environment incomplete: {missing}")
+        return 1
+    stdcells = os.path.join(kit, "libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
+
+    try:
+        # run the loop
+        print("quiescent: loop run with the d_cosim controller", flush=True)
+        loop_data = os.path.join(folder, "loop.txt")
+        loop_path = os.path.join(folder, "loop.sp")
+        with open(loop_path, "w") as handle:
+            handle.write(loop_deck(root, header, netlist, stdcells, iload, loop_data))
+        run_ngspice(loop_path, os.path.join(folder, "loop.log"))
+        names = (["time", "v(clk)", "v(xdut.dbelow)", "v(xdut.dabove)", "v(vout)",
+                  "i(vsupply)", "i(vreference)", "i(vsense)"] + code_nodes())
+        loop = read_table(loop_data, names)
+        time = loop["time"]
+        vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+
+        # find whole drift periods
+        edges = numpy.arange(CLOCK_DELAY + CLOCK_PERIOD, STOP, CLOCK_PERIOD)
+        below = sample(time, loop["v(xdut.dbelow)"], edges) > vdd / 2
+        above = sample(time, loop["v(xdut.dabove)"], edges) > vdd / 2
+        starts = drift_starts(edges, below, above)
+        interval = averaging_interval(starts, SETTLE_START, STOP)
+        start, stop, periods = interval
+        print(f"quiescent: averaging the loop from {start * 1e9:.1f} ns to {stop * 1e9:.1f} ns "
+              f"over {periods} drift periods", flush=True)
+
+        supply = average(time, loop["i(vsupply)"], start, stop)
+        reference = average(time, loop["i(vreference)"], start, stop)
+        pin = average(time, loop["i(vsense)"], start, stop)
+        vout = average(time, loop["v(vout)"], start, stop)
+
+        # pick the replayed span and its starting code
+        replay_start, replay_stop = replay_window(starts, interval, REPLAY_PERIODS)
+        # Start at a falling edge, half a cycle before a register edge, so that no
+        # replayed decision changes on a register edge.
+        replay_from = replay_start - REPLAY_LEAD - CLOCK_DELAY
+        before = replay_from - 1e-9
+        code_on = int(sum(sample(time, loop[node], before) > vdd / 2 for node in code_nodes()))
+        code = register_code(code_on,
+                             sample(time, loop["v(xdut.dbelow)"], before) > vdd / 2,
+                             sample(time, loop["v(xdut.dabove)"], before) > vdd / 2)
+        shift = clock_shift(replay_from, REPLAY_TM)
+        print(f"quiescent: replaying {replay_start * 1e9:.1f} ns to {replay_stop * 1e9:.1f} ns "
+              f"from register code {code}, {shift * 1e9:.0f} ns earlier", flush=True)
+
+        # replay the decisions into the controller on transistors
+        print("quiescent: replay with the synthesized controller on transistors", flush=True)
+        replay_data = os.path.join(folder, "replay.txt")
+        replay_path = os.path.join(folder, "replay.sp")
+        span = (time >= replay_from) & (time <= replay_stop)
+        def shifted(node):
+            points = pwl_from_samples(time[span] - shift, loop[node][span], 1e-9)
+            return [(0.0, 0.0), (points[0][0] - 1e-12, 0.0)] + points
+        with open(replay_path, "w") as handle:
+            handle.write(replay_deck(root, header, netlist, stdcells, shifted("v(xdut.dbelow)"),
+                                     shifted("v(xdut.dabove)"), vout, code,
+                                     replay_stop - shift + 1e-9, replay_data))
+        run_ngspice(replay_path, os.path.join(folder, "replay.log"))
+        replay = read_table(replay_data, ["time", "i(vcontroller)"])
+        controller = average(replay["time"], replay["i(vcontroller)"], replay_start - shift,
+                             replay_stop - shift)
+    except MeasureError as error:
+        print(f"error: {error}")
+        return 1
+
+    total = quiescent_current(supply, reference, pin, controller)
+    print(f"iq_ua = {total * 1e6:.4g}")
+    print(f"iq_analog_ua = {(total + controller) * 1e6:.4g}")
+    print(f"iq_controller_ua = {-controller * 1e6:.4g}")
+    print(f"drift_periods = {periods}")
+    print(f"replay_ns = {(replay_stop - replay_start) * 1e9:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,2 @@
+* no VOUT node
+Vother OTHER 0 0.9

@@ -1,0 +1,21 @@
+# Sign-off runs
+
+Each whole sign-off run below is one `.ci/run` (which calls `make test`, and so `signoff run`
+on every configuration in `signoff/`) on the design machine, 8 cores, eight single-thread
+ngspice runs at a time. The docs name a figure's run by its number here. All figures of
+these runs come from the schematic; no layout is drawn yet.
+
+| Run | Circuits and benches | Where | Ended | Wall time |
+|---|---|---|---|---|
+| 1 | the first whole loop: every bench of the specification's transistor rows, decks with `method=gear reltol=1e-4` | clean clone | `SIGNOFF FAIL` (ripple row not measured) | 75 min |
+| 2 | the same circuits and benches as run 1 | the project's CI on a submission | `SIGNOFF FAIL` on ripple_mv, read as a unit slip; exit code 2 | 74 min (4435 s) |
+| 3 | as run 2, with `xtrtol=7` in the deck options and ripple_mv declared as printed in mV | clean clone, empty HOME | `SIGNOFF OPEN` | 51.6 min (272 min of CPU) |
+| 4 | as run 3, docs only changed | fresh clone with only the shared folder beside it, empty HOME | `SIGNOFF OPEN`, 40 tests passed, exit code 0 | 60.6 min |
+
+Between runs 1 and 3 the circuits, the logic and the benches did not change; only the
+simulator options and the ripple row's unit declaration did. Runs 3 and 4 gave the same
+figures in every row. Run 4 spent 21.7 min in the quiescent bench against 16.5 min in
+run 3; why the wall times differ was not looked into.
+
+The README's table of results comes from run 3. The failure notes name the run of each
+figure that they quote.
