@@ -13,11 +13,11 @@ picoregulator load step bench
 .include $ROOT/benches/macro_drive.spice
 
 * current sink with a 1 ns edge
-* Its current folds back below 0.1 V, as a real sink's does. An ideal source
-* would pull VOUT to -6 to -10 V at the operating point, while PD holds the
-* array off.
+* Its current folds back smoothly around 0.1 V, as a real sink's does. An ideal
+* source would pull VOUT to -6 to -10 V at the operating point, while PD holds
+* the array off, and a kink at 0 V stalls the start.
 Vprofile PROFILE 0 PWL(0 {ilow} {t_step} {ilow} {t_step+1n} {ihigh})
-Bsink VOUT 0 I = v(PROFILE)*(v(VOUT) > 0 ? tanh(v(VOUT)/0.02) : 0)
+Bsink VOUT 0 I = v(PROFILE)*0.5*(1 + tanh((v(VOUT) - 0.1)/0.02))
 Rshunt VOUT 0 1Meg
 
 * A step to 3 mA or more runs 2 us past the step, so that a lasting oscillation

@@ -19,6 +19,15 @@ junctions of the array set VOUT.
 ## Fix
 
 The sink's current now folds back below about 0.1 V, as a real sink's does: a behavioural
-source draws the load profile times tanh(VOUT / 20 mV), and nothing below 0 V. At VOUT above
-0.5 V the factor is 1 to double precision, so the step and the measured window are
-unchanged. The operating point now has VOUT at about 1 nV.
+source draws the load profile times (1 + tanh((VOUT - 0.1 V) / 20 mV)) / 2. Above 0.5 V the
+factor is 1 to double precision, so the step and the measured window are unchanged. The
+operating point now has VOUT at about -11 mV.
+
+A first form of the fix, the profile times tanh(VOUT / 20 mV) above 0 V and nothing below,
+has a kink in its slope at 0 V, where the operating point sits. In sign-off run 6 its run at
+tt, 1 to 4 mA, stopped at 0.115 ns with "Timestep too small". A plain ngspice run of that
+deck, cut to 30 ns, stopped the same way, and with the smooth form it ran through.
+
+With the smooth form, a design run of the load-step bench at tt (`signoff sim`, schematic,
+two runs at a time) gave the same undershoot as run 6 (27.4 mV), but the 0.5 to 2 mA run
+took about 24 min of wall time against 185 s in run 6. Why it is slower was not looked into.
