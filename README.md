@@ -60,8 +60,8 @@ layout.
 | regulates_typical | 1 mA, every window, gains 1 and 4, tt | 24.7 mV (40 mV window, gain 4) | 35 mV | met |
 | regulates | 1 mA, 20 mV window, gain 4, four corners | 16.0 mV (tt) | 35 mV | met |
 | window_edge | 20 mV window, 16 mismatch samples, four corners | 8.21 mV (fast_hot) | 8 mV | missed, pending |
-| undershoot | 0.5 to 2 mA in 1 ns, gain 4, four corners | 47.4 mV (slow_hot, run 6) | 120 mV | met |
-| step_band (own row) | 1 to 4 mA in 1 ns, gain 4, 20 mV window, last 1 us of 2 us after the step, four corners | 14.0 mV (fast_hot, run 6) | 35 mV | met at three corners in run 6, at tt in a design run |
+| undershoot | 0.5 to 2 mA in 1 ns, gain 4, four corners | 47.4 mV (slow_hot, run 7) | 120 mV | met |
+| step_band (own row) | 1 to 4 mA in 1 ns, gain 4, 20 mV window, last 1 us of 2 us after the step, four corners | 14.0 mV (fast_hot, run 7) | 35 mV | met |
 | wake_time | 1 mA, gain 4, four corners | 256 ns (slow_hot) | 1000 ns | met |
 | quiescent | 1 mA, tt | 184.8 uA | 120 uA | missed, pending |
 | power_down | fast_hot, clock running | 7.67 uA | 5 uA | missed, pending |
@@ -71,11 +71,9 @@ layout.
 The row step_band is the project's own, beside the rows of the specification. The load-step
 bench first loaded VOUT with an ideal current sink, which pulled VOUT to -6 to -10 V at the
 operating point (failure note Load-step bench started from a negative VOUT). Its sink now
-folds back smoothly around 0.1 V. The load-step figures in the table come from sign-off run 6,
-whose sink folded back with a kink at 0 V. There step_band gave 14.0, 6.2 and 7.7 mV at
-fast_hot, slow_cold and slow_hot, and its run at tt stopped at the start. With the smooth sink,
-a design run of the load-step bench at tt (`signoff sim`, schematic) gave 13.6 mV for
-step_band, 59.3 mV of undershoot at the 1 to 4 mA step, and 27.4 mV for the undershoot row.
+folds back smoothly around 0.1 V, and the load-step figures in the table come from sign-off
+run 7, made with that sink. There step_band gave 13.6, 14.0, 6.2 and 7.7 mV at tt, fast_hot,
+slow_cold and slow_hot.
 
 The misses and every part not built yet are listed with their reasons in
 `signoff/pending`, which `make test` prints. The notes in `doc/failures/` give the cause of
@@ -97,7 +95,8 @@ on 8 cores, over the aim of 45 min. The quiescent bench (a 2 us loop run, then a
 110 ns of the controller on transistors, 29 min together) and the wake-up runs at tt and
 slow_cold set that time. The first two sign-off runs, before `xtrtol=7`, took 75 and 74 min
 and ended `SIGNOFF FAIL` on the ripple figure. Sign-off run 4, a fresh clone of the same circuits with only the shared folder
-beside it, gave the same figures in 60.6 min.
+beside it, gave the same figures in 60.6 min. Sign-off run 7, with the step_band row and the mended load-step
+sink, took 65.9 min.
 
 ## Using it
 

@@ -13,15 +13,16 @@ these runs come from the schematic; no layout is drawn yet.
 | 4 | as run 3, docs only changed | fresh clone with only the shared folder beside it, empty HOME | `SIGNOFF OPEN`, 40 tests passed, exit code 0 | 60.6 min |
 | 5 | as run 4, with the project's own row step_band (a 1 to 4 mA step) | fresh clone with only the shared folder beside it, empty HOME | `SIGNOFF FAIL`: the step_band run at slow_cold stopped at 2.1 ns, because the load-step bench started VOUT at -9.7 V | 58.6 min |
 | 6 | as run 5, with the load-step sink folded back below 0 V by a factor with a kink at 0 V | fresh clone with only the shared folder beside it, empty HOME | `SIGNOFF FAIL`: the step_band run at tt stopped at 0.115 ns | 52.8 min |
+| 7 | as run 6, with the load-step sink folded back smoothly around 0.1 V | fresh clone with only the shared folder beside it, empty HOME | `SIGNOFF OPEN`, 43 tests passed, exit code 0, step_band met at every corner | 65.9 min |
 
 Between runs 1 and 3 the circuits, the logic and the benches did not change; only the
 simulator options and the ripple row's unit declaration did. Runs 3 to 5 gave the same
-figures in every row that they shared. Run 6 moved only the load-step figures, whose runs
-now start from VOUT near 0 V. Run 4 spent 21.7 min in the quiescent bench against 16.5 min in
+figures in every row that they shared. Runs 6 and 7 moved only the load-step figures, whose runs
+now start from VOUT near 0 V, and run 7 gave the same load-step figures as run 6 within 0.3 mV. Run 4 spent 21.7 min in the quiescent bench against 16.5 min in
 run 3; why the wall times differ was not looked into.
 
-The README's table of results comes from run 3, except the row step_band, which run 3 did
-not hold. The load-step bench of runs 1 to 5 started every run from a negative VOUT, as the
+The README's table of results comes from run 3, except the load-step rows, which come from
+run 7. The load-step bench of runs 1 to 5 started every run from a negative VOUT, as the
 failure note Load-step bench started from a negative VOUT tells; its sink was mended after
 runs 5 and 6. The failure notes name the run of each
 figure that they quote.
