@@ -18,7 +18,7 @@ these runs come from the schematic; no layout is drawn yet.
 Between runs 1 and 3 the circuits, the logic and the benches did not change; only the
 simulator options and the ripple row's unit declaration did. Runs 3 to 5 gave the same
 figures in every row that they shared. Runs 6 and 7 moved only the load-step figures, whose runs
-now start from VOUT near 0 V, and run 7 gave the same load-step figures as run 6 within 0.3 mV. Run 4 spent 21.7 min in the quiescent bench against 16.5 min in
+now start from VOUT near 0 V, and run 7 gave the same load-step figures as run 6 within 0.3 mV in every run that finished in both. Run 4 spent 21.7 min in the quiescent bench against 16.5 min in
 run 3; why the wall times differ was not looked into.
 
 The README's table of results comes from run 3, except the load-step rows, which come from
