@@ -45,9 +45,10 @@ the failure note Lasting oscillation at gain 4).
 
 Every figure below comes from the schematic: xschem leaves with estimated wire loads under
 the hand-written SPICE levels, with the d_cosim controller in the loop benches and the
-synthesized controller on transistors in the quiescent and power-down benches. All of them
-come from sign-off run 3 of the project (the document Sign-off runs lists them), made by
-`.ci/run` in a clean clone with an empty HOME on the design machine, which ended `SIGNOFF OPEN`. Worst
+synthesized controller on transistors in the quiescent and power-down benches. They come from
+sign-off run 3 of the project (the document Sign-off runs lists them), made by `.ci/run` in a
+clean clone with an empty HOME on the design machine, which ended `SIGNOFF OPEN`. The two
+load-step rows come from run 7, which also ended `SIGNOFF OPEN`. Worst
 means the worst of every condition and corner that the row runs. The status is the one that
 the sign-off table gave. The window is not drawn yet, so no figure comes from an extracted
 layout.

@@ -16,13 +16,13 @@ these runs come from the schematic; no layout is drawn yet.
 | 7 | as run 6, with the load-step sink folded back smoothly around 0.1 V | fresh clone with only the shared folder beside it, empty HOME | `SIGNOFF OPEN`, 43 tests passed, exit code 0, step_band met at every corner | 65.9 min |
 
 Between runs 1 and 3 the circuits, the logic and the benches did not change; only the
-simulator options and the ripple row's unit declaration did. Runs 3 to 5 gave the same
-figures in every row that they shared. Runs 6 and 7 moved only the load-step figures, whose runs
-now start from VOUT near 0 V, and run 7 gave the same load-step figures as run 6 within 0.3 mV in every run that finished in both. Run 4 spent 21.7 min in the quiescent bench against 16.5 min in
+simulator options and the ripple row's unit declaration did. The tables of runs 5 and 7
+gave the README's run 3 figures, to the README's rounding, in every row but the load-step
+ones. Those moved in run 6, whose runs start from VOUT near 0 V, and run 7 gave the same
+load-step figures as run 6 within 0.3 mV in every run that finished in both. Run 4 spent 21.7 min in the quiescent bench against 16.5 min in
 run 3; why the wall times differ was not looked into.
 
 The README's table of results comes from run 3, except the load-step rows, which come from
 run 7. The load-step bench of runs 1 to 5 started every run from a negative VOUT, as the
 failure note Load-step bench started from a negative VOUT tells; its sink was mended after
-runs 5 and 6. The failure notes name the run of each
-figure that they quote.
+runs 5 and 6. The failure notes name the run of each figure that they quote.
