@@ -1,0 +1,348 @@
+# window block layout
+
+set here [file dirname [file normalize [info script]]]
+set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
+file mkdir $out
+cd $out
+cellname create scratch
+load scratch
+snap internal
+
+# metal pitch and widths
+set track 0.60
+set wire 0.30
+set stubwidth 0.20
+
+# ---------------------------------------------------------------- drawing
+
+proc rect {layer x1 y1 x2 y2} {
+    box [expr {min($x1,$x2)}] [expr {min($y1,$y2)}] [expr {max($x1,$x2)}] [expr {max($y1,$y2)}]
+    paint $layer
+}
+
+# draw a wire of the given width centred on a horizontal or vertical segment
+proc hwire {layer y x1 x2 {width 0.30}} {
+    set h [expr {$width/2.0}]
+    rect $layer [expr {min($x1,$x2) - $h}] [expr {$y - $h}] [expr {max($x1,$x2) + $h}] [expr {$y + $h}]
+}
+proc vwire {layer x y1 y2 {width 0.30}} {
+    set h [expr {$width/2.0}]
+    rect $layer [expr {$x - $h}] [expr {min($y1,$y2) - $h}] [expr {$x + $h}] [expr {max($y1,$y2) + $h}]
+}
+
+# place a via with pads of w by h on both metals
+proc via {kind x y {w 0.32} {h 0.32}} {
+    array set metals {via1 {metal1 metal2} via2 {metal2 metal3} via3 {metal3 metal4} via4 {metal4 metal5}}
+    foreach metal $metals($kind) {
+        rect $metal [expr {$x - $w/2.0}] [expr {$y - $h/2.0}] [expr {$x + $w/2.0}] [expr {$y + $h/2.0}]
+    }
+    rect $kind [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}]
+}
+
+# stack vias from one metal level to another
+proc stack {x y from to} {
+    for {set level $from} {$level < $to} {incr level} {
+        via via$level $x $y
+    }
+}
+
+# label a port on metal in the current cell
+proc pin {name layer x y} {
+    box [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    paint $layer
+    label $name c $layer
+    port make
+}
+
+# ---------------------------------------------------------------- devices
+
+# Place a kit device from its generator with its origin at (x, y).
+# The generator puts the lower left corner of the cell's box at the
+# cursor box, so the origin is found from the child's own box.
+array set childbox {}
+proc place {inst x y args} {
+    global childbox
+    box 0 0 0 0
+    magic::gencell {*}$args
+    set child [instance list celldef $inst]
+    if {![info exists childbox($child)]} {
+        global current
+        load $child
+        select top cell
+        set childbox($child) [box values]
+        load $current
+    }
+    lassign $childbox($child) cx1 cy1
+    select cell $inst
+    move to [expr {$x + $cx1}] [expr {$y + $cy1}]
+    select clear
+}
+
+# MOS terminals relative to the generator's origin (guard 0, gate contacts
+# at the bottom, joined on metal1 where there are several fingers): contact
+# i of nf+1 at x_c, gate i between, diffusion centred 0.095 um above the
+# origin. w is the total width, as in the schematic.
+proc mos {inst model x y w l nf} {
+    set finger [expr {$w/double($nf)}]
+    place $inst $x $y sg13g2::$model $inst w $finger l $l nf $nf m 1 guard 0 botc 1 topc 0 \
+        conn_gates [expr {$nf > 1}] viasrc 0 viadrn 0 viagate 0
+    set pitch [expr {$l + 0.38}]
+    set bottom [expr {$y + 0.095 - $finger/2.0}]
+    set contacts {}
+    for {set i 0} {$i <= $nf} {incr i} {
+        lappend contacts [expr {$x - $nf*$pitch/2.0 + $i*$pitch}]
+    }
+    set gates {}
+    for {set i 0} {$i < $nf} {incr i} {
+        lappend gates [expr {$x - $nf*$pitch/2.0 + ($i + 0.5)*$pitch}]
+    }
+    return [dict create contacts $contacts gates $gates \
+        top [expr {$bottom + $finger - 0.22}] bottom [expr {$bottom + 0.22}] \
+        gate_y [expr {$bottom - 0.22}] width [expr {$nf*$pitch + 0.30}]]
+}
+
+# stubs up from a source or drain contact and down from a gate contact
+proc up {channel net device index} {
+    set x [lindex [dict get $device contacts] $index]
+    set y [dict get $device top]
+    via via1 $x $y 0.21 0.30
+    drop $channel $net $x $y
+}
+proc down {channel net device {index 0}} {
+    set x [lindex [dict get $device gates] $index]
+    set y [dict get $device gate_y]
+    via via1 $x $y 0.44 0.21
+    drop $channel $net $x $y
+}
+
+# rppd unit, vertical, terminals at both ends on metal2
+proc rppd {inst x y w l} {
+    place $inst $x $y sg13g2::rppd $inst w $w l $l b 0 bar 0 guard 0 m 1
+    set end [expr {$l/2.0 + 0.24}]
+    return [list [expr {$y + $end}] [expr {$y - $end}]]
+}
+
+# substrate tie strip on metal1, horizontal
+proc ptap_strip {x1 x2 y} {
+    rect ptap [expr {$x1 - 0.07}] [expr {$y - 0.15}] [expr {$x2 + 0.07}] [expr {$y + 0.15}]
+    rect ptapc $x1 [expr {$y - 0.08}] $x2 [expr {$y + 0.08}]
+    rect metal1 [expr {$x1 - 0.05}] [expr {$y - 0.08}] [expr {$x2 + 0.05}] [expr {$y + 0.08}]
+}
+
+# well tie strip on metal1, horizontal, inside an nwell drawn by the caller
+proc ntap_strip {x1 x2 y} {
+    rect ntap [expr {$x1 - 0.07}] [expr {$y - 0.15}] [expr {$x2 + 0.07}] [expr {$y + 0.15}]
+    rect ntapc $x1 [expr {$y - 0.08}] $x2 [expr {$y + 0.08}]
+    rect metal1 [expr {$x1 - 0.05}] [expr {$y - 0.08}] [expr {$x2 + 0.05}] [expr {$y + 0.08}]
+}
+
+# ---------------------------------------------------------------- routing
+# Terminals reach horizontal metal3 tracks through metal2 stubs. Each net
+# has one track in each channel that it uses, and a track is drawn from
+# its leftmost to its rightmost stub once the cell is placed.
+
+array set tracky {}
+array set trackspan {}
+
+proc channel {name base nets {step 0.60}} {
+    global tracky
+    set i 0
+    foreach net $nets {
+        set tracky($name,$net) [expr {$base + $i*$step}]
+        incr i
+    }
+}
+
+proc extend {key x} {
+    global trackspan
+    if {[info exists trackspan($key)]} {
+        lassign $trackspan($key) x1 x2
+        set trackspan($key) [list [expr {min($x1,$x)}] [expr {max($x2,$x)}]]
+    } else {
+        set trackspan($key) [list $x $x]
+    }
+}
+
+# stub on metal2 from a terminal at (x, y) to the net's track, with a via
+proc drop {channel net x y} {
+    global tracky stubwidth
+    set ty $tracky($channel,$net)
+    vwire metal2 $x $y $ty $stubwidth
+    via via2 $x $ty 0.21 0.30
+    extend $channel,$net $x
+}
+
+# join the tracks of a net in two channels with a metal4 spine at x
+proc spine {net x channels} {
+    global tracky
+    set ys {}
+    foreach channel $channels {
+        set ty $tracky($channel,$net)
+        via via3 $x $ty
+        extend $channel,$net $x
+        lappend ys $ty
+    }
+    vwire metal4 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
+}
+
+# bring a net's track to x and mark that point as a port of the cell
+proc port_on_track {channel net x} {
+    global tracky
+    extend $channel,$net $x
+    pin $net metal3 $x $tracky($channel,$net)
+}
+
+proc draw_tracks {} {
+    global tracky trackspan wire
+    foreach key [array names trackspan] {
+        lassign $trackspan($key) x1 x2
+        hwire metal3 $tracky($key) $x1 $x2 $wire
+    }
+    array unset trackspan
+    array unset tracky
+}
+
+proc new_cell {name} {
+    global current
+    set current $name
+    cellname create $name
+    load $name
+    box 0 0 0 0
+}
+
+# ---------------------------------------------------------------- ladder
+# 200 rppd units in one row with two dummies at each end. The 24 units
+# from VREF to T880, which hold every tap, sit at the centre of the row,
+# and the other 176 units are split evenly on both sides, so a linear
+# gradient along the row leaves the tap ratios unchanged.
+
+# stub from a terminal through metal4, which crosses metal2 pads and
+# metal3 tracks on its way
+proc drop4 {channel net x y} {
+    global tracky
+    set ty $tracky($channel,$net)
+    via via2 $x $y 0.30 0.30
+    via via3 $x $y
+    rect metal3 [expr {$x - 0.16}] [expr {$y - 0.25}] [expr {$x + 0.16}] [expr {$y + 0.25}]
+    vwire metal4 $x $y $ty
+    via via3 $x $ty
+    extend $channel,$net $x
+}
+
+proc draw_ladder {} {
+    new_cell ladder
+    set pitch 2.40
+    set units 200
+    set dummies 2
+    set centre [expr {$dummies + ($units - 24)/2}]
+    set order {}
+    for {set p $centre} {$p < $centre + 24} {incr p} {lappend order $p}
+    for {set p [expr {$centre + 24}]} {$p < $dummies + $units} {incr p} {lappend order $p}
+    for {set p [expr {$centre - 1}]} {$p >= $dummies} {incr p -1} {lappend order $p}
+
+    # taps by the count of units from VREF
+    array set taps {16 T920 18 T910 19 T905 21 T895 22 T890 24 T880}
+
+    # place the units
+    set positions [expr {$units + 2*$dummies}]
+    for {set p 0} {$p < $positions} {incr p} {
+        lassign [rppd r$p [expr {$p*$pitch}] 0 2 3.6] ytop ybot
+    }
+    set side(top) $ytop
+    set side(bottom) $ybot
+    set chan(top) above
+    set chan(bottom) below
+    set right [expr {($positions - 1)*$pitch}]
+
+    # switch and its driver left of the row, all gates at one height
+    set swx -4.0
+    set sw [mos msw sg13_lv_nmos $swx [expr {$ytop - 2.595}] 10 0.13 2]
+    set gatey [dict get $sw gate_y]
+    set base [expr {$gatey + 0.22 + 0.25 - 0.095}]
+    set inn [mos mnpd sg13_lv_nmos -7.0 $base 0.5 0.13 1]
+    set pbase [expr {$gatey + 0.22 + 0.5 - 0.095}]
+    set inp [mos mppd sg13_lv_pmos -10.5 $pbase 1 0.13 1]
+    rect nwell -12.0 [expr {$gatey - 0.2}] -9.0 [expr {$pbase + 2.2}]
+    ntap_strip -11.3 -9.7 [expr {$pbase + 1.5}]
+    # channels above and below the row
+    channel above [expr {$ytop + 1.2}] {RETURN BOT VREF T920 T910 T905 T895 T890 T880 VDD VSS PDB}
+    channel below [expr {$gatey - 1.2}] {RETURN BOT VSS PD PDB} -0.6
+
+    # string the units in electrical order
+    set in top
+    set previous -1
+    set count 0
+    foreach p $order {
+        set x [expr {$p*$pitch}]
+        if {$previous < 0} {
+            drop above VREF $x $side(top)
+        } elseif {abs($p - $previous) == 1} {
+            set in $out
+            hwire metal2 $side($in) [expr {$previous*$pitch}] $x
+        } else {
+            # back from the right end to the left group on a track
+            set in $out
+            drop $chan($out) RETURN [expr {$previous*$pitch}] $side($out)
+            drop $chan($in) RETURN $x $side($in)
+        }
+        set out [expr {$in eq "top" ? "bottom" : "top"}]
+        incr count
+        if {[info exists taps($count)]} {
+            drop4 above $taps($count) [expr {$x + $pitch/2.0}] $side($out)
+        }
+        set previous $p
+    }
+    drop $chan($out) BOT $x $side($out)
+
+    # dummies to VSS
+    foreach p [list 0 1 [expr {$positions - 2}] [expr {$positions - 1}]] {
+        set x [expr {$p*$pitch}]
+        vwire metal2 $x $side(top) $side(bottom) 0.30
+        drop below VSS $x $side(bottom)
+    }
+
+    # substrate ties under the row
+    set tiey [expr {$ybot - 0.9}]
+    ptap_strip -1.0 [expr {$right + 1.0}] $tiey
+    foreach x [list -0.6 [expr {$right + 0.6}]] {
+        via via1 $x $tiey
+        drop below VSS $x $tiey
+    }
+    set tie2 [expr {$gatey - 0.6}]
+    ptap_strip -8.0 -3.0 $tie2
+
+    # switch: drains to BOT, source to VSS, gates from PDB
+    up above BOT $sw 0
+    up above BOT $sw 2
+    up above VSS $sw 1
+    down below PDB $sw
+
+    # driver
+    up above PDB $inn 0
+    up above VSS $inn 1
+    up above PDB $inp 0
+    up above VDD $inp 1
+    down below PD $inn
+    down below PD $inp
+    lassign [dict get $inp contacts] p0 p1
+    via via1 $p1 [expr {$pbase + 1.5}] 0.21 0.30
+    spine PDB -13.0 {above below}
+    spine VSS -13.6 {above below}
+    via via1 -5.5 $tie2
+    drop below VSS -5.5 $tie2
+
+    # ports
+    foreach net {VREF T920 T910 T905 T895 T890 T880 VDD} {
+        port_on_track above $net -14.0
+    }
+    port_on_track below PD -14.0
+    port_on_track below VSS -14.0
+    draw_tracks
+}
+
+# ---------------------------------------------------------------- build
+
+draw_ladder
+save ladder
+gds write ladder
+quit -noprompt
