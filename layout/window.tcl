@@ -164,9 +164,24 @@ proc extend {key x} {
 }
 
 # stub on metal2 from a terminal at (x, y) to the net's track, with a via
+set stubs {}
+proc clash {net x y1 y2} {
+    global stubs
+    set low [expr {min($y1,$y2)}]
+    set high [expr {max($y1,$y2)}]
+    foreach stub $stubs {
+        lassign $stub other ox olow ohigh
+        if {$other ne $net && abs($ox - $x) < 0.42 && $low < $ohigh + 0.36 && $high > $olow - 0.36} {
+            error "stub of $net at $x clashes with $other at $ox"
+        }
+    }
+    lappend stubs [list $net $x $low $high]
+}
+
 proc drop {channel net x y} {
     global tracky stubwidth
     set ty $tracky($channel,$net)
+    clash $net $x $y $ty
     vwire metal2 $x $y $ty $stubwidth
     via via2 $x $ty 0.21 0.30
     extend $channel,$net $x
@@ -203,11 +218,46 @@ proc draw_tracks {} {
 }
 
 proc new_cell {name} {
-    global current
+    global current stubs
     set current $name
+    set stubs {}
     cellname create $name
     load $name
     box 0 0 0 0
+}
+
+# ---------------------------------------------------------------- rows
+# A row places MOS devices left to right with their gate contacts at one
+# height. Each device is {name model w l nf drain gate source}.
+
+proc row {model gatey x devices} {
+    set placed {}
+    foreach device $devices {
+        lassign $device name w l nf drain gate source
+        set finger [expr {$w/double($nf)}]
+        set pitch [expr {$l + 0.38}]
+        set half [expr {$nf*$pitch/2.0 + 0.45}]
+        set x [expr {$x + $half}]
+        set origin [expr {$gatey + 0.22 - 0.095 + $finger/2.0}]
+        set info [mos $name $model $x $origin $w $l $nf]
+        dict set info nets [list $drain $gate $source]
+        lappend placed $info
+        set x [expr {$x + $half + 0.5}]
+    }
+    return [list $placed $x]
+}
+
+# wire every terminal of a placed row to its channels
+proc wire_row {placed sdchannel gatechannel} {
+    foreach info $placed {
+        lassign [dict get $info nets] drain gate source
+        set i 0
+        foreach x [dict get $info contacts] {
+            up $sdchannel [expr {$i % 2 ? $source : $drain}] $info $i
+            incr i
+        }
+        down $gatechannel $gate $info
+    }
 }
 
 # ---------------------------------------------------------------- ladder
@@ -340,9 +390,111 @@ proc draw_ladder {} {
     draw_tracks
 }
 
+# ---------------------------------------------------------------- tap_mux
+
+# join a net's tracks with a spine and record the next free spine column
+proc spines {x nets channels} {
+    global tracky
+    foreach net $nets {
+        set used {}
+        foreach channel $channels {
+            if {[info exists tracky($channel,$net)]} {lappend used $channel}
+        }
+        spine $net $x $used
+        set x [expr {$x + 0.6}]
+    }
+    return $x
+}
+
+# ports on the left end of their tracks, one column each
+proc ports {x list} {
+    foreach {channel net} $list {
+        port_on_track $channel $net $x
+        set x [expr {$x - 0.6}]
+    }
+}
+
+# cap_cmim left of x, top plate through TopMetal1 to a metal3 track,
+# bottom plate on metal5 to another
+proc mim {inst x y size top topchannel bottom bottomchannel} {
+    global tracky
+    set half [expr {$size/2.0 + 0.6}]
+    set capx [expr {$x + 4.0 + $half}]
+    place $inst $capx $y sg13g2::cap_cmim $inst w $size l $size m 1
+
+    set vx [expr {$x + 2.0}]
+    set vy $tracky($topchannel,$top)
+    extend $topchannel,$top $vx
+    via via3 $vx $vy
+    via via4 $vx $vy 0.62 0.62
+    rect via5 [expr {$vx - 0.31}] [expr {$vy - 0.31}] [expr {$vx + 0.31}] [expr {$vy + 0.31}]
+    rect metal6 [expr {$vx - 0.82}] [expr {$vy - 0.82}] [expr {$vx + 0.82}] [expr {$vy + 0.82}]
+    hwire metal6 $vy $vx [expr {$capx - $size/2.0 + 1.0}] 1.64
+
+    set sx [expr {$x + 0.5}]
+    set sy $tracky($bottomchannel,$bottom)
+    extend $bottomchannel,$bottom $sx
+    via via3 $sx $sy 0.32 0.46
+    via via4 $sx $sy 0.32 0.46
+    hwire metal5 $sy $sx [expr {$capx - $half + 0.5}] 0.60
+    return [expr {$capx + $half}]
+}
+
+proc draw_tap_mux {} {
+    new_cell tap_mux
+    set nmos {
+        {mn1 0.5 0.13 1 WIN1B WIN1 VSS} {mn0 0.5 0.13 1 WIN0B WIN0 VSS}
+        {mna10 0.5 0.13 1 SEL10B WIN1B mid10} {mnb10 0.5 0.13 1 mid10 WIN0B VSS}
+        {mn10 0.5 0.13 1 SEL10 SEL10B VSS}
+        {mna20 0.5 0.13 1 SEL20B WIN1B mid20} {mnb20 0.5 0.13 1 mid20 WIN0 VSS}
+        {mn20 0.5 0.13 1 SEL20 SEL20B VSS}
+        {mtn10 0.5 0.13 1 VTAP SEL10 TAP10} {mtn20 0.5 0.13 1 VTAP SEL20 TAP20}
+        {mtn40 0.5 0.13 1 VTAP WIN1 TAP40}
+    }
+    set pmos {
+        {mp1 1 0.13 1 WIN1B WIN1 VDD} {mp0 1 0.13 1 WIN0B WIN0 VDD}
+        {mpa10 0.5 0.13 1 SEL10B WIN1B VDD} {mpb10 0.5 0.13 1 SEL10B WIN0B VDD}
+        {mp10 1 0.13 1 SEL10 SEL10B VDD}
+        {mpa20 0.5 0.13 1 SEL20B WIN1B VDD} {mpb20 0.5 0.13 1 SEL20B WIN0 VDD}
+        {mp20 1 0.13 1 SEL20 SEL20B VDD}
+        {mtp10 0.5 0.13 1 VTAP SEL10B TAP10} {mtp20 0.5 0.13 1 VTAP SEL20B TAP20}
+        {mtp40 0.5 0.13 1 VTAP WIN1B TAP40}
+    }
+    set gaten 0.0
+    set gatep 10.6
+    channel gates [expr {$gaten - 1.2}] {WIN1 WIN0 WIN1B WIN0B SEL10B SEL20B SEL10 SEL20} -0.6
+    channel mid 1.4 {VSS WIN1B WIN0B SEL10B mid10 SEL10 SEL20B mid20 SEL20 VTAP TAP10 TAP20 TAP40 WIN1 WIN0}
+    channel psd 13.4 {VDD WIN1B WIN0B SEL10B SEL10 SEL20B SEL20 VTAP TAP10 TAP20 TAP40}
+
+    lassign [row sg13_lv_nmos $gaten 0.0 $nmos] nrow nend
+    lassign [row sg13_lv_pmos $gatep 0.955 $pmos] prow pend
+    set end [expr {max($nend, $pend)}]
+    wire_row $nrow mid gates
+    wire_row $prow psd mid
+
+    # wells and ties
+    ptap_strip -0.5 $end -0.6
+    via via1 -0.3 -0.6 0.21 0.30
+    drop mid VSS -0.3 -0.6
+    rect nwell -1.0 [expr {$gatep - 0.1}] [expr {$end + 0.5}] 13.0
+    ntap_strip -0.5 $end 12.4
+    via via1 -0.3 12.4 0.21 0.30
+    drop psd VDD -0.3 12.4
+
+    # join the channels
+    set x [spines [expr {$end + 0.6}] {WIN1 WIN0 WIN1B WIN0B SEL10B SEL20B SEL10 SEL20 VTAP TAP10 TAP20 TAP40} {gates mid psd}]
+
+    # hold capacitor, top plate on VTAP, bottom plate on VSS
+    mim c1 $x 7.0 25.8 VTAP psd VSS mid
+    ports -1.5 {gates WIN1 gates WIN0 mid TAP10 mid TAP20 mid TAP40 psd VDD mid VSS psd VTAP}
+    draw_tracks
+}
+
 # ---------------------------------------------------------------- build
 
-draw_ladder
-save ladder
-gds write ladder
+foreach cell {ladder tap_mux} {
+    draw_$cell
+    save $cell
+    gds write $cell
+}
 quit -noprompt
