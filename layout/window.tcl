@@ -490,9 +490,67 @@ proc draw_tap_mux {} {
     draw_tracks
 }
 
+# ---------------------------------------------------------------- resistors
+# A long rppd is drawn as equal vertical segments in series, which LVS
+# merges back into one device. The segments are strung bottom to top and
+# back, so an even count leaves both ends at the bottom.
+
+proc serpentine {prefix x y w length count pitch} {
+    set segment [expr {$length/double($count)}]
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [rppd $prefix$i [expr {$x + $i*$pitch}] $y $w $segment] top bottom
+        if {$i > 0} {
+            set level [expr {$i % 2 ? $top : $bottom}]
+            hwire metal2 $level [expr {$x + ($i - 1)*$pitch}] [expr {$x + $i*$pitch}]
+        }
+    }
+    return [list $x [expr {$x + ($count - 1)*$pitch}] $bottom $top]
+}
+
+# ---------------------------------------------------------------- bias
+
+proc draw_bias {} {
+    new_cell bias
+    set nmos {
+        {msw 1 0.13 1 RB PDB NBIAS} {md 2 2 2 NBIAS NBIAS VSS}
+        {mpd 0.5 0.13 1 NBIAS PD VSS} {mnpd 0.5 0.13 1 PDB PD VSS}
+    }
+    set pmos {{mppd 1 0.13 1 PDB PD VDD}}
+    set gaten 0.0
+    set gatep 6.4
+    channel gates [expr {$gaten - 1.2}] {PDB NBIAS PD} -0.6
+    channel mid 2.6 {VSS RB NBIAS PDB PD}
+    channel psd 9.2 {VDD PDB VREF RB}
+
+    lassign [row sg13_lv_nmos $gaten 0.0 $nmos] nrow nend
+    lassign [row sg13_lv_pmos $gatep 0.955 $pmos] prow pend
+    wire_row $nrow mid gates
+    wire_row $prow psd mid
+
+    # reference resistor, 5 x 97 um from VREF to RB
+    lassign [serpentine r 0.5 25.0 0.5 485.0 20 0.9] first last bottom top
+    drop psd VREF $first $bottom
+    drop psd RB $last $bottom
+    set end [expr {max($nend, $pend, $last + 0.5)}]
+
+    # wells and ties
+    ptap_strip -0.5 $end -0.6
+    via via1 -0.3 -0.6 0.21 0.30
+    drop mid VSS -0.3 -0.6
+    rect nwell -1.0 [expr {$gatep - 0.1}] [expr {$pend + 0.5}] 8.8
+    ntap_strip -0.5 [expr {$pend}] 8.2
+    via via1 -0.3 8.2 0.21 0.30
+    drop psd VDD -0.3 8.2
+    ptap_strip 0.0 $last [expr {$bottom - 0.9}]
+
+    spines [expr {$end + 0.6}] {PDB NBIAS PD RB} {gates mid psd}
+    ports -1.5 {psd VREF psd VDD mid VSS gates PD mid NBIAS}
+    draw_tracks
+}
+
 # ---------------------------------------------------------------- build
 
-foreach cell {ladder tap_mux} {
+foreach cell {ladder tap_mux bias} {
     draw_$cell
     save $cell
     gds write $cell
