@@ -230,7 +230,7 @@ proc new_cell {name} {
 # A row places MOS devices left to right with their gate contacts at one
 # height. Each device is {name model w l nf drain gate source}.
 
-proc row {model gatey x devices} {
+proc row {model gatey x devices {avoid {}}} {
     set placed {}
     foreach device $devices {
         lassign $device name w l nf drain gate source
@@ -238,6 +238,20 @@ proc row {model gatey x devices} {
         set pitch [expr {$l + 0.38}]
         set half [expr {$nf*$pitch/2.0 + 0.45}]
         set x [expr {$x + $half}]
+
+        # keep gate stubs clear of the contact stubs of the row below
+        while {1} {
+            set clear 1
+            for {set i 0} {$i < $nf} {incr i} {
+                set gx [expr {$x - $nf*$pitch/2.0 + ($i + 0.5)*$pitch}]
+                foreach other $avoid {
+                    if {abs($gx - $other) < 0.45} {set clear 0}
+                }
+            }
+            if {$clear} break
+            set x [expr {$x + 0.05}]
+        }
+
         set origin [expr {$gatey + 0.22 - 0.095 + $finger/2.0}]
         set info [mos $name $model $x $origin $w $l $nf]
         dict set info nets [list $drain $gate $source]
@@ -245,6 +259,13 @@ proc row {model gatey x devices} {
         set x [expr {$x + $half + 0.5}]
     }
     return [list $placed $x]
+}
+
+# contact positions of a placed row
+proc contacts_of {placed} {
+    set all {}
+    foreach info $placed {lappend all {*}[dict get $info contacts]}
+    return $all
 }
 
 # wire every terminal of a placed row to its channels
@@ -548,9 +569,97 @@ proc draw_bias {} {
     draw_tracks
 }
 
+# ---------------------------------------------------------------- preamp
+# The input pair is drawn common-centroid, ABBA with a dummy at each end,
+# each half of a device as one finger.
+
+proc draw_preamp {} {
+    new_cell preamp
+    set nmos {
+        {dl 6 1.5 1 VSS VSS VSS}
+        {m1a 6 1.5 1 OUTN INP TAIL} {m2a 6 1.5 1 OUTP INN TAIL}
+        {m2b 6 1.5 1 OUTP INN TAIL} {m1b 6 1.5 1 OUTN INP TAIL}
+        {dr 6 1.5 1 VSS VSS VSS}
+        {mt 5 2 5 TAIL NBIAS VSS}
+    }
+    set gaten 0.0
+    channel gates [expr {$gaten - 1.2}] {INP INN NBIAS VSS} -0.6
+    channel sd 7.0 {VSS TAIL OUTN OUTP VDD}
+    lassign [row sg13_lv_nmos $gaten 0.0 $nmos] nrow nend
+    wire_row $nrow sd gates
+
+    # loads, 2 x 97 um from VDD to each output
+    set x [expr {$nend + 1.0}]
+    lassign [serpentine ra $x 25.0 0.5 194.0 8 0.9] a0 a1 bottom top
+    lassign [serpentine rb [expr {$x + 7.8}] 25.0 0.5 194.0 8 0.9] b0 b1 bottom top
+    drop sd VDD $a0 $bottom
+    drop sd OUTN $a1 $bottom
+    drop sd VDD $b0 $bottom
+    drop sd OUTP $b1 $bottom
+    set end [expr {max($nend, $b1 + 0.5)}]
+
+    ptap_strip -0.5 $end -0.6
+    via via1 -0.3 -0.6 0.21 0.30
+    drop gates VSS -0.3 -0.6
+    ptap_strip $a0 $b1 [expr {$bottom - 0.9}]
+
+    spines [expr {$end + 0.6}] {VSS} {gates sd}
+    ports -1.5 {gates INP gates INN gates NBIAS sd VDD sd VSS sd OUTP sd OUTN}
+    draw_tracks
+}
+
+# ---------------------------------------------------------------- strongarm
+# The input pair is drawn common-centroid like the preamp's.
+
+proc draw_strongarm {} {
+    new_cell strongarm
+    set nmos {
+        {dl 0.75 0.5 1 VSS VSS VSS}
+        {m1a 0.75 0.5 1 X1 INP TAIL} {m2a 0.75 0.5 1 X2 INN TAIL}
+        {m2b 0.75 0.5 1 X2 INN TAIL} {m1b 0.75 0.5 1 X1 INP TAIL}
+        {dr 0.75 0.5 1 VSS VSS VSS}
+        {mt 1 0.13 1 TAIL CLK VSS}
+        {m3 1 0.13 1 ON OP X1} {m4 1 0.13 1 OP ON X2}
+        {mnas 0.5 0.13 1 QI ON midS} {mnbs 0.5 0.13 1 midS QB VSS}
+        {mnar 0.5 0.13 1 QB OP midR} {mnbr 0.5 0.13 1 midR QI VSS}
+        {mno 0.5 0.13 1 Q QB VSS}
+    }
+    set pmos {
+        {m5 1 0.13 1 ON OP VDD} {m6 1 0.13 1 OP ON VDD}
+        {m7 0.5 0.13 1 ON CLK VDD} {m8 0.5 0.13 1 OP CLK VDD}
+        {m9 0.5 0.13 1 X1 CLK VDD} {m10 0.5 0.13 1 X2 CLK VDD}
+        {mpas 0.5 0.13 1 QI ON VDD} {mpbs 0.5 0.13 1 QI QB VDD}
+        {mpar 0.5 0.13 1 QB OP VDD} {mpbr 0.5 0.13 1 QB QI VDD}
+        {mpo 1 0.13 1 Q QB VDD}
+    }
+    set gaten 0.0
+    set gatep 9.4
+    channel gates [expr {$gaten - 1.2}] {INP INN CLK OP ON QB QI VSS} -0.6
+    channel mid 1.6 {VSS X1 X2 TAIL ON OP QI QB midS midR Q CLK}
+    channel psd 12.4 {VDD ON OP X1 X2 QI QB Q}
+
+    lassign [row sg13_lv_nmos $gaten 0.0 $nmos] nrow nend
+    lassign [row sg13_lv_pmos $gatep 0.3 $pmos [contacts_of $nrow]] prow pend
+    set end [expr {max($nend, $pend)}]
+    wire_row $nrow mid gates
+    wire_row $prow psd mid
+
+    ptap_strip -0.5 $end -0.6
+    via via1 -0.3 -0.6 0.21 0.30
+    drop mid VSS -0.3 -0.6
+    rect nwell -1.0 [expr {$gatep - 0.1}] [expr {$pend + 0.5}] 12.0
+    ntap_strip -0.5 $pend 11.4
+    via via1 -0.3 11.4 0.21 0.30
+    drop psd VDD -0.3 11.4
+
+    spines [expr {$end + 0.6}] {VSS CLK OP ON QB QI X1 X2 Q} {gates mid psd}
+    ports -1.5 {gates INP gates INN mid CLK psd VDD mid VSS psd Q}
+    draw_tracks
+}
+
 # ---------------------------------------------------------------- build
 
-foreach cell {ladder tap_mux bias} {
+foreach cell {ladder tap_mux bias preamp strongarm} {
     draw_$cell
     save $cell
     gds write $cell
