@@ -201,10 +201,12 @@ proc spine {net x channels} {
 }
 
 # bring a net's track to x and mark that point as a port of the cell
+array set portxy {}
 proc port_on_track {channel net x} {
-    global tracky
+    global tracky portxy current
     extend $channel,$net $x
     pin $net metal3 $x $tracky($channel,$net)
+    set portxy($current,$net) [list $x $tracky($channel,$net)]
 }
 
 proc draw_tracks {} {
@@ -403,11 +405,7 @@ proc draw_ladder {} {
     drop below VSS -5.5 $tie2
 
     # ports
-    foreach net {VREF T920 T910 T905 T895 T890 T880 VDD} {
-        port_on_track above $net -14.0
-    }
-    port_on_track below PD -14.0
-    port_on_track below VSS -14.0
+    ports -15.0 {above VREF above T920 above T910 above T905 above T895 above T890 above T880 above VDD below PD below VSS}
     draw_tracks
 }
 
@@ -657,11 +655,98 @@ proc draw_strongarm {} {
     draw_tracks
 }
 
+# ---------------------------------------------------------------- window
+# The leaf cells sit in one band above the ladder, and each of their ports
+# rises on metal4, left of the cell's own wiring, to a metal5 bus above
+# the band. The buses end in the block's ports on the left.
+
+proc cellbox {name} {
+    global childbox current
+    if {![info exists childbox($name)]} {
+        load $name
+        select top cell
+        set childbox($name) [box values]
+        load $current
+    }
+    return $childbox($name)
+}
+
+proc put {inst name x y} {
+    lassign [cellbox $name] x1 y1
+    box [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x1}] [expr {$y + $y1}]
+    getcell $name
+    identify $inst
+    select clear
+}
+
+proc draw_window {} {
+    global portxy
+    set band {
+        {muxlo tap_mux {VDD VDD VSS VSS WIN1 WIN1 WIN0 WIN0 TAP10 T895 TAP20 T890 TAP40 T880 VTAP VLO}}
+        {prelo preamp {VDD VDD VSS VSS NBIAS NBIAS INP VLO INN VOUT OUTP PLOP OUTN PLON}}
+        {cmplo strongarm {VDD VDD VSS VSS CLK CMPCLK INP PLOP INN PLON Q BELOW}}
+        {bias bias {VDD VDD VSS VSS VREF VREF PD PD NBIAS NBIAS}}
+        {cmphi strongarm {VDD VDD VSS VSS CLK CMPCLK INP PHIP INN PHIN Q ABOVE}}
+        {prehi preamp {VDD VDD VSS VSS NBIAS NBIAS INP VOUT INN VHI OUTP PHIP OUTN PHIN}}
+        {muxhi tap_mux {VDD VDD VSS VSS WIN1 WIN1 WIN0 WIN0 TAP10 T905 TAP20 T910 TAP40 T920 VTAP VHI}}
+    }
+    set buses {VDD VSS VREF PD WIN1 WIN0 CMPCLK VOUT BELOW ABOVE NBIAS T880 T890 T895 T905 T910 T920 VLO VHI PLOP PLON PHIP PHIN}
+    new_cell window
+
+    # place the ladder and the band
+    put ladder ladder 0 0
+    set drops {}
+    foreach {port net} {VDD VDD VSS VSS VREF VREF PD PD T880 T880 T890 T890 T895 T895 T905 T905 T910 T910 T920 T920} {
+        lassign $portxy(ladder,$port) px py
+        lappend drops [list $net $px $py]
+    }
+    set bandy [expr {[lindex [cellbox ladder] 3] + 4.0}]
+    set x 5.0
+    set top $bandy
+    foreach entry $band {
+        lassign $entry inst name map
+        lassign [cellbox $name] x1 y1 x2 y2
+        set ox [expr {$x - $x1}]
+        set oy [expr {$bandy - $y1}]
+        put $inst $name $ox $oy
+        foreach {port net} $map {
+            lassign $portxy($name,$port) px py
+            lappend drops [list $net [expr {$ox + $px}] [expr {$oy + $py}]]
+        }
+        set x [expr {$ox + $x2 + 4.0}]
+        set top [expr {max($top, $oy + $y2)}]
+    }
+
+    # buses and the rises to them
+    set left -30.0
+    set i 0
+    foreach net $buses {
+        set busy($net) [expr {$top + 2.0 + $i*0.8}]
+        set span($net) [list $left $left]
+        incr i
+    }
+    foreach drop $drops {
+        lassign $drop net px py
+        via via3 $px $py 0.32 0.46
+        vwire metal4 $px $py $busy($net)
+        via via4 $px $busy($net) 0.32 0.46
+        lassign $span($net) a b
+        set span($net) [list [expr {min($a,$px)}] [expr {max($b,$px)}]]
+    }
+    foreach net $buses {
+        lassign $span($net) a b
+        hwire metal5 $busy($net) $a $b
+        if {$net in {VDD VSS VREF PD WIN1 WIN0 CMPCLK VOUT BELOW ABOVE}} {
+            pin $net metal5 $left $busy($net)
+        }
+    }
+}
+
 # ---------------------------------------------------------------- build
 
-foreach cell {ladder tap_mux bias preamp strongarm} {
+foreach cell {ladder tap_mux bias preamp strongarm window} {
     draw_$cell
     save $cell
-    gds write $cell
 }
+gds write window
 quit -noprompt
