@@ -10,9 +10,9 @@ BUILD := build
 
 LEAVES := ladder tap_mux bias preamp strongarm power_slice
 
-.PHONY: all netlists controller sim test unit-tests signoff clean
+.PHONY: all netlists controller layout rules sim test unit-tests signoff clean
 
-all: netlists controller
+all: netlists controller layout
 
 netlists: $(BUILD)/spice/window.spice $(BUILD)/spice/power_array.spice \
 	$(foreach leaf,$(LEAVES),$(BUILD)/lvs/$(leaf).spice)
@@ -66,6 +66,23 @@ $(BUILD)/lvs/%.spice: $(BUILD)/spice/%.spice
 	@mkdir -p $(dir $@)
 	grep -v -i '^Cw' $< > $@
 
+# drawn window block
+# Magic draws it from the kit's device generators, and the rppd bodies get
+# their EXTBlock layer afterwards.
+MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
+layout: $(BUILD)/layout/window.gds
+
+$(BUILD)/layout/window.gds: layout/window.tcl layout/extblock.py
+	@mkdir -p $(dir $@)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/window.tcl < /dev/null > $(BUILD)/layout/magic.log 2>&1 \
+	  || { tail -n 20 $(BUILD)/layout/magic.log; exit 1; }
+	@grep -q 'Error' $(BUILD)/layout/magic.log && { grep 'Error' $(BUILD)/layout/magic.log; exit 1; } || true
+	klayout -zz -rd gds=$@ -r layout/extblock.py
+
+# latch-up tie distance and wide-line spacing of the drawn window
+rules: $(BUILD)/layout/window.gds
+	$(PYTHON) layout/rules.py $< window
+
 # regulation bench at the typical corner
 sim: all
 	signoff sim signoff/picoregulator.toml regulation --corner tt
@@ -84,7 +101,7 @@ signoff: all
 	exit $$status
 
 # run the project's own tests first, so that a sign-off failure cannot hide them
-test: unit-tests signoff
+test: unit-tests rules signoff
 
 clean:
 	rm -rf $(BUILD)

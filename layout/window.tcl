@@ -690,7 +690,11 @@ proc draw_window {} {
         {prehi preamp {VDD VDD VSS VSS NBIAS NBIAS INP VOUT INN VHI OUTP PHIP OUTN PHIN}}
         {muxhi tap_mux {VDD VDD VSS VSS WIN1 WIN1 WIN0 WIN0 TAP10 T905 TAP20 T910 TAP40 T920 VTAP VHI}}
     }
-    set buses {VDD VSS VREF PD WIN1 WIN0 CMPCLK VOUT BELOW ABOVE NBIAS T880 T890 T895 T905 T910 T920 VLO VHI PLOP PLON PHIP PHIN}
+    # Quiet nets sit between the clock and the preamp outputs, and only the
+    # block's ports run to its left edge, to keep the coupling on the
+    # preamp outputs and the taps small.
+    set buses {CMPCLK BELOW ABOVE PD WIN1 WIN0 VDD NBIAS PLOP PLON VSS PHIP PHIN VREF VOUT VLO VHI T880 T890 T895 T905 T910 T920}
+    set outside {VDD VSS VREF PD WIN1 WIN0 CMPCLK VOUT BELOW ABOVE}
     new_cell window
 
     # place the ladder and the band
@@ -722,7 +726,7 @@ proc draw_window {} {
     set i 0
     foreach net $buses {
         set busy($net) [expr {$top + 2.0 + $i*0.8}]
-        set span($net) [list $left $left]
+        set span($net) [expr {$net in $outside ? [list $left $left] : [list 1e9 -1e9]}]
         incr i
     }
     foreach drop $drops {
@@ -736,7 +740,7 @@ proc draw_window {} {
     foreach net $buses {
         lassign $span($net) a b
         hwire metal5 $busy($net) $a $b
-        if {$net in {VDD VSS VREF PD WIN1 WIN0 CMPCLK VOUT BELOW ABOVE}} {
+        if {$net in $outside} {
             pin $net metal5 $left $busy($net)
         }
     }
