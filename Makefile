@@ -79,6 +79,10 @@ $(BUILD)/layout/window.gds: layout/window.tcl layout/extblock.py
 	@grep -q 'Error' $(BUILD)/layout/magic.log && { grep 'Error' $(BUILD)/layout/magic.log; exit 1; } || true
 	klayout -zz -rd gds=$@ -r layout/extblock.py
 
+# picture of the drawn window for its document (committed)
+doc/window_layout.png: $(BUILD)/layout/window.gds layout/render.py
+	klayout -zz -rd gds=$< -rd out=$@ -r layout/render.py
+
 # latch-up tie distance and wide-line spacing of the drawn window
 rules: $(BUILD)/layout/window.gds
 	$(PYTHON) layout/rules.py $< window

@@ -1,0 +1,73 @@
+# Window block layout
+
+![Window block layout](window_layout.png)
+
+The window block is drawn by `layout/window.tcl`, a Magic script that places the kit's own
+device generators (`sg13g2::sg13_lv_nmos`, `sg13_lv_pmos`, `rppd` and `cap_cmim`) and wires
+them. `make layout` runs it and writes `build/layout/window.gds`, which is not committed.
+Magic leaves the EXTBlock layer off rppd bodies, so `layout/extblock.py` adds it to the GDS
+over each PolyRes body, as wide as the kit's own rppd cell draws it.
+
+## Floorplan
+
+The ladder lies in one row of 204 rppd units along the bottom of the block, with the
+switch that PD opens and its driver at the left end. Above it, one band holds the leaf
+cells from left to right: the lower tap multiplexer with its hold capacitor, the lower
+preamp, the lower StrongARM, the bias, and the upper StrongARM, preamp and multiplexer.
+Above the band, metal5 buses carry every net between the cells, and the ten ports of the
+block are labelled on metal5 at the left end of their buses.
+
+| Cell | Contents |
+|---|---|
+| ladder | 200 units of 2 um by 3.6 um, two dummies at each end, PD switch and driver |
+| tap_mux | Window decode, three transmission gates, 25.8 um cap_cmim on VTAP |
+| bias | 485 um reference resistor in 20 segments, diode, PD switch and driver |
+| preamp | Input pair, tail, two 194 um loads in 8 segments each |
+| strongarm | Latch, input pair, SR latch |
+
+## Matching
+
+The 24 ladder units between VREF and the 0.880 V tap hold every tap, and they sit at the
+centre of the row with 88 units on each side. A linear gradient along the row then moves
+the centroid of the tapped section and of the whole string together, so the tap ratios do
+not change. The string returns from the right end to the left group on one metal3 track.
+Two dummy units at each end are tied to VSS and dropped by LVS as shorted devices.
+
+Each input pair, in the preamps and in the StrongARMs, is drawn as four equal fingers in
+the order A B B A, with a dummy finger at each end whose terminals are all on VSS. The
+fingers of one device lie symmetric about the centre of the row.
+
+## Wiring
+
+Inside a cell, devices stand in rows with their gate contacts at one height. Source and
+drain contacts rise on metal2 to horizontal metal3 tracks above the row, gates drop on
+metal2 to tracks below it, and a net that needs tracks in two channels is joined by a
+metal4 spine at the right of the cell. A cell's ports are the left ends of their tracks,
+each in its own column, so that their rises to the metal5 buses cannot meet. The script
+stops with an error where two metal2 stubs of different nets would come closer than the
+metal2 spacing allows.
+
+Every NMOS row has a substrate tie strip just below its gate contacts, and every PMOS row an
+NWell tie strip above it, both on VSS and VDD.
+
+## Checks
+
+| Check | Tool | Run by |
+|---|---|---|
+| DRC, kit deck | KLayout, through `signoff run signoff/window.toml` | CI |
+| LVS against `build/lvs/window.spice` | Magic and netgen, through signoff | CI |
+| Extraction, capacitance only | Magic, through signoff | CI |
+| LU.b and the wide-line spacing rules | `layout/rules.py`, `make rules` | CI |
+
+`layout/rules.py` measures two of the kit's rules on its own. For LU.b it finds the
+largest distance from any point of an N+ area outside an NWell to the nearest contacted P+
+area outside an NWell, to 0.01 um, and fails above 20 um. For the spacing beside wide lines
+it reports each edge pair below 0.22 um on Metal1 beside a part wider than 0.3 um, below
+0.24 um on Metal2 to Metal5 beside a part wider than 0.39 um, below 0.6 um where width and
+run pass 10 um, and below 5 um on TopMetal2 beside a part wider than 5 um, each over a
+parallel run longer than its threshold. Its tests in `tests/test_rules.py` draw small
+layouts with known answers.
+
+The window bench on the extracted netlist runs with ngspice's KLU solver, because the
+default solver spent most of its time factoring the matrix of the extracted capacitors
+(failure note Extracted window runs ten times slower than its schematic).
