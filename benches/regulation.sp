@@ -19,7 +19,7 @@ Rload VOUT 0 {0.9/iload}
 .csparam tstop = {iload < 0.5m ? 3u : 2u}
 
 .control
-save v(VOUT)
+save v(VOUT) v(xdut.regclk)
 tran 0.2n $&tstop
 let tend = time[length(time) - 1]
 let tmeasure = tstop - 1u
@@ -46,6 +46,32 @@ else
   echo "vout_error_mv = $&error"
   echo "ripple_mv = $&ripple"
   echo "vout_mean_mv = $&mean"
+end
+end
+* register clock rate: pulses of the step clock REGCLK, one for each cycle in
+* which the register is clocked, counted on their rising edges over the last
+* 1 us. REGCLK must swing to a logic high (a dead or undefined d_cosim
+* output stays at 0 or at vdd/2) and must show the TM load at the start.
+let clockhigh = -1
+let clockrises = -1
+let clockall = -1
+let clockhigh = vecmax(v(xdut.regclk))
+if clockhigh > 1.0
+  let npoints = length(time)
+  let clockon = v(xdut.regclk) gt clockhigh/2
+  let clockrise = clockon[1,npoints-1] gt clockon[0,npoints-2]
+  let clocktime = time[1,npoints-1]
+  let clockall = mean(clockrise)*length(clockrise)
+  let clockrises = mean(clockrise*(clocktime gt tmeasure)*(clocktime le tstop))*length(clockrise)
+end
+if tend < tstop - 1n
+  echo "error: the transient stopped at $&tend s"
+else
+if (clockhigh <= 1.0) | (clockall < 3) | (clockrises < 0)
+  echo "error: the register clock REGCLK is missing, stuck or never clocked"
+else
+  let clockrate = clockrises/(1e6*(tstop - tmeasure))
+  echo "clock_rate_per_us = $&clockrate"
 end
 end
 .endc

@@ -11,12 +11,14 @@ module controller (
     input  logic [6:0]  TCODE,
     output logic [63:0] CODE,
     output logic        BELOW_PIN,
-    output logic        ABOVE_PIN
+    output logic        ABOVE_PIN,
+    output logic        REGCLK
 );
 
     localparam logic [63:0] PresetCode = 64'hFF_FFFF;
     localparam logic [6:0] HoldLimit = 7'd96;
     localparam int Boost = 8;
+    localparam int Groups = 8;
 
     logic [1:0]  release_sync;
     logic        preset_done;
@@ -28,7 +30,6 @@ module controller (
     logic        sequence_enable;
     logic        sequence_clock;
     logic        register_enable;
-    logic        register_clock;
     logic [2:0]  step;
     logic [63:0] test_code;
     logic [63:0] up_code;
@@ -40,6 +41,17 @@ module controller (
     logic        last_down;
     logic        in_window;
     logic        take_back;
+    logic [2:0]  back;
+    logic        up_full;
+    logic        down_full;
+    logic        going_up;
+    logic        going_down;
+    logic [Groups-1:0] up_moves;
+    logic [Groups-1:0] down_moves;
+    logic [Groups-1:0] group_enable;
+    logic [Groups-1:0] group_clock;
+    logic [63:0] back_up_code;
+    logic [63:0] back_down_code;
 
     // decision pins
     assign BELOW_PIN = TM & BELOW;
@@ -80,7 +92,10 @@ module controller (
         end
     end
 
-    // register clock gate
+    // register clock gates
+    // REGCLK is the clock of the step flops. It opens in every cycle in
+    // which the register acts, and the benches count its pulses as the
+    // register clock rate.
     assign running = preset_done & ~TM;
     assign in_window = ~BELOW & ~ABOVE;
     assign loop_step = preset_done & ~holding & (BELOW ^ ABOVE);
@@ -88,7 +103,7 @@ module controller (
     assign register_enable = TM | wake_load | loop_step | take_back;
 
     sg13g2_lgcp_1 register_gate (
-        .GCLK(register_clock),
+        .GCLK(REGCLK),
         .CLK (CLK),
         .GATE(register_enable)
     );
@@ -99,38 +114,81 @@ module controller (
             test_code[unit] = TCODE > 7'(unit);
     end
 
-    // shift by GAIN + 1 units
+    // shift by GAIN + 1 units, take back GAIN units
     // Inverting around the left shift fills the bottom with ones.
     assign step = {1'b0, GAIN} + 3'd1;
+    assign back = {1'b0, GAIN};
     assign up_code = ~(~count << step);
     assign down_code = count >> step;
+    assign back_up_code = ~(~count << back);
+    assign back_down_code = count >> back;
+
+    // A step is whole when the register does not saturate on it: the code
+    // is then at most 64 - step before an up step, at least step before a
+    // down step. Only a whole step is taken back.
+    assign up_full = ~count[7'd64 - 7'(step)];
+    assign down_full = count[step - 3'd1];
 
     // select next code
-    // Re-entry into the window undoes the last step, which damps the loop
-    // (the register alone and the 1 nF make a double integrator).
+    // Re-entry into the window takes back all of the last step but one
+    // unit, so each excursion leaves a net step of one unit. The loop then
+    // walks one unit per excursion to a code whose level lies inside the
+    // window and rests there (the register alone and the 1 nF make a
+    // double integrator, so a whole step must not stand).
     always_comb begin
         if (TM)
             next_code = test_code;
         else if (wake_load)
             next_code = PresetCode;
         else if (take_back)
-            next_code = last_up ? down_code : up_code;
+            next_code = last_up ? back_down_code : back_up_code;
         else if (BELOW)
             next_code = up_code;
         else
             next_code = down_code;
     end
 
-    // thermometer register and its last step
-    always_ff @(posedge register_clock or posedge PD) begin
+    // clock the register in groups of eight units
+    // A step of at most 4 units changes a group only where the thermometer
+    // boundary lies within 4 units of it, so each group gate opens only
+    // there (at most two groups for a step).
+    assign going_up = (loop_step & BELOW) | (take_back & last_down);
+    assign going_down = (loop_step & ABOVE) | (take_back & last_up);
+    for (genvar group = 0; group < Groups; group++) begin : register_group
+        if (group == 0)
+            assign up_moves[group] = ~count[7];
+        else
+            assign up_moves[group] = ~count[8 * group + 7] & count[8 * group - 4];
+        if (group == Groups - 1)
+            assign down_moves[group] = count[8 * group];
+        else
+            assign down_moves[group] = count[8 * group] & ~count[8 * group + 11];
+        assign group_enable[group] = TM | wake_load | (going_up & up_moves[group])
+                                     | (going_down & down_moves[group]);
+
+        sg13g2_lgcp_1 group_gate (
+            .GCLK(group_clock[group]),
+            .CLK (CLK),
+            .GATE(group_enable[group])
+        );
+
+        always_ff @(posedge group_clock[group] or posedge PD) begin
+            if (PD)
+                count[8 * group +: 8] <= '0;
+            else
+                count[8 * group +: 8] <= next_code[8 * group +: 8];
+        end
+    end
+
+    // last step, for the take-back
+    // A step of one unit (gain 1) leaves nothing to take back.
+    always_ff @(posedge REGCLK or posedge PD) begin
         if (PD) begin
-            count     <= '0;
             last_up   <= 1'b0;
             last_down <= 1'b0;
         end else begin
-            count     <= next_code;
-            last_up   <= running & ~take_back & loop_step & BELOW;
-            last_down <= running & ~take_back & loop_step & ABOVE;
+            last_up   <= running & ~take_back & loop_step & BELOW & up_full & (GAIN != 2'd0);
+            last_down <= running & ~take_back & loop_step & ABOVE & down_full & (GAIN != 2'd0);
         end
     end
 

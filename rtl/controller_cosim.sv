@@ -7,7 +7,7 @@
 // a port wider than 32 bits, so CODE leaves in two halves.
 module controller_cosim (
     input  logic [0:13] inputs,
-    output logic [0:1]  pins,
+    output logic [0:2]  pins,
     output logic [0:31] code_low,
     output logic [0:31] code_high
 );
@@ -24,7 +24,8 @@ module controller_cosim (
         .TCODE    (inputs[7:13]),
         .CODE     (code),
         .BELOW_PIN(pins[0]),
-        .ABOVE_PIN(pins[1])
+        .ABOVE_PIN(pins[1]),
+        .REGCLK   (pins[2])
     );
 
     // list CODE from unit 0 up

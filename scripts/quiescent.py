@@ -28,6 +28,7 @@ REPLAY_PERIODS = 2
 REPLAY_HELD_CYCLES = 10
 REPLAY_LEAD = 2 * CLOCK_PERIOD
 REPLAY_TM = 30e-9
+REPLAY_MARGIN = 3
 
 
 class MeasureError(Exception):
@@ -83,6 +84,34 @@ def average(time, value, start, stop):
     return numpy.trapezoid(samples, grid) / (stop - start)
 
 
+def rising_edges(time, value, threshold):
+    """Instants of the samples where a waveform first lies above threshold."""
+    on = value > threshold
+    return time[1:][on[1:] & ~on[:-1]]
+
+
+def clock_rate(time, value, vdd, start, stop, tm_end):
+    """Register clock rate in pulses per microsecond over (start, stop].
+
+    value is the step clock REGCLK, which pulses once in each cycle in which
+    the register is clocked. It must swing from below a quarter to above
+    three quarters of vdd, and must pulse at least three times before tm_end,
+    while TM loads the register every cycle; a dead or undefined d_cosim
+    output does neither.
+    """
+    if not stop > start:
+        raise MeasureError(f"empty interval {start} to {stop}")
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError(f"interval {start} to {stop} outside the record {time[0]} to {time[-1]}")
+    if numpy.max(value) < 0.75 * vdd or numpy.min(value) > 0.25 * vdd:
+        raise MeasureError("the register clock never swings between the rails")
+    edges = rising_edges(time, value, vdd / 2)
+    if numpy.count_nonzero(edges <= tm_end) < 3:
+        raise MeasureError("the register clock does not pulse while TM loads the register")
+    count = numpy.count_nonzero((edges > start) & (edges <= stop))
+    return count / ((stop - start) * 1e6)
+
+
 def sample(time, value, instants):
     return numpy.interp(instants, time, value)
 
@@ -124,6 +153,71 @@ def replay_window(starts, interval, periods):
     inside = [instant for instant in starts if start <= instant <= stop]
     count = min(periods, whole)
     return inside[0], inside[count]
+
+
+def active_cycles(time, signals, threshold, start, count):
+    """Whether any signal rises above threshold in each clock cycle from start.
+
+    Cycle j runs from start + j periods to the next register edge. The
+    signals are the decisions and the step clock: a cycle without any of them
+    changes nothing in the controller but its clock gates' latches.
+    """
+    active = []
+    for cycle in range(count):
+        begin = start + cycle * CLOCK_PERIOD
+        end = begin + CLOCK_PERIOD
+        inside = (time >= begin) & (time < end)
+        level = max(max(numpy.interp(begin, time, value),
+                        numpy.max(value[inside]) if numpy.any(inside) else -numpy.inf)
+                    for value in signals)
+        active.append(bool(level > threshold))
+    return active
+
+
+def compress_cycles(active, margin):
+    """Cycles to replay, and the idle cycles among them that stand for the rest.
+
+    Every cycle within margin cycles of an active one is replayed; the idle
+    cycles in between are left out. Replayed cycles at least two cycles from
+    any active one are the idle reference, whose mean charge each left-out
+    cycle is given. With no active cycle at all, every cycle is replayed.
+    """
+    count = len(active)
+    if not any(active):
+        return list(range(count)), list(range(count))
+    marks = [index for index, flag in enumerate(active) if flag]
+    distance = [min(abs(index - mark) for mark in marks) for index in range(count)]
+    kept = [index for index in range(count) if distance[index] <= margin]
+    reference = [index for index in kept if distance[index] >= 2]
+    if len(kept) < count and not reference:
+        raise MeasureError("idle cycles are left out, but none is replayed to stand for them")
+    return kept, reference
+
+
+def compressed_segments(start, kept, shift):
+    """Loop spans of the replayed cycles and the offset that moves each into the replay.
+
+    Left-out cycles are closed up, so the replay runs whole clock periods
+    and keeps the clock phase.
+    """
+    return [(start + index * CLOCK_PERIOD, start + (index + 1) * CLOCK_PERIOD,
+             shift + (index - position) * CLOCK_PERIOD)
+            for position, index in enumerate(kept)]
+
+
+def compressed_average(time, current, begins, reference, count):
+    """Mean current over count cycles, of which the replayed ones begin at begins.
+
+    Each replayed cycle gives its own charge, and each left-out cycle the mean
+    charge of the idle reference cycles (positions in begins).
+    """
+    charges = [average(time, current, begin, begin + CLOCK_PERIOD) * CLOCK_PERIOD
+               for begin in begins]
+    left_out = count - len(begins)
+    if left_out < 0:
+        raise MeasureError(f"{len(begins)} replayed cycles out of {count}")
+    idle = numpy.mean([charges[position] for position in reference]) if left_out else 0.0
+    return (sum(charges) + left_out * idle) / (count * CLOCK_PERIOD)
 
 
 def register_code(code_on, below, above):
@@ -198,9 +292,9 @@ Rload VOUT 0 {{0.9/{iload}}}
 .control
 set wr_singlescale
 set wr_vecnames
-save v(CLK) v(xdut.DBELOW) v(xdut.DABOVE) v(VOUT) i(Vsupply) i(Vreference) i(Vsense) {codes}
+save v(CLK) v(xdut.DBELOW) v(xdut.DABOVE) v(xdut.REGCLK) v(VOUT) i(Vsupply) i(Vreference) i(Vsense) {codes}
 tran 0.2n {STOP}
-wrdata {data} v(CLK) v(xdut.DBELOW) v(xdut.DABOVE) v(VOUT) i(Vsupply) i(Vreference) i(Vsense) {codes}
+wrdata {data} v(CLK) v(xdut.DBELOW) v(xdut.DABOVE) v(xdut.REGCLK) v(VOUT) i(Vsupply) i(Vreference) i(Vsense) {codes}
 .endc
 .end
 """
@@ -232,11 +326,12 @@ Vgain1 GAIN1 0 {{vdd}}
 Vgain0 GAIN0 0 {{vdd}}
 {tcode_sources}
 Xcontroller VDDC 0 CORECLK PD BELOW ABOVE GAIN1 GAIN0 TM
-+ TCODE6 TCODE5 TCODE4 TCODE3 TCODE2 TCODE1 TCODE0 BELOW_PIN ABOVE_PIN
++ TCODE6 TCODE5 TCODE4 TCODE3 TCODE2 TCODE1 TCODE0 BELOW_PIN ABOVE_PIN REGCLK
 + {codes} controller
 Cbelowpin BELOW_PIN 0 100f
 Cabovepin ABOVE_PIN 0 100f
-Xarray VDDO 0 VOUT
+Vpdb PDB 0 PWL(0 0 1n 0 1.2n {{vdd}})
+Xarray VDDO 0 VOUT PDB
 + {codes} power_array
 Vout VOUT 0 {vout:.6g}
 .control
@@ -280,7 +375,7 @@ def main():
         with open(loop_path, "w") as handle:
             handle.write(loop_deck(root, header, netlist, stdcells, iload, loop_data))
         run_ngspice(loop_path, os.path.join(folder, "loop.log"))
-        names = (["time", "v(clk)", "v(xdut.dbelow)", "v(xdut.dabove)", "v(vout)",
+        names = (["time", "v(clk)", "v(xdut.dbelow)", "v(xdut.dabove)", "v(xdut.regclk)", "v(vout)",
                   "i(vsupply)", "i(vreference)", "i(vsense)"] + code_nodes())
         loop = read_table(loop_data, names)
         time = loop["time"]
@@ -300,6 +395,7 @@ def main():
         reference = average(time, loop["i(vreference)"], start, stop)
         pin = average(time, loop["i(vsense)"], start, stop)
         vout = average(time, loop["v(vout)"], start, stop)
+        rate = clock_rate(time, loop["v(xdut.regclk)"], vdd, start, stop, TM_RELEASE)
 
         # pick the replayed span and its starting code
         replay_start, replay_stop = replay_window(starts, interval, REPLAY_PERIODS)
@@ -315,22 +411,37 @@ def main():
         print(f"quiescent: replaying {replay_start * 1e9:.1f} ns to {replay_stop * 1e9:.1f} ns "
               f"from register code {code}, {shift * 1e9:.0f} ns earlier", flush=True)
 
+        # leave out the idle cycles of the long drifts
+        count = int(round((replay_stop - replay_start) / CLOCK_PERIOD))
+        active = active_cycles(time, [loop["v(xdut.dbelow)"], loop["v(xdut.dabove)"],
+                                      loop["v(xdut.regclk)"]], vdd / 2, replay_start, count)
+        kept, reference = compress_cycles(active, REPLAY_MARGIN)
+        segments = [(replay_from, replay_start, shift)] + compressed_segments(replay_start, kept, shift)
+        print(f"quiescent: replaying {len(kept)} of {count} cycles, {sum(active)} active, "
+              f"{len(reference)} idle reference cycles", flush=True)
+
         # replay the decisions into the controller on transistors
         print("quiescent: replay with the synthesized controller on transistors", flush=True)
         replay_data = os.path.join(folder, "replay.txt")
         replay_path = os.path.join(folder, "replay.sp")
-        span = (time >= replay_from) & (time <= replay_stop)
         def shifted(node):
-            points = pwl_from_samples(time[span] - shift, loop[node][span], 1e-9)
+            times, values = [], []
+            for begin, end, offset in segments:
+                inside = (time > begin) & (time < end)
+                times += [begin - offset] + list(time[inside] - offset)
+                values += [numpy.interp(begin, time, loop[node])] + list(loop[node][inside])
+            points = pwl_from_samples(numpy.array(times), numpy.array(values), 1e-9)
             return [(0.0, 0.0), (points[0][0] - 1e-12, 0.0)] + points
+        replay_end = segments[-1][1] - segments[-1][2]
         with open(replay_path, "w") as handle:
             handle.write(replay_deck(root, header, netlist, stdcells, shifted("v(xdut.dbelow)"),
                                      shifted("v(xdut.dabove)"), vout, code,
-                                     replay_stop - shift + 1e-9, replay_data))
+                                     replay_end + 1e-9, replay_data))
         run_ngspice(replay_path, os.path.join(folder, "replay.log"))
         replay = read_table(replay_data, ["time", "i(vcontroller)"])
-        controller = average(replay["time"], replay["i(vcontroller)"], replay_start - shift,
-                             replay_stop - shift)
+        begins = [begin - offset for begin, _, offset in segments[1:]]
+        controller = compressed_average(replay["time"], replay["i(vcontroller)"], begins,
+                                        [kept.index(index) for index in reference], count)
     except MeasureError as error:
         print(f"error: {error}")
         return 1
@@ -339,8 +450,11 @@ def main():
     print(f"iq_ua = {total * 1e6:.4g}")
     print(f"iq_analog_ua = {(total + controller) * 1e6:.4g}")
     print(f"iq_controller_ua = {-controller * 1e6:.4g}")
+    print(f"vout_mean_mv = {vout * 1e3:.4g}")
+    print(f"clock_rate_per_us = {rate:.4g}")
     print(f"drift_periods = {periods}")
     print(f"replay_ns = {(replay_stop - replay_start) * 1e9:.4g}")
+    print(f"replayed_cycles = {len(kept)}")
     return 0
 
 

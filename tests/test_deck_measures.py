@@ -61,6 +61,21 @@ class Regulation(unittest.TestCase):
         figures, _ = run("regulation", "regulation_high", stop="3u")
         self.assertLess(figures["vout_error_mv"], 0.1)
 
+    def test_register_clock_rate_counts_rising_edges(self):
+        # 25 rising edges and 26 falling edges in the last 1 us
+        figures, errors = run("regulation", "regulation_clocked")
+        self.assertAlmostEqual(figures["clock_rate_per_us"], 25.0, delta=0.01)
+        self.assertEqual(errors, [])
+
+    def test_register_at_rest_has_no_clock(self):
+        figures, _ = run("regulation", "regulation_clock_tm_only")
+        self.assertAlmostEqual(figures["clock_rate_per_us"], 0.0, delta=0.01)
+
+    def test_undefined_register_clock_gives_no_rate(self):
+        figures, errors = run("regulation", "regulation_clock_undefined")
+        self.assertNotIn("clock_rate_per_us", figures)
+        self.assertTrue(any("REGCLK" in error for error in errors))
+
 
 class LoadStep(unittest.TestCase):
     def test_dip_below_the_pre_step_level(self):
@@ -116,7 +131,8 @@ class PowerDown(unittest.TestCase):
 class MissingInput(unittest.TestCase):
     def test_no_figure_without_the_measured_node(self):
         # the case has neither VOUT nor the supply sources
-        for bench, figure in [("regulation", "vout_error_mv"), ("load_step", "undershoot_mv"),
+        for bench, figure in [("regulation", "vout_error_mv"), ("regulation", "clock_rate_per_us"),
+                              ("load_step", "undershoot_mv"),
                               ("wakeup", "settle_ns"), ("power_down", "ipd_ua")]:
             with self.subTest(bench=bench):
                 figures, _ = run(bench, "regulation_no_vout")

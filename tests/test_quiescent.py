@@ -62,6 +62,103 @@ class DriftPeriods(unittest.TestCase):
         self.assertEqual(quiescent.averaging_interval([0.5], 1.5, 4.0), (1.5, 4.0, 0))
 
 
+class ClockRate(unittest.TestCase):
+    # step clock: 5 TM pulses from 5 ns, one pulse across the start of the
+    # interval at 1 us, then 25 pulses every 40 ns from 1010 ns
+    @staticmethod
+    def clock(high=1.2, tm_pulses=5):
+        rises = [5e-9 + 10e-9 * k for k in range(tm_pulses)] + [0.998e-6]
+        rises += [1.010e-6 + 40e-9 * k for k in range(25)]
+        time, value = [0.0], [0.0]
+        for rise in rises:
+            time += [rise, rise + 50e-12, rise + 4e-9, rise + 4.05e-9]
+            value += [0.0, high, high, 0.0]
+        time += [2.1e-6]
+        value += [0.0]
+        return numpy.array(time), numpy.array(value)
+
+    def test_rising_edges_in_the_interval(self):
+        time, value = self.clock()
+        rate = quiescent.clock_rate(time, value, 1.2, 1e-6, 2e-6, 50e-9)
+        self.assertAlmostEqual(rate, 25.0)
+
+    def test_rate_is_per_microsecond(self):
+        time, value = self.clock()
+        rate = quiescent.clock_rate(time, value, 1.2, 1e-6, 1.5e-6, 50e-9)
+        # rises at 1010 to 1490 ns: 13 in 0.5 us
+        self.assertAlmostEqual(rate, 26.0)
+
+    def test_stuck_at_half_rail_fails(self):
+        time = numpy.array([0.0, 2.1e-6])
+        with self.assertRaises(quiescent.MeasureError):
+            quiescent.clock_rate(time, numpy.array([0.6, 0.6]), 1.2, 1e-6, 2e-6, 50e-9)
+
+    def test_low_swing_fails(self):
+        time, value = self.clock(high=0.6)
+        with self.assertRaises(quiescent.MeasureError):
+            quiescent.clock_rate(time, value, 1.2, 1e-6, 2e-6, 50e-9)
+
+    def test_no_tm_pulses_fails(self):
+        time, value = self.clock(tm_pulses=0)
+        with self.assertRaises(quiescent.MeasureError):
+            quiescent.clock_rate(time, value, 1.2, 1e-6, 2e-6, 50e-9)
+
+    def test_interval_outside_record_fails(self):
+        time, value = self.clock()
+        with self.assertRaises(quiescent.MeasureError):
+            quiescent.clock_rate(time, value, 1.2, 1e-6, 3e-6, 50e-9)
+
+
+class Compression(unittest.TestCase):
+    def test_idle_cycles_far_from_activity_are_left_out(self):
+        active = [False] * 20
+        active[5] = True
+        kept, reference = quiescent.compress_cycles(active, 3)
+        self.assertEqual(kept, [2, 3, 4, 5, 6, 7, 8])
+        self.assertEqual(reference, [2, 3, 7, 8])
+
+    def test_held_code_replays_every_cycle(self):
+        kept, reference = quiescent.compress_cycles([False] * 10, 3)
+        self.assertEqual(kept, list(range(10)))
+        self.assertEqual(reference, list(range(10)))
+
+    def test_no_idle_reference_fails(self):
+        active = [True, False, False, False, False, True] + [False] * 6
+        with self.assertRaises(quiescent.MeasureError):
+            quiescent.compress_cycles(active, 1)
+
+    def test_activity_is_seen_anywhere_in_a_cycle(self):
+        # a decision from 27 to 29 ns lies in the cycle from 20 to 30 ns only
+        time = numpy.array([0.0, 27e-9, 27.01e-9, 29e-9, 29.01e-9, 60e-9])
+        value = numpy.array([0.0, 0.0, 1.2, 1.2, 0.0, 0.0])
+        active = quiescent.active_cycles(time, [value], 0.6, 0.0, 5)
+        self.assertEqual(active, [False, False, True, False, False])
+
+    def test_segments_close_up_left_out_cycles(self):
+        segments = quiescent.compressed_segments(100e-9, [0, 1, 5], 50e-9)
+        offsets = [offset for _, _, offset in segments]
+        self.assertAlmostEqual(offsets[0], 50e-9)
+        self.assertAlmostEqual(offsets[2], 50e-9 + 3 * quiescent.CLOCK_PERIOD)
+        # the third replayed cycle follows the second one directly
+        self.assertAlmostEqual(segments[2][0] - offsets[2], segments[1][1] - offsets[1])
+
+    def test_left_out_cycles_take_the_idle_charge(self):
+        # three replayed cycles: 10 uA, 10 uA, 70 uA; 7 cycles left out at the
+        # 10 uA of the idle reference: mean (10*9 + 70)/10 = 16 uA
+        period = quiescent.CLOCK_PERIOD
+        time = numpy.array([0.0, 20e-9, 20e-9 + 1e-15, 31e-9])
+        current = numpy.array([10e-6, 10e-6, 70e-6, 70e-6])
+        mean = quiescent.compressed_average(time, current, [0.0, period, 2 * period], [0, 1], 10)
+        self.assertAlmostEqual(mean * 1e6, 16.0, places=3)
+
+    def test_all_replayed_is_the_plain_average(self):
+        period = quiescent.CLOCK_PERIOD
+        time = numpy.array([0.0, 31e-9])
+        current = numpy.array([0.0, 31e-6])
+        mean = quiescent.compressed_average(time, current, [0.0, period, 2 * period], [], 3)
+        self.assertAlmostEqual(mean * 1e6, 15.0, places=3)
+
+
 class Current(unittest.TestCase):
     def test_signs_of_the_sources(self):
         # 1.08 mA from the supply, 12 uA from the reference, 1 mA out of VOUT, 20 uA into the controller
