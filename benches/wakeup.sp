@@ -13,12 +13,17 @@ picoregulator wake-up bench
 * resistive load
 Rload VOUT 0 {0.9/iload}
 
+* The row allows 1 us from the PD release, and the run goes on 450 ns past that
+* to show VOUT staying in the band. A run still outside the band at its end
+* prints about 1450 ns, so it misses the row.
+.csparam tstop = 1.5u
+
 .control
 save v(VOUT)
-tran 0.2n 3u
+tran 0.2n $&tstop
 * last sample outside 0.9 V +/- 35 mV, counted from the middle of the PD edge
 let tend = time[length(time) - 1]
-if tend < 2.999u
+if tend < tstop - 1n
   echo "error: the transient stopped at $&tend s"
 else
 let outside = abs(v(VOUT) - 0.9) gt 0.035

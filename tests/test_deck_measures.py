@@ -89,18 +89,23 @@ class LoadStep(unittest.TestCase):
 
 class Wakeup(unittest.TestCase):
     def test_last_exit_counts(self):
-        figures, _ = run("wakeup", "wakeup_late_exit")
+        figures, _ = run("wakeup", "wakeup_late_exit", stop="1.5u")
         # VOUT leaves the band at 707 ns and returns at 713 ns, PD falls at 50.1 ns
         self.assertAlmostEqual(figures["settle_ns"], 662.9, delta=2.0)
 
     def test_early_overshoot_counts_when_last(self):
-        figures, _ = run("wakeup", "wakeup_early_exit")
+        figures, _ = run("wakeup", "wakeup_early_exit", stop="1.5u")
         # VOUT returns inside the band at 541.7 ns
         self.assertAlmostEqual(figures["settle_ns"], 491.6, delta=2.0)
 
     def test_never_inside_runs_to_the_end(self):
-        figures, _ = run("wakeup", "wakeup_never")
-        self.assertGreater(figures["settle_ns"], 2900)
+        figures, _ = run("wakeup", "wakeup_never", stop="1.5u")
+        self.assertGreater(figures["settle_ns"], 1440)
+
+    def test_exit_near_the_end_misses(self):
+        figures, _ = run("wakeup", "wakeup_exit_near_end", stop="1.5u")
+        # VOUT returns inside the band at 1413 ns
+        self.assertAlmostEqual(figures["settle_ns"], 1362.9, delta=2.0)
 
 
 class PowerDown(unittest.TestCase):
