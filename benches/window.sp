@@ -10,11 +10,15 @@ window edge bench
 * edges and ramp
 .param edge_lo = {0.9*vref - window_mv/2000}
 .param edge_hi = {0.9*vref + window_mv/2000}
-.param ramp_start = {edge_lo - 0.015}
-.param ramp_stop = {edge_hi + 0.015}
-.param t_settle = 200n
-.param t_ramp = {(ramp_stop - ramp_start)/0.05e6}
-.param t_stop = {t_settle + t_ramp + 40n}
+.param ramp_low = {edge_lo - 0.011}
+.param ramp_high = {edge_hi + 0.011}
+.param settle = 200n
+.param ramp_time = {(ramp_high - ramp_low)/0.05e6}
+.param top = {settle + ramp_time}
+.param finish = {top + ramp_time + 40n}
+.csparam t_settle = {settle}
+.csparam t_top = {top}
+.csparam t_stop = {finish}
 
 * window select (10 mV -> 0, 20 mV -> 1, 40 mV -> 2)
 .param win1_level = {window_mv > 30 ? vdd : 0}
@@ -38,8 +42,10 @@ Vwin0 win0_src 0 PWL(0 0 1n 0 1.2n {win0_level})
 Rwin0 win0_src win0 1k
 Xn cmpclk clk pd vdd_logic 0 sg13g2_nor2_1
 
-* VOUT ramp at 0.5 mV per cycle
-Vout vout_src 0 PWL(0 {ramp_start} {t_settle} {ramp_start} {t_settle + t_ramp} {ramp_stop})
+* VOUT up through both edges and back down, 0.5 mV per cycle
+* The ramp spans each edge by 11 mV, so an edge that misses by more is not found.
+Vout vout_src 0 PWL(0 {ramp_low} {settle} {ramp_low} {top} {ramp_high} {top + ramp_time} {ramp_low}
++ {finish} {ramp_low})
 Rout vout_src vout 1
 Cout vout 0 1n
 
@@ -52,74 +58,188 @@ Xdut vdd 0 vref vout cmpclk pd win1 win0 below above window
 Xbufbelow below_load below vdd_logic 0 sg13g2_buf_1
 Xbufabove above_load above vdd_logic 0 sg13g2_buf_1
 
-.save v(below) v(above) v(cmpclk) v(vout) v(vdd_src) v(nom_lo) v(nom_hi) i(vsup) i(vref)
-.tran 0.2n {t_stop}
-
 .control
-run
-echo "window: transient done, measuring edges"
+save v(below) v(above) v(cmpclk) v(vout) v(vdd_src) v(nom_lo) v(nom_hi) i(vsup) i(vref)
+tran 0.2n $&t_stop
+echo "window: transient done, measuring four crossings"
+let t_end = time[length(time) - 1]
+let t_begin = t_settle - 10n
+let found = 1
+if t_end < t_stop - 1n
+  echo "error: the transient stopped at $&t_end s"
+  let found = 0
+end
+
+* read the supply and the nominal edges, each with a value that marks a failed read
+let half = -1
+let nominal_lo = -1
+let nominal_hi = -1
 let half = v(vdd_src)[0]/2
 let nominal_lo = v(nom_lo)[0]
 let nominal_hi = v(nom_hi)[0]
-let t_begin = 190n
-let t_end = length(time) - 1
-let t_end = time[t_end]
-let found = 1
-
-* check the decisions at both ends of the ramp
-meas tran below_start find v(below) at=190n
-meas tran above_start find v(above) at=190n
-meas tran below_end find v(below) at=$&t_end
-meas tran above_end find v(above) at=$&t_end
-if below_start < half
-  echo "window: BELOW is low below the lower edge"
-  let found = 0
-end
-if above_start > half
-  echo "window: ABOVE is high below the lower edge"
-  let found = 0
-end
-if below_end > half
-  echo "window: BELOW never cleared"
-  let found = 0
-end
-if above_end < half
-  echo "window: ABOVE never set"
+if (half <= 0) | (nominal_lo <= 0) | (nominal_hi <= nominal_lo)
+  echo "error: the supply or a nominal edge was not found"
   let found = 0
 end
 
-* find each flip and the comparator edge that made it
+* check the decisions before the ramp, at its top and at its end
 if found > 0
-  meas tran t_below when v(below)=$&half fall=1 td=$&t_begin
-  meas tran t_above when v(above)=$&half rise=1 td=$&t_begin
-  meas tran t_clk_lo when v(cmpclk)=$&half rise=last to=$&t_below
-  meas tran t_clk_hi when v(cmpclk)=$&half rise=last to=$&t_above
-  meas tran v_lo find v(vout) at=$&t_clk_lo
-  meas tran v_hi find v(vout) at=$&t_clk_hi
-  let edge_low_mv = (v_lo - nominal_lo)*1000
-  let edge_high_mv = (v_hi - nominal_hi)*1000
-  let edge_error_mv = abs(edge_low_mv)
-  if abs(edge_high_mv) > edge_error_mv
-    let edge_error_mv = abs(edge_high_mv)
+  let below_start = -1
+  let above_start = -1
+  let below_top = -1
+  let above_top = -1
+  let below_end = -1
+  let above_end = -1
+  meas tran below_start find v(below) at=$&t_begin
+  meas tran above_start find v(above) at=$&t_begin
+  meas tran below_top find v(below) at=$&t_top
+  meas tran above_top find v(above) at=$&t_top
+  meas tran below_end find v(below) at=$&t_end
+  meas tran above_end find v(above) at=$&t_end
+  if (below_start < half) | (below_end < half)
+    echo "error: BELOW is low with VOUT under the lower edge"
+    let found = 0
   end
-  let decision_lo_ns = (t_below - t_clk_lo)*1e9
-  let decision_hi_ns = (t_above - t_clk_hi)*1e9
-  let decision_ns = decision_lo_ns
-  if decision_hi_ns > decision_ns
-    let decision_ns = decision_hi_ns
+  if (above_start > half) | (above_end > half) | (above_start < -0.5) | (above_end < -0.5)
+    echo "error: ABOVE is not low with VOUT under the lower edge"
+    let found = 0
   end
+  if (below_top > half) | (below_top < -0.5)
+    echo "error: BELOW did not clear on the way up"
+    let found = 0
+  end
+  if above_top < half
+    echo "error: ABOVE was not set on the way up"
+    let found = 0
+  end
+end
+
+* find each flip, up and then down
+if found > 0
+  let t_low_up = -1
+  let t_high_up = -1
+  let t_high_down = -1
+  let t_low_down = -1
+  meas tran t_low_up when v(below)=$&half fall=1 td=$&t_begin
+  meas tran t_high_up when v(above)=$&half rise=1 td=$&t_begin
+  meas tran t_high_down when v(above)=$&half fall=1 td=$&t_top
+  meas tran t_low_down when v(below)=$&half rise=1 td=$&t_top
+  if (t_low_up < t_begin) | (t_low_up > t_top) | (t_high_up < t_begin) | (t_high_up > t_top)
+    echo "error: an edge was not found on the way up"
+    let found = 0
+  end
+  if (t_high_down < t_top) | (t_low_down < t_top)
+    echo "error: an edge was not found on the way down"
+    let found = 0
+  end
+end
+
+* the comparator clock edge that made each flip, and VOUT there
+if found > 0
+  let clock_low_up = -1
+  let clock_high_up = -1
+  let clock_high_down = -1
+  let clock_low_down = -1
+  meas tran clock_low_up when v(cmpclk)=$&half rise=last to=$&t_low_up
+  meas tran clock_high_up when v(cmpclk)=$&half rise=last to=$&t_high_up
+  meas tran clock_high_down when v(cmpclk)=$&half rise=last to=$&t_high_down
+  meas tran clock_low_down when v(cmpclk)=$&half rise=last to=$&t_low_down
+  let delay_low_up = t_low_up - clock_low_up
+  let delay_high_up = t_high_up - clock_high_up
+  let delay_high_down = t_high_down - clock_high_down
+  let delay_low_down = t_low_down - clock_low_down
+  let decision = delay_low_up
+  if delay_high_up > decision
+    let decision = delay_high_up
+  end
+  if delay_high_down > decision
+    let decision = delay_high_down
+  end
+  if delay_low_down > decision
+    let decision = delay_low_down
+  end
+  let first = delay_low_up
+  if delay_high_up < first
+    let first = delay_high_up
+  end
+  if delay_high_down < first
+    let first = delay_high_down
+  end
+  if delay_low_down < first
+    let first = delay_low_down
+  end
+  if (first <= 0) | (decision > 5n) | (clock_low_up < 0) | (clock_high_up < 0) | (clock_high_down < 0) | (clock_low_down < 0)
+    echo "error: a flip did not follow a comparator clock edge within 5 ns"
+    let found = 0
+  end
+end
+
+* VOUT at those clock edges against the nominal edges
+if found > 0
+  let v_low_up = -1
+  let v_high_up = -1
+  let v_high_down = -1
+  let v_low_down = -1
+  meas tran v_low_up find v(vout) at=$&clock_low_up
+  meas tran v_high_up find v(vout) at=$&clock_high_up
+  meas tran v_high_down find v(vout) at=$&clock_high_down
+  meas tran v_low_down find v(vout) at=$&clock_low_down
+  if (v_low_up <= 0) | (v_high_up <= 0) | (v_high_down <= 0) | (v_low_down <= 0)
+    echo "error: VOUT was not found at a comparator clock edge"
+    let found = 0
+  end
+end
+
+* supply currents over the ramp
+if found > 0
+  let iref_avg = 1
+  let idd_avg = 1
   meas tran iref_avg avg i(vref) from=$&t_begin to=$&t_end
   meas tran idd_avg avg i(vsup) from=$&t_begin to=$&t_end
+  if (iref_avg >= 0) | (idd_avg >= 0)
+    echo "error: a supply current measure failed"
+    let found = 0
+  end
+end
+
+* crossings, hysteresis and the worst of each
+if found > 0
+  let low_up = (v_low_up - nominal_lo)*1000
+  let low_down = (v_low_down - nominal_lo)*1000
+  let high_up = (v_high_up - nominal_hi)*1000
+  let high_down = (v_high_down - nominal_hi)*1000
+  let hysteresis_low = low_up - low_down
+  let hysteresis_high = high_up - high_down
+  let hysteresis = hysteresis_low
+  if abs(hysteresis_high) > abs(hysteresis)
+    let hysteresis = hysteresis_high
+  end
+  let worst = abs(low_up)
+  if abs(low_down) > worst
+    let worst = abs(low_down)
+  end
+  if abs(high_up) > worst
+    let worst = abs(high_up)
+  end
+  if abs(high_down) > worst
+    let worst = abs(high_down)
+  end
+  let decision_ns = decision*1e9
   let iref_ua = -iref_avg*1e6
   let idd_ua = -idd_avg*1e6
-  echo "edge_low_mv = $&edge_low_mv"
-  echo "edge_high_mv = $&edge_high_mv"
+  echo "edge_low_up_mv = $&low_up"
+  echo "edge_low_down_mv = $&low_down"
+  echo "edge_high_up_mv = $&high_up"
+  echo "edge_high_down_mv = $&high_down"
+  echo "hysteresis_low_mv = $&hysteresis_low"
+  echo "hysteresis_high_mv = $&hysteresis_high"
+  echo "hysteresis_mv = $&hysteresis"
   echo "decision_ns = $&decision_ns"
   echo "iref_ua = $&iref_ua"
   echo "idd_ua = $&idd_ua"
-  echo "edge_error_mv = $&edge_error_mv"
+  echo "edge_error_mv = $&worst"
 else
-  echo "window: an edge was not found, no figure"
+  echo "error: an edge was not found, no figure"
 end
 .endc
 

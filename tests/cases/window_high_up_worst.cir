@@ -1,0 +1,16 @@
+* lower edge -1.0 up and +2.0 down, upper edge +6.0 up and +3.5 down, slow upper rise
+.csparam t_settle = 200n
+.csparam t_top = 1040n
+.csparam t_stop = 1920n
+Vsup vdd_src 0 1.2
+Rsup vdd_src 0 60000
+Vref vref_src 0 1.0
+Rref vref_src 0 80000
+Vclk cmpclk 0 PULSE(0 1.2 0 100p 100p 4.9n 10n)
+Vout vout 0 PWL(0 0.879 200n 0.879 1040n 0.921 1880n 0.879 1920n 0.879)
+Vnomlo nom_lo 0 0.89
+Vnomhi nom_hi 0 0.91
+Vbelow below 0 PWL(0 1.2 400.550n 1.2 400.750n 0 1620.550n 0 1620.750n 1.2)
+Vabove above 0 PWL(0 0 940.750n 0 940.950n 1.2 1190.550n 1.2 1190.750n 0)
+Rbelow below 0 1meg
+Rabove above 0 1meg

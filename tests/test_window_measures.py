@@ -1,0 +1,113 @@
+# window bench measure tests
+#
+# Each test runs the .control block of the window bench on known decisions in
+# place of the block: VOUT ramps from 879 to 921 mV and back at 0.5 mV per
+# 10 ns clock cycle, and BELOW and ABOVE flip after chosen clock edges.
+
+import os
+import re
+import subprocess
+import tempfile
+import unittest
+
+here = os.path.dirname(os.path.abspath(__file__))
+root = os.path.dirname(here)
+
+
+def control_block():
+    with open(os.path.join(root, "benches", "window.sp")) as handle:
+        text = handle.read()
+    match = re.search(r"^\.control$.*?^\.endc$", text, re.M | re.S)
+    if not match:
+        raise AssertionError("window: no .control block")
+    return match.group(0)
+
+
+def run(case):
+    with open(os.path.join(here, "cases", "window_" + case + ".cir")) as handle:
+        circuit = handle.read()
+    deck = f"window measure test\n{circuit}\n{control_block()}\n.end\n"
+    with tempfile.TemporaryDirectory() as folder:
+        path = os.path.join(folder, "test.sp")
+        with open(path, "w") as handle:
+            handle.write(deck)
+        result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True,
+                                timeout=120)
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = re.match(r"^(\w+) = (\S+)$", line.strip())
+        if match:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                figures[match.group(1)] = match.group(2)
+    errors = [line for line in result.stdout.splitlines() if line.startswith("error:")]
+    print(f"  window on {case}: {figures or 'no figures'}{' ' + errors[0] if errors else ''}", flush=True)
+    return figures, errors
+
+
+class Crossings(unittest.TestCase):
+    def check(self, figures, expected):
+        for name, value in expected.items():
+            with self.subTest(figure=name):
+                self.assertAlmostEqual(figures[name], value, delta=0.02)
+
+    def test_lower_edge_worst(self):
+        figures, errors = run("low_worst")
+        self.assertEqual(errors, [])
+        self.check(figures, {"edge_low_up_mv": 2.0, "edge_low_down_mv": -1.5, "edge_high_up_mv": 1.0,
+                             "edge_high_down_mv": -0.5, "hysteresis_low_mv": 3.5,
+                             "hysteresis_high_mv": 1.5, "hysteresis_mv": 3.5, "edge_error_mv": 2.0,
+                             "decision_ns": 1.2, "idd_ua": 20.0, "iref_ua": 12.5})
+
+    def test_upper_edge_worst(self):
+        figures, errors = run("high_worst")
+        self.assertEqual(errors, [])
+        self.check(figures, {"edge_low_up_mv": 0.5, "edge_low_down_mv": -1.0, "edge_high_up_mv": 2.5,
+                             "edge_high_down_mv": -3.0, "hysteresis_low_mv": 1.5,
+                             "hysteresis_high_mv": 5.5, "hysteresis_mv": 5.5, "edge_error_mv": 3.0,
+                             "decision_ns": 0.9, "idd_ua": 35.0, "iref_ua": 10.0})
+
+    def test_lower_edge_falling_worst(self):
+        figures, errors = run("low_down_worst")
+        self.assertEqual(errors, [])
+        self.check(figures, {"edge_low_down_mv": -4.0, "hysteresis_mv": 5.0, "edge_error_mv": 4.0,
+                             "decision_ns": 1.5})
+
+    def test_upper_edge_rising_worst_and_negative_hysteresis(self):
+        figures, errors = run("high_up_worst")
+        self.assertEqual(errors, [])
+        self.check(figures, {"edge_low_up_mv": -1.0, "edge_low_down_mv": 2.0, "edge_high_up_mv": 6.0,
+                             "edge_high_down_mv": 3.5, "hysteresis_low_mv": -3.0,
+                             "hysteresis_high_mv": 2.5, "hysteresis_mv": -3.0, "edge_error_mv": 6.0,
+                             "decision_ns": 0.8})
+
+
+class NoFigure(unittest.TestCase):
+    def check_no_figure(self, case):
+        figures, errors = run(case)
+        self.assertNotIn("edge_error_mv", figures)
+        self.assertNotIn("hysteresis_mv", figures)
+        self.assertTrue(errors, "no error line")
+
+    def test_lower_edge_not_found_on_the_way_down(self):
+        self.check_no_figure("lower_never_set")
+
+    def test_upper_edge_not_found(self):
+        self.check_no_figure("upper_never_set")
+
+    def test_flip_long_after_the_clock_edge(self):
+        self.check_no_figure("late_flip")
+
+    def test_swapped_decisions(self):
+        self.check_no_figure("swapped")
+
+    def test_no_vout(self):
+        self.check_no_figure("no_vout")
+
+    def test_no_above_source(self):
+        self.check_no_figure("no_above")
+
+
+if __name__ == "__main__":
+    unittest.main()
