@@ -14,7 +14,7 @@ LEAVES := ladder tap_mux bias preamp strongarm power_slice
 
 all: netlists controller layout
 
-netlists: $(BUILD)/spice/window.spice $(BUILD)/spice/power_array.spice \
+netlists: $(BUILD)/spice/window.spice $(BUILD)/lvs/window.spice $(BUILD)/spice/power_array.spice \
 	$(foreach leaf,$(LEAVES),$(BUILD)/lvs/$(leaf).spice)
 
 # window block: leaves in front of the hand-written level

@@ -18,11 +18,4 @@ Xcmplo VDD VSS CMPCLK PLOP PLON BELOW strongarm
 Xprehi VDD VSS NBIAS VOUT VHI PHIP PHIN preamp
 Xcmphi VDD VSS CMPCLK PHIP PHIN ABOVE strongarm
 
-* wire loads
-Cw1 CMPCLK VSS 6f
-Cw2 NBIAS VSS 4f
-Cw3 VOUT VSS 5f
-Cw4 BELOW VSS 3f
-Cw5 ABOVE VSS 3f
-
 .ends window
