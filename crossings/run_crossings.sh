@@ -1,27 +1,38 @@
 #!/bin/bash
 # Crossing runs of the window and loop benches
-#
-# Runs one bench at one crossing corner at a time, never more than two
-# ngspice runs together. Usage: crossings/run_crossings.sh [corner ...]
 
-set -u
+set -uo pipefail
 cd "$(dirname "$0")/.."
 config=crossings/picoregulator_crossings.toml
-corners=${*:-ss_wcs_cold_low ff_bcs_hot_low ss_bcs_cold_low ff_wcs_hot_high}
-out=build/crossings
-mkdir -p $out
+benches=${BENCHES:-window regulation}
+out=${CROSSINGS_OUT:-build/crossings}
+mkdir -p "$out"
+
+# The corner ss_wcs_cold_low is exactly slow_cold, so it runs only when named.
+corners=${*:-ff_bcs_hot_low ss_bcs_cold_low ff_wcs_hot_high}
 
 # record the tree the runs used
-echo "commit $(git rev-parse HEAD)$(git diff --quiet HEAD -- benches cells cosim rtl xschem || echo ' with local changes')" | tee $out/commit.txt
+echo "commit $(git rev-parse HEAD)$(git diff --quiet HEAD -- benches cells cosim rtl scripts xschem || echo ' with local changes')" | tee "$out/commit.txt"
 
+# run each bench at each corner, at most two ngspice runs at a time
+failed=0
 for corner in $corners; do
-    # window block alone
-    echo "crossing $corner: window"
-    signoff sim $config window --corner $corner --samples 0 --out $out/window_$corner > $out/window_$corner.log 2>&1
-    grep -E '^window |^row' $out/window_$corner.log
+    for bench in $benches; do
+        run=$out/${bench}_$corner
+        echo "crossing $corner: $bench started $(date -u +%H:%M:%S)"
+        start=$SECONDS
+        signoff sim $config $bench --corner $corner --samples 0 -j 2 --out "$run" > "$run.log" 2>&1
+        status=$?
+        echo "crossing $corner: $bench took $((SECONDS - start)) s, exit $status"
+        grep -E "^$bench |^row " "$run.log"
 
-    # whole loop at 1 and 4 mA, one run after the other
-    echo "crossing $corner: regulation at 1 and 4 mA"
-    signoff sim $config regulation --corner $corner -j 1 --out $out/regulation_$corner > $out/regulation_$corner.log 2>&1
-    grep -E '^regulation |^row' $out/regulation_$corner.log
+        # a run that gave no figure is a failure, whatever the exit code says
+        if [ $status -ne 0 ] || ! grep -q -E "^$bench .*_mv = " "$run.log"; then
+            echo "FAILED: $bench at $corner, see $run.log"
+            failed=1
+        fi
+    done
 done
+
+[ $failed -eq 0 ] && echo "all crossing runs gave their figures" || echo "CROSSING RUNS FAILED"
+exit $failed
