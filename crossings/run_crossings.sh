@@ -26,13 +26,16 @@ for corner in $corners; do
         echo "crossing $corner: $bench took $((SECONDS - start)) s, exit $status"
         grep -E "^$bench |^row " "$run.log"
 
-        # a run that gave no figure is a failure, whatever the exit code says
-        if [ $status -ne 0 ] || ! grep -q -E "^$bench .*_mv = " "$run.log"; then
-            echo "FAILED: $bench at $corner, see $run.log"
+        # A row that was not measured is a failure, whatever the exit code says.
+        if grep -q -E "^row .*not measured" "$run.log" || ! grep -q -E "^row [a-z_0-9]+, (met|missed)" "$run.log"; then
+            echo "FAILED: $bench at $corner gave no figure, see $run.log"
+            failed=1
+        elif [ $status -ne 0 ]; then
+            echo "MISSED: $bench at $corner, see $run.log"
             failed=1
         fi
     done
 done
 
-[ $failed -eq 0 ] && echo "all crossing runs gave their figures" || echo "CROSSING RUNS FAILED"
+[ $failed -eq 0 ] && echo "every crossing row met" || echo "CROSSING RUNS FAILED OR MISSED"
 exit $failed
