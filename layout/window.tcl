@@ -209,6 +209,17 @@ proc port_on_track {channel net x} {
     set portxy($current,$net) [list $x $tracky($channel,$net)]
 }
 
+# give the tracks of a differential pair the same span, so both carry
+# the same wire and coupling
+proc match {channel a b} {
+    global trackspan
+    lassign $trackspan($channel,$a) a1 a2
+    lassign $trackspan($channel,$b) b1 b2
+    set span [list [expr {min($a1,$b1)}] [expr {max($a2,$b2)}]]
+    set trackspan($channel,$a) $span
+    set trackspan($channel,$b) $span
+}
+
 proc draw_tracks {} {
     global tracky trackspan wire
     foreach key [array names trackspan] {
