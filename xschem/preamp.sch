@@ -17,13 +17,13 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 lab=NBIAS}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=VSS}
 C {lab_pin.sym} 30 0 0 1 {name=l4 lab=VSS}
 T {five 1u/2u fingers mirror 2 uA up to 5 uA} 45 40 0 0 0.2 0.2 {}
-C {lv_nmos.sym} 320 0 0 0 {name=M1 w=12u l=1.5u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u model=sg13_lv_nmos spiceprefix=X}
+C {lv_nmos.sym} 320 0 0 0 {name=M1 w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 -30 0 1 {name=l5 lab=OUTN}
 C {lab_pin.sym} 300 0 0 0 {name=l6 lab=INP}
 C {lab_pin.sym} 340 30 0 1 {name=l7 lab=TAIL}
 C {lab_pin.sym} 350 0 0 1 {name=l8 lab=VSS}
-T {18 um2 for 1.3 mV sigma; W/L 8 keeps it near weak inversion} 365 40 0 0 0.2 0.2 {}
-C {lv_nmos.sym} 640 0 0 0 {name=M2 w=12u l=1.5u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u model=sg13_lv_nmos spiceprefix=X}
+T {32 um2 for 1 mV sigma; W/L 8 keeps the tail headroom at slow_hot} 365 40 0 0 0.2 0.2 {}
+C {lv_nmos.sym} 640 0 0 0 {name=M2 w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 -30 0 1 {name=l9 lab=OUTP}
 C {lab_pin.sym} 620 0 0 0 {name=l10 lab=INN}
 C {lab_pin.sym} 660 30 0 1 {name=l11 lab=TAIL}
@@ -32,7 +32,7 @@ T {matched to M1} 685 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 960 0 0 0 {name=RL1A w=0.5e-6 l=97e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 960 -30 0 0 {name=l13 lab=VDD}
 C {lab_pin.sym} 960 30 0 0 {name=l14 lab=rl1}
-T {100 kOhm loads give gain 7 and 0.25 V of drop} 1005 40 0 0 0.2 0.2 {}
+T {100 kOhm loads; more drop starves the pair at 1.1 V} 1005 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1280 0 0 0 {name=RL1B w=0.5e-6 l=97e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1280 -30 0 0 {name=l15 lab=rl1}
 C {lab_pin.sym} 1280 30 0 0 {name=l16 lab=OUTN}
