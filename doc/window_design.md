@@ -9,11 +9,20 @@ VSS, so each unit drops 5 mV and the taps sit at 0.880, 0.890, 0.895, 0.905, 0.9
 WIN0 through transmission gates, whose PMOS carries the tap at 0.9 V where the NMOS is weak.
 A 1 pF cap_cmim holds each selected tap against coupling.
 
-Each edge has a preamp and a StrongARM. The preamp is an NMOS pair of 12 um by 1.5 um per
-device with 100 kOhm rppd loads and a 5 uA tail, so it has a gain of about 6 and carries the
-offset budget. Its static inputs keep the StrongARM's kickback off the tap. The StrongARM
-evaluates while CMPCLK is high and a NAND SR latch holds its decision through precharge, so
-BELOW and ABOVE change just after CLK falls and hold through the next rising edge.
+Each edge has a preamp and a StrongARM. The preamp is an NMOS pair of 16 um by 2 um per
+device with 100 kOhm rppd loads and a 5 uA tail, so it has a gain of about 5 to 6.5 over
+the corners. Its static inputs keep the StrongARM's kickback off the tap. The StrongARM
+evaluates while CMPCLK is high. Its outputs ON and OP each drive one inverter of the same
+size, and the inverters set a NOR latch that holds the decision through precharge, so BELOW
+and ABOVE change just after CMPCLK rises and hold until the next decision.
+
+The inverters are there because of hysteresis. A latch gate on ON or OP loads that node
+with a capacitance that depends on the latch's state, so the node that held the previous
+decision was the slower one in the next evaluation. With the NAND latch on ON and OP, this
+moved every edge by 3.7 mV towards the previous decision at fast_hot. An inverter's input
+sees the same bias in either state. Its PMOS is weak (0.5 um by 0.5 um) and its NMOS strong
+(1 um by 0.13 um), so its threshold stays below the common-mode dip of ON and OP before the
+latch regenerates, and the NOR latch never sees both inputs high.
 
 The bias block sets about 2 uA through five 50 kOhm rppd segments from VREF into a diode
 NMOS, mirrored 2.5 times into each preamp tail. In power-down the ladder and bias paths are
@@ -30,29 +39,115 @@ opened and the tails are pulled off.
 | BELOW | output | High while VOUT is below the lower edge |
 | ABOVE | output | High while VOUT is above the upper edge |
 
+## Devices
+
+| Cell | Device | Type | W | L | ng | Drain, gate, source |
+|---|---|---|---|---|---|---|
+| preamp | MT | lv_nmos | 5 um | 2 um | 5 | TAIL, NBIAS, VSS |
+| preamp | M1 | lv_nmos | 16 um | 2 um | 2 | OUTN, INP, TAIL |
+| preamp | M2 | lv_nmos | 16 um | 2 um | 2 | OUTP, INN, TAIL |
+| preamp | RL1A, RL1B | rppd | 0.5 um | 97 um | | VDD to rl1, rl1 to OUTN |
+| preamp | RL2A, RL2B | rppd | 0.5 um | 97 um | | VDD to rl2, rl2 to OUTP |
+| strongarm | MT | lv_nmos | 1 um | 0.13 um | 1 | TAIL, CLK, VSS |
+| strongarm | M1 | lv_nmos | 3 um | 0.5 um | 1 | X1, INP, TAIL |
+| strongarm | M2 | lv_nmos | 3 um | 0.5 um | 1 | X2, INN, TAIL |
+| strongarm | M3 | lv_nmos | 3 um | 0.13 um | 1 | ON, OP, X1 |
+| strongarm | M4 | lv_nmos | 3 um | 0.13 um | 1 | OP, ON, X2 |
+| strongarm | M5 | lv_pmos | 1 um | 0.13 um | 1 | ON, OP, VDD |
+| strongarm | M6 | lv_pmos | 1 um | 0.13 um | 1 | OP, ON, VDD |
+| strongarm | M7, M8 | lv_pmos | 0.5 um | 0.13 um | 1 | ON and OP, CLK, VDD |
+| strongarm | M9, M10 | lv_pmos | 0.5 um | 0.13 um | 1 | X1 and X2, CLK, VDD |
+| strongarm | MPIS | lv_pmos | 0.5 um | 0.5 um | 1 | S, ON, VDD |
+| strongarm | MNIS | lv_nmos | 1 um | 0.13 um | 1 | S, ON, VSS |
+| strongarm | MPIR | lv_pmos | 0.5 um | 0.5 um | 1 | R, OP, VDD |
+| strongarm | MNIR | lv_nmos | 1 um | 0.13 um | 1 | R, OP, VSS |
+| strongarm | MPAS | lv_pmos | 0.5 um | 0.13 um | 1 | midS, S, VDD |
+| strongarm | MPBS | lv_pmos | 0.5 um | 0.13 um | 1 | QB, QI, midS |
+| strongarm | MNAS | lv_nmos | 0.5 um | 0.13 um | 1 | QB, S, VSS |
+| strongarm | MNBS | lv_nmos | 0.5 um | 0.13 um | 1 | QB, QI, VSS |
+| strongarm | MPAR | lv_pmos | 0.5 um | 0.13 um | 1 | midR, R, VDD |
+| strongarm | MPBR | lv_pmos | 0.5 um | 0.13 um | 1 | QI, QB, midR |
+| strongarm | MNAR | lv_nmos | 0.5 um | 0.13 um | 1 | QI, R, VSS |
+| strongarm | MNBR | lv_nmos | 0.5 um | 0.13 um | 1 | QI, QB, VSS |
+| strongarm | MPO | lv_pmos | 1 um | 0.13 um | 1 | Q, QB, VDD |
+| strongarm | MNO | lv_nmos | 0.5 um | 0.13 um | 1 | Q, QB, VSS |
+
+Every bulk is on VSS (NMOS) or VDD (PMOS), and every rppd body on VSS.
+
 ## Measured at the typical corner
 
-The window bench ramps VOUT through both edges at 0.5 mV per cycle from a 1 Ohm source with
-1 nF, and takes VOUT at the comparator edge that flipped each decision. The figures below
-come from the schematic with its estimated wire loads, by
+The window bench ramps VOUT up through both edges and back down at 0.5 mV per cycle from a
+1 Ohm source with 1 nF, and takes VOUT at the comparator edge that flipped each decision.
+The figures below come from the schematic with its estimated wire loads, by
 `signoff sim signoff/picoregulator.toml window --corner tt --samples 0`.
 
 | Figure | Value |
 |---|---|
-| Lower edge against 0.890 V | +1.71 mV |
-| Upper edge against 0.910 V | +1.71 mV |
-| Decision after the CMPCLK edge | 0.61 ns |
+| Lower edge against 0.890 V, rising and falling | +0.21 mV, -0.71 mV |
+| Upper edge against 0.910 V, rising and falling | +0.21 mV, -0.21 mV |
+| Hysteresis | 0.92 mV |
+| Decision after the CMPCLK edge | 1.10 ns |
 | VREF current | 12.6 uA |
-| VDD current | 19.5 uA |
+| VDD current | 25.3 uA |
 
-The ladder itself is accurate. An operating point of the block gives its taps 1.05 mV low,
-which is the drop of 12.6 uA in the 100 Ohm VREF source. Both edges move up by the same
-2.8 mV on top of that, so the shift comes from the rising ramp and not from an offset,
-which would move the two edges in opposite directions. The preamp outputs swing by about
-0.2 V with the StrongARM's clock, and what remains of that kick at the next sample favours
-the previous decision. This hysteresis is inside the 8 mV limit at tt. A step of VOUT from
-0.875 V to 0.925 V was decided at the first sample after the step. Before the leaves had
-their wire loads, the edges were 2.21 mV high. A run with a 20 ps step limit gave the same
-edges as the bench's 0.2 ns.
+The ramp moves 0.5 mV between samples, so a crossing is found to that step and about
+0.5 to 1 mV of hysteresis is the bench's own. The block's own row
+(`signoff sim signoff/window.toml window --corner tt --schematic`, LVS netlist without the
+wire loads) gave an edge error of 0.71 mV and a decision time of 0.83 ns.
 
-Mismatch and the other corners have not been run yet. CI runs 16 samples at every corner.
+The VDD current was 19.5 uA with the earlier StrongARM and NAND latch. The preamp tails did
+not change (7.18 uA per preamp at tt in an operating point of bias and preamp, against
+7.15 uA before). The 5.8 uA more is the clocked charge of the larger StrongARM devices and
+of the inverters.
+
+## Mismatch
+
+The edge spread of the earlier comparator (preamp pair 12 um by 1.5 um, StrongARM pair
+1.5 um by 0.5 um, cross-coupled devices 1 um by 0.13 um, NAND latch on ON and OP) was split
+by runs with mismatch on one part only. Each run is `signoff sim signoff/picoregulator.toml
+window --corner fast_hot --samples 8` on a copy of the schematic netlist in which every
+other device carries `mm_ok=0`. The sigma is that of one crossing over the samples, and the
+bench finds a crossing to the ramp's 0.5 mV step.
+
+| Part with mismatch | Edge sigma at fast_hot |
+|---|---|
+| Preamp pair M1, M2 | 1.15 to 1.35 mV |
+| Preamp loads | 0.26 mV or less, below the ramp step |
+| StrongARM, all devices | 2.6 to 2.8 mV |
+| Everything (16 samples) | 2.9 to 3.2 mV |
+
+The preamp pair matches its Pelgrom figure of 1.3 mV (3.9 mV um over 18 um², two devices).
+Within the StrongARM, a 20 mV offset in series with one gate moved the lower edge of the
+nominal block by 4.0 mV for M1, 2.25 mV for M3 and 1.25 mV for M5 (nominal runs of the same
+deck at fast_hot). With the Pelgrom sigma of each pair that gives 1.3 mV from M1 and M2,
+1.7 mV from the NMOS cross-coupled pair and 0.5 mV from the PMOS one. The preamp gain cannot
+rise much, because at slow_hot and 1.1 V the pair already has only 0.17 V of drain-source
+voltage, so the StrongARM devices were enlarged instead.
+
+Without mismatch at fast_hot the earlier comparator set each edge 3.2 mV late on the rising
+ramp and 4.2 mV late on the falling one (7.4 mV of hysteresis). The preamp outputs at the
+sampling instant followed VOUT on both ramps to within 1 mV, which is 0.2 mV at the input,
+so the kick does not last to the next sample. The inverters in front of the latch alone
+brought the hysteresis down to 0.92 mV, which is what the ramp step leaves.
+
+The comparator was then reworked as the section Design gives it. These figures come from
+`signoff sim signoff/picoregulator.toml window --corner CORNER --samples 16 -j 3`, one
+corner after the other, on the schematic with its estimated wire loads. The hysteresis is
+the largest of the 16 samples.
+
+| Corner | Worst edge error | Sample, edge | Edge sigma | Hysteresis | Decision | VDD current |
+|---|---|---|---|---|---|---|
+| tt | 3.71 mV | 12, lower, falling | 1.6 to 1.7 mV | 0.92 mV | 1.13 ns | 24.6 to 25.7 uA |
+| slow_cold | 3.71 mV | 12, lower, falling | 1.4 to 1.5 mV | 0.93 mV | 1.68 ns | 19.9 to 21.0 uA |
+| slow_hot | 5.71 mV | 12, lower, falling | 2.4 to 2.8 mV | 1.42 mV | 1.69 ns | 21.5 to 22.4 uA |
+| fast_hot | 4.71 mV | 2, lower, rising | 2.1 to 2.4 mV | 0.92 mV | 0.79 ns | 30.4 to 31.5 uA |
+
+Every corner is within 6 mV, which leaves 2.3 mV of the 8 mV limit for the extracted
+layout. slow_hot has the least margin, because the preamp gain is lowest there (4.9 against
+5.5 to 6.6 at the other corners, operating point of bias and preamp). The spread is still
+larger than the Pelgrom figures of the new sizes give (about 1.8 mV at fast_hot), and it has
+not been split again.
+
+In the nominal runs at fast_hot, slow_hot and slow_cold, the node of ON and OP that loses
+the decision dipped to 0.52 V at the lowest, and the lower of S and R never rose above
+0.05 V, so the NOR latch was never set and reset at once.
