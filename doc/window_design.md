@@ -10,8 +10,8 @@ WIN0 through transmission gates, whose PMOS carries the tap at 0.9 V where the N
 A 1 pF cap_cmim holds each selected tap against coupling.
 
 Each edge has a preamp and a StrongARM. The preamp is an NMOS pair of 16 um by 2 um per
-device with 100 kOhm rppd loads and a 5 uA tail, so it has a gain of about 5 to 6.5 over
-the corners. Its static inputs keep the StrongARM's kickback off the tap. The StrongARM
+device with 100 kOhm rppd loads and a tail mirrored from the bias block (7.2 uA at tt), so
+it has a gain of about 5 to 6.5 over the corners. Its static inputs keep the StrongARM's kickback off the tap. The StrongARM
 evaluates while CMPCLK is high. Its outputs ON and OP each drive one inverter of the same
 size, and the inverters set a NOR latch that holds the decision through precharge, so BELOW
 and ABOVE change just after CMPCLK rises and hold until the next decision.
