@@ -54,7 +54,3 @@ C {lab_pin.sym} 980 190 0 1 {name=l27 lab=PDB}
 C {lab_pin.sym} 940 220 0 0 {name=l28 lab=PD}
 C {lab_pin.sym} 980 250 0 1 {name=l29 lab=VSS}
 C {lab_pin.sym} 990 220 0 1 {name=l30 lab=VSS}
-T {estimated wire loads, left out of the LVS netlist} -500 1440 0 0 0.2 0.2 {}
-C {capa.sym} -500 1500 0 0 {name=Cw1 value=2f}
-C {lab_pin.sym} -500 1470 0 1 {name=lw1a lab=NBIAS}
-C {lab_pin.sym} -500 1530 0 1 {name=lw1b lab=VSS}

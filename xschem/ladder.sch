@@ -632,22 +632,3 @@ C {lab_pin.sym} 1300 7230 0 1 {name=l409 lab=PDB}
 C {lab_pin.sym} 1260 7260 0 0 {name=l410 lab=PD}
 C {lab_pin.sym} 1300 7290 0 1 {name=l411 lab=VSS}
 C {lab_pin.sym} 1310 7260 0 1 {name=l412 lab=VSS}
-T {estimated wire loads, left out of the LVS netlist} -500 1440 0 0 0.2 0.2 {}
-C {capa.sym} -500 1500 0 0 {name=Cw1 value=2f}
-C {lab_pin.sym} -500 1470 0 1 {name=lw1a lab=T880}
-C {lab_pin.sym} -500 1530 0 1 {name=lw1b lab=VSS}
-C {capa.sym} -300 1500 0 0 {name=Cw2 value=2f}
-C {lab_pin.sym} -300 1470 0 1 {name=lw2a lab=T890}
-C {lab_pin.sym} -300 1530 0 1 {name=lw2b lab=VSS}
-C {capa.sym} -100 1500 0 0 {name=Cw3 value=2f}
-C {lab_pin.sym} -100 1470 0 1 {name=lw3a lab=T895}
-C {lab_pin.sym} -100 1530 0 1 {name=lw3b lab=VSS}
-C {capa.sym} 100 1500 0 0 {name=Cw4 value=2f}
-C {lab_pin.sym} 100 1470 0 1 {name=lw4a lab=T905}
-C {lab_pin.sym} 100 1530 0 1 {name=lw4b lab=VSS}
-C {capa.sym} 300 1500 0 0 {name=Cw5 value=2f}
-C {lab_pin.sym} 300 1470 0 1 {name=lw5a lab=T910}
-C {lab_pin.sym} 300 1530 0 1 {name=lw5b lab=VSS}
-C {capa.sym} 500 1500 0 0 {name=Cw6 value=2f}
-C {lab_pin.sym} 500 1470 0 1 {name=lw6a lab=T920}
-C {lab_pin.sym} 500 1530 0 1 {name=lw6b lab=VSS}

@@ -42,13 +42,3 @@ C {lab_pin.sym} 1600 30 0 0 {name=l18 lab=rl2}
 C {sg13g2_pr/rppd.sym} 0 220 0 0 {name=RL2B w=0.5e-6 l=97e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 190 0 0 {name=l19 lab=rl2}
 C {lab_pin.sym} 0 250 0 0 {name=l20 lab=OUTP}
-T {estimated wire loads, left out of the LVS netlist} -500 1440 0 0 0.2 0.2 {}
-C {capa.sym} -500 1500 0 0 {name=Cw1 value=2f}
-C {lab_pin.sym} -500 1470 0 1 {name=lw1a lab=OUTP}
-C {lab_pin.sym} -500 1530 0 1 {name=lw1b lab=VSS}
-C {capa.sym} -300 1500 0 0 {name=Cw2 value=2f}
-C {lab_pin.sym} -300 1470 0 1 {name=lw2a lab=OUTN}
-C {lab_pin.sym} -300 1530 0 1 {name=lw2b lab=VSS}
-C {capa.sym} -100 1500 0 0 {name=Cw3 value=1f}
-C {lab_pin.sym} -100 1470 0 1 {name=lw3a lab=TAIL}
-C {lab_pin.sym} -100 1530 0 1 {name=lw3b lab=VSS}

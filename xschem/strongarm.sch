@@ -145,16 +145,3 @@ C {lab_pin.sym} 20 850 0 1 {name=l97 lab=Q}
 C {lab_pin.sym} -20 880 0 0 {name=l98 lab=QB}
 C {lab_pin.sym} 20 910 0 1 {name=l99 lab=VSS}
 C {lab_pin.sym} 30 880 0 1 {name=l100 lab=VSS}
-T {estimated wire loads, left out of the LVS netlist} -500 1440 0 0 0.2 0.2 {}
-C {capa.sym} -500 1500 0 0 {name=Cw1 value=1f}
-C {lab_pin.sym} -500 1470 0 1 {name=lw1a lab=ON}
-C {lab_pin.sym} -500 1530 0 1 {name=lw1b lab=VSS}
-C {capa.sym} -300 1500 0 0 {name=Cw2 value=1f}
-C {lab_pin.sym} -300 1470 0 1 {name=lw2a lab=OP}
-C {lab_pin.sym} -300 1530 0 1 {name=lw2b lab=VSS}
-C {capa.sym} -100 1500 0 0 {name=Cw3 value=1f}
-C {lab_pin.sym} -100 1470 0 1 {name=lw3a lab=QI}
-C {lab_pin.sym} -100 1530 0 1 {name=lw3b lab=VSS}
-C {capa.sym} 100 1500 0 0 {name=Cw4 value=1f}
-C {lab_pin.sym} 100 1470 0 1 {name=lw4a lab=QB}
-C {lab_pin.sym} 100 1530 0 1 {name=lw4b lab=VSS}

@@ -138,13 +138,3 @@ C {sg13g2_pr/cap_cmim.sym} 1280 660 0 0 {name=C1 model=cap_cmim w=25.8e-6 l=25.8
 C {lab_pin.sym} 1280 630 0 0 {name=l89 lab=VTAP}
 C {lab_pin.sym} 1280 690 0 0 {name=l90 lab=VSS}
 T {1 pF holds the tap against leakage and coupling} 1325 700 0 0 0.2 0.2 {}
-T {estimated wire loads, left out of the LVS netlist} -500 1440 0 0 0.2 0.2 {}
-C {capa.sym} -500 1500 0 0 {name=Cw1 value=3f}
-C {lab_pin.sym} -500 1470 0 1 {name=lw1a lab=VTAP}
-C {lab_pin.sym} -500 1530 0 1 {name=lw1b lab=VSS}
-C {capa.sym} -300 1500 0 0 {name=Cw2 value=1f}
-C {lab_pin.sym} -300 1470 0 1 {name=lw2a lab=SEL10}
-C {lab_pin.sym} -300 1530 0 1 {name=lw2b lab=VSS}
-C {capa.sym} -100 1500 0 0 {name=Cw3 value=1f}
-C {lab_pin.sym} -100 1470 0 1 {name=lw3a lab=SEL20}
-C {lab_pin.sym} -100 1530 0 1 {name=lw3b lab=VSS}
