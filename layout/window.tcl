@@ -426,6 +426,10 @@ proc draw_ladder {} {
 proc spines {x nets channels} {
     global tracky
     foreach net $nets {
+        if {$net eq "-"} {
+            set x [expr {$x + 0.6}]
+            continue
+        }
         set used {}
         foreach channel $channels {
             if {[info exists tracky($channel,$net)]} {lappend used $channel}
@@ -436,10 +440,11 @@ proc spines {x nets channels} {
     return $x
 }
 
-# ports on the left end of their tracks, one column each
+# ports on the left end of their tracks, one column each, "-" for a
+# column left empty
 proc ports {x list} {
     foreach {channel net} $list {
-        port_on_track $channel $net $x
+        if {$net ne "-"} {port_on_track $channel $net $x}
         set x [expr {$x - 0.6}]
     }
 }
@@ -580,27 +585,28 @@ proc draw_bias {} {
 
 # ---------------------------------------------------------------- preamp
 # The input pair is drawn common-centroid, ABBA with a dummy at each end,
-# each half of a device as one finger.
+# each half of a device as one finger. Empty slots in the channels keep
+# the differential tracks apart from every other net.
 
 proc draw_preamp {} {
     new_cell preamp
     set nmos {
-        {dl 6 1.5 1 VSS VSS VSS}
-        {m1a 6 1.5 1 OUTN INP TAIL} {m2a 6 1.5 1 OUTP INN TAIL}
-        {m2b 6 1.5 1 OUTP INN TAIL} {m1b 6 1.5 1 OUTN INP TAIL}
-        {dr 6 1.5 1 VSS VSS VSS}
+        {dl 8 2 1 VSS VSS VSS}
+        {m1a 8 2 1 OUTN INP TAIL} {m2a 8 2 1 OUTP INN TAIL}
+        {m2b 8 2 1 OUTP INN TAIL} {m1b 8 2 1 OUTN INP TAIL}
+        {dr 8 2 1 VSS VSS VSS}
         {mt 5 2 5 TAIL NBIAS VSS}
     }
     set gaten 0.0
-    channel gates [expr {$gaten - 1.2}] {INP INN NBIAS VSS} -0.6
-    channel sd 7.0 {VSS TAIL OUTN OUTP VDD}
+    channel gates [expr {$gaten - 1.2}] {- INP - INN - NBIAS VSS} -0.6
+    channel sd 9.0 {VSS - OUTN TAIL OUTP - VDD}
     lassign [row sg13_lv_nmos $gaten 0.0 $nmos] nrow nend
     wire_row $nrow sd gates
 
     # loads, 2 x 97 um from VDD to each output
     set x [expr {$nend + 1.0}]
-    lassign [serpentine ra $x 25.0 0.5 194.0 8 0.9] a0 a1 bottom top
-    lassign [serpentine rb [expr {$x + 7.8}] 25.0 0.5 194.0 8 0.9] b0 b1 bottom top
+    lassign [serpentine ra $x 27.0 0.5 194.0 8 0.9] a0 a1 bottom top
+    lassign [serpentine rb [expr {$x + 7.8}] 27.0 0.5 194.0 8 0.9] b0 b1 bottom top
     drop sd VDD $a0 $bottom
     drop sd OUTN $a1 $bottom
     drop sd VDD $b0 $bottom
@@ -613,39 +619,47 @@ proc draw_preamp {} {
     ptap_strip $a0 $b1 [expr {$bottom - 0.9}]
 
     spines [expr {$end + 0.6}] {VSS} {gates sd}
-    ports -1.5 {gates INP gates INN gates NBIAS sd VDD sd VSS sd OUTP sd OUTN}
+    ports -1.5 {gates INP gates INN gates NBIAS sd OUTP sd VDD sd OUTN sd VSS}
+    match gates INP INN
+    match sd OUTP OUTN
     draw_tracks
 }
 
 # ---------------------------------------------------------------- strongarm
-# The input pair is drawn common-centroid like the preamp's.
+# The input pair is drawn common-centroid like the preamp's. The latch
+# pair, the inverters and the SR latch follow in mirrored pairs, and every
+# differential pair of nets gets tracks of the same span between empty
+# slots, because a few fF of difference on X1 and X2 shift the edge by
+# millivolts.
 
 proc draw_strongarm {} {
     new_cell strongarm
     set nmos {
-        {dl 0.75 0.5 1 VSS VSS VSS}
-        {m1a 0.75 0.5 1 X1 INP TAIL} {m2a 0.75 0.5 1 X2 INN TAIL}
-        {m2b 0.75 0.5 1 X2 INN TAIL} {m1b 0.75 0.5 1 X1 INP TAIL}
-        {dr 0.75 0.5 1 VSS VSS VSS}
+        {dl 1.5 0.5 1 VSS VSS VSS}
+        {m1a 1.5 0.5 1 X1 INP TAIL} {m2a 1.5 0.5 1 X2 INN TAIL}
+        {m2b 1.5 0.5 1 X2 INN TAIL} {m1b 1.5 0.5 1 X1 INP TAIL}
+        {dr 1.5 0.5 1 VSS VSS VSS}
         {mt 1 0.13 1 TAIL CLK VSS}
-        {m3 1 0.13 1 ON OP X1} {m4 1 0.13 1 OP ON X2}
-        {mnas 0.5 0.13 1 QI ON midS} {mnbs 0.5 0.13 1 midS QB VSS}
-        {mnar 0.5 0.13 1 QB OP midR} {mnbr 0.5 0.13 1 midR QI VSS}
+        {m3 3 0.13 2 ON OP X1} {m4 3 0.13 2 OP ON X2}
+        {mnis 1 0.13 1 S ON VSS} {mnir 1 0.13 1 R OP VSS}
+        {mnas 0.5 0.13 1 QB S VSS} {mnbs 0.5 0.13 1 QB QI VSS}
+        {mnbr 0.5 0.13 1 QI QB VSS} {mnar 0.5 0.13 1 QI R VSS}
         {mno 0.5 0.13 1 Q QB VSS}
     }
     set pmos {
+        {m9 0.5 0.13 1 X1 CLK VDD} {m10 0.5 0.13 1 X2 CLK VDD}
         {m5 1 0.13 1 ON OP VDD} {m6 1 0.13 1 OP ON VDD}
         {m7 0.5 0.13 1 ON CLK VDD} {m8 0.5 0.13 1 OP CLK VDD}
-        {m9 0.5 0.13 1 X1 CLK VDD} {m10 0.5 0.13 1 X2 CLK VDD}
-        {mpas 0.5 0.13 1 QI ON VDD} {mpbs 0.5 0.13 1 QI QB VDD}
-        {mpar 0.5 0.13 1 QB OP VDD} {mpbr 0.5 0.13 1 QB QI VDD}
+        {mpis 0.5 0.5 1 S ON VDD} {mpir 0.5 0.5 1 R OP VDD}
+        {mpas 0.5 0.13 1 midS S VDD} {mpbs 0.5 0.13 1 QB QI midS}
+        {mpbr 0.5 0.13 1 QI QB midR} {mpar 0.5 0.13 1 midR R VDD}
         {mpo 1 0.13 1 Q QB VDD}
     }
     set gaten 0.0
-    set gatep 9.4
-    channel gates [expr {$gaten - 1.2}] {INP INN CLK OP ON QB QI VSS} -0.6
-    channel mid 1.6 {VSS X1 X2 TAIL ON OP QI QB midS midR Q CLK}
-    channel psd 12.4 {VDD ON OP X1 X2 QI QB Q}
+    set gatep 15.6
+    channel gates [expr {$gaten - 1.2}] {CLK - QB - S - ON - OP - R - QI - INP - VSS - INN} -0.6
+    channel mid 2.4 {CLK - Q - QB - S - ON - X1 TAIL X2 - OP - R - QI - VSS}
+    channel psd [expr {$gatep + 3.0}] {Q - midS - QB - S - ON - X1 - X2 - OP - R - QI - midR - VDD}
 
     lassign [row sg13_lv_nmos $gaten 0.0 $nmos] nrow nend
     lassign [row sg13_lv_pmos $gatep 0.3 $pmos [contacts_of $nrow]] prow pend
@@ -656,13 +670,20 @@ proc draw_strongarm {} {
     ptap_strip -0.5 $end -0.6
     via via1 -0.3 -0.6 0.21 0.30
     drop mid VSS -0.3 -0.6
-    rect nwell -1.0 [expr {$gatep - 0.1}] [expr {$pend + 0.5}] 12.0
-    ntap_strip -0.5 $pend 11.4
-    via via1 -0.3 11.4 0.21 0.30
-    drop psd VDD -0.3 11.4
+    rect nwell -1.0 [expr {$gatep - 0.1}] [expr {$pend + 0.5}] [expr {$gatep + 2.6}]
+    ntap_strip -0.5 $pend [expr {$gatep + 2.0}]
+    via via1 -0.3 [expr {$gatep + 2.0}] 0.21 0.30
+    drop psd VDD -0.3 [expr {$gatep + 2.0}]
 
-    spines [expr {$end + 0.6}] {VSS CLK OP ON QB QI X1 X2 Q} {gates mid psd}
-    ports -1.5 {gates INP gates INN mid CLK psd VDD mid VSS psd Q}
+    spines [expr {$end + 0.6}] {CLK - Q - QB - S - ON - X1 - X2 - OP - R - QI - VSS} {gates mid psd}
+    ports -1.5 {mid CLK psd Q psd VDD gates INP mid VSS gates INN}
+    match gates INP INN
+    match gates ON OP
+    match mid X1 X2
+    match mid ON OP
+    match mid S R
+    match psd X1 X2
+    match psd ON OP
     draw_tracks
 }
 
