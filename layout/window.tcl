@@ -220,6 +220,14 @@ proc match {channel a b} {
     set trackspan($channel,$b) $span
 }
 
+# lengthen a track to the left by dx, to even out the capacitance of a
+# differential pair where the rest of the wiring cannot be mirrored
+proc trim {channel net dx} {
+    global trackspan
+    lassign $trackspan($channel,$net) x1 x2
+    set trackspan($channel,$net) [list [expr {$x1 - $dx}] $x2]
+}
+
 proc draw_tracks {} {
     global tracky trackspan wire
     foreach key [array names trackspan] {
@@ -684,6 +692,10 @@ proc draw_strongarm {} {
     match mid S R
     match psd X1 X2
     match psd ON OP
+    trim mid X1 13.0
+    trim mid ON 10.0
+    trim psd ON 10.0
+    trim gates ON 9.0
     draw_tracks
 }
 
