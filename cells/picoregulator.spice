@@ -19,7 +19,7 @@ Xwindow VDD VSS VREF VOUT CMPCLK PD WIN1 WIN0 DBELOW DABOVE window
 Xpdb PDB PD VDD VSS sg13g2_inv_1
 
 * controller supply header
-* PD high turns it off, which takes the 1013-cell controller off VDD: its
+* PD high turns it off, which takes the controller off VDD. Its
 * leakage then falls to what the header lets through at VGS = 0. 40 um at
 * minimum length keeps the IR drop to a few mV at the controller's average
 * current and about 25 mV at 1 mA, and sits near 1.3 % of the controller

@@ -415,10 +415,10 @@ def main():
         count = int(round((replay_stop - replay_start) / CLOCK_PERIOD))
         active = active_cycles(time, [loop["v(xdut.dbelow)"], loop["v(xdut.dabove)"],
                                       loop["v(xdut.regclk)"]], vdd / 2, replay_start, count)
-        kept, reference = compress_cycles(active, REPLAY_MARGIN)
+        kept, idle_cycles = compress_cycles(active, REPLAY_MARGIN)
         segments = [(replay_from, replay_start, shift)] + compressed_segments(replay_start, kept, shift)
         print(f"quiescent: replaying {len(kept)} of {count} cycles, {sum(active)} active, "
-              f"{len(reference)} idle reference cycles", flush=True)
+              f"{len(idle_cycles)} idle reference cycles", flush=True)
 
         # replay the decisions into the controller on transistors
         print("quiescent: replay with the synthesized controller on transistors", flush=True)
@@ -441,7 +441,7 @@ def main():
         replay = read_table(replay_data, ["time", "i(vcontroller)"])
         begins = [begin - offset for begin, _, offset in segments[1:]]
         controller = compressed_average(replay["time"], replay["i(vcontroller)"], begins,
-                                        [kept.index(index) for index in reference], count)
+                                        [kept.index(index) for index in idle_cycles], count)
     except MeasureError as error:
         print(f"error: {error}")
         return 1

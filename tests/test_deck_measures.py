@@ -57,6 +57,11 @@ class Regulation(unittest.TestCase):
         self.assertLess(figures["vout_error_mv"], 0.1)
         self.assertAlmostEqual(figures["vout_mean_mv"], 900.0, delta=0.1)
 
+    def test_mean_is_the_time_average_of_the_last_microsecond(self):
+        # trapezoids of the case from 1 to 2 us: 902 mV, against 920 mV at the peak
+        figures, _ = run("regulation", "regulation_high")
+        self.assertAlmostEqual(figures["vout_mean_mv"], 902.0, delta=0.2)
+
     def test_longer_run_measures_its_last_microsecond(self):
         figures, _ = run("regulation", "regulation_high", stop="3u")
         self.assertLess(figures["vout_error_mv"], 0.1)
@@ -136,7 +141,8 @@ class PowerDown(unittest.TestCase):
 class MissingInput(unittest.TestCase):
     def test_no_figure_without_the_measured_node(self):
         # the case has neither VOUT nor the supply sources
-        for bench, figure in [("regulation", "vout_error_mv"), ("regulation", "clock_rate_per_us"),
+        for bench, figure in [("regulation", "vout_error_mv"), ("regulation", "vout_mean_mv"),
+                              ("regulation", "clock_rate_per_us"),
                               ("load_step", "undershoot_mv"),
                               ("wakeup", "settle_ns"), ("power_down", "ipd_ua")]:
             with self.subTest(bench=bench):

@@ -1,6 +1,9 @@
 # quiescent measure tests
 
+import contextlib
+import io
 import os
+import re
 import sys
 import tempfile
 import unittest
@@ -257,6 +260,101 @@ class ReplaySpan(unittest.TestCase):
     def test_start_before_the_load_fails(self):
         with self.assertRaises(quiescent.MeasureError):
             quiescent.clock_shift(20e-9, 30e-9)
+
+
+class WholeBench(unittest.TestCase):
+    # Known loop record: 1.1 mA from the supply, 12 uA from VREF, 1 mA out of
+    # VOUT, 6 units on. DBELOW pulses at 1100, 1400 and 1700 ns, so the
+    # average runs over two drift periods from the register edge at 1105 ns
+    # to the one at 1705 ns. VOUT sits at 880 mV before and swings around
+    # 900 mV inside. REGCLK pulses five times in TM and twice at each
+    # decision, so four rising edges fall in (1105, 1705] ns. The replay
+    # gives a controller current of 20 uA.
+    GRID = 0.25e-9
+
+    def loop_record(self, path, drop=None):
+        time = numpy.arange(0.0, 2e-6 + self.GRID / 2, self.GRID)
+
+        def pulses(starts, width):
+            value = numpy.zeros_like(time)
+            for start in starts:
+                value[(time >= start - 1e-13) & (time <= start + width)] = 1.2
+            return value
+
+        interval = time >= 1105e-9
+        columns = {
+            "time": time,
+            "v(clk)": numpy.zeros_like(time),
+            "v(xdut.dbelow)": pulses([1100e-9, 1400e-9, 1700e-9], 8e-9),
+            "v(xdut.dabove)": numpy.zeros_like(time),
+            "v(xdut.regclk)": pulses([5.25e-9 + 10e-9 * k for k in range(5)]
+                                     + [instant + offset for instant in (1105.25e-9, 1405.25e-9, 1705.25e-9)
+                                        for offset in (0.0, 10e-9)], 4e-9),
+            "v(vout)": numpy.where(interval, 0.9 + 0.01 * numpy.sin(2 * numpy.pi * (time - 1105e-9) / 200e-9),
+                                   0.88),
+            "i(vsupply)": numpy.full_like(time, -1.1e-3),
+            "i(vreference)": numpy.full_like(time, -12e-6),
+            "i(vsense)": numpy.full_like(time, 1e-3),
+        }
+        for unit in range(quiescent.UNITS):
+            columns[f"v(xdut.code{unit})"] = numpy.full_like(time, 1.2 if unit < 6 else 0.0)
+        if drop:
+            del columns[drop]
+        numpy.savetxt(path, numpy.column_stack(list(columns.values())), header=" ".join(columns),
+                      comments="", fmt="%.9g")
+
+    def replay_record(self, deck, path):
+        with open(deck) as handle:
+            stop = float(re.search(r"^tran \S+ (\S+)$", handle.read(), re.M).group(1))
+        time = numpy.linspace(0.0, stop, 2001)
+        numpy.savetxt(path, numpy.column_stack([time, numpy.full_like(time, -20e-6)]),
+                      header="time i(vcontroller)", comments="", fmt="%.9g")
+
+    def measure(self, drop=None):
+        def fake_ngspice(deck, log):
+            open(log, "w").close()
+            data = deck[:-len(".sp")] + ".txt"
+            if deck.endswith("loop.sp"):
+                self.loop_record(data, drop)
+            else:
+                self.replay_record(deck, data)
+
+        root = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
+        saved = (os.getcwd(), dict(os.environ), quiescent.run_ngspice)
+        output = io.StringIO()
+        with tempfile.TemporaryDirectory() as folder:
+            try:
+                os.chdir(root)
+                os.environ.update(SIGNOFF_HEADER="header.spice", SIGNOFF_NETLIST="cells.spice",
+                                  SIGNOFF_DIR=folder, SIGNOFF_ILOAD="0.001", SIGNOFF_VDD="1.2")
+                quiescent.run_ngspice = fake_ngspice
+                with contextlib.redirect_stdout(output):
+                    code = quiescent.main()
+            finally:
+                os.chdir(saved[0])
+                os.environ.clear()
+                os.environ.update(saved[1])
+                quiescent.run_ngspice = saved[2]
+        text = output.getvalue()
+        print("  " + " ".join(text.split("\n")[-9:]), flush=True)
+        figures = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", text, re.M)}
+        return code, figures, text
+
+    def test_figures_of_a_known_record(self):
+        code, figures, _ = self.measure()
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(figures["iq_ua"], 132.0, delta=0.05)
+        self.assertAlmostEqual(figures["iq_controller_ua"], 20.0, delta=0.05)
+        self.assertAlmostEqual(figures["iq_analog_ua"], 112.0, delta=0.05)
+        self.assertAlmostEqual(figures["vout_mean_mv"], 900.0, delta=0.05)
+        self.assertAlmostEqual(figures["clock_rate_per_us"], 4 / 0.6, delta=0.01)
+        self.assertEqual(figures["drift_periods"], 2)
+
+    def test_missing_clock_column_gives_no_figure(self):
+        code, figures, text = self.measure(drop="v(xdut.regclk)")
+        self.assertEqual(code, 1)
+        self.assertNotIn("iq_ua", figures)
+        self.assertIn("no column v(xdut.regclk)", text)
 
 
 if __name__ == "__main__":

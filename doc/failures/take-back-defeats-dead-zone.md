@@ -6,35 +6,73 @@ Review finding F1. At tt, 1 mA, 20 mV window and gain 4 (regulation bench on the
 d_cosim controller) the register stepped up by 4 units when BELOW was asserted, and the
 take-back returned it to the code it had left as soon as VOUT re-entered the window. The
 register never moved to the next code, so VOUT rested on the code below the window and was
-kicked back from the lower edge every 55 ns. The controller took 146.8 uA of the 184.8 uA
-quiescent figure, the mean VOUT sat at 891.6 mV, near the lower edge, and the ripple was
-12 to 16 mV peak to peak.
+kicked back from the lower edge every 55 ns. In sign-off run 3 the quiescent bench printed
+184.8 uA, of which the controller took 146.8 uA (failure note Quiescent current over the
+limit at 1 mA). The regulation bench gave a mean VOUT of 891.6 mV, near the lower edge.
 
 ## Cause
 
 The take-back undid the whole last step. With the boost it damped the double integrator of
 the register and the 1 nF (failure note Lasting oscillation at gain 4), but it also left the
 register where it was after every excursion, so a code below the window could never be
-left: every drift below the lower edge ended in the same kick.
+left. Every drift below the lower edge ended in the same kick, and each kick clocked all 64
+register flops twice.
 
 ## Fix
 
-The take-back now removes all of the last step but one unit: GAIN units after a step of
-GAIN+1. Every excursion leaves a net step of one unit, so the loop walks one unit per
-excursion to a code whose level lies inside the window and rests there, or, where no code's
-level lies inside the window, alternates between the two codes around the load while VOUT
-drifts between the edges at the RC rate. At 1 mA a unit moves the settled VOUT by about
-36 mV (VOUT (1 - VOUT/VDD) / n with n of about 6 units), more than the 20 mV window, so the
-loop drifts: about 170 ns up from the lower edge on the code above the load and about
-500 ns down on the code below.
+The take-back now removes all of the last step but one unit, which is GAIN units after a
+step of GAIN+1. Every excursion leaves a net step of one unit, so the loop walks one unit per
+excursion to a code whose level lies inside the window and rests there. Where no code's level
+lies inside the window, it alternates between the two codes around the load while VOUT
+drifts between the edges at the RC rate. At 1 mA and 1.2 V a unit moves the settled VOUT by
+about 36 mV (VOUT (1 - VOUT/VDD) / n with n of about 6 units), more than the 20 mV window, so
+the loop drifts. One drift period took 660 ns in the quiescent run below.
 
-Two details came out while writing the change:
+Two details needed care:
 
 | Detail | Handling |
 |---|---|
-| A step that saturates at code 0 or 64 is shorter than GAIN+1 units, and taking back GAIN units from it would overshoot the code it left (a down step from code 1 saturates at 0, and a take-back of 3 would end at code 3) | Only a whole step is taken back. The flops that remember the last step are set only when the code was at least GAIN+1 units from the end |
-| At gain 1 the step is one unit and nothing is left to take back | The take-back is off at gain 1; the boost alone damps it |
+| A step that saturates at code 0 or 64 is shorter than GAIN+1 units, and taking GAIN units back from it would overshoot the code it left (a down step from code 1 ends at 0, and a take-back of 3 would end at code 3) | Only a whole step is taken back. The flops that remember the last step are set only when the code was at least GAIN+1 units from the end |
+| At gain 1 the step is one unit and nothing is left to take back | The take-back is off at gain 1, and the boost alone damps the loop |
 
 The register is also clocked in eight groups of eight units, each behind its own kit clock
-gate, opened only where the thermometer boundary can move (doc/controller_design.md).
-The figures are in the controller's design note and in the hand-back of the change.
+gate and opened only where the thermometer boundary can move (document Controller, section
+Clocking in groups).
+
+## Results
+
+Every figure comes from the schematic at tt. The quiescent bench runs the loop with the
+d_cosim controller and replays its decisions into the synthesized controller on transistors.
+The regulation bench runs the d_cosim controller.
+
+| Figure | Before | Now | Limit |
+|---|---|---|---|
+| quiescent iq_ua, 1 mA | 184.8 uA | 84.91 uA | 120 uA |
+| controller part of it | 146.8 uA | 48.34 uA | |
+| mean VOUT in the quiescent bench | | 894.6 mV | |
+| register clock rate in the quiescent bench | | 6.06 per us | |
+| regulation vout_error_mv, 1 mA, 20 mV, gain 4 | 16.0 mV | 12.99 mV | 35 mV |
+| mean VOUT in the regulation bench | 891.6 mV | 895.57 mV | |
+| register clock rate in the regulation bench | | 8 per us | |
+
+The figures before are those of sign-off run 3, except the mean VOUT, whose run was not
+recorded. The quiescent figures now come from `signoff sim signoff/picoregulator.toml
+quiescent --corner tt -j 2`. The loop averaged one whole drift period, from 1135 to 1795 ns, and the replay ran
+18 of its 66 cycles. The regulation figures come from `signoff sim
+signoff/picoregulator.toml regulation --corner tt -j 1 --at iload=0.001 --at window_mv=20
+--at gain=4`. The same command also ran that condition at 1.1 V, where the loop rests on one
+code inside the window with 1.44 mV of error, a mean VOUT of 901.25 mV and no register clock
+in the last 1 us. The VOUT swing at 1.2 V grew to 25.3 mV peak to peak, because VOUT now
+drifts across the whole window.
+
+The first quiescent run of this controller gave no figure. The script reused the name of the
+VREF current for the list of idle replay cycles, so the final sum failed on a list. The
+current now keeps its own name, and a test runs the whole script on a known loop record
+with ngspice replaced, so such a slip fails the unit tests.
+
+## Status
+
+The quiescent row is met on the schematic at tt, the only corner that the specification
+sets for it. The regulation rows were run at tt for 1 mA, 20 mV window and gain 4 alone. The
+other loads, windows and gains, the other corners and the load-step and wake-up rows were
+not run with this take-back.
