@@ -109,6 +109,10 @@ synthesized controller on transistors in the quiescent replay and in power_down.
 | quiescent | 1 mA, tt | 84.91 uA, of which the controller takes 48.34 uA | 894.6 mV | 6.06 per us | 120 uA |
 | regulates | 1 mA, 20 mV window, gain 4, tt | 12.99 mV | 895.57 mV | 8 per us | 35 mV |
 | regulation bench, no row | 1 mA, 20 mV window, gain 4, tt at 1.1 V | 1.44 mV | 901.25 mV | 0 per us | 35 mV |
+| vout_band | 0.2 mA, 20 mV window, gain 4, tt | 13.85 mV | 895.59 mV | 9 per us | 35 mV |
+| vout_band | 4 mA, 20 mV window, gain 4, tt | 4.98 mV | 895.02 mV | 0 per us | 35 mV |
+| regulation bench, no row | 0.2 mA, 20 mV window, gain 4, tt at 1.1 V | 1.10 mV | 900.54 mV | 0 per us | 35 mV |
+| regulation bench, no row | 4 mA, 20 mV window, gain 4, tt at 1.1 V | 5.47 mV | 894.53 mV | 0 per us | 35 mV |
 | power_down | fast_hot, clock running | 1.43 uA | | | 5 uA |
 
 The runs were made with these commands while other designers' runs shared the 8 cores:
@@ -116,12 +120,14 @@ The runs were made with these commands while other designers' runs shared the 8 
 | Figures | Command | Wall time |
 |---|---|---|
 | quiescent | `signoff sim signoff/picoregulator.toml quiescent --corner tt -j 2` | 1424 s |
-| regulation, both | `signoff sim signoff/picoregulator.toml regulation --corner tt -j 1 --at iload=0.001 --at window_mv=20 --at gain=4` | 648 s for both |
+| regulation at 1 mA | `signoff sim signoff/picoregulator.toml regulation --corner tt -j 1 --at iload=0.001 --at window_mv=20 --at gain=4` | 648 s for the two runs |
+| regulation at 0.2 and 4 mA | `signoff sim signoff/picoregulator.toml regulation --corner tt -j 2 --at iload=0.0002,0.004 --at window_mv=20 --at gain=4` | 975 s for six runs at two at a time, two of them repeats at 1.2 V |
 | power_down | `signoff sim signoff/picoregulator.toml power_down --corner fast_hot` | 436 s |
 
-The `--at` options set every regulation row to 1 mA, 20 mV and gain 4, so the rows that
-run at 1.1 V gave the second condition. The quiescent bench averaged one whole drift period
+The `--at` options set every regulation row to the load, window and gain given, so the rows
+that run at 1.1 V gave the conditions at 1.1 V. The quiescent bench averaged one whole drift period
 (1135 to 1795 ns) and replayed 18 of its 66 cycles on transistors.
 
-The regulation rows at other loads, windows and gains, the load-step and wake-up rows and
-every corner but tt (fast_hot for power_down) were not run on this controller.
+The regulation rows at 6 mA, at the 10 and 40 mV windows and at gain 1, the load-step and
+wake-up rows and every corner but tt (fast_hot for power_down) were not run on this
+controller.

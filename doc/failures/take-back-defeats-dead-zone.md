@@ -63,7 +63,8 @@ signoff/picoregulator.toml regulation --corner tt -j 1 --at iload=0.001 --at win
 --at gain=4`. The same command also ran that condition at 1.1 V, where the loop rests on one
 code inside the window with 1.44 mV of error, a mean VOUT of 901.25 mV and no register clock
 in the last 1 us. The VOUT swing at 1.2 V grew to 25.3 mV peak to peak, because VOUT now
-drifts across the whole window.
+drifts across the whole window. The document Controller, section Results, gives the
+regulation figures at 0.2 and 4 mA as well.
 
 The first quiescent run of this controller gave no figure. The script reused the name of the
 VREF current for the list of idle replay cycles, so the final sum failed on a list. The
@@ -73,6 +74,6 @@ with ngspice replaced, so such a slip fails the unit tests.
 ## Status
 
 The quiescent row is met on the schematic at tt, the only corner that the specification
-sets for it. The regulation rows were run at tt for 1 mA, 20 mV window and gain 4 alone. The
-other loads, windows and gains, the other corners and the load-step and wake-up rows were
-not run with this take-back.
+sets for it. The regulation rows were run at tt for 0.2, 1 and 4 mA with the 20 mV window and gain 4
+alone. The 6 mA row, the other windows and gain 1, the other corners and the load-step and
+wake-up rows were not run with this take-back.
