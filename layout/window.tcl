@@ -627,7 +627,7 @@ proc draw_preamp {} {
     ptap_strip $a0 $b1 [expr {$bottom - 0.9}]
 
     spines [expr {$end + 0.6}] {VSS} {gates sd}
-    ports -1.5 {gates INP gates INN gates NBIAS sd OUTP sd VDD sd OUTN sd VSS}
+    ports -1.5 {gates INP gates INN gates NBIAS sd VDD - - - - sd OUTP sd VSS sd OUTN}
     match gates INP INN
     match sd OUTP OUTN
     draw_tracks
@@ -684,7 +684,7 @@ proc draw_strongarm {} {
     drop psd VDD -0.3 [expr {$gatep + 2.0}]
 
     spines [expr {$end + 0.6}] {CLK - Q - QB - S - ON - X1 - X2 - OP - R - QI - VSS} {gates mid psd}
-    ports -1.5 {mid CLK psd Q psd VDD gates INP mid VSS gates INN}
+    ports -1.5 {mid CLK psd Q psd VDD - - - - gates INP mid VSS gates INN}
     match gates INP INN
     match gates ON OP
     match mid X1 X2
@@ -734,10 +734,10 @@ proc draw_window {} {
         {prehi preamp {VDD VDD VSS VSS NBIAS NBIAS INP VOUT INN VHI OUTP PHIP OUTN PHIN}}
         {muxhi tap_mux {VDD VDD VSS VSS WIN1 WIN1 WIN0 WIN0 TAP10 T905 TAP20 T910 TAP40 T920 VTAP VHI}}
     }
-    # Quiet nets sit between the clock and the preamp outputs, and only the
-    # block's ports run to its left edge, to keep the coupling on the
-    # preamp outputs and the taps small.
-    set buses {CMPCLK BELOW ABOVE PD WIN1 WIN0 VDD NBIAS PLOP PLON VSS PHIP PHIN VREF VOUT VLO VHI T880 T890 T895 T905 T910 T920}
+    # Each preamp output bus runs between two quiet buses that span the
+    # whole band, and only the block's ports run to its left edge, so the
+    # two outputs of a preamp carry the same load and the clock stays away.
+    set buses {CMPCLK BELOW ABOVE PD WIN1 WIN0 VREF NBIAS PLOP PLON VSS PHIP PHIN VDD VOUT VLO VHI T880 T890 T895 T905 T910 T920}
     set outside {VDD VSS VREF PD WIN1 WIN0 CMPCLK VOUT BELOW ABOVE}
     new_cell window
 
@@ -780,6 +780,11 @@ proc draw_window {} {
         via via4 $px $busy($net) 0.32 0.46
         lassign $span($net) a b
         set span($net) [list [expr {min($a,$px)}] [expr {max($b,$px)}]]
+    }
+    foreach {a b} {PLOP PLON PHIP PHIN} {
+        set span($a) [list [expr {min([lindex $span($a) 0], [lindex $span($b) 0])}] \
+            [expr {max([lindex $span($a) 1], [lindex $span($b) 1])}]]
+        set span($b) $span($a)
     }
     foreach net $buses {
         lassign $span($net) a b

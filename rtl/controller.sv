@@ -39,9 +39,12 @@ module controller (
     logic        running;
     logic        last_up;
     logic        last_down;
+    logic [1:0]  run;
+    logic [1:0]  run_next;
     logic        in_window;
     logic        take_back;
     logic [2:0]  back;
+    logic [3:0]  back_units;
     logic        up_full;
     logic        down_full;
     logic        going_up;
@@ -114,14 +117,18 @@ module controller (
             test_code[unit] = TCODE > 7'(unit);
     end
 
-    // shift by GAIN + 1 units, take back GAIN units
-    // Inverting around the left shift fills the bottom with ones.
+    // shift by GAIN + 1 units, take back all of the excursion but one unit
+    // Inverting around the left shift fills the bottom with ones. A decision
+    // that stood for two cycles made two steps, and both come back but one
+    // unit. Three steps or more follow a load change, and only the last one
+    // comes back, less one unit.
     assign step = {1'b0, GAIN} + 3'd1;
     assign back = {1'b0, GAIN};
+    assign back_units = (run == 2'd2) ? {back, 1'b1} : {1'b0, back};
     assign up_code = ~(~count << step);
     assign down_code = count >> step;
-    assign back_up_code = ~(~count << back);
-    assign back_down_code = count >> back;
+    assign back_up_code = ~(~count << back_units);
+    assign back_down_code = count >> back_units;
 
     // A step is whole when the register does not saturate on it: the code
     // is then at most 64 - step before an up step, at least step before a
@@ -149,20 +156,20 @@ module controller (
     end
 
     // clock the register in groups of eight units
-    // A step of at most 4 units changes a group only where the thermometer
-    // boundary lies within 4 units of it, so each group gate opens only
-    // there (at most two groups for a step).
+    // A move of at most 8 units changes a group only where the thermometer
+    // boundary lies within 8 units of it, so each group gate opens only
+    // there (at most two groups for a move).
     assign going_up = (loop_step & BELOW) | (take_back & last_down);
     assign going_down = (loop_step & ABOVE) | (take_back & last_up);
     for (genvar group = 0; group < Groups; group++) begin : register_group
         if (group == 0)
             assign up_moves[group] = ~count[7];
         else
-            assign up_moves[group] = ~count[8 * group + 7] & count[8 * group - 4];
+            assign up_moves[group] = ~count[8 * group + 7] & count[8 * group - 8];
         if (group == Groups - 1)
             assign down_moves[group] = count[8 * group];
         else
-            assign down_moves[group] = count[8 * group] & ~count[8 * group + 11];
+            assign down_moves[group] = count[8 * group] & ~count[8 * group + 15];
         assign group_enable[group] = TM | wake_load | (going_up & up_moves[group])
                                      | (going_down & down_moves[group]);
 
@@ -180,15 +187,26 @@ module controller (
         end
     end
 
-    // last step, for the take-back
-    // A step of one unit (gain 1) leaves nothing to take back.
+    // steps of the excursion, for the take-back
+    // A step of one unit (gain 1) leaves nothing to take back. run counts
+    // the whole steps of the excursion in one direction, up to three.
+    always_comb begin
+        if ((BELOW & last_up) | (ABOVE & last_down))
+            run_next = (run == 2'd3) ? 2'd3 : run + 2'd1;
+        else
+            run_next = 2'd1;
+    end
+
     always_ff @(posedge REGCLK or posedge PD) begin
         if (PD) begin
             last_up   <= 1'b0;
             last_down <= 1'b0;
+            run       <= 2'd0;
         end else begin
             last_up   <= running & ~take_back & loop_step & BELOW & up_full & (GAIN != 2'd0);
             last_down <= running & ~take_back & loop_step & ABOVE & down_full & (GAIN != 2'd0);
+            run       <= (running & ~take_back & loop_step & (GAIN != 2'd0)
+                          & ((BELOW & up_full) | (ABOVE & down_full))) ? run_next : 2'd0;
         end
     end
 
