@@ -647,27 +647,27 @@ proc draw_strongarm {} {
         {m1a 1.5 0.5 1 X1 INP TAIL} {m2a 1.5 0.5 1 X2 INN TAIL}
         {m2b 1.5 0.5 1 X2 INN TAIL} {m1b 1.5 0.5 1 X1 INP TAIL}
         {dr 1.5 0.5 1 VSS VSS VSS}
-        {mt 1 0.13 1 TAIL CLK VSS}
+        {mt 2 0.13 1 TAIL CLK VSS}
         {m3 3 0.13 2 ON OP X1} {m4 3 0.13 2 OP ON X2}
-        {mnis 1 0.13 1 S ON VSS} {mnir 1 0.13 1 R OP VSS}
+        {mnis 2 0.13 1 S ON VSS} {mnir 2 0.13 1 R OP VSS}
         {mnas 0.5 0.13 1 QB S VSS} {mnbs 0.5 0.13 1 QB QI VSS}
         {mnbr 0.5 0.13 1 QI QB VSS} {mnar 0.5 0.13 1 QI R VSS}
-        {mno 0.5 0.13 1 Q QB VSS}
+        {mno 1 0.13 1 Q QB VSS}
     }
     set pmos {
         {m9 0.5 0.13 1 X1 CLK VDD} {m10 0.5 0.13 1 X2 CLK VDD}
         {m5 1 0.13 1 ON OP VDD} {m6 1 0.13 1 OP ON VDD}
         {m7 0.5 0.13 1 ON CLK VDD} {m8 0.5 0.13 1 OP CLK VDD}
-        {mpis 0.5 0.5 1 S ON VDD} {mpir 0.5 0.5 1 R OP VDD}
-        {mpas 0.5 0.13 1 midS S VDD} {mpbs 0.5 0.13 1 QB QI midS}
-        {mpbr 0.5 0.13 1 QI QB midR} {mpar 0.5 0.13 1 midR R VDD}
-        {mpo 1 0.13 1 Q QB VDD}
+        {mpis 1 0.5 1 S ON VDD} {mpir 1 0.5 1 R OP VDD}
+        {mpas 1 0.13 1 midS S VDD} {mpbs 1 0.13 1 QB QI midS}
+        {mpbr 1 0.13 1 QI QB midR} {mpar 1 0.13 1 midR R VDD}
+        {mpo 2 0.13 1 Q QB VDD}
     }
     set gaten 0.0
     set gatep 15.6
     channel gates [expr {$gaten - 1.2}] {CLK - QB - S - ON - OP - R - QI - INP - VSS - INN} -0.6
     channel mid 2.4 {CLK - Q - QB - S - ON - X1 TAIL X2 - OP - R - QI - VSS}
-    channel psd [expr {$gatep + 3.0}] {Q - midS - QB - S - ON - X1 - X2 - OP - R - QI - midR - VDD}
+    channel psd [expr {$gatep + 4.2}] {Q - midS - QB - S - ON - X1 - X2 - OP - R - QI - midR - VDD}
 
     lassign [row sg13_lv_nmos $gaten 0.0 $nmos] nrow nend
     lassign [row sg13_lv_pmos $gatep 0.3 $pmos [contacts_of $nrow]] prow pend
@@ -678,10 +678,10 @@ proc draw_strongarm {} {
     ptap_strip -0.5 $end -0.6
     via via1 -0.3 -0.6 0.21 0.30
     drop mid VSS -0.3 -0.6
-    rect nwell -1.0 [expr {$gatep - 0.1}] [expr {$pend + 0.5}] [expr {$gatep + 2.6}]
-    ntap_strip -0.5 $pend [expr {$gatep + 2.0}]
-    via via1 -0.3 [expr {$gatep + 2.0}] 0.21 0.30
-    drop psd VDD -0.3 [expr {$gatep + 2.0}]
+    rect nwell -1.0 [expr {$gatep - 0.1}] [expr {$pend + 0.5}] [expr {$gatep + 3.6}]
+    ntap_strip -0.5 $pend [expr {$gatep + 3.0}]
+    via via1 -0.3 [expr {$gatep + 3.0}] 0.21 0.30
+    drop psd VDD -0.3 [expr {$gatep + 3.0}]
 
     spines [expr {$end + 0.6}] {CLK - Q - QB - S - ON - X1 - X2 - OP - R - QI - VSS} {gates mid psd}
     ports -1.5 {mid CLK psd Q psd VDD - - - - gates INP mid VSS gates INN}

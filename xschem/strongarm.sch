@@ -10,12 +10,12 @@ C {ipin.sym} -500 80 0 0 {name=p3 lab=CLK}
 C {ipin.sym} -500 120 0 0 {name=p4 lab=INP}
 C {ipin.sym} -500 160 0 0 {name=p5 lab=INN}
 C {opin.sym} -500 200 0 0 {name=p6 lab=Q}
-C {lv_nmos.sym} 0 0 0 0 {name=MT w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_lv_nmos spiceprefix=X}
+C {lv_nmos.sym} 0 0 0 0 {name=MT w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=TAIL}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=CLK}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=VSS}
 C {lab_pin.sym} 30 0 0 1 {name=l4 lab=VSS}
-T {clocked tail, small to save charge} 45 40 0 0 0.2 0.2 {}
+T {clocked tail, wide enough to decide within half a cycle at slow_hot} 45 40 0 0 0.2 0.2 {}
 C {lv_nmos.sym} 320 0 0 0 {name=M1 w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 -30 0 1 {name=l5 lab=X1}
 C {lab_pin.sym} 300 0 0 0 {name=l6 lab=INP}
@@ -71,35 +71,35 @@ C {lab_pin.sym} 1300 190 0 1 {name=l41 lab=VDD}
 C {lab_pin.sym} 1260 220 0 0 {name=l42 lab=CLK}
 C {lab_pin.sym} 1300 250 0 1 {name=l43 lab=X2}
 C {lab_pin.sym} 1310 220 0 1 {name=l44 lab=VDD}
-C {lv_pmos.sym} 1600 220 0 0 {name=MPIS w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u model=sg13_lv_pmos spiceprefix=X}
+C {lv_pmos.sym} 1600 220 0 0 {name=MPIS w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 190 0 1 {name=l45 lab=VDD}
 C {lab_pin.sym} 1580 220 0 0 {name=l46 lab=ON}
 C {lab_pin.sym} 1620 250 0 1 {name=l47 lab=S}
 C {lab_pin.sym} 1630 220 0 1 {name=l48 lab=VDD}
 T {equal inverters load ON and OP alike in either latch state, so the latch adds no hysteresis} 1645 260 0 0 0.2 0.2 {}
-C {lv_nmos.sym} 0 440 0 0 {name=MNIS w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_lv_nmos spiceprefix=X}
+C {lv_nmos.sym} 0 440 0 0 {name=MNIS w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 410 0 1 {name=l49 lab=S}
 C {lab_pin.sym} -20 440 0 0 {name=l50 lab=ON}
 C {lab_pin.sym} 20 470 0 1 {name=l51 lab=VSS}
 C {lab_pin.sym} 30 440 0 1 {name=l52 lab=VSS}
 T {weak PMOS and strong NMOS keep the threshold under the common-mode dip of ON and OP} 45 480 0 0 0.2 0.2 {}
-C {lv_pmos.sym} 320 440 0 0 {name=MPIR w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u model=sg13_lv_pmos spiceprefix=X}
+C {lv_pmos.sym} 320 440 0 0 {name=MPIR w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 410 0 1 {name=l53 lab=VDD}
 C {lab_pin.sym} 300 440 0 0 {name=l54 lab=OP}
 C {lab_pin.sym} 340 470 0 1 {name=l55 lab=R}
 C {lab_pin.sym} 350 440 0 1 {name=l56 lab=VDD}
-C {lv_nmos.sym} 640 440 0 0 {name=MNIR w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_lv_nmos spiceprefix=X}
+C {lv_nmos.sym} 640 440 0 0 {name=MNIR w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 410 0 1 {name=l57 lab=R}
 C {lab_pin.sym} 620 440 0 0 {name=l58 lab=OP}
 C {lab_pin.sym} 660 470 0 1 {name=l59 lab=VSS}
 C {lab_pin.sym} 670 440 0 1 {name=l60 lab=VSS}
-C {lv_pmos.sym} 960 440 0 0 {name=MPAS w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u model=sg13_lv_pmos spiceprefix=X}
+C {lv_pmos.sym} 960 440 0 0 {name=MPAS w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 410 0 1 {name=l61 lab=VDD}
 C {lab_pin.sym} 940 440 0 0 {name=l62 lab=S}
 C {lab_pin.sym} 980 470 0 1 {name=l63 lab=midS}
 C {lab_pin.sym} 990 440 0 1 {name=l64 lab=VDD}
-T {NOR latch holds through precharge} 1005 480 0 0 0.2 0.2 {}
-C {lv_pmos.sym} 1280 440 0 0 {name=MPBS w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u model=sg13_lv_pmos spiceprefix=X}
+T {NOR latch holds through precharge, flips before precharge resets S and R} 1005 480 0 0 0.2 0.2 {}
+C {lv_pmos.sym} 1280 440 0 0 {name=MPBS w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1300 410 0 1 {name=l65 lab=midS}
 C {lab_pin.sym} 1260 440 0 0 {name=l66 lab=QI}
 C {lab_pin.sym} 1300 470 0 1 {name=l67 lab=QB}
@@ -114,12 +114,12 @@ C {lab_pin.sym} 20 630 0 1 {name=l73 lab=QB}
 C {lab_pin.sym} -20 660 0 0 {name=l74 lab=QI}
 C {lab_pin.sym} 20 690 0 1 {name=l75 lab=VSS}
 C {lab_pin.sym} 30 660 0 1 {name=l76 lab=VSS}
-C {lv_pmos.sym} 320 660 0 0 {name=MPAR w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u model=sg13_lv_pmos spiceprefix=X}
+C {lv_pmos.sym} 320 660 0 0 {name=MPAR w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 630 0 1 {name=l77 lab=VDD}
 C {lab_pin.sym} 300 660 0 0 {name=l78 lab=R}
 C {lab_pin.sym} 340 690 0 1 {name=l79 lab=midR}
 C {lab_pin.sym} 350 660 0 1 {name=l80 lab=VDD}
-C {lv_pmos.sym} 640 660 0 0 {name=MPBR w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u model=sg13_lv_pmos spiceprefix=X}
+C {lv_pmos.sym} 640 660 0 0 {name=MPBR w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 630 0 1 {name=l81 lab=midR}
 C {lab_pin.sym} 620 660 0 0 {name=l82 lab=QB}
 C {lab_pin.sym} 660 690 0 1 {name=l83 lab=QI}
@@ -134,13 +134,13 @@ C {lab_pin.sym} 1300 630 0 1 {name=l89 lab=QI}
 C {lab_pin.sym} 1260 660 0 0 {name=l90 lab=QB}
 C {lab_pin.sym} 1300 690 0 1 {name=l91 lab=VSS}
 C {lab_pin.sym} 1310 660 0 1 {name=l92 lab=VSS}
-C {lv_pmos.sym} 1600 660 0 0 {name=MPO w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_lv_pmos spiceprefix=X}
+C {lv_pmos.sym} 1600 660 0 0 {name=MPO w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 630 0 1 {name=l93 lab=VDD}
 C {lab_pin.sym} 1580 660 0 0 {name=l94 lab=QB}
 C {lab_pin.sym} 1620 690 0 1 {name=l95 lab=Q}
 C {lab_pin.sym} 1630 660 0 1 {name=l96 lab=VDD}
-T {drives a cell input and wire} 1645 700 0 0 0.2 0.2 {}
-C {lv_nmos.sym} 0 880 0 0 {name=MNO w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u model=sg13_lv_nmos spiceprefix=X}
+T {drives the decision bus and a cell input} 1645 700 0 0 0.2 0.2 {}
+C {lv_nmos.sym} 0 880 0 0 {name=MNO w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 850 0 1 {name=l97 lab=Q}
 C {lab_pin.sym} -20 880 0 0 {name=l98 lab=QB}
 C {lab_pin.sym} 20 910 0 1 {name=l99 lab=VSS}
