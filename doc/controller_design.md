@@ -14,7 +14,7 @@ nothing is clocked while VOUT stays inside the window.
 | BELOW alone | Shift in GAIN+1 ones from the bottom |
 | ABOVE alone | Shift out GAIN+1 units from the top |
 | Both or neither | Hold |
-| Re-entry into the window | Take back GAIN units of the last step, once |
+| Re-entry into the window | Take back all of the excursion but one unit, once: 2·GAIN+1 units after two steps, GAIN units after one step or after three and more |
 | TM | Load the thermometer code of TCODE, 64 and above saturate |
 | PD (CLEAR at the top) | Clear asynchronously |
 
@@ -26,8 +26,12 @@ the preset.
 ### Damping
 
 The register and the 1 nF form a double integrator, and the boost and the take-back damp it
-(failure note Lasting oscillation at gain 4). The take-back removes all of the last step but
-one unit, so every excursion out of the window moves the register by exactly one unit. The
+(failure note Lasting oscillation at gain 4). The take-back removes all of the excursion but
+one unit, so an excursion out of the window of one or two register steps moves the register
+by exactly one unit. A decision often stands for two cycles, because the boost drives VOUT
+back through the edge within one cycle and the comparator sees it only at the next sample.
+A decision that stands for three cycles or more follows a load change, and then only the
+last step comes back, less one unit. The
 loop therefore walks one unit per excursion to a code whose level lies inside the window and
 rests there. Where no code's level lies inside the window, it alternates between the two codes
 around the load while VOUT drifts between the edges at the RC rate. This is the case at 1 mA
@@ -39,14 +43,14 @@ left. At gain 1 the step is one unit and nothing is taken back.
 
 ### Clocking in groups
 
-A step of at most four units changes a group only where the thermometer boundary lies within
-four units of it. The gate of group g opens on TM and on the wake load, and on a register
+A move of at most eight units (a step of GAIN+1 or a take-back of up to 2·GAIN+1) changes a
+group only where the thermometer boundary lies within eight units of it. The gate of group g opens on TM and on the wake load, and on a register
 step only where the boundary can move:
 
 | Direction | Group g opens when |
 |---|---|
-| Up (BELOW, or take-back of a down step) | unit 8g+7 is off and unit 8g-4 is on (group 0: unit 7 off) |
-| Down (ABOVE, or take-back of an up step) | unit 8g is on and unit 8g+11 is off (group 7: unit 56 on) |
+| Up (BELOW, or take-back of a down step) | unit 8g+7 is off and unit 8g-8 is on (group 0: unit 7 off) |
+| Down (ABOVE, or take-back of an up step) | unit 8g is on and unit 8g+15 is off (group 7: unit 56 on) |
 
 At most two groups (16 flops) are clocked on a step, against all 64 flops before.
 
@@ -54,7 +58,8 @@ The grouped register was compared with a plain integer model of the register in 
 in Icarus, 3000 random cycles at each gain with TM load, saturation at both ends and
 take-backs, on the RTL and on the Yosys netlist `build/synth/controller.v`. CODE matched the
 model, boost included, in every cycle, and REGCLK pulsed exactly once for each register
-cycle of the model. That bench is not part of the project. The self-checking controller bench
+cycle of the model. That bench is not part of the project, and it was run before the
+take-back of two-step excursions and the wider group enables, which it has not checked. The self-checking controller bench
 is still to be written.
 
 ## Power-down
@@ -90,7 +95,7 @@ which closes once the hold is over.
 
 Both views have the same subcircuit and ports, with the output REGCLK after ABOVE_PIN. In the
 synthesis report that `make controller` writes (`build/synth/controller.stat`, typical
-Liberty), Yosys maps the design to 1096 kit cells (16142 um²). Of these, 76 are flip-flops
+Liberty), Yosys maps the design to 1234 kit cells (18172 um²). Of these, 78 are flip-flops
 and 10 are clock gates (the sequencer's, REGCLK's and those of the eight groups). The
 d_cosim bridges add about 150 ps from CLK to CODE with 50 ps edges.
 

@@ -20,8 +20,8 @@ The inverters are there because of hysteresis. A latch gate on ON or OP loads th
 with a capacitance that depends on the latch's state, so the node that held the previous
 decision was the slower one in the next evaluation. With the NAND latch on ON and OP, this
 moved every edge by 3.7 mV towards the previous decision at fast_hot. An inverter's input
-sees the same bias in either state. Its PMOS is weak (0.5 um by 0.5 um) and its NMOS strong
-(1 um by 0.13 um), so its threshold stays below the common-mode dip of ON and OP before the
+sees the same bias in either state. Its PMOS is weak (1 um by 0.5 um) and its NMOS strong
+(2 um by 0.13 um), so its threshold stays below the common-mode dip of ON and OP before the
 latch regenerates, and the NOR latch never sees both inputs high.
 
 The bias block sets about 2 uA through five 50 kOhm rppd segments from VREF into a diode
@@ -48,7 +48,7 @@ opened and the tails are pulled off.
 | preamp | M2 | lv_nmos | 16 um | 2 um | 2 | OUTP, INN, TAIL |
 | preamp | RL1A, RL1B | rppd | 0.5 um | 97 um | | VDD to rl1, rl1 to OUTN |
 | preamp | RL2A, RL2B | rppd | 0.5 um | 97 um | | VDD to rl2, rl2 to OUTP |
-| strongarm | MT | lv_nmos | 1 um | 0.13 um | 1 | TAIL, CLK, VSS |
+| strongarm | MT | lv_nmos | 2 um | 0.13 um | 1 | TAIL, CLK, VSS |
 | strongarm | M1 | lv_nmos | 3 um | 0.5 um | 1 | X1, INP, TAIL |
 | strongarm | M2 | lv_nmos | 3 um | 0.5 um | 1 | X2, INN, TAIL |
 | strongarm | M3 | lv_nmos | 3 um | 0.13 um | 1 | ON, OP, X1 |
@@ -57,20 +57,20 @@ opened and the tails are pulled off.
 | strongarm | M6 | lv_pmos | 1 um | 0.13 um | 1 | OP, ON, VDD |
 | strongarm | M7, M8 | lv_pmos | 0.5 um | 0.13 um | 1 | ON and OP, CLK, VDD |
 | strongarm | M9, M10 | lv_pmos | 0.5 um | 0.13 um | 1 | X1 and X2, CLK, VDD |
-| strongarm | MPIS | lv_pmos | 0.5 um | 0.5 um | 1 | S, ON, VDD |
-| strongarm | MNIS | lv_nmos | 1 um | 0.13 um | 1 | S, ON, VSS |
-| strongarm | MPIR | lv_pmos | 0.5 um | 0.5 um | 1 | R, OP, VDD |
-| strongarm | MNIR | lv_nmos | 1 um | 0.13 um | 1 | R, OP, VSS |
-| strongarm | MPAS | lv_pmos | 0.5 um | 0.13 um | 1 | midS, S, VDD |
-| strongarm | MPBS | lv_pmos | 0.5 um | 0.13 um | 1 | QB, QI, midS |
+| strongarm | MPIS | lv_pmos | 1 um | 0.5 um | 1 | S, ON, VDD |
+| strongarm | MNIS | lv_nmos | 2 um | 0.13 um | 1 | S, ON, VSS |
+| strongarm | MPIR | lv_pmos | 1 um | 0.5 um | 1 | R, OP, VDD |
+| strongarm | MNIR | lv_nmos | 2 um | 0.13 um | 1 | R, OP, VSS |
+| strongarm | MPAS | lv_pmos | 1 um | 0.13 um | 1 | midS, S, VDD |
+| strongarm | MPBS | lv_pmos | 1 um | 0.13 um | 1 | QB, QI, midS |
 | strongarm | MNAS | lv_nmos | 0.5 um | 0.13 um | 1 | QB, S, VSS |
 | strongarm | MNBS | lv_nmos | 0.5 um | 0.13 um | 1 | QB, QI, VSS |
-| strongarm | MPAR | lv_pmos | 0.5 um | 0.13 um | 1 | midR, R, VDD |
-| strongarm | MPBR | lv_pmos | 0.5 um | 0.13 um | 1 | QI, QB, midR |
+| strongarm | MPAR | lv_pmos | 1 um | 0.13 um | 1 | midR, R, VDD |
+| strongarm | MPBR | lv_pmos | 1 um | 0.13 um | 1 | QI, QB, midR |
 | strongarm | MNAR | lv_nmos | 0.5 um | 0.13 um | 1 | QI, R, VSS |
 | strongarm | MNBR | lv_nmos | 0.5 um | 0.13 um | 1 | QI, QB, VSS |
-| strongarm | MPO | lv_pmos | 1 um | 0.13 um | 1 | Q, QB, VDD |
-| strongarm | MNO | lv_nmos | 0.5 um | 0.13 um | 1 | Q, QB, VSS |
+| strongarm | MPO | lv_pmos | 2 um | 0.13 um | 1 | Q, QB, VDD |
+| strongarm | MNO | lv_nmos | 1 um | 0.13 um | 1 | Q, QB, VSS |
 
 Every bulk is on VSS (NMOS) or VDD (PMOS), and every rppd body on VSS.
 
@@ -151,3 +151,26 @@ not been split again.
 In the nominal runs at fast_hot, slow_hot and slow_cold, the node of ON and OP that loses
 the decision dipped to 0.52 V at the lowest, and the lower of S and R never rose above
 0.05 V, so the NOR latch was never set and reset at once.
+
+## Drawn and extracted
+
+The block is drawn as the document Window block layout describes, and every loop bench and
+the window_edge row run on its extracted netlist (Magic, capacitance only). The figures of
+the sections above come from the schematic with the StrongARM tail, inverters, NOR latch and
+output stage at half their present width. On the first extraction of the reworked
+comparator, 6 of the 16 samples at slow_hot gave no figure, because a decision flipped up
+to 5.25 ns after the CMPCLK edge, later than the half cycle that the register allows. Each
+slow decision was one where Q falls. R rose through the weak inverter PMOS, QI fell, QB rose
+through two series PMOS and Q fell through the output NMOS, and precharge began before QB
+had risen. The clocked tail, the inverters, the latch PMOS and the output stage were then
+doubled in width, which gave the sizes in the table.
+
+| Run | Netlist | Figure |
+|---|---|---|
+| `signoff sim signoff/picoregulator.toml window --corner tt --samples 0` | extracted | edges -0.27 and -1.23 mV (lower), -0.27 and -1.73 mV (upper), hysteresis 1.46 mV, decision 2.63 ns, VDD current 42.0 uA |
+| `signoff sim signoff/picoregulator.toml window --corner slow_hot -j 4` (16 samples) | extracted | worst edge error 6.24 mV (sample 10), hysteresis 0.98 to 1.48 mV, every decision within 4.32 ns of the CMPCLK edge |
+
+The VDD current of the block rose from 25.3 uA on the schematic to 42.0 uA, because the
+StrongARM nets carry their wiring and the clocked devices are wider. The wiring of the
+StrongARM decides the edges as much as its devices do. The failure note Window edges moved
+outward by the drawn StrongARM wiring gives the case and the rules that the layout keeps.

@@ -22,8 +22,8 @@ block are labelled on metal5 at the left end of their buses.
 | ladder | 200 units of 2 um by 3.6 um, two dummies at each end, PD switch and driver |
 | tap_mux | Window decode, three transmission gates, 25.8 um cap_cmim on VTAP |
 | bias | 485 um reference resistor in 20 segments, diode, PD switch and driver |
-| preamp | Input pair, tail, two 194 um loads in 8 segments each |
-| strongarm | Latch, input pair, SR latch |
+| preamp | Input pair (8 um by 2 um halves), tail, two 194 um loads in 8 segments each |
+| strongarm | Input pair, cross-coupled pairs, precharge, two inverters, NOR latch, output inverter |
 
 ## Matching
 
@@ -46,6 +46,18 @@ metal4 spine at the right of the cell. A cell's ports are the left ends of their
 each in its own column, so that their rises to the metal5 buses cannot meet. The script
 stops with an error where two metal2 stubs of different nets would come closer than the
 metal2 spacing allows.
+
+The StrongARM decides on a few fF, so every differential pair of nets is wired alike
+(failure note Window edges moved outward by the drawn StrongARM wiring). The tracks of a
+pair share one span. Each channel and the row of metal4 spines lists the nets in an order
+that reads the same when it is reversed and each net is swapped for its partner (QB S ON X1
+TAIL X2 OP R QI in the middle channel), with empty slots between the pairs. The port columns
+of the inputs and of the preamp outputs have supply columns or empty ones beside them, and
+each preamp output bus runs between two quiet buses that span the band (NBIAS, VSS and
+VDD). Where the device rows cannot be mirrored, the X1 and ON tracks run further to the
+left, 13 um and 29 um in all, which the script does with its `trim` procedure. The
+extracted sums then differ by at most 0.3 fF within the StrongARM pairs and 0.7 fF between
+the preamp outputs (`signoff extract signoff/window.toml`).
 
 Every NMOS row has a substrate tie strip just below its gate contacts, and every PMOS row an
 NWell tie strip above it, both on VSS and VDD.
