@@ -6,8 +6,9 @@ working concrete cases through it. A second reading of the plan added one more c
 finding below names the case that fails without the fix, its severity, the fix, and the row
 or run that covers it. Figures come from the schematic (xschem leaves and hand-written
 SPICE levels above them) at the typical corner unless the entry says otherwise. The first whole sign-off run covered
-every corner and the mismatch samples. The crossing runs, the drawn window and the model
-are not built yet and stand in ``signoff/pending``.
+every corner and the mismatch samples. R11 to R15 come from the review of the first whole
+loop, and R16 to R19 from drawing the window and from the crossing runs. The model, the
+logic bench and the flow are not built yet and stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -105,3 +106,86 @@ are not built yet and stand in ``signoff/pending``.
        last 1 us, 2 us after a 1 to 4 mA step at gain 4. In sign-off run 7 (schematic) the
        worst corner was fast_hot, where VOUT stayed between 886.0 and 913.8 mV in the last
        1 us, 14.0 mV of error, after an undershoot of 32.3 mV.
+   * - R11
+     - The take-back returned the register to the code that it left, so at tt, 1 mA and
+       gain 4 VOUT rested on the code below the window and was kicked every 55 ns. The
+       controller took 146.8 uA of 184.8 uA, and VOUT averaged 891.6 mV.
+     - blocks quiescent
+     - The take-back removes all of the excursion but one unit (2·GAIN+1 units after a
+       decision that stood two cycles), and the register is clocked in eight groups, each
+       behind its own clock gate, opened only where the thermometer boundary can move.
+       The regulation and quiescent benches print the mean VOUT and the register clock
+       rate. On the extracted window at tt, 1 mA, gain 4 the regulation bench gave
+       11.27 mV, 22.2 mV peak to peak and 10 register cycles per us (failure note Take-back
+       that defeats the dead zone).
+     - quiescent row at tt, every regulation, load-step and wake-up row at every corner,
+       the unit tests of the clock-rate and mean-VOUT measures and of the whole quiescent
+       script.
+   * - R12
+     - The window bench ramped VOUT up only, so the lower edge was taken on the crossing
+       that the loop never uses.
+     - blocks window_edge
+     - The bench ramps up and then down, takes each edge on both crossings, prints the
+       hysteresis, and edge_error_mv is the worst of the four.
+     - window_edge row and the window block's own row; known-answer tests of the bench's
+       measures in both directions, with a missing and a swapped input, in
+       ``tests/test_window_measures.py``.
+   * - R13
+     - The StrongARM pair (0.75 um²) behind a preamp gain of 6 to 7 spread the edges by
+       2.5 mV sigma, and a NAND latch on ON and OP left 7.4 mV of hysteresis. Worst edge
+       8.21 mV at fast_hot.
+     - blocks window_edge
+     - Mismatch split by part (document Window comparator, section Mismatch). The StrongARM
+       pair and cross-coupled NMOS are larger, the preamp pair is 16 um by 2 um, and two
+       equal inverters stand between ON, OP and a NOR latch. On the schematic the worst of
+       16 samples was 3.71 to 5.71 mV at the four corners.
+     - window_edge row at every corner with 16 samples, on the extracted window.
+   * - R14
+     - The 1013-cell controller leaked 6.36 uA of 7.67 uA in power-down at fast_hot.
+     - blocks power_down
+     - A 40 um PMOS header takes the controller off VDD in power-down. Each array driver is
+       a NAND of CODE and PDB, so PD holds every unit off, and the clear holds until the
+       controller's rail is back. 1.43 uA at fast_hot on the schematic.
+     - power_down row at fast_hot; wake_time row at every corner for the clear.
+   * - R15
+     - Sign-off run 7 took 65.9 min. The slow runs were those whose first operating-point
+       iteration was singular in the open ladder, where the sparse solver kept an ordering
+       with up to five times the fill-in; the load step and wake-up runs were also longer
+       than their rows need.
+     - risks the CI time limit
+     - KLU in every configuration, the load step started at 0.9 V and stepped at 400 ns,
+       the wake-up run cut to 1.5 us (failure note Slow loop runs from the matrix order and
+       long starts).
+     - CI wall time and the time of each bench in the README.
+   * - R16
+     - The first drawn window put both edges about 4.5 mV outside their places at tt,
+       because X1 carried 2.6 fF more than X2 in both StrongARMs.
+     - blocks window_edge
+     - Mirrored wiring of every differential pair, and lengthened X1 and ON tracks where
+       the rows cannot be mirrored. Extracted edges at tt within 1.73 mV (failure note
+       Window edges moved outward by the drawn StrongARM wiring).
+     - window_edge row and the window block's own row, on the extracted window.
+   * - R17
+     - The extracted window ran ten times slower than its schematic with the default
+       sparse solver.
+     - risks the CI time limit
+     - KLU in every configuration that simulates the extracted window (failure note
+       Extracted window runs ten times slower than its schematic).
+     - CI wall time in the README.
+   * - R18
+     - On the extracted window, 6 of 16 samples at slow_hot flipped up to 5.25 ns after the
+       CMPCLK edge, later than the half cycle before the register's clock edge.
+     - blocks window_edge, risks every loop row at slow_hot
+     - The StrongARM tail, inverters, latch PMOS and output stage are twice as wide. Every
+       decision then came within 4.32 ns, and the worst edge error of the 16 samples was
+       6.24 mV.
+     - window_edge row at slow_hot; the window bench fails a run whose decision comes more
+       than 5 ns after the clock edge.
+   * - R19
+     - At fast transistors, 85 C and 1.1 V (a crossing of the specification's ranges) the
+       first comparator's preamp pair left saturation, its gain fell to 2.4, and the upper
+       edge lay beyond the bench's ramp.
+     - blocks window_edge at a crossing
+     - The reworked comparator gave 6.21 mV nominal there on the schematic. The case stays
+       a row of the crossing configuration (document Crossing runs).
+     - ``crossings/run_crossings.sh``, run outside CI.
