@@ -20,7 +20,7 @@ VOUT ─────────────────────────
 CLK ─┬─ NOR(CLK, PD) = CMPCLK: comparators evaluate while CLK is low   ▼
      └─ CLK and not PD = CORECLK ─► controller: clock gate, thermometer register,
                                     gain 1 to 4, boost, wake preset, TM ─► CODE[63:0]
-CODE[63:0] ─► 64 × power_slice (inverter ─► sg13_lv PMOS unit, VDD to VOUT)
+CODE[63:0] ─► 64 × power_slice (NAND of CODE and PDB ─► sg13_lv PMOS unit, VDD to VOUT)
 ```
 
 | Pin | Direction | Function |
@@ -36,10 +36,13 @@ CODE[63:0] ─► 64 × power_slice (inverter ─► sg13_lv PMOS unit, VDD to V
 | TCODE6 to TCODE0 | input | Units on in test mode, 64 and above saturate |
 | BELOW, ABOVE | output | Comparator decisions in test mode, low otherwise |
 
-While a decision stands, 8 boost units follow it half a cycle ahead of the register, and
-the register undoes its last step when VOUT re-enters the window. Both damp the loop, which
-the register and the 1 nF would otherwise make a double integrator (see
-the failure note Lasting oscillation at gain 4).
+While a decision stands, 8 boost units follow it half a cycle ahead of the register. When
+VOUT re-enters the window, the register takes back all of the excursion but one unit, so
+each excursion leaves a net step of one unit. Both damp the loop, which the register and
+the 1 nF would otherwise make a double integrator (failure notes Lasting oscillation at
+gain 4 and Take-back that defeats the dead zone). The register is clocked in eight groups
+of eight units, each behind its own clock gate, and only where the thermometer boundary can
+move. In power-down a PMOS header takes the controller off VDD.
 
 ## Results
 
@@ -102,14 +105,17 @@ sink, took 65.9 min.
 ## Using it
 
 You need the tools of the design machine: ngspice 45 with the ivlng co-simulation library,
-Icarus Verilog, Yosys with read_slang, xschem, GNU make, Python 3 with NumPy, the IHP SG13G2
-kit under `PDK_ROOT`, and `signoff`, the project's sign-off command. Only a last line of
-`SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means that every miss is on the
-pending list, which CI prints.
+Icarus Verilog, Yosys with read_slang, xschem, Magic, KLayout with its Python module,
+Netgen, GNU make, Python 3 with NumPy, the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`,
+the machine's sign-off command, which the project needs and does not contain. Only a last
+line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means that every miss is
+on the pending list, which CI prints.
 
 ```
 make sim     # regulation bench at the typical corner, printing its figures
-make test    # build, signoff run on every configuration in signoff/, project tests
+make layout  # draw the window block (build/layout/window.gds)
+make rules   # LU.b and wide-line spacing of the drawn window
+make test    # build, project tests, rule script, signoff run on every configuration in signoff/
 ```
 
 `.ci/run` installs what the build needs and calls `make test`.
@@ -124,6 +130,8 @@ make test    # build, signoff run on every configuration in signoff/, project te
 | `cosim/` | d_cosim view of the controller |
 | `benches/` | ngspice decks of the benches |
 | `scripts/` | Array generator, gate-netlist writer, synthesis script, quiescent bench |
-| `signoff/` | Sign-off configuration, the locked limits and the pending list |
+| `layout/` | Magic script of the window block, its EXTBlock pass, its rule script and its picture |
+| `signoff/` | Sign-off configurations (the macro, the drawn window block), the locked limits and the pending list |
+| `crossings/` | Configuration and script of the crossing runs, outside CI |
 | `tests/` | Tests of the project's own measurements |
 | `doc/` | Design review, block notes and notes on design failures |
