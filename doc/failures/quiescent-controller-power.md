@@ -17,11 +17,27 @@ register flops and the next-code logic behind them switches with it. The plan bu
 30 uA for the clocked register at 13 to 27 % of cycles, while the damped loop clocks the
 register in about 36 % of cycles.
 
+## Attempts
+
+| Attempt | Change | Figure at tt, 1 mA | Run |
+|---|---|---|---|
+| 1 | Register in eight clock-gated groups, take-back of all of the last step but one unit | 84.91 uA (controller 48.34 uA, analog 36.57 uA) | `signoff sim signoff/picoregulator.toml quiescent --corner tt -j 2`, schematic window with estimated wire loads, first comparator |
+| 2 | As 1 with the window drawn and extracted, the reworked comparator and the take-back of two-step excursions | 145.8 uA (controller 76.54 uA, analog 69.25 uA) | the same command, extracted window |
+
+In attempt 2 the loop clocked the register 9.3 times per us against 6.06 in attempt 1, the
+replay ran 15 cycles of 430 ns, and the controller had 1234 cells against 1096. The analog
+part almost doubled. The window block alone draws 42.0 uA from VDD at tt on its extracted
+netlist (document Window comparator, section Drawn and extracted) against 25.3 uA on the
+schematic, because the StrongARM nets now carry their wiring and the clocked devices are
+wider, and the CMPCLK driver of the macro charges the extracted clock bus as well, which the
+window bench leaves out. The controller build of attempt 2 was remade while the bench ran,
+after its replay had begun, so its controller figure may come from either build of the same
+take-back; the figure is not settled until the sign-off run that the README names.
+
 ## Status
 
-Not fixed. The row stands in `signoff/pending` with its figure. The plan's own fallback is
-to clock the register in groups of eight, each enabled only where the thermometer boundary
-can move, which leaves about one eighth of the flops switching on a kick. A take-back that
-skips the register when the boost alone has brought VOUT back would halve the count of
-clocked cycles as well. Either change touches the loop dynamics and needs the regulation
-rows again.
+Not fixed with the drawn window. The row stands in `signoff/pending` with its figure. The
+StrongARM wiring can be drawn shorter (its channels hold empty slots and trimmed tracks for
+matching), the comparators' clocked charge can be cut by a smaller tail and latch once the
+decision time allows it, and a take-back that skips the register when the boost alone has
+brought VOUT back would halve the count of clocked cycles.
