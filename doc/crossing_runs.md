@@ -126,9 +126,32 @@ mV there, and window_edge over 16 mismatch samples was 4.29 mV at worst in sign-
 Both runs predate the current controller (commit 2939a02) and the current window bench
 (commit ab6d717), and no sign-off run has given the window's nominal edges at slow_cold.
 
+## After the comparator rework and the excursion take-back
+
+The window and loop were reworked after the runs above (documents Window comparator and
+Controller). These runs were made one at a time on the schematic, with
+`signoff sim crossings/picoregulator_crossings.toml window --corner CORNER --samples 0 -j 1`
+and, for the loop, `signoff sim crossings/picoregulator_crossings.toml regulation --corner
+ff_bcs_hot_low --at iload=0.001 -j 1`, with the circuits of commit 916e5cc. The slow_cold
+crossing ran too this time.
+
+| Corner | Lower edge, up and down | Upper edge, up and down | Hysteresis | window_edge (8 mV) |
+|---|---|---|---|---|
+| ss_wcs_cold_low (slow_cold) | +0.21 and -0.71 mV | +0.21 and -0.71 mV | 0.92 mV | 0.71 mV, met |
+| ff_bcs_hot_low | +5.71 and +4.79 mV | +7.21 and +6.29 mV | 0.92 mV | 7.21 mV, met |
+| ss_bcs_cold_low | +0.21 and -0.71 mV | +0.21 and -0.71 mV | 0.92 mV | 0.71 mV, met |
+| ff_wcs_hot_high | +1.71 and +0.79 mV | +1.71 and +0.79 mV | 0.91 mV | 1.71 mV, met |
+
+At ff_bcs_hot_low both edges still sit 5 to 7 mV high, which leaves 0.8 mV of the 8 mV row
+with nominal devices and none for mismatch, which was not run there. The preamp pair is
+still near the edge of saturation at fast transistors and 1.1 V, as the section Upper window
+edge at ff_bcs_hot_low describes, and the reworked StrongARM no longer adds hysteresis to
+it. The loop at ff_bcs_hot_low, 1 mA, 20 mV and gain 4 now rests on one code: 0.88 mV of
+error, 1.44 mV peak to peak, a mean VOUT of 899.7 mV and no register clock in the last 1 us,
+where the controller before the take-back of two-step excursions cycled by 60 mV.
+
 ## Not run
 
-- The slow_cold crossing at the current commit, and the nominal window at slow_cold.
 - Mismatch at any crossing, since the window bench ran with nominal devices only.
 - The other crossings that the ranges allow, for example ss with bcs passives at 85 C or
   1.3 V, or ff with wcs passives at 1.1 V or -20 C.
