@@ -46,61 +46,59 @@ move. In power-down a PMOS header takes the controller off VDD.
 
 ## Results
 
-Every figure below comes from the schematic: xschem leaves with estimated wire loads under
-the hand-written SPICE levels, with the d_cosim controller in the loop benches and the
-synthesized controller on transistors in the quiescent and power-down benches. They come from
-sign-off run 3 of the project (the document Sign-off runs lists them), made by `.ci/run` in a
-clean clone with an empty HOME on the design machine, which ended `SIGNOFF OPEN`. The two
-load-step rows come from run 7, which also ended `SIGNOFF OPEN`. Worst
-means the worst of every condition and corner that the row runs. The status is the one that
-the sign-off table gave. The window is not drawn yet, so no figure comes from an extracted
-layout.
+The figures below come from sign-off run 8 (the document Sign-off runs lists the runs), a
+`.ci/run` on a fresh clone of commit b6cfbb7 with only the shared folder beside it and an
+empty HOME. The window block is drawn and every figure of the window and the loop comes from
+its extracted netlist (Magic, capacitance only), with the schematic power array, the d_cosim
+controller in the loop benches and the synthesized controller on transistors in the
+quiescent replay and power-down benches. Worst means the worst of every condition and corner
+that the row runs. The figures were read from the run logs of that run while it finished;
+its closing verdict is given in the document Sign-off runs.
 
-| Row | Condition | Worst | Limit | Status |
-|---|---|---|---|---|
-| vout_band | 0.2, 1 and 4 mA, 20 mV window, gain 4, four corners | 16.0 mV (fast_hot, 0.2 mA) | 35 mV | met |
-| ripple | 4 mA, 20 mV window, 1.1 V, gain 1, four corners | 0.0083 mV p-p (fast_hot) | 8 mV | met |
-| vout_band_6ma | 6 mA, 1.2 V, four corners (stretch) | 13.9 mV (tt) | 35 mV | met |
-| regulates_typical | 1 mA, every window, gains 1 and 4, tt | 24.7 mV (40 mV window, gain 4) | 35 mV | met |
-| regulates | 1 mA, 20 mV window, gain 4, four corners | 16.0 mV (tt) | 35 mV | met |
-| window_edge | 20 mV window, 16 mismatch samples, four corners | 8.21 mV (fast_hot) | 8 mV | missed, pending |
-| undershoot | 0.5 to 2 mA in 1 ns, gain 4, four corners | 47.4 mV (slow_hot, run 7) | 120 mV | met |
-| step_band (own row) | 1 to 4 mA in 1 ns, gain 4, 20 mV window, last 1 us of 2 us after the step, four corners | 14.0 mV (fast_hot, run 7) | 35 mV | met |
-| wake_time | 1 mA, gain 4, four corners | 256 ns (slow_hot) | 1000 ns | met |
-| quiescent | 1 mA, tt | 184.8 uA | 120 uA | missed, pending |
-| power_down | fast_hot, clock running | 7.67 uA | 5 uA | missed, pending |
-| model_agreement | | not built | 15 % | pending |
-| logic and flow rows | | not built | | pending |
+| Row | Condition | Worst | Limit | Source | Status |
+|---|---|---|---|---|---|
+| vout_band | 0.2, 1 and 4 mA, 20 mV window, gain 4, four corners | 29.85 mV (fast_hot, 1 mA) | 35 mV | extracted window | met |
+| ripple | 4 mA, 20 mV window, 1.1 V, gain 1, four corners | 0.013 mV p-p (fast_hot) | 8 mV | extracted window | met |
+| vout_band_6ma | 6 mA, 1.2 V, four corners (stretch) | 16.25 mV (tt) | 35 mV | extracted window | met |
+| regulates_typical | 1 mA, every window, gains 1 and 4, tt | 15.82 mV (40 mV window, gain 1) | 35 mV | extracted window | met |
+| regulates | 1 mA, 20 mV window, gain 4, four corners | 29.85 mV (fast_hot) | 35 mV | extracted window | met |
+| window_edge | 20 mV window, 16 mismatch samples, four corners | 6.24 mV (slow_hot); one slow_cold sample gave no figure | 8 mV | extracted window | not measured, pending |
+| undershoot | 0.5 to 2 mA in 1 ns, gain 4, four corners | 37.09 mV (slow_hot) | 120 mV | extracted window | met |
+| step_band (own row) | 1 to 4 mA in 1 ns, gain 4, 20 mV window, four corners | 49.11 mV (fast_hot) | 35 mV | extracted window | missed, pending |
+| wake_time | 1 mA, gain 4, four corners | 255.9 ns (slow_hot) | 1000 ns | extracted window | met |
+| quiescent | 1 mA, tt | see Sign-off runs, run 8; 145.8 uA in a design run | 120 uA | extracted window | missed, pending |
+| power_down | fast_hot, clock running | 1.42 uA | 5 uA | extracted window | met |
+| model_agreement | | not built | 15 % | | pending |
+| logic and flow rows | | not built | | | pending |
 
-The row step_band is the project's own, beside the rows of the specification. The load-step
-bench first loaded VOUT with an ideal current sink, which pulled VOUT to -6 to -10 V at the
-operating point (failure note Load-step bench started from a negative VOUT). Its sink now
-folds back smoothly around 0.1 V, and the load-step figures in the table come from sign-off
-run 7, made with that sink. There step_band gave 13.6, 14.0, 6.2 and 7.7 mV at tt, fast_hot,
-slow_cold and slow_hot.
+The window block's own row (`signoff/window.toml`, each edge within 8 mV with nominal
+devices) runs on the extracted window at every corner, with DRC, LVS, extraction and three
+planted faults. The project's rule script (`make rules`) measures LU.b and the wide-line
+spacing rules on the drawn window in CI.
 
 The misses and every part not built yet are listed with their reasons in
 `signoff/pending`, which `make test` prints. The notes in `doc/failures/` give the cause of
-each miss. The ripple row met once the regulation bench declared its figure as printed in
-mV (failure note Ripple figure taken for a unit slip): at 4 mA and 1.1 V the loop settles on one code and
-VOUT moves only by the comparators' kick on 1 nF.
+each miss and the attempts made.
 
-In sign-off run 3, with eight single-thread ngspice runs at a time on 8 cores, one
-regulation run on the schematic took 152 to 254 s of wall time for most conditions (2 us,
-or 3 us at 0.2 mA), 440 and 449 s at slow_hot and 4 mA, and 736 to 1150 s at 1 mA at tt
-and slow_cold, where the simulator takes steps of about 50 ps. The wake-up runs (3 us) took
-up to 1424 s. The decks keep ngspice's truncation-error factor at 7 (`xtrtol=7`), which ngspice
-otherwise cuts to 1 in a circuit with XSPICE devices; in a plain ngspice run of 1.2 us at
-tt, 1 mA, this halved the wall time (14.4 to 7.4 min) with VOUT within 0.032 mV of the run
-before (failure note Small time steps while the loop holds a code).
+## CI time
 
-The whole CI run, in sign-off run 3, took 51.6 min of wall time and 272 min of CPU
-on 8 cores, over the aim of 45 min. The quiescent bench (a 2 us loop run, then a replay of
-110 ns of the controller on transistors, 29 min together) and the wake-up runs at tt and
-slow_cold set that time. The first two sign-off runs, before `xtrtol=7`, took 75 and 74 min
-and ended `SIGNOFF FAIL` on the ripple figure. Sign-off run 4, a fresh clone of the same circuits with only the shared folder
-beside it, gave the same figures in 60.6 min. Sign-off run 7, with the step_band row and the mended load-step
-sink, took 65.9 min.
+Sign-off run 8 took about 70 min of wall time on 8 cores, over the 45 min aim. Its benches
+ran in the order of the configuration, so the quiescent bench, the longest single run,
+started only after the regulation and window runs had used the cores for about 33 min. Each
+bench's runs took, in wall time with eight runs sharing the cores:
+
+| Bench | Runs | Wall time of one run | Sum |
+|---|---|---|---|
+| regulation | 25 | 6.2 to 11.2 min | 189 core-min |
+| window (16 samples at each corner) | 64 | 1.5 to 1.9 min | 111 core-min |
+| load_step | 8 | 2.7 to 8.3 min | 42 core-min |
+| wakeup | 4 | 4.5 to 5.1 min | 19 core-min |
+| power_down | 1 | 9.1 min | 9 core-min |
+| quiescent | 1 | loop and replay in series, see Sign-off runs | |
+
+The sum is about 370 core-min, 46 min on 8 cores even with the quiescent bench first, so the
+regulation runs must be shortened as well (failure note Slow loop runs from the matrix order
+and long starts, section Still open).
 
 ## Using it
 
