@@ -79,3 +79,11 @@ Run times and figures, schematic:
 
 The undershoot of the 0.5 to 2 mA step is taken from one state of the loop at the step,
 and a dead-zone loop may rest anywhere in its window. The figure moves with that state.
+
+Sign-off run 8, the first with the extracted window in every loop bench, took about 70 min.
+signoff started the benches in the order of the configuration, so the quiescent bench began
+only after about 33 min of regulation and window runs. Its runs summed to about 370
+core-min, which is 46 min on 8 cores at best, so moving the quiescent bench first will not
+bring CI under 45 min alone. The 25 regulation runs (189 core-min, 6.2 to 11.2 min each with
+eight runs sharing the cores) must be shortened too, for example by starting each at its
+settled code as the load-step bench now does.
