@@ -52,8 +52,10 @@ empty HOME. The window block is drawn and every figure of the window and the loo
 its extracted netlist (Magic, capacitance only), with the schematic power array, the d_cosim
 controller in the loop benches and the synthesized controller on transistors in the
 quiescent replay and power-down benches. Worst means the worst of every condition and corner
-that the row runs. The figures were read from the run logs of that run while it finished;
-its closing verdict is given in the document Sign-off runs.
+that the row runs. Run 8 ended `SIGNOFF FAIL` for the macro, because one window_edge run
+gave no figure and that row was not yet on the pending list, and `SIGNOFF PASS` for the
+window block's own configuration (DRC, LVS, extraction, the edge row at every corner and
+the three planted faults).
 
 | Row | Condition | Worst | Limit | Source | Status |
 |---|---|---|---|---|---|
@@ -66,7 +68,7 @@ its closing verdict is given in the document Sign-off runs.
 | undershoot | 0.5 to 2 mA in 1 ns, gain 4, four corners | 37.09 mV (slow_hot) | 120 mV | extracted window | met |
 | step_band (own row) | 1 to 4 mA in 1 ns, gain 4, 20 mV window, four corners | 49.11 mV (fast_hot) | 35 mV | extracted window | missed, pending |
 | wake_time | 1 mA, gain 4, four corners | 255.9 ns (slow_hot) | 1000 ns | extracted window | met |
-| quiescent | 1 mA, tt | see Sign-off runs, run 8; 145.8 uA in a design run | 120 uA | extracted window | missed, pending |
+| quiescent | 1 mA, tt | 145.8 uA (controller 76.5 uA, rest 69.3 uA) | 120 uA | extracted window | missed, pending |
 | power_down | fast_hot, clock running | 1.42 uA | 5 uA | extracted window | met |
 | model_agreement | | not built | 15 % | | pending |
 | logic and flow rows | | not built | | | pending |
@@ -82,7 +84,7 @@ each miss and the attempts made.
 
 ## CI time
 
-Sign-off run 8 took about 70 min of wall time on 8 cores, over the 45 min aim. Its benches
+Sign-off run 8 took about 74 min of wall time on 8 cores, over the 45 min aim. Its benches
 ran in the order of the configuration, so the quiescent bench, the longest single run,
 started only after the regulation and window runs had used the cores for about 33 min. Each
 bench's runs took, in wall time with eight runs sharing the cores:
@@ -94,7 +96,7 @@ bench's runs took, in wall time with eight runs sharing the cores:
 | load_step | 8 | 2.7 to 8.3 min | 42 core-min |
 | wakeup | 4 | 4.5 to 5.1 min | 19 core-min |
 | power_down | 1 | 9.1 min | 9 core-min |
-| quiescent | 1 | loop and replay in series, see Sign-off runs | |
+| quiescent | 1 | about 37 min, loop and replay in series | 37 core-min |
 
 The sum is about 370 core-min, 46 min on 8 cores even with the quiescent bench first, so the
 regulation runs must be shortened as well (failure note Slow loop runs from the matrix order

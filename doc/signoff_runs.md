@@ -14,7 +14,7 @@ these runs come from the schematic; no layout is drawn yet.
 | 5 | as run 4, with the project's own row step_band (a 1 to 4 mA step) | fresh clone with only the shared folder beside it, empty HOME | `SIGNOFF FAIL`: the step_band run at slow_cold stopped at 2.1 ns, because the load-step bench started VOUT at -9.7 V | 58.6 min |
 | 6 | as run 5, with the load-step sink folded back below 0 V by a factor with a kink at 0 V | fresh clone with only the shared folder beside it, empty HOME | `SIGNOFF FAIL`: the step_band run at tt stopped at 0.115 ns | 52.8 min |
 | 7 | as run 6, with the load-step sink folded back smoothly around 0.1 V | fresh clone with only the shared folder beside it, empty HOME | `SIGNOFF OPEN`, 43 tests passed, exit code 0, step_band met at every corner | 65.9 min |
-| 8 | the drawn and extracted window in every loop bench and the window_edge row, the reworked comparator, the controller with the excursion take-back, grouped register clock and power-down header, the window block configuration with three planted faults, KLU | fresh clone of b6cfbb7 with only the shared folder beside it, empty HOME | `SIGNOFF FAIL` for the macro expected: one window_edge run at slow_cold gave no figure (decision 5.07 ns after the clock edge), and that row was not on the pending list of that commit; see below | about 70 min |
+| 8 | the drawn and extracted window in every loop bench and the window_edge row, the reworked comparator, the controller with the excursion take-back, grouped register clock and power-down header, the window block configuration with three planted faults, KLU | fresh clone of b6cfbb7 with only the shared folder beside it, empty HOME | `SIGNOFF FAIL` for the macro: one window_edge run at slow_cold gave no figure (decision 5.07 ns after the clock edge), and that row was not on the pending list of that commit; `SIGNOFF PASS` for the window block; exit code 2 | about 74 min |
 
 Between runs 1 and 3 the circuits, the logic and the benches did not change; only the
 simulator options and the ripple row's unit declaration did. The tables of runs 5 and 7
@@ -28,9 +28,8 @@ run 7. The load-step bench of runs 1 to 5 started every run from a negative VOUT
 failure note Load-step bench started from a negative VOUT tells; its sink was mended after
 runs 5 and 6. The failure notes name the run of each figure that they quote.
 
-Run 8 was still in its quiescent replay when this record was written, so its verdict, its
-quiescent figure and its exact wall time are not recorded here. Its other figures, read
-from the run logs, are those of the README. Besides window_edge, the rows quiescent and
+Run 8 gave 145.8 uA in its quiescent bench. Its figures, read from the run logs, are those
+of the README. Besides window_edge, the rows quiescent and
 step_band miss in it; both were on the pending list of its commit. The window_edge row was
 added to the pending list afterwards, with the slow_cold sample that gave no figure, and
 that tree has not been through a whole CI run.

@@ -80,7 +80,7 @@ Run times and figures, schematic:
 The undershoot of the 0.5 to 2 mA step is taken from one state of the loop at the step,
 and a dead-zone loop may rest anywhere in its window. The figure moves with that state.
 
-Sign-off run 8, the first with the extracted window in every loop bench, took about 70 min.
+Sign-off run 8, the first with the extracted window in every loop bench, took about 74 min.
 signoff started the benches in the order of the configuration, so the quiescent bench began
 only after about 33 min of regulation and window runs. Its runs summed to about 370
 core-min, which is 46 min on 8 cores at best, so moving the quiescent bench first will not
