@@ -115,8 +115,8 @@ and 7.6 mV (ff_wcs_hot_high). The cycle is present at ff_wcs_hot_high, where the
 edges are within 4.2 mV, so it is not caused by the window alone. In sign-off run 3 the
 worst vout_band figure over the four sign-off corners was 16.0 mV, with the controller
 before commit 2939a02 (the take-back of all but one unit and the register in clock-gated
-groups). No sign-off run has been recorded with the current controller, so whether the cycle
-comes with that change or with the crossing is not known.
+groups). The section After the comparator rework and the excursion take-back shows the
+loop resting at ff_bcs_hot_low with the take-back of two-step excursions.
 
 ## The slow_cold crossing
 
