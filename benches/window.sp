@@ -40,7 +40,7 @@ Vwin1 win1_src 0 PWL(0 0 1n 0 1.2n {win1_level})
 Rwin1 win1_src win1 1k
 Vwin0 win0_src 0 PWL(0 0 1n 0 1.2n {win0_level})
 Rwin0 win0_src win0 1k
-Xn cmpclk clk pd vdd_logic 0 sg13g2_nor2_1
+Xn cmpclk clk pd vdd_logic 0 sg13g2_nor2_2
 
 * VOUT up through both edges and back down, 0.5 mV per cycle
 * The ramp spans each edge by 11 mV, so an edge that misses by more is not found.

@@ -448,6 +448,40 @@ proc spines {x nets channels} {
     return $x
 }
 
+# Join each net's tracks with a spine inside the span of its own stubs,
+# so that no track runs past its last terminal to reach a spine at the
+# end of the row. Spines keep three metal4 pitches apart, so that the
+# spines of a pair couple little into each other.
+proc spines_within {nets channels} {
+    global tracky trackspan
+    set taken {}
+    foreach net $nets {
+        set used {}
+        set low -1e9
+        set high 1e9
+        foreach channel $channels {
+            if {[info exists tracky($channel,$net)]} {
+                lappend used $channel
+                lassign $trackspan($channel,$net) x1 x2
+                set low [expr {max($low, $x1)}]
+                set high [expr {min($high, $x2)}]
+            }
+        }
+        set x [expr {round(($low + $high)*10.0)/20.0}]
+        for {set step 0} {$step < 400} {incr step} {
+            set try [expr {$x + (($step % 2) ? 1 : -1)*(($step + 1)/2)*0.05}]
+            set free 1
+            foreach other $taken {
+                if {abs($try - $other) < 1.8} {set free 0}
+            }
+            if {$free} break
+        }
+        if {!$free} {error "no room for the spine of $net"}
+        lappend taken $try
+        spine $net $try $used
+    }
+}
+
 # ports on the left end of their tracks, one column each, "-" for a
 # column left empty
 proc ports {x list} {
@@ -648,7 +682,7 @@ proc draw_strongarm {} {
         {m2b 1.5 0.5 1 X2 INN TAIL} {m1b 1.5 0.5 1 X1 INP TAIL}
         {dr 1.5 0.5 1 VSS VSS VSS}
         {mt 2 0.13 1 TAIL CLK VSS}
-        {m3 3 0.13 2 ON OP X1} {m4 3 0.13 2 OP ON X2}
+        {m3 6 0.13 2 ON OP X1} {m4 6 0.13 2 OP ON X2}
         {mnis 2 0.13 1 S ON VSS} {mnir 2 0.13 1 R OP VSS}
         {mnas 0.5 0.13 1 QB S VSS} {mnbs 0.5 0.13 1 QB QI VSS}
         {mnbr 0.5 0.13 1 QI QB VSS} {mnar 0.5 0.13 1 QI R VSS}
@@ -656,7 +690,7 @@ proc draw_strongarm {} {
     }
     set pmos {
         {m9 0.5 0.13 1 X1 CLK VDD} {m10 0.5 0.13 1 X2 CLK VDD}
-        {m5 1 0.13 1 ON OP VDD} {m6 1 0.13 1 OP ON VDD}
+        {m5 2 0.13 1 ON OP VDD} {m6 2 0.13 1 OP ON VDD}
         {m7 0.5 0.13 1 ON CLK VDD} {m8 0.5 0.13 1 OP CLK VDD}
         {mpis 1 0.5 1 S ON VDD} {mpir 1 0.5 1 R OP VDD}
         {mpas 1 0.13 1 midS S VDD} {mpbs 1 0.13 1 QB QI midS}
@@ -683,7 +717,7 @@ proc draw_strongarm {} {
     via via1 -0.3 [expr {$gatep + 3.0}] 0.21 0.30
     drop psd VDD -0.3 [expr {$gatep + 3.0}]
 
-    spines [expr {$end + 0.6}] {CLK - Q - QB - S - ON - X1 - X2 - OP - R - QI - VSS} {gates mid psd}
+    spines_within {ON OP X1 X2 S R QB QI Q CLK VSS} {gates mid psd}
     ports -1.5 {mid CLK psd Q psd VDD - - - - gates INP mid VSS gates INN}
     match gates INP INN
     match gates ON OP
@@ -692,10 +726,10 @@ proc draw_strongarm {} {
     match mid S R
     match psd X1 X2
     match psd ON OP
-    trim mid X1 13.0
+    trim mid X1 11.0
     trim mid ON 10.0
     trim psd ON 10.0
-    trim gates ON 9.0
+    trim gates ON 1.0
     draw_tracks
 }
 
@@ -738,7 +772,11 @@ proc draw_window {} {
     # whole band, and only the block's ports run to its left edge, so the
     # two outputs of a preamp carry the same load and the clock stays away.
     set buses {CMPCLK BELOW ABOVE PD WIN1 WIN0 VREF NBIAS PLOP PLON VSS PHIP PHIN VDD VOUT VLO VHI T880 T890 T895 T905 T910 T920}
-    set outside {VDD VSS VREF PD WIN1 WIN0 CMPCLK VOUT BELOW ABOVE}
+    set outside {VDD VSS VREF PD WIN1 WIN0 VOUT}
+    # The clock and the decisions switch on every cycle or carry the
+    # decision, so their buses end at the comparators and their ports sit
+    # at the left end of that span instead of the block's edge.
+    set inside {CMPCLK BELOW ABOVE}
     new_cell window
 
     # place the ladder and the band
@@ -791,6 +829,8 @@ proc draw_window {} {
         hwire metal5 $busy($net) $a $b
         if {$net in $outside} {
             pin $net metal5 $left $busy($net)
+        } elseif {$net in $inside} {
+            pin $net metal5 $a $busy($net)
         }
     }
 }

@@ -28,24 +28,24 @@ C {lab_pin.sym} 620 0 0 0 {name=l10 lab=INN}
 C {lab_pin.sym} 660 30 0 1 {name=l11 lab=TAIL}
 C {lab_pin.sym} 670 0 0 1 {name=l12 lab=VSS}
 T {matched to M1} 685 40 0 0 0.2 0.2 {}
-C {lv_nmos.sym} 960 0 0 0 {name=M3 w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u model=sg13_lv_nmos spiceprefix=X}
+C {lv_nmos.sym} 960 0 0 0 {name=M3 w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 -30 0 1 {name=l13 lab=ON}
 C {lab_pin.sym} 940 0 0 0 {name=l14 lab=OP}
 C {lab_pin.sym} 980 30 0 1 {name=l15 lab=X1}
 C {lab_pin.sym} 990 0 0 1 {name=l16 lab=VSS}
-T {cross-coupled NMOS, the largest offset term, so three times wider} 1005 40 0 0 0.2 0.2 {}
-C {lv_nmos.sym} 1280 0 0 0 {name=M4 w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u model=sg13_lv_nmos spiceprefix=X}
+T {cross-coupled NMOS, the largest offset term, and with M5 the regeneration gm against the wired ON and OP at slow_cold} 1005 40 0 0 0.2 0.2 {}
+C {lv_nmos.sym} 1280 0 0 0 {name=M4 w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 -30 0 1 {name=l17 lab=OP}
 C {lab_pin.sym} 1260 0 0 0 {name=l18 lab=ON}
 C {lab_pin.sym} 1300 30 0 1 {name=l19 lab=X2}
 C {lab_pin.sym} 1310 0 0 1 {name=l20 lab=VSS}
-C {lv_pmos.sym} 1600 0 0 0 {name=M5 w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_lv_pmos spiceprefix=X}
+C {lv_pmos.sym} 1600 0 0 0 {name=M5 w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 1 {name=l21 lab=VDD}
 C {lab_pin.sym} 1580 0 0 0 {name=l22 lab=OP}
 C {lab_pin.sym} 1620 30 0 1 {name=l23 lab=ON}
 C {lab_pin.sym} 1630 0 0 1 {name=l24 lab=VDD}
-T {cross-coupled PMOS} 1645 40 0 0 0.2 0.2 {}
-C {lv_pmos.sym} 0 220 0 0 {name=M6 w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_lv_pmos spiceprefix=X}
+T {cross-coupled PMOS, 2 um: near VDD/2 at slow_cold both pairs sit close to threshold} 1645 40 0 0 0.2 0.2 {}
+C {lv_pmos.sym} 0 220 0 0 {name=M6 w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 190 0 1 {name=l25 lab=VDD}
 C {lab_pin.sym} -20 220 0 0 {name=l26 lab=ON}
 C {lab_pin.sym} 20 250 0 1 {name=l27 lab=OP}

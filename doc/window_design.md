@@ -51,10 +51,10 @@ opened and the tails are pulled off.
 | strongarm | MT | lv_nmos | 2 um | 0.13 um | 1 | TAIL, CLK, VSS |
 | strongarm | M1 | lv_nmos | 3 um | 0.5 um | 1 | X1, INP, TAIL |
 | strongarm | M2 | lv_nmos | 3 um | 0.5 um | 1 | X2, INN, TAIL |
-| strongarm | M3 | lv_nmos | 3 um | 0.13 um | 1 | ON, OP, X1 |
-| strongarm | M4 | lv_nmos | 3 um | 0.13 um | 1 | OP, ON, X2 |
-| strongarm | M5 | lv_pmos | 1 um | 0.13 um | 1 | ON, OP, VDD |
-| strongarm | M6 | lv_pmos | 1 um | 0.13 um | 1 | OP, ON, VDD |
+| strongarm | M3 | lv_nmos | 6 um | 0.13 um | 1 | ON, OP, X1 |
+| strongarm | M4 | lv_nmos | 6 um | 0.13 um | 1 | OP, ON, X2 |
+| strongarm | M5 | lv_pmos | 2 um | 0.13 um | 1 | ON, OP, VDD |
+| strongarm | M6 | lv_pmos | 2 um | 0.13 um | 1 | OP, ON, VDD |
 | strongarm | M7, M8 | lv_pmos | 0.5 um | 0.13 um | 1 | ON and OP, CLK, VDD |
 | strongarm | M9, M10 | lv_pmos | 0.5 um | 0.13 um | 1 | X1 and X2, CLK, VDD |
 | strongarm | MPIS | lv_pmos | 1 um | 0.5 um | 1 | S, ON, VDD |

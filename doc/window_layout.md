@@ -42,22 +42,30 @@ fingers of one device lie symmetric about the centre of the row.
 Inside a cell, devices stand in rows with their gate contacts at one height. Source and
 drain contacts rise on metal2 to horizontal metal3 tracks above the row, gates drop on
 metal2 to tracks below it, and a net that needs tracks in two channels is joined by a
-metal4 spine at the right of the cell. A cell's ports are the left ends of their tracks,
-each in its own column, so that their rises to the metal5 buses cannot meet. The script
-stops with an error where two metal2 stubs of different nets would come closer than the
-metal2 spacing allows.
+metal4 spine. In the tap multiplexer, the bias and the preamp the spines stand at the right
+of the cell. In the StrongARM each spine stands within the span of its own net's stubs, and
+spines keep 1.8 um apart, so that no track runs past its last terminal and the spines of a
+pair couple little. A cell's ports are the left ends of their tracks, each in its own
+column, so that their rises to the metal5 buses cannot meet. The script stops with an error
+where two metal2 stubs of different nets would come closer than the metal2 spacing allows.
 
 The StrongARM decides on a few fF, so every differential pair of nets is wired alike
 (failure note Window edges moved outward by the drawn StrongARM wiring). The tracks of a
-pair share one span. Each channel and the row of metal4 spines lists the nets in an order
-that reads the same when it is reversed and each net is swapped for its partner (QB S ON X1
-TAIL X2 OP R QI in the middle channel), with empty slots between the pairs. The port columns
-of the inputs and of the preamp outputs have supply columns or empty ones beside them, and
-each preamp output bus runs between two quiet buses that span the band (NBIAS, VSS and
-VDD). Where the device rows cannot be mirrored, the X1 and ON tracks run further to the
-left, 13 um and 29 um in all, which the script does with its `trim` procedure. The
-extracted sums then differ by at most 0.3 fF within the StrongARM pairs and 0.7 fF between
-the preamp outputs (`signoff extract signoff/window.toml`).
+pair share one span, and each channel lists the nets in an order that reads the same when
+it is reversed and each net is swapped for its partner (QB S ON X1 TAIL X2 OP R QI in the
+middle channel), with empty slots between the pairs. The port columns of the inputs and of
+the preamp outputs have supply columns or empty ones beside them, and each preamp output
+bus runs between two quiet buses that span the band (NBIAS, VSS and VDD). Where the device
+rows cannot be mirrored, the X1 and ON tracks run further to the left, 11 um and 21 um in
+all, which the script does with its `trim` procedure. The extracted sums then differ by at
+most 0.04 fF within the StrongARM pairs (ON 18.92 fF, OP 18.89 fF, X1 13.03 fF, X2 13.00 fF)
+and 0.6 fF between the preamp outputs (`signoff extract signoff/window.toml`).
+
+The buses of CMPCLK, BELOW and ABOVE end at the comparators, and their ports sit at the
+left end of those spans above the band, because the clock bus is charged on every cycle
+and the decision buses load the output inverters. The other seven ports lie at the left
+edge of the block. The extracted CMPCLK net carries 41.6 fF, and BELOW and ABOVE about
+10 fF each.
 
 Every NMOS row has a substrate tie strip just below its gate contacts, and every PMOS row an
 NWell tie strip above it, both on VSS and VDD.
