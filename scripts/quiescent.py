@@ -26,9 +26,12 @@ BOOST = 8
 UNITS = 64
 REPLAY_PERIODS = 2
 REPLAY_HELD_CYCLES = 10
-REPLAY_LEAD = 2 * CLOCK_PERIOD
-REPLAY_TM = 30e-9
+REPLAY_LEAD = CLOCK_PERIOD
+REPLAY_TM = 20e-9
 REPLAY_MARGIN = 3
+REPLAY_STEP = 0.5e-9
+REPLAY_MAX_STEP = 2e-9
+EDGE_TOLERANCE = 0.02
 
 
 class MeasureError(Exception):
@@ -253,11 +256,21 @@ def quiescent_current(supply, reference, pin, controller):
     return -supply - reference - pin - controller
 
 
-def pwl_from_samples(time, value, step):
-    """Decimate a recorded waveform to a PWL list, keeping every edge."""
+def pwl_from_samples(time, value, tolerance=EDGE_TOLERANCE):
+    """Decimate a recorded waveform to a PWL list that keeps only its edges.
+
+    A sample is kept where the value has moved by more than tolerance from
+    the last one kept, and so is the sample before it, so that each edge
+    starts where it started in the record. Between edges the list holds no
+    point: every PWL corner is a breakpoint, and each breakpoint costs the
+    transient several short steps. A level that wanders by less than the
+    tolerance (the decisions' microvolts) is drawn flat.
+    """
     points = [(time[0], value[0])]
     for index in range(1, len(time)):
-        if time[index] - points[-1][0] >= step or abs(value[index] - points[-1][1]) > 0.02:
+        if abs(value[index] - points[-1][1]) > tolerance:
+            if points[-1][0] != time[index - 1]:
+                points.append((time[index - 1], value[index - 1]))
             points.append((time[index], value[index]))
     if points[-1][0] != time[-1]:
         points.append((time[-1], value[-1]))
@@ -338,11 +351,67 @@ Vout VOUT 0 {vout:.6g}
 set wr_singlescale
 set wr_vecnames
 save i(Vcontroller)
-tran 0.5n {stop:.6g}
+tran {REPLAY_STEP:.6g} {stop:.6g} 0 {REPLAY_MAX_STEP:.6g}
+rusage all
 wrdata {data} i(Vcontroller)
 .endc
 .end
 """
+
+
+def replay_controller(root, header, netlist, stdcells, folder, loop, vdd, starts, interval, vout):
+    """Replay the first whole drift periods of the loop record into the controller on transistors.
+
+    Returns the mean controller current over the replayed periods (ngspice's
+    sign, negative), the loop span replayed and the replayed cycles.
+    """
+    time = loop["time"]
+    # pick the replayed span and its starting code
+    replay_start, replay_stop = replay_window(starts, interval, REPLAY_PERIODS)
+    # Start at a falling edge, half a cycle before a register edge, so that no
+    # replayed decision changes on a register edge.
+    replay_from = replay_start - REPLAY_LEAD - CLOCK_DELAY
+    before = replay_from - 1e-9
+    code_on = int(sum(sample(time, loop[node], before) > vdd / 2 for node in code_nodes()))
+    code = register_code(code_on,
+                         sample(time, loop["v(xdut.dbelow)"], before) > vdd / 2,
+                         sample(time, loop["v(xdut.dabove)"], before) > vdd / 2)
+    shift = clock_shift(replay_from, REPLAY_TM)
+    print(f"quiescent: replaying {replay_start * 1e9:.1f} ns to {replay_stop * 1e9:.1f} ns "
+          f"from register code {code}, {shift * 1e9:.0f} ns earlier", flush=True)
+
+    # leave out the idle cycles of the long drifts
+    count = int(round((replay_stop - replay_start) / CLOCK_PERIOD))
+    active = active_cycles(time, [loop["v(xdut.dbelow)"], loop["v(xdut.dabove)"],
+                                  loop["v(xdut.regclk)"]], vdd / 2, replay_start, count)
+    kept, idle_cycles = compress_cycles(active, REPLAY_MARGIN)
+    segments = [(replay_from, replay_start, shift)] + compressed_segments(replay_start, kept, shift)
+    print(f"quiescent: replaying {len(kept)} of {count} cycles, {sum(active)} active, "
+          f"{len(idle_cycles)} idle reference cycles", flush=True)
+
+    # replay the decisions into the controller on transistors
+    print("quiescent: replay with the synthesized controller on transistors", flush=True)
+    replay_data = os.path.join(folder, "replay.txt")
+    replay_path = os.path.join(folder, "replay.sp")
+    def shifted(node):
+        times, values = [], []
+        for begin, end, offset in segments:
+            inside = (time > begin) & (time < end)
+            times += [begin - offset] + list(time[inside] - offset)
+            values += [numpy.interp(begin, time, loop[node])] + list(loop[node][inside])
+        points = pwl_from_samples(numpy.array(times), numpy.array(values))
+        return [(0.0, 0.0), (points[0][0] - 1e-12, 0.0)] + points
+    replay_end = segments[-1][1] - segments[-1][2]
+    with open(replay_path, "w") as handle:
+        handle.write(replay_deck(root, header, netlist, stdcells, shifted("v(xdut.dbelow)"),
+                                 shifted("v(xdut.dabove)"), vout, code,
+                                 replay_end + 1e-9, replay_data))
+    run_ngspice(replay_path, os.path.join(folder, "replay.log"))
+    replay = read_table(replay_data, ["time", "i(vcontroller)"])
+    begins = [begin - offset for begin, _, offset in segments[1:]]
+    controller = compressed_average(replay["time"], replay["i(vcontroller)"], begins,
+                                    [kept.index(index) for index in idle_cycles], count)
+    return controller, replay_start, replay_stop, kept
 
 
 def run_ngspice(deck_path, log_path):
@@ -397,51 +466,8 @@ def main():
         vout = average(time, loop["v(vout)"], start, stop)
         rate = clock_rate(time, loop["v(xdut.regclk)"], vdd, start, stop, TM_RELEASE)
 
-        # pick the replayed span and its starting code
-        replay_start, replay_stop = replay_window(starts, interval, REPLAY_PERIODS)
-        # Start at a falling edge, half a cycle before a register edge, so that no
-        # replayed decision changes on a register edge.
-        replay_from = replay_start - REPLAY_LEAD - CLOCK_DELAY
-        before = replay_from - 1e-9
-        code_on = int(sum(sample(time, loop[node], before) > vdd / 2 for node in code_nodes()))
-        code = register_code(code_on,
-                             sample(time, loop["v(xdut.dbelow)"], before) > vdd / 2,
-                             sample(time, loop["v(xdut.dabove)"], before) > vdd / 2)
-        shift = clock_shift(replay_from, REPLAY_TM)
-        print(f"quiescent: replaying {replay_start * 1e9:.1f} ns to {replay_stop * 1e9:.1f} ns "
-              f"from register code {code}, {shift * 1e9:.0f} ns earlier", flush=True)
-
-        # leave out the idle cycles of the long drifts
-        count = int(round((replay_stop - replay_start) / CLOCK_PERIOD))
-        active = active_cycles(time, [loop["v(xdut.dbelow)"], loop["v(xdut.dabove)"],
-                                      loop["v(xdut.regclk)"]], vdd / 2, replay_start, count)
-        kept, idle_cycles = compress_cycles(active, REPLAY_MARGIN)
-        segments = [(replay_from, replay_start, shift)] + compressed_segments(replay_start, kept, shift)
-        print(f"quiescent: replaying {len(kept)} of {count} cycles, {sum(active)} active, "
-              f"{len(idle_cycles)} idle reference cycles", flush=True)
-
-        # replay the decisions into the controller on transistors
-        print("quiescent: replay with the synthesized controller on transistors", flush=True)
-        replay_data = os.path.join(folder, "replay.txt")
-        replay_path = os.path.join(folder, "replay.sp")
-        def shifted(node):
-            times, values = [], []
-            for begin, end, offset in segments:
-                inside = (time > begin) & (time < end)
-                times += [begin - offset] + list(time[inside] - offset)
-                values += [numpy.interp(begin, time, loop[node])] + list(loop[node][inside])
-            points = pwl_from_samples(numpy.array(times), numpy.array(values), 1e-9)
-            return [(0.0, 0.0), (points[0][0] - 1e-12, 0.0)] + points
-        replay_end = segments[-1][1] - segments[-1][2]
-        with open(replay_path, "w") as handle:
-            handle.write(replay_deck(root, header, netlist, stdcells, shifted("v(xdut.dbelow)"),
-                                     shifted("v(xdut.dabove)"), vout, code,
-                                     replay_end + 1e-9, replay_data))
-        run_ngspice(replay_path, os.path.join(folder, "replay.log"))
-        replay = read_table(replay_data, ["time", "i(vcontroller)"])
-        begins = [begin - offset for begin, _, offset in segments[1:]]
-        controller = compressed_average(replay["time"], replay["i(vcontroller)"], begins,
-                                        [kept.index(index) for index in idle_cycles], count)
+        controller, replay_start, replay_stop, kept = replay_controller(
+            root, header, netlist, stdcells, folder, loop, vdd, starts, interval, vout)
     except MeasureError as error:
         print(f"error: {error}")
         return 1

@@ -208,12 +208,33 @@ class Replay(unittest.TestCase):
     def test_keeps_edges_and_end(self):
         time = numpy.linspace(0, 10e-9, 101)
         value = numpy.where(time > 5e-9, 1.2, 0.0)
-        points = quiescent.pwl_from_samples(time, value, 2e-9)
+        points = quiescent.pwl_from_samples(time, value)
         levels = [level for _, level in points]
         self.assertEqual(points[-1][0], time[-1])
         self.assertIn(1.2, levels)
         edge = [instant for instant, level in points if level == 1.2][0]
         self.assertLess(abs(edge - 5.1e-9), 0.11e-9)
+
+    def test_flat_stretches_hold_no_breakpoint(self):
+        # A decision that wanders by microvolts gives a point only at each end
+        # and around its one edge: the start, the last low sample, the first
+        # high sample and the end.
+        time = numpy.linspace(0, 100e-9, 1001)
+        value = numpy.where(time > 50e-9, 1.2, 0.0) + 5e-6 * numpy.sin(time / 1e-9)
+        points = quiescent.pwl_from_samples(time, value)
+        self.assertEqual([instant for instant, _ in points], [time[0], time[500], time[501], time[-1]])
+
+    def test_edge_starts_where_it_started(self):
+        # ramp from 0 to 1.2 V over 1 ns from 20 ns: the PWL keeps within the
+        # tolerance of the record everywhere, before the edge too
+        time = numpy.linspace(0, 40e-9, 4001)
+        value = numpy.clip((time - 20e-9) / 1e-9, 0, 1) * 1.2
+        points = quiescent.pwl_from_samples(time, value)
+        pwl_time = numpy.array([instant for instant, _ in points])
+        pwl_value = numpy.array([level for _, level in points])
+        error = numpy.max(numpy.abs(numpy.interp(time, pwl_time, pwl_value) - value))
+        self.assertLessEqual(error, quiescent.EDGE_TOLERANCE)
+        self.assertLess(numpy.interp(19.9e-9, pwl_time, pwl_value), quiescent.EDGE_TOLERANCE)
 
 
 class ReplaySpan(unittest.TestCase):
@@ -305,7 +326,7 @@ class WholeBench(unittest.TestCase):
 
     def replay_record(self, deck, path):
         with open(deck) as handle:
-            stop = float(re.search(r"^tran \S+ (\S+)$", handle.read(), re.M).group(1))
+            stop = float(re.search(r"^tran \S+ (\S+)", handle.read(), re.M).group(1))
         time = numpy.linspace(0.0, stop, 2001)
         numpy.savetxt(path, numpy.column_stack([time, numpy.full_like(time, -20e-6)]),
                       header="time i(vcontroller)", comments="", fmt="%.9g")
