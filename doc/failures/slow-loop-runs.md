@@ -87,3 +87,143 @@ core-min, which is 46 min on 8 cores at best, so moving the quiescent bench firs
 bring CI under 45 min alone. The 25 regulation runs (189 core-min, 6.2 to 11.2 min each with
 eight runs sharing the cores) must be shortened too, for example by starting each at its
 settled code as the load-step bench now does.
+
+## Sign-off run 8: what was read and the first cut
+
+Every figure in this section is from the extracted window block. "Run 8" figures come from
+the decks and logs of sign-off run 8 in `/work/ci/picoregulator/build/signoff/picoregulator/spec/`
+(8 runs sharing 8 cores); the others from runs in `/work/runs/citime/` while other designers'
+runs kept the load of the 8 cores at 6 to 9.
+
+### The quiescent replay
+
+Run 8's replay (`quiescent/tt_iload_0.001/replay.sp`) took 24 min for 206 ns and 4620
+accepted points, 0.31 s a point, against 28197 points in 6 min for the 2 us loop run
+(0.013 s a point). The first 40 ns of the same deck, rerun with `rusage all` (plain
+ngspice, one thread, `/work/runs/citime/q0/replay40.sp`):
+
+| Circuit equations | Non-zeroes | Accepted / rejected points | Iterations | Load | Factor | Solve | Transient |
+|---|---|---|---|---|---|---|---|
+| 42870 | 292400 | 581 / 176 | 2938 | 105 s | 13.9 s | 2.2 s | 129 s |
+
+The 1234 cells on PSP transistors make a matrix seven times as large as the loop's, and
+81% of the time goes to evaluating the devices, about 5 iterations for each accepted point.
+The points themselves: a TM cycle at the start held about 110 points, an idle cycle in the
+replayed span 146 to 175, an active one 340 to 560. In an idle cycle about 40 points fall
+within 1 ns after each CLK edge, where the controller's clock gates and the CORECLK gate
+switch. The rest follow the breakpoints of the BELOW and ABOVE sources: their PWL lists kept
+a sample at least every 1 ns (308 and 229 corners for 206 ns), although between decisions the
+recorded levels change only by microvolts, and after each breakpoint ngspice restarts with a
+short step (in the cycle from 150 to 160 ns, 25 breakpoints and 147 points). The replay of 206
+ns also spent 55 ns on TM (30 ns) and a lead of two idle cycles before the replayed span.
+
+Fix in `scripts/quiescent.py`:
+
+- The BELOW and ABOVE PWL lists keep a sample only where the level has moved by more than
+  20 mV from the last one kept, with the sample before it, so each edge (and each clock kick of
+  more than 20 mV) keeps its shape and the flat stretches between hold no breakpoint.
+- The replay's largest step is 2 ns (`tran 0.5n STOP 0 2n`) in place of 0.5 ns; near the
+  CLK edges the truncation error keeps the step short as before.
+- TM lasts 20 ns (two register edges) and the lead one idle cycle, so the replay runs 186 ns
+  in place of 206 ns. The replayed span, the kept cycles and the idle reference cycles are
+  unchanged (15 of 43 cycles, 6 active, 5 idle reference cycles in run 8).
+- The replay deck ends with `rusage all`.
+
+The replay alone was rerun on run 8's loop record (`quiescent/tt_iload_0.001/loop.txt`) with
+the cells and header of run 8, by `/work/runs/citime/replay/drive.py`, which calls
+`replay_controller` of the script (plain ngspice, one thread, two replays side by side):
+
+| Replay | Span | Accepted / rejected points | Iterations | Load time | Wall time | iq_controller_ua |
+|---|---|---|---|---|---|---|
+| run 8 | 206 ns | 4620 | | | 24 min (8 runs on 8 cores) | 76.54 |
+| B: edge-only PWL, TM 30 ns, lead 2 cycles, largest step 0.5 ns | 206 ns | 4667 / 933 | 20788 | 1300 s | 1555 s | 76.441 |
+| A: all of the fix | 186 ns | 4328 / 894 | 19548 | 1223 s | 1466 s | 76.439 |
+
+The figure stays within 0.13% (0.1 uA), but the replay is only 6% shorter: the breakpoints
+were not what set the points. With the flat stretches gone and a 2 ns step, an idle cycle
+still holds about 145 points, 55 within 0.7 ns after the CLK fall and 90 within 1 ns after
+the rise, with steps down to 1 ps around 5.10 ns after the fall. There the CLK PULSE corners
+meet the clock kicks recorded on DBELOW and DABOVE in the loop (20 to 80 mV, about ten PWL
+corners each after every edge, which the 20 mV tolerance keeps), and the 1234 cells switch.
+The replay stays at about 0.33 s a point, 4.5 iterations of a 42870-equation matrix, and
+about 25 min in series; as the first bench it still ends well before the others.
+
+Not tried, for lack of time: a tolerance of 0.1 V, which drops the clock kicks from the
+replayed decisions; fewer idle reference cycles (REPLAY_MARGIN 2), which would leave the
+idle charge to the cycles two from an active one (13.27 to 13.73 uA-cycles against 13.2 to
+14.1 for all idle cycles in run 8, so a change of about 0.1 uA in the figure).
+
+### The regulation runs
+
+The 25 runs started from 0 V on the wake preset of 24 units. At tt and 1 mA VOUT overshot
+to 1.1 V and came back to the window only after 430 ns (run 8's quiescent loop record, which
+is the same bench), and at 0.2 mA five times slower, hence 2 us and 3 us for a 1 us measure.
+
+The bench now loads a start code, the load over one unit's current at VOUT = 0.9 V, in TM
+with VOUT started at 0.9 V (`.ic`). A DC run of `power_slice` alone (schematic,
+`/work/runs/citime/unit/`) gave the unit's current at VOUT = 0.9 V:
+
+| vdd | tt | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|
+| 1.1 V | 0.101 mA | 0.086 mA | 0.080 mA | 0.125 mA |
+| 1.2 V | 0.159 mA | 0.138 mA | 0.126 mA | 0.194 mA |
+| 1.3 V | 0.220 mA | 0.196 mA | 0.177 mA | 0.266 mA |
+
+The deck sees vdd but not the corner, so it takes 0.095 mA at 1.1 V, 0.155 mA at 1.2 V and
+0.25 mA at 1.3 V, linear between; the start lies within about 10 units of the settled code at
+every row's corner and vdd.
+
+TM must hold the code for 100 ns. After PD falls, the comparators give no valid decision for
+some 70 ns: with TM released at 50 ns, a trace at tt and 1 mA (older window layout,
+`/work/runs/citime/reg_tt2/`) showed BELOW with VOUT at 894 to 916 mV until about 70 ns; the
+loop closed on it, stepped up to 18 units and fell into the large limit cycle between 4 and
+16 units (vout_error_mv 22.2, 51 register clocks per us), not into the slow drift cycle
+between 6 and 7 units that run 8 reached from 0 V (11.2 mV, 8 per us). The loop has both
+cycles, and which one a run reaches depends on its start, so a change of start must be
+checked against run 8 row by row. Every run now lasts 1.3 us and the last 1 us is measured
+as before.
+
+| Row | Command | Run 8 (2 us) | This bench (1.3 us) |
+|---|---|---|---|
+| tt, 1 mA, 20 mV, gain 4 | `signoff sim signoff/picoregulator.toml regulation --corner tt --at iload=0.001 --at window_mv=20 --at gain=4 -j 1 --out /work/runs/citime/reg_new` | 458 s; 11.1612, 21.7318, 894.492 mV, 8 per us | 267 s; 11.1548, 21.7317, 894.789 mV, 8 per us |
+| fast_hot, 1 mA, 20 mV, gain 4 | same with `--corner fast_hot --out /work/runs/citime/reg_fh` | 431 s; 29.8511, 58.5761, 901.338 mV, 72 per us | 279 s; 29.799, 58.568, 900.768 mV, 69 per us |
+
+(vout_error_mv, ripple_mv, vout_mean_mv, clock_rate_per_us.) fast_hot at 1 mA is in the large
+cycle in both. vout_mean_mv and the clock count move by a fraction of one cycle's worth,
+because the last 1 us begins at another phase of the cycle. The other 23 rows were not run.
+
+### A larger step
+
+| Deck | Largest step | Accepted points | Time | Figures |
+|---|---|---|---|---|
+| regulation, tt, 1 mA (`/work/runs/citime/reg_step05/`) | 0.5 ns | 15826 for 1.3 us | 257 s analysis | 11.154, 21.7564, 894.798 mV, 8 per us |
+| regulation, tt, 1 mA (reg_new above, and the older layout's trace) | 0.2 ns | 17818 for 1.3 us (older layout) | 267 s | 11.1548, 21.7317, 894.789 mV, 8 per us |
+| window, tt, sample 1 (run 8's deck, `/work/runs/citime/win02`, `win05`) | 0.2 ns | 22978 | 105.8 s analysis, 106 s wall | edge_error_mv 2.7293, decision_ns 2.3403, idd_ua 41.8964 |
+| window, tt, sample 1 | 0.5 ns | 19962 | 105.2 s analysis, 106 s wall | 2.7293, 2.3381, 41.8898 |
+
+The figures agree, but neither deck ran faster with the larger step: it saved 11 to 13% of
+the points, and the points it saved were cheap ones between the edges, where a point needs
+one or two iterations. Both decks keep 0.2 ns.
+
+In the loop the larger step saved about 11% of the points and no time that the load on the
+cores let show: most points lie within 1 ns after the CLK edges, where the truncation error
+sets the step. The loop decks keep 0.2 ns.
+
+### Core time
+
+| Bench | Run 8 (core-min) | After this cut (core-min, estimated) |
+|---|---|---|
+| quiescent | about 30 (loop 6, replay 24) | about 29 (replay 6% shorter) |
+| regulation | 189 | about 114 (2 us runs to 1.3 us, 0.65 of their time as measured at tt and fast_hot at 1 mA; 3 us runs to 1.3 us, 0.43) |
+| window | 111 | 111 |
+| load_step | 42 | 42 |
+| wakeup | 19 | 19 |
+| power_down | 9 | 9 |
+| total | about 370 | about 325 |
+
+This first cut does not reach the 250 core-min that 45 min on 8 cores needs. With the
+quiescent bench first, its 30 min in series end well inside the others, and the rest take
+about 295 core-min, some 42 min on the 7 other cores. The next cuts: the 64 window runs
+(111 core-min, of which 200 ns settle and 1.7 us of ramp at 0.05 mV/ns each, whose rate the
+edge measurement needs), the replay's clock-kick breakpoints, and the 1 mA start of the
+wake-up and load-step runs.
