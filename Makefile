@@ -95,12 +95,18 @@ unit-tests:
 	$(PYTHON) tests/run_tests.py
 
 # whole sign-off on every configuration, then the project's own tests
+# The window block's own run is short, so it runs on one core beside the
+# macro's, which would otherwise leave cores idle while its last bench ends.
 signoff: all
-	@status=0; for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue;; esac; \
+	@status=0; \
+	signoff run -j 1 signoff/window.toml > $(BUILD)/signoff-window.log 2>&1 & window=$$!; \
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml|signoff/window.toml) continue;; esac; \
 	  signoff run $$config | tee $(BUILD)/signoff-$$(basename $$config .toml).log; \
 	  tail -n 1 $(BUILD)/signoff-$$(basename $$config .toml).log | grep -q -E '^SIGNOFF (PASS|OPEN)' || status=1; \
 	done; \
+	wait $$window; cat $(BUILD)/signoff-window.log; \
+	tail -n 1 $(BUILD)/signoff-window.log | grep -q -E '^SIGNOFF (PASS|OPEN)' || status=1; \
 	echo "pending items:"; grep -v -E '^\s*(#|$$)' signoff/pending || true; \
 	exit $$status
 

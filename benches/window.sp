@@ -10,9 +10,9 @@ window edge bench
 * edges and ramp
 .param edge_lo = {0.9*vref - window_mv/2000}
 .param edge_hi = {0.9*vref + window_mv/2000}
-.param ramp_low = {edge_lo - 0.011}
-.param ramp_high = {edge_hi + 0.011}
-.param settle = 200n
+.param ramp_low = {edge_lo - 0.010}
+.param ramp_high = {edge_hi + 0.010}
+.param settle = 100n
 .param ramp_time = {(ramp_high - ramp_low)/0.05e6}
 .param top = {settle + ramp_time}
 .param finish = {top + ramp_time + 40n}
@@ -43,7 +43,10 @@ Rwin0 win0_src win0 1k
 Xn cmpclk clk pd vdd_logic 0 sg13g2_nor2_2
 
 * VOUT up through both edges and back down, 0.5 mV per cycle
-* The ramp spans each edge by 11 mV, so an edge that misses by more is not found.
+* The ramp spans each edge by 10 mV, so an edge that misses by more is not found.
+* The selected tap settles within 100 ns of the window select, some ten time
+* constants of the ladder and its 1 pF hold capacitor, and the ramp reaches
+* the lower edge 200 ns later.
 Vout vout_src 0 PWL(0 {ramp_low} {settle} {ramp_low} {top} {ramp_high} {top + ramp_time} {ramp_low}
 + {finish} {ramp_low})
 Rout vout_src vout 1

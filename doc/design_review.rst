@@ -7,7 +7,7 @@ finding below names the case that fails without the fix, its severity, the fix, 
 or run that covers it. Figures come from the schematic (xschem leaves and hand-written
 SPICE levels above them) at the typical corner unless the entry says otherwise. The first whole sign-off run covered
 every corner and the mismatch samples. R11 to R15 come from the review of the first whole
-loop, and R16 to R19 from drawing the window and from the crossing runs. The model, the
+loop, and R16 to R20 from drawing the window and from the crossing runs. The model, the
 logic bench and the flow are not built yet and stand in ``signoff/pending``.
 
 .. list-table::
@@ -189,3 +189,13 @@ logic bench and the flow are not built yet and stand in ``signoff/pending``.
      - The reworked comparator gave 6.21 mV nominal there on the schematic. The case stays
        a row of the crossing configuration (document Crossing runs).
      - ``crossings/run_crossings.sh``, run outside CI.
+   * - R20
+     - On the extracted window at slow_cold, mismatch sample 4, one decision came 5.07 ns
+       after the CMPCLK edge, because ON and OP hung near 0.52 V, where both cross-coupled
+       pairs sit close to threshold, with 27.5 fF of wiring each.
+     - blocks window_edge, risks every loop row at the slow corners
+     - Cross-coupled NMOS 6 um and PMOS 2 um, StrongARM spines within their own spans,
+       CMPCLK, BELOW and ABOVE buses ending at the comparators (failure note Late
+       StrongARM decision at slow_cold).
+     - window_edge row at every corner, 16 samples each; the window bench fails a run
+       whose decision comes more than 5 ns after the clock edge.

@@ -170,6 +170,31 @@ doubled in width, which gave the sizes in the table.
 | `signoff sim signoff/picoregulator.toml window --corner tt --samples 0` | extracted | edges -0.27 and -1.23 mV (lower), -0.27 and -1.73 mV (upper), hysteresis 1.46 mV, decision 2.63 ns, VDD current 42.0 uA |
 | `signoff sim signoff/picoregulator.toml window --corner slow_hot -j 4` (16 samples) | extracted | worst edge error 6.24 mV (sample 10), hysteresis 0.98 to 1.48 mV, every decision within 4.32 ns of the CMPCLK edge |
 
+Both runs come from the comparator as it was before the change that the next paragraphs
+describe.
+
+At slow_cold one decision of the reworked comparator still came 5.07 ns after the CMPCLK
+edge (sample 4 in sign-off run 8). ON and OP then hung near 0.52 V, where both
+cross-coupled pairs sit close to threshold, with 27.5 fF of wiring each (failure note Late
+StrongARM decision at slow_cold). The cross-coupled NMOS are now 6 um and the PMOS 2 um, the
+StrongARM spines stand within their own nets' spans, and the CMPCLK, BELOW and ABOVE buses
+end at the comparators. The window bench also drives CMPCLK from the macro's own
+`sg13g2_nor2_2`. With these, `signoff sim signoff/picoregulator.toml window --corner C -j 3`
+on the extracted window gave, over the 16 samples of each corner (ramp margin 11 mV and
+200 ns settling, before the bench's present 10 mV and 100 ns):
+
+| Corner | Worst edge error | Hysteresis | Decision | VDD current |
+|---|---|---|---|---|
+| tt | 4.71 mV (sample 4) | 1.42 mV | 1.40 to 1.73 ns | 38.4 to 39.5 uA |
+| slow_cold | 4.72 mV (sample 4) | 1.43 to 1.93 mV | 2.24 to 2.79 ns | 32.1 to 33.2 uA |
+| slow_hot | 5.22 mV (sample 4) | 0.93 to 1.43 mV | 2.35 to 2.77 ns | 34.1 to 35.0 uA |
+| fast_hot | 4.21 mV (sample 4) | 0.92 to 1.42 mV | 1.08 to 1.27 ns | 46.4 to 47.5 uA |
+
+With the present bench, `signoff sim signoff/picoregulator.toml window --corner tt --samples 0`
+gave edges of +0.21 and -1.21 mV (lower) and -0.79 and -1.71 mV (upper), hysteresis 1.42 mV,
+a decision 1.49 ns after the clock edge and 39.0 uA from VDD, against 2.63 ns and 42.0 uA
+before.
+
 The VDD current of the block rose from 25.3 uA on the schematic to 42.0 uA, because the
 StrongARM nets carry their wiring and the clocked devices are wider. The wiring of the
 StrongARM decides the edges as much as its devices do. The failure note Window edges moved

@@ -56,3 +56,6 @@ With all four, `signoff sim signoff/picoregulator.toml window --corner slow_cold
 extracted window measured every one of the 16 samples: decisions within 2.24 to 2.79 ns,
 worst edge error 4.72 mV (sample 4), VDD current of the block 32.1 to 33.2 uA against 35.6
 uA before.
+The same command at slow_hot, tt and fast_hot measured every sample too, with the worst
+decision at 2.77, 1.73 and 1.27 ns and the worst edge error at 5.22, 4.71 and 4.21 mV. The
+document Window comparator, section Drawn and extracted, has the table.
