@@ -30,7 +30,9 @@ module controller (
     logic        sequence_enable;
     logic        sequence_clock;
     logic        register_enable;
-    logic [2:0]  step;
+    logic        flag_enable;
+    logic        flag_clock;
+    logic [2:0]  move;
     logic [63:0] test_code;
     logic [63:0] up_code;
     logic [63:0] down_code;
@@ -41,20 +43,18 @@ module controller (
     logic        last_down;
     logic [1:0]  run;
     logic [1:0]  run_next;
+    logic [2:0]  back;
+    logic        continuing;
     logic        in_window;
     logic        take_back;
-    logic [2:0]  back;
-    logic [3:0]  back_units;
-    logic        up_full;
-    logic        down_full;
+    logic        up_whole;
+    logic        down_whole;
     logic        going_up;
     logic        going_down;
     logic [Groups-1:0] up_moves;
     logic [Groups-1:0] down_moves;
     logic [Groups-1:0] group_enable;
     logic [Groups-1:0] group_clock;
-    logic [63:0] back_up_code;
-    logic [63:0] back_down_code;
 
     // decision pins
     assign BELOW_PIN = TM & BELOW;
@@ -96,19 +96,28 @@ module controller (
     end
 
     // register clock gates
-    // REGCLK is the clock of the step flops. It opens in every cycle in
-    // which the register acts, and the benches count its pulses as the
-    // register clock rate.
+    // REGCLK opens in every cycle in which the register moves, and the
+    // benches count its pulses as the register clock rate. The step flags
+    // have their own gate, which also opens on the re-entry after a single
+    // step to clear them while the register holds.
     assign running = preset_done & ~TM;
     assign in_window = ~BELOW & ~ABOVE;
     assign loop_step = preset_done & ~holding & (BELOW ^ ABOVE);
-    assign take_back = running & in_window & (last_up | last_down);
+    assign continuing = (BELOW & last_up) | (ABOVE & last_down);
+    assign take_back = running & in_window & run[1] & (GAIN != 2'd0);
     assign register_enable = TM | wake_load | loop_step | take_back;
+    assign flag_enable = register_enable | (running & in_window & (last_up | last_down));
 
     sg13g2_lgcp_1 register_gate (
         .GCLK(REGCLK),
         .CLK (CLK),
         .GATE(register_enable)
+    );
+
+    sg13g2_lgcp_1 flag_gate (
+        .GCLK(flag_clock),
+        .CLK (CLK),
+        .GATE(flag_enable)
     );
 
     // decode test code
@@ -117,59 +126,53 @@ module controller (
             test_code[unit] = TCODE > 7'(unit);
     end
 
-    // shift by GAIN + 1 units, take back all of the excursion but one unit
-    // Inverting around the left shift fills the bottom with ones. A decision
-    // that stood for two cycles made two steps, and both come back but one
-    // unit. Three steps or more follow a load change, and only the last one
-    // comes back, less one unit.
-    assign step = {1'b0, GAIN} + 3'd1;
-    assign back = {1'b0, GAIN};
-    assign back_units = (run == 2'd2) ? {back, 1'b1} : {1'b0, back};
-    assign up_code = ~(~count << step);
-    assign down_code = count >> step;
-    assign back_up_code = ~(~count << back_units);
-    assign back_down_code = count >> back_units;
+    // step one unit, then GAIN + 1 units while the decision stands
+    // The first cycle of a decision moves the register by one unit and
+    // leaves the kick to the boost, so an excursion that the boost ends
+    // alone costs one register cycle and no take-back. On re-entry after two
+    // steps the second comes back whole, so the excursion leaves one unit.
+    // Three steps or more follow a load change, and only the last one comes
+    // back, less one unit.
+    assign back = (run == 2'd2) ? {1'b0, GAIN} + 3'd1 : {1'b0, GAIN};
+    assign move = take_back ? back : continuing ? {1'b0, GAIN} + 3'd1 : 3'd1;
+    assign up_code = ~(~count << move);
+    assign down_code = count >> move;
 
-    // A step is whole when the register does not saturate on it: the code
-    // is then at most 64 - step before an up step, at least step before a
-    // down step. Only a whole step is taken back.
-    assign up_full = ~count[7'd64 - 7'(step)];
-    assign down_full = count[step - 3'd1];
+    // A step is whole when the register does not saturate on it, and only
+    // a whole step is taken back.
+    assign up_whole = ~count[7'd64 - 7'(move)];
+    assign down_whole = count[move - 3'd1];
 
     // select next code
-    // Re-entry into the window takes back all of the last step but one
-    // unit, so each excursion leaves a net step of one unit. The loop then
-    // walks one unit per excursion to a code whose level lies inside the
-    // window and rests there (the register alone and the 1 nF make a
-    // double integrator, so a whole step must not stand).
+    // Groups that do not open keep their units, so the hold case needs no
+    // term here.
+    assign going_up = (loop_step & BELOW) | (take_back & last_down);
+    assign going_down = (loop_step & ABOVE) | (take_back & last_up);
+
     always_comb begin
         if (TM)
             next_code = test_code;
         else if (wake_load)
             next_code = PresetCode;
-        else if (take_back)
-            next_code = last_up ? back_down_code : back_up_code;
-        else if (BELOW)
+        else if (going_up)
             next_code = up_code;
         else
             next_code = down_code;
     end
 
     // clock the register in groups of eight units
-    // A move of at most 8 units changes a group only where the thermometer
-    // boundary lies within 8 units of it, so each group gate opens only
+    // A move of at most 4 units changes a group only where the thermometer
+    // boundary lies within 4 units of it, so each group gate opens only
     // there (at most two groups for a move).
-    assign going_up = (loop_step & BELOW) | (take_back & last_down);
-    assign going_down = (loop_step & ABOVE) | (take_back & last_up);
     for (genvar group = 0; group < Groups; group++) begin : register_group
         if (group == 0)
             assign up_moves[group] = ~count[7];
         else
-            assign up_moves[group] = ~count[8 * group + 7] & count[8 * group - 8];
+            assign up_moves[group] = ~count[8 * group + 7] & count[8 * group - 4];
         if (group == Groups - 1)
             assign down_moves[group] = count[8 * group];
         else
-            assign down_moves[group] = count[8 * group] & ~count[8 * group + 15];
+            assign down_moves[group] = count[8 * group] & ~count[8 * group + 11];
         assign group_enable[group] = TM | wake_load | (going_up & up_moves[group])
                                      | (going_down & down_moves[group]);
 
@@ -187,26 +190,26 @@ module controller (
         end
     end
 
-    // steps of the excursion, for the take-back
-    // A step of one unit (gain 1) leaves nothing to take back. run counts
-    // the whole steps of the excursion in one direction, up to three.
+    // remember the last step
+    // run counts the whole steps of the excursion in one direction, up to
+    // three. Only whole steps are counted, so a saturated step ends the run.
     always_comb begin
-        if ((BELOW & last_up) | (ABOVE & last_down))
+        if (continuing)
             run_next = (run == 2'd3) ? 2'd3 : run + 2'd1;
         else
             run_next = 2'd1;
     end
 
-    always_ff @(posedge REGCLK or posedge PD) begin
+    always_ff @(posedge flag_clock or posedge PD) begin
         if (PD) begin
             last_up   <= 1'b0;
             last_down <= 1'b0;
             run       <= 2'd0;
         end else begin
-            last_up   <= running & ~take_back & loop_step & BELOW & up_full & (GAIN != 2'd0);
-            last_down <= running & ~take_back & loop_step & ABOVE & down_full & (GAIN != 2'd0);
-            run       <= (running & ~take_back & loop_step & (GAIN != 2'd0)
-                          & ((BELOW & up_full) | (ABOVE & down_full))) ? run_next : 2'd0;
+            last_up   <= running & loop_step & BELOW & up_whole;
+            last_down <= running & loop_step & ABOVE & down_whole;
+            run       <= (running & loop_step & ((BELOW & up_whole) | (ABOVE & down_whole)))
+                         ? run_next : 2'd0;
         end
     end
 
