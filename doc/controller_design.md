@@ -4,17 +4,20 @@
 
 The controller is `rtl/controller.sv`, synthesized by Yosys on sg13g2_stdcell. It holds a
 64-bit thermometer register in eight groups of eight units, each behind its own kit clock
-gate (sg13g2_lgcp_1). A ninth gate gives the step clock REGCLK, which clocks the two flops
-that remember the last step and leaves the controller as an output that the benches count.
-REGCLK opens for TM, for the wake load, for one decision alone and for a take-back, so
-nothing is clocked while VOUT stays inside the window.
+gate (sg13g2_lgcp_1). A ninth gate gives REGCLK, which opens in every cycle in which the
+register moves and leaves the controller as an output that the benches count. A tenth gate
+clocks the step flags (the direction of the last whole step and the count of steps of the
+excursion). It opens with REGCLK and also on the re-entry after a single step, to clear the
+flags while the register holds. Nothing is clocked while VOUT stays inside the window.
 
 | Event | Register action |
 |---|---|
-| BELOW alone | Shift in GAIN+1 ones from the bottom |
-| ABOVE alone | Shift out GAIN+1 units from the top |
+| BELOW alone | Shift in one unit from the bottom in the first cycle of the decision, GAIN+1 units in each later cycle |
+| ABOVE alone | Shift out one unit from the top in the first cycle of the decision, GAIN+1 units in each later cycle |
 | Both or neither | Hold |
-| Re-entry into the window | Take back all of the excursion but one unit, once: 2·GAIN+1 units after two steps, GAIN units after one step or after three and more |
+| Re-entry after one step | Hold |
+| Re-entry after two steps | Take back the second step whole |
+| Re-entry after three steps or more | Take back the last step less one unit |
 | TM | Load the thermometer code of TCODE, 64 and above saturate |
 | PD (CLEAR at the top) | Clear asynchronously |
 
@@ -26,41 +29,46 @@ the preset.
 ### Damping
 
 The register and the 1 nF form a double integrator, and the boost and the take-back damp it
-(failure note Lasting oscillation at gain 4). The take-back removes all of the excursion but
-one unit, so an excursion out of the window of one or two register steps moves the register
-by exactly one unit. A decision often stands for two cycles, because the boost drives VOUT
-back through the edge within one cycle and the comparator sees it only at the next sample.
-A decision that stands for three cycles or more follows a load change, and then only the
-last step comes back, less one unit. The
-loop therefore walks one unit per excursion to a code whose level lies inside the window and
-rests there. Where no code's level lies inside the window, it alternates between the two codes
-around the load while VOUT drifts between the edges at the RC rate. This is the case at 1 mA
-and 1.2 V, where one unit moves VOUT by about 36 mV against the 20 mV window.
+(failure note Lasting oscillation at gain 4). The comparators add almost a cycle of delay.
+At fast_hot their decisions follow VOUT of about 4 ns before the CLK falling edge, so the
+register acts on VOUT of nearly a whole cycle before its edge and still steps in the cycle
+after VOUT has turned. A decision therefore starts with a step of one unit and leaves the
+kick to the boost. The boost usually drives VOUT back through the edge within one or two
+cycles, so an excursion of one or two cycles leaves the register exactly one unit
+further, with one register cycle for a single step. A decision that stands for three cycles
+or more follows a load change, and then only the last step comes back, less one unit.
+
+The loop therefore walks one unit per excursion to a code whose level lies inside the window
+and rests there. Where no code's level lies inside the window, it alternates between the two
+codes around the load while VOUT drifts between the edges at the RC rate. This is the case at
+1 mA and 1.2 V, where one unit moves VOUT by about 36 mV against the 20 mV window.
 
 A step is taken back only when it was whole. A step that saturated at code 0 or 64 is
-shorter than GAIN+1 units, and taking GAIN units back from it would overshoot the code it
-left. At gain 1 the step is one unit and nothing is taken back.
+shorter than its size, and taking it back would overshoot the code it left, so a saturated
+step ends the run and clears the flags. At gain 1 every step is one unit and nothing is taken
+back.
 
 ### Clocking in groups
 
-A move of at most eight units (a step of GAIN+1 or a take-back of up to 2·GAIN+1) changes a
-group only where the thermometer boundary lies within eight units of it. The gate of group g opens on TM and on the wake load, and on a register
-step only where the boundary can move:
+A move is at most four units (a step of GAIN+1 or a take-back), so it changes a group only
+where the thermometer boundary lies within four units of it. The gate of group g opens on TM
+and on the wake load, and on a register move only where the boundary can move:
 
 | Direction | Group g opens when |
 |---|---|
-| Up (BELOW, or take-back of a down step) | unit 8g+7 is off and unit 8g-8 is on (group 0: unit 7 off) |
-| Down (ABOVE, or take-back of an up step) | unit 8g is on and unit 8g+15 is off (group 7: unit 56 on) |
+| Up (BELOW, or take-back of a down step) | unit 8g+7 is off and unit 8g-4 is on (group 0: unit 7 off) |
+| Down (ABOVE, or take-back of an up step) | unit 8g is on and unit 8g+11 is off (group 7: unit 56 on) |
 
-At most two groups (16 flops) are clocked on a step, against all 64 flops before.
+At most two groups (16 flops) are clocked on a move, against all 64 flops in one register.
 
 The grouped register was compared with a plain integer model of the register in a design run
 in Icarus, 3000 random cycles at each gain with TM load, saturation at both ends and
-take-backs, on the RTL and on the Yosys netlist `build/synth/controller.v`. CODE matched the
-model, boost included, in every cycle, and REGCLK pulsed exactly once for each register
-cycle of the model. That bench is not part of the project, and it was run before the
-take-back of two-step excursions and the wider group enables, which it has not checked. The self-checking controller bench
-is still to be written.
+take-backs, on the RTL and on the Yosys netlist `build/synth/controller.v`. That run was made
+on an earlier take-back. The present controller was checked in a directed Icarus run on the
+RTL and on the same netlist, with excursions of one, two and three cycles in both
+directions, a direct reversal, gain 1 and saturation at both ends. CODE, the boost and the
+REGCLK count matched the table above in every case. Neither run is part of the project, and
+the self-checking controller bench is still to be written.
 
 ## Power-down
 
@@ -95,9 +103,9 @@ which closes once the hold is over.
 
 Both views have the same subcircuit and ports, with the output REGCLK after ABOVE_PIN. In the
 synthesis report that `make controller` writes (`build/synth/controller.stat`, typical
-Liberty), Yosys maps the design to 1234 kit cells (18172 um²). Of these, 78 are flip-flops
-and 10 are clock gates (the sequencer's, REGCLK's and those of the eight groups). The
-d_cosim bridges add about 150 ps from CLK to CODE with 50 ps edges.
+Liberty), Yosys maps the design to 957 kit cells (15626 um²). Of these, 78 are flip-flops
+and 11 are clock gates (the sequencer's, REGCLK's, the step flags' and those of the eight
+groups). The d_cosim bridges add about 150 ps from CLK to CODE with 50 ps edges.
 
 ## Results
 
@@ -106,33 +114,39 @@ The regulation bench and the quiescent bench print the mean VOUT over their meas
 `clock_rate_per_us`. The regulation bench measures the last 1 us. The quiescent bench
 measures whole drift periods of its settled part, from 1 us on.
 
-Every figure below comes from the schematic, with the d_cosim controller in the loop and the
-synthesized controller on transistors in the quiescent replay and in power_down.
+Every figure below comes from the loop with the drawn window extracted, as the configuration
+runs it, with the d_cosim controller in the loop and the synthesized controller on
+transistors in the quiescent replay.
 
 | Row | Condition | Figure | Mean VOUT | Clock rate | Limit |
 |---|---|---|---|---|---|
-| quiescent | 1 mA, tt | 84.91 uA, of which the controller takes 48.34 uA | 894.6 mV | 6.06 per us | 120 uA |
-| regulates | 1 mA, 20 mV window, gain 4, tt | 12.99 mV | 895.57 mV | 8 per us | 35 mV |
-| regulation bench, no row | 1 mA, 20 mV window, gain 4, tt at 1.1 V | 1.44 mV | 901.25 mV | 0 per us | 35 mV |
-| vout_band | 0.2 mA, 20 mV window, gain 4, tt | 13.85 mV | 895.59 mV | 9 per us | 35 mV |
-| vout_band | 4 mA, 20 mV window, gain 4, tt | 4.98 mV | 895.02 mV | 0 per us | 35 mV |
-| regulation bench, no row | 0.2 mA, 20 mV window, gain 4, tt at 1.1 V | 1.10 mV | 900.54 mV | 0 per us | 35 mV |
-| regulation bench, no row | 4 mA, 20 mV window, gain 4, tt at 1.1 V | 5.47 mV | 894.53 mV | 0 per us | 35 mV |
-| power_down | fast_hot, clock running | 1.43 uA | | | 5 uA |
+| quiescent | 1 mA, tt | 116.8 uA, of which the controller takes 47.79 uA | 896.3 mV | 3.92 per us | 120 uA |
+| vout_band, regulates | 1 mA, 20 mV window, gain 4, tt | 11.19 mV | 896.37 mV | 4 per us | 35 mV |
+| regulates_typical | 1 mA, 10 mV window, gain 1 and 4, tt | 7.55 and 13.31 mV | 897.22 and 897.92 mV | 16 and 68 per us | 35 mV |
+| regulates_typical | 1 mA, 20 mV window, gain 1, tt | 11.22 mV | 896.38 mV | 4 per us | 35 mV |
+| regulates_typical | 1 mA, 40 mV window, gain 1 and 4, tt | 15.82 and 15.83 mV | 884.78 and 884.71 mV | 0 per us | 35 mV |
+| regulation bench, no row | 1 mA, 20 mV window, gain 1, tt at 1.1 V | 1.43 mV | 901.16 mV | 0 per us | 35 mV |
+| vout_band, regulates | 1 mA, 20 mV window, gain 4, fast_hot | 22.83 mV | 898.04 mV | 58 per us | 35 mV |
+| step_band | 1 to 4 mA, fast_hot and slow_hot | 4.55 and 2.66 mV | | | 35 mV |
+| undershoot | 0.5 to 2 mA, fast_hot and slow_hot | 45.05 and 31.79 mV | | | 120 mV |
+| wake_time | 1 mA, gain 4, slow_cold | 245.2 ns | | | 1000 ns |
 
-The runs were made with these commands while other designers' runs shared the 8 cores:
+The runs were made with these commands:
 
 | Figures | Command | Wall time |
 |---|---|---|
-| quiescent | `signoff sim signoff/picoregulator.toml quiescent --corner tt -j 2` | 1424 s |
-| regulation at 1 mA | `signoff sim signoff/picoregulator.toml regulation --corner tt -j 1 --at iload=0.001 --at window_mv=20 --at gain=4` | 648 s for the two runs |
-| regulation at 0.2 and 4 mA | `signoff sim signoff/picoregulator.toml regulation --corner tt -j 2 --at iload=0.0002,0.004 --at window_mv=20 --at gain=4` | 975 s for six runs at two at a time, two of them repeats at 1.2 V |
-| power_down | `signoff sim signoff/picoregulator.toml power_down --corner fast_hot` | 436 s |
+| quiescent | `signoff sim signoff/picoregulator.toml quiescent --corner tt -j 1` | 28.0 min |
+| regulation at tt | `signoff sim signoff/picoregulator.toml regulation --corner tt --at iload=0.001 -j 1` | 50.8 min for eight runs |
+| regulation at fast_hot | `signoff sim signoff/picoregulator.toml regulation --corner fast_hot --at iload=0.001 --at window_mv=20 --at gain=4 --at vdd=1.3 -j 1` | 7.0 min |
+| load step | `signoff sim signoff/picoregulator.toml load_step --corner fast_hot -j 1`, and the same at slow_hot | 9.5 and 9.0 min |
+| wake-up | `signoff sim signoff/picoregulator.toml wakeup --corner slow_cold -j 1` | 5.1 min |
 
-The `--at` options set every regulation row to the load, window and gain given, so the rows
-that run at 1.1 V gave the conditions at 1.1 V. The quiescent bench averaged one whole drift period
-(1135 to 1795 ns) and replayed 18 of its 66 cycles on transistors.
+The `--at` options set every regulation row to the load given, so the rows that run at
+1.1 V gave the 1 mA condition at 1.1 V, and the regulates_typical rows ran every window and
+gain at 1 mA. The quiescent bench averaged one whole drift period (1075 to 1585 ns) and
+replayed 16 of its 51 cycles on transistors. In the 40 mV window the loop holds one code
+at 884.7 mV, inside the edges of 880 and 920 mV, so the register gate stays shut there.
 
-The regulation rows at 6 mA, at the 10 and 40 mV windows and at gain 1, the load-step and
-wake-up rows and every corner but tt (fast_hot for power_down) were not run on this
-controller.
+The regulation rows at 0.2 and 4 mA and at 6 mA, the ripple row at 4 mA, the load-step rows
+at tt and slow_cold, the wake-up rows at tt, slow_hot and fast_hot, the other regulation
+corners, and power_down were not run on this controller.

@@ -23,6 +23,7 @@ register in about 36 % of cycles.
 |---|---|---|---|
 | 1 | Register in eight clock-gated groups, take-back of all of the last step but one unit | 84.91 uA (controller 48.34 uA, analog 36.57 uA) | `signoff sim signoff/picoregulator.toml quiescent --corner tt -j 2`, schematic window with estimated wire loads, first comparator |
 | 2 | As 1 with the window drawn and extracted, the reworked comparator and the take-back of two-step excursions | 145.8 uA (controller 76.54 uA, analog 69.25 uA) | the same command, extracted window |
+| 3 | As 2, with a first step of one unit in every decision and GAIN+1 units in later cycles, so that an excursion which the boost ends alone clocks the register once and takes nothing back (document Controller, section Damping) | 116.8 uA (controller 47.79 uA, analog 69.01 uA) | `signoff sim signoff/picoregulator.toml quiescent --corner tt -j 1`, extracted window |
 
 In attempt 2 the loop clocked the register 9.3 times per us against 6.06 in attempt 1, the
 replay ran 15 cycles of 430 ns, and the controller had 1234 cells against 1096. The analog
@@ -34,10 +35,17 @@ window bench leaves out. The controller build of attempt 2 was remade while the 
 after its replay had begun, so its controller figure may come from either build of the same
 take-back; the figure is not settled until the sign-off run that the README names.
 
+In attempt 3 the loop clocked the register 3.92 times per us, and its drift period at 1 mA
+grew to 510 ns, of which the replay ran 16 of 51 cycles with 4 active ones. The controller has
+957 cells, against 1234, because the take-back now moves at most GAIN+1 units and one
+shifter in each direction serves both the steps and the take-backs. The step flags have their
+own clock gate, so REGCLK opens only when the register moves. The controller build was not
+remade while that run went on. The analog part hardly changed.
+
 ## Status
 
-Not fixed with the drawn window. The row stands in `signoff/pending` with its figure. The
-StrongARM wiring can be drawn shorter (its channels hold empty slots and trimmed tracks for
-matching), the comparators' clocked charge can be cut by a smaller tail and latch once the
-decision time allows it, and a take-back that skips the register when the boost alone has
-brought VOUT back would halve the count of clocked cycles.
+Met at tt with attempt 3, 3.2 uA under the limit, with the drawn window extracted. The
+margin rests on the controller alone. The analog part is still 69.0 uA, of which the window
+block draws 42.0 uA, so a shorter StrongARM wiring and a smaller clocked charge in the
+comparators remain the way to a wider margin. The row is still listed in `signoff/pending`,
+and a sign-off run of this controller must clear it.

@@ -92,6 +92,20 @@ seven. The same run gave 14.01 mV of error, 27.02 mV peak to peak and 4 register
 us on the first drawn window, and 11.27 mV, 22.23 mV peak to peak, a mean VOUT of 895.25 mV
 and 10 register cycles per us on the balanced drawn window with the reworked comparator.
 
+## First step of one unit
+
+The controller now steps one unit in the first cycle of a decision and GAIN+1 units in later
+cycles. The boost alone ends most excursions at 1 mA, and such an excursion already leaves
+its net step of one unit, so nothing is taken back and the register is clocked once. After
+two steps the second comes back whole, which again leaves one unit, and after three steps and
+more the last step comes back less one unit, as before. No move is longer than GAIN+1 units,
+so the group enables look four units ahead again. The regulation run at tt, 1 mA, 20 mV and
+gain 4 (`signoff sim signoff/picoregulator.toml regulation --corner tt --at iload=0.001 -j 1`)
+gave 11.19 mV of error, 21.75 mV peak to peak, a mean VOUT of 896.37 mV and 4 register cycles
+per us, with the drawn window extracted. The quiescent and load-step figures of this
+controller are in the failure notes Quiescent current over the limit at 1 mA and Limit cycle
+after a 1 to 4 mA step at fast_hot.
+
 ## Status
 
 The quiescent row is met on the schematic at tt, the only corner that the specification
