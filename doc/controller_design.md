@@ -127,8 +127,9 @@ transistors in the quiescent replay.
 | regulates_typical | 1 mA, 40 mV window, gain 1 and 4, tt | 15.82 and 15.83 mV | 884.78 and 884.71 mV | 0 per us | 35 mV |
 | regulation bench, no row | 1 mA, 20 mV window, gain 1, tt at 1.1 V | 1.43 mV | 901.16 mV | 0 per us | 35 mV |
 | vout_band, regulates | 1 mA, 20 mV window, gain 4, fast_hot | 22.83 mV | 898.04 mV | 58 per us | 35 mV |
-| step_band | 1 to 4 mA, fast_hot and slow_hot | 4.55 and 2.66 mV | | | 35 mV |
-| undershoot | 0.5 to 2 mA, fast_hot and slow_hot | 45.05 and 31.79 mV | | | 120 mV |
+| vout_band | 0.2 and 4 mA, 20 mV window, gain 4, fast_hot | 13.78 and 2.58 mV | 900.54 and 897.45 mV | 12 and 0 per us | 35 mV |
+| step_band | 1 to 4 mA, fast_hot, slow_hot, tt and slow_cold | 4.55, 2.66, 7.70 and 5.75 mV | | | 35 mV |
+| undershoot | 0.5 to 2 mA, fast_hot, slow_hot, tt and slow_cold | 45.05, 31.79, 37.98 and 41.81 mV | | | 120 mV |
 | wake_time | 1 mA, gain 4, slow_cold | 245.2 ns | | | 1000 ns |
 
 The runs were made with these commands:
@@ -137,16 +138,21 @@ The runs were made with these commands:
 |---|---|---|
 | quiescent | `signoff sim signoff/picoregulator.toml quiescent --corner tt -j 1` | 28.0 min |
 | regulation at tt | `signoff sim signoff/picoregulator.toml regulation --corner tt --at iload=0.001 -j 1` | 50.8 min for eight runs |
-| regulation at fast_hot | `signoff sim signoff/picoregulator.toml regulation --corner fast_hot --at iload=0.001 --at window_mv=20 --at gain=4 --at vdd=1.3 -j 1` | 7.0 min |
-| load step | `signoff sim signoff/picoregulator.toml load_step --corner fast_hot -j 1`, and the same at slow_hot | 9.5 and 9.0 min |
+| regulation at fast_hot | `signoff sim signoff/picoregulator.toml regulation --corner fast_hot --at iload=0.001 --at window_mv=20 --at gain=4 --at vdd=1.3 -j 1`, and the same with `--at iload=0.0002,0.004 -j 2` | 7.0 min, and 9.5 min for two runs |
+| load step | `signoff sim signoff/picoregulator.toml load_step --corner fast_hot -j 1`, the same at slow_hot, and at tt and slow_cold with `-j 2` | 9.5, 9.0, 7.2 and 7.2 min |
 | wake-up | `signoff sim signoff/picoregulator.toml wakeup --corner slow_cold -j 1` | 5.1 min |
 
 The `--at` options set every regulation row to the load given, so the rows that run at
 1.1 V gave the 1 mA condition at 1.1 V, and the regulates_typical rows ran every window and
-gain at 1 mA. The quiescent bench averaged one whole drift period (1075 to 1585 ns) and
-replayed 16 of its 51 cycles on transistors. In the 40 mV window the loop holds one code
-at 884.7 mV, inside the edges of 880 and 920 mV, so the register gate stays shut there.
+gain at 1 mA. At fast_hot they set every row to the vout_band condition at 1.3 V, so the
+ripple row that those runs report as missed (43.2 and 24.3 mV peak to peak at 1 and 0.2 mA)
+was judged on gain 4 and not on its own condition of 4 mA, 1.1 V and gain 1.
 
-The regulation rows at 0.2 and 4 mA and at 6 mA, the ripple row at 4 mA, the load-step rows
-at tt and slow_cold, the wake-up rows at tt, slow_hot and fast_hot, the other regulation
-corners, and power_down were not run on this controller.
+The quiescent bench averaged one whole drift period (1075 to 1585 ns) and replayed 16 of its
+51 cycles on transistors. In the 40 mV window the loop holds one code at 884.7 mV, inside
+the edges of 880 and 920 mV, so the register gate stays shut there.
+
+The regulation rows at 0.2 and 4 mA at tt, slow_hot and slow_cold, the 6 mA row, the ripple
+row on its own condition, the wake-up rows at tt, slow_hot and fast_hot, the regulates row at
+slow_hot and slow_cold, and power_down were not run on this controller. At gain 1 the register moves exactly as before (one unit per cycle, no
+take-back), so the ripple row is expected to hold its figure, but it was not run.

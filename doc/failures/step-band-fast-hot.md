@@ -55,10 +55,11 @@ in the last 1 us.
 The undershoot row at fast_hot gave 45.05 mV in the same run, against 33.17 mV with
 attempt 1, because the first step of a decision is now one unit. At slow_hot
 (`signoff sim signoff/picoregulator.toml load_step --corner slow_hot -j 1`) step_band gave
-2.66 mV and the undershoot row 31.79 mV.
+2.66 mV and the undershoot row 31.79 mV. At tt and slow_cold (the same command with `-j 2`)
+they gave 7.70 and 37.98 mV, and 5.75 and 41.81 mV.
 
 ## Status
 
-Met at fast_hot and slow_hot with attempt 3 in the runs above, with the drawn window
-extracted. The tt and slow_cold corners of the row were not run on this controller. The row
-is still listed in `signoff/pending`, and a sign-off run of this controller must clear it.
+Met at every corner with attempt 3 in the runs above, worst 7.70 mV at tt, with the drawn
+window extracted. The row is still listed in `signoff/pending`, and a sign-off run of this
+controller must clear it.
