@@ -36,11 +36,13 @@ CODE[63:0] ─► 64 × power_slice (NAND of CODE and PDB ─► sg13_lv PMOS un
 | TCODE6 to TCODE0 | input | Units on in test mode, 64 and above saturate |
 | BELOW, ABOVE | output | Comparator decisions in test mode, low otherwise |
 
-While a decision stands, 8 boost units follow it half a cycle ahead of the register. When
-VOUT re-enters the window, the register takes back all of the excursion but one unit, so
-each excursion leaves a net step of one unit. Both damp the loop, which the register and
-the 1 nF would otherwise make a double integrator (failure notes Lasting oscillation at
-gain 4 and Take-back that defeats the dead zone). The register is clocked in eight groups
+While a decision stands, 8 boost units follow it half a cycle ahead of the register. The
+register steps one unit in the first cycle of a decision and the pin-set gain in every
+later one. When VOUT re-enters the window after two steps, the second comes back whole, and
+after three or more the last comes back less one unit, so a short excursion leaves a net
+step of one unit. Both damp the loop, which the register and the 1 nF would otherwise make
+a double integrator (failure notes Lasting oscillation at gain 4, Take-back that defeats the
+dead zone and Limit cycle after a 1 to 4 mA step at fast_hot). The register is clocked in eight groups
 of eight units, each behind its own clock gate, and only where the thermometer boundary can
 move. In power-down a PMOS header takes the controller off VDD.
 

@@ -44,8 +44,8 @@ remade while that run went on. The analog part hardly changed.
 
 ## Status
 
-Met at tt with attempt 3, 3.2 uA under the limit, with the drawn window extracted. The
-margin rests on the controller alone. The analog part is still 69.0 uA, of which the window
-block draws 42.0 uA, so a shorter StrongARM wiring and a smaller clocked charge in the
-comparators remain the way to a wider margin. The row is still listed in `signoff/pending`,
-and a sign-off run of this controller must clear it.
+Met at tt with attempt 3, 3.2 uA under the limit, on the drawn window as it was before the
+StrongARM rework of the failure note Late StrongARM decision at slow_cold. That rework cut
+the window block's VDD current at tt from 42.0 to 39.0 uA and the extracted CMPCLK net from
+72.6 to 41.6 fF, which lowers the analog part further. The row is off `signoff/pending`,
+and the README gives the figure of the sign-off run of the present design.

@@ -60,6 +60,7 @@ they gave 7.70 and 37.98 mV, and 5.75 and 41.81 mV.
 
 ## Status
 
-Met at every corner with attempt 3 in the runs above, worst 7.70 mV at tt, with the drawn
-window extracted. The row is still listed in `signoff/pending`, and a sign-off run of this
-controller must clear it.
+Met at every corner with attempt 3 in the runs above, worst 7.70 mV at tt, on the drawn
+window as it was before the StrongARM rework of the failure note Late StrongARM decision at
+slow_cold. The row is off `signoff/pending`, and the README gives the figures of the
+sign-off run of the present design.
