@@ -10,6 +10,7 @@ loop had there, loaded in TM. The loop is averaged over every whole drift
 period of its settled part, the replay over the periods that it replays.
 """
 
+import concurrent.futures
 import os
 import subprocess
 import sys
@@ -18,17 +19,16 @@ import numpy
 
 CLOCK_PERIOD = 10e-9
 CLOCK_DELAY = 5e-9
-TM_RELEASE = 50e-9
-SETTLE_START = 1e-6
-STOP = 2e-6
-PRESET = 24
+TM_RELEASE = 100e-9
+SETTLE_START = 0.3e-6
+STOP = 1.5e-6
 BOOST = 8
 UNITS = 64
 REPLAY_PERIODS = 2
 REPLAY_HELD_CYCLES = 10
 REPLAY_LEAD = CLOCK_PERIOD
 REPLAY_TM = 20e-9
-REPLAY_MARGIN = 3
+REPLAY_MARGIN = 2
 REPLAY_STEP = 0.5e-9
 REPLAY_MAX_STEP = 2e-9
 EDGE_TOLERANCE = 0.02
@@ -208,19 +208,28 @@ def compressed_segments(start, kept, shift):
             for position, index in enumerate(kept)]
 
 
-def compressed_average(time, current, begins, reference, count):
-    """Mean current over count cycles, of which the replayed ones begin at begins.
+def cycle_charges(time, current, begins):
+    """Charge of each replayed cycle, one clock period from each of begins."""
+    return [average(time, current, begin, begin + CLOCK_PERIOD) * CLOCK_PERIOD
+            for begin in begins]
 
-    Each replayed cycle gives its own charge, and each left-out cycle the mean
-    charge of the idle reference cycles (positions in begins).
+
+def mean_over_cycles(charges, reference, count):
+    """Mean current over count cycles from the charges of the replayed ones.
+
+    Each left-out cycle is given the mean charge of the idle reference cycles
+    (positions in charges).
     """
-    charges = [average(time, current, begin, begin + CLOCK_PERIOD) * CLOCK_PERIOD
-               for begin in begins]
-    left_out = count - len(begins)
+    left_out = count - len(charges)
     if left_out < 0:
-        raise MeasureError(f"{len(begins)} replayed cycles out of {count}")
+        raise MeasureError(f"{len(charges)} replayed cycles out of {count}")
     idle = numpy.mean([charges[position] for position in reference]) if left_out else 0.0
     return (sum(charges) + left_out * idle) / (count * CLOCK_PERIOD)
+
+
+def compressed_average(time, current, begins, reference, count):
+    """Mean current over count cycles, of which the replayed ones begin at begins."""
+    return mean_over_cycles(cycle_charges(time, current, begins), reference, count)
 
 
 def register_code(code_on, below, above):
@@ -298,7 +307,11 @@ def loop_deck(root, header, netlist, stdcells, iload, data):
 .include {root}/cells/picoregulator.spice
 {cosim}
 .param window_mv = 20 gain = 4
-.param tcode_start = {PRESET} tm_start = 1 t_tm = {TM_RELEASE}
+* start in test mode near the settled code, as the regulation bench does
+.param unit_ma = {{vdd < 1.2 ? 0.095 + 0.6*(vdd - 1.1) : 0.155 + 0.95*(vdd - 1.2)}}
+.param tcode_start = {{min(max(floor(1000*{iload}/unit_ma + 0.5), 1), 64)}}
+.param tm_start = 1 t_tm = {TM_RELEASE}
+.ic v(VOUT)=0.9
 .param pd_start = 1 pd_end = 0 t_pd = 1n
 {drive}
 Rload VOUT 0 {{0.9/{iload}}}
@@ -359,58 +372,84 @@ wrdata {data} i(Vcontroller)
 """
 
 
+def replay_clusters(kept):
+    """Runs of consecutive replayed cycles, each of which can be replayed on its own."""
+    clusters = []
+    for index in kept:
+        if clusters and index == clusters[-1][-1] + 1:
+            clusters[-1].append(index)
+        else:
+            clusters.append([index])
+    return clusters
+
+
 def replay_controller(root, header, netlist, stdcells, folder, loop, vdd, starts, interval, vout):
     """Replay the first whole drift periods of the loop record into the controller on transistors.
 
-    Returns the mean controller current over the replayed periods (ngspice's
-    sign, negative), the loop span replayed and the replayed cycles.
+    Each run of consecutive replayed cycles is a replay of its own, which
+    starts from the register code that the loop had there, loaded in TM.
+    The left-out cycles between them hold the code, so the replays run at
+    once, each in its own ngspice. Returns the mean controller current over
+    the replayed periods (ngspice's sign, negative), the loop span replayed
+    and the replayed cycles.
     """
     time = loop["time"]
-    # pick the replayed span and its starting code
     replay_start, replay_stop = replay_window(starts, interval, REPLAY_PERIODS)
-    # Start at a falling edge, half a cycle before a register edge, so that no
-    # replayed decision changes on a register edge.
-    replay_from = replay_start - REPLAY_LEAD - CLOCK_DELAY
-    before = replay_from - 1e-9
-    code_on = int(sum(sample(time, loop[node], before) > vdd / 2 for node in code_nodes()))
-    code = register_code(code_on,
-                         sample(time, loop["v(xdut.dbelow)"], before) > vdd / 2,
-                         sample(time, loop["v(xdut.dabove)"], before) > vdd / 2)
-    shift = clock_shift(replay_from, REPLAY_TM)
-    print(f"quiescent: replaying {replay_start * 1e9:.1f} ns to {replay_stop * 1e9:.1f} ns "
-          f"from register code {code}, {shift * 1e9:.0f} ns earlier", flush=True)
+    print(f"quiescent: replaying {replay_start * 1e9:.1f} ns to {replay_stop * 1e9:.1f} ns",
+          flush=True)
 
     # leave out the idle cycles of the long drifts
     count = int(round((replay_stop - replay_start) / CLOCK_PERIOD))
     active = active_cycles(time, [loop["v(xdut.dbelow)"], loop["v(xdut.dabove)"],
                                   loop["v(xdut.regclk)"]], vdd / 2, replay_start, count)
     kept, idle_cycles = compress_cycles(active, REPLAY_MARGIN)
-    segments = [(replay_from, replay_start, shift)] + compressed_segments(replay_start, kept, shift)
-    print(f"quiescent: replaying {len(kept)} of {count} cycles, {sum(active)} active, "
-          f"{len(idle_cycles)} idle reference cycles", flush=True)
+    clusters = replay_clusters(kept)
+    print(f"quiescent: replaying {len(kept)} of {count} cycles in {len(clusters)} runs, "
+          f"{sum(active)} active, {len(idle_cycles)} idle reference cycles", flush=True)
 
-    # replay the decisions into the controller on transistors
+    # write one replay deck for each run of cycles
+    jobs = []
+    for number, cluster in enumerate(clusters):
+        first = replay_start + cluster[0] * CLOCK_PERIOD
+        last = replay_start + (cluster[-1] + 1) * CLOCK_PERIOD
+        # Start at a falling edge, half a cycle before a register edge, so
+        # that no replayed decision changes on a register edge.
+        replay_from = first - REPLAY_LEAD - CLOCK_DELAY
+        before = replay_from - 1e-9
+        code_on = int(sum(sample(time, loop[node], before) > vdd / 2 for node in code_nodes()))
+        code = register_code(code_on,
+                             sample(time, loop["v(xdut.dbelow)"], before) > vdd / 2,
+                             sample(time, loop["v(xdut.dabove)"], before) > vdd / 2)
+        shift = clock_shift(replay_from, REPLAY_TM)
+        print(f"quiescent: run {number} replays cycles {cluster[0]} to {cluster[-1]} "
+              f"from register code {code}, {shift * 1e9:.0f} ns earlier", flush=True)
+
+        def shifted(node):
+            inside = (time > replay_from) & (time < last)
+            times = [replay_from - shift] + list(time[inside] - shift)
+            values = [numpy.interp(replay_from, time, loop[node])] + list(loop[node][inside])
+            points = pwl_from_samples(numpy.array(times), numpy.array(values))
+            return [(0.0, 0.0), (points[0][0] - 1e-12, 0.0)] + points
+
+        data = os.path.join(folder, f"replay{number}.txt")
+        path = os.path.join(folder, f"replay{number}.sp")
+        with open(path, "w") as handle:
+            handle.write(replay_deck(root, header, netlist, stdcells, shifted("v(xdut.dbelow)"),
+                                     shifted("v(xdut.dabove)"), vout, code,
+                                     last - shift + 1e-9, data))
+        begins = [first - shift + position * CLOCK_PERIOD for position in range(len(cluster))]
+        jobs.append((path, os.path.join(folder, f"replay{number}.log"), data, begins))
+
+    # run the replays side by side, one thread each
     print("quiescent: replay with the synthesized controller on transistors", flush=True)
-    replay_data = os.path.join(folder, "replay.txt")
-    replay_path = os.path.join(folder, "replay.sp")
-    def shifted(node):
-        times, values = [], []
-        for begin, end, offset in segments:
-            inside = (time > begin) & (time < end)
-            times += [begin - offset] + list(time[inside] - offset)
-            values += [numpy.interp(begin, time, loop[node])] + list(loop[node][inside])
-        points = pwl_from_samples(numpy.array(times), numpy.array(values))
-        return [(0.0, 0.0), (points[0][0] - 1e-12, 0.0)] + points
-    replay_end = segments[-1][1] - segments[-1][2]
-    with open(replay_path, "w") as handle:
-        handle.write(replay_deck(root, header, netlist, stdcells, shifted("v(xdut.dbelow)"),
-                                 shifted("v(xdut.dabove)"), vout, code,
-                                 replay_end + 1e-9, replay_data))
-    run_ngspice(replay_path, os.path.join(folder, "replay.log"))
-    replay = read_table(replay_data, ["time", "i(vcontroller)"])
-    begins = [begin - offset for begin, _, offset in segments[1:]]
-    controller = compressed_average(replay["time"], replay["i(vcontroller)"], begins,
-                                    [kept.index(index) for index in idle_cycles], count)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        for result in [pool.submit(run_ngspice, path, log) for path, log, _, _ in jobs]:
+            result.result()
+    charges = []
+    for _, _, data, begins in jobs:
+        replay = read_table(data, ["time", "i(vcontroller)"])
+        charges += cycle_charges(replay["time"], replay["i(vcontroller)"], begins)
+    controller = mean_over_cycles(charges, [kept.index(index) for index in idle_cycles], count)
     return controller, replay_start, replay_stop, kept
 
 

@@ -161,6 +161,13 @@ class Compression(unittest.TestCase):
         mean = quiescent.compressed_average(time, current, [0.0, period, 2 * period], [], 3)
         self.assertAlmostEqual(mean * 1e6, 15.0, places=3)
 
+    def test_runs_of_consecutive_cycles(self):
+        clusters = quiescent.replay_clusters([0, 1, 2, 5, 6, 9])
+        self.assertEqual(clusters, [[0, 1, 2], [5, 6], [9]])
+
+    def test_one_run_when_every_cycle_is_kept(self):
+        self.assertEqual(quiescent.replay_clusters([0, 1, 2, 3]), [[0, 1, 2, 3]])
+
 
 class Current(unittest.TestCase):
     def test_signs_of_the_sources(self):
@@ -285,16 +292,16 @@ class ReplaySpan(unittest.TestCase):
 
 class WholeBench(unittest.TestCase):
     # Known loop record: 1.1 mA from the supply, 12 uA from VREF, 1 mA out of
-    # VOUT, 6 units on. DBELOW pulses at 1100, 1400 and 1700 ns, so the
-    # average runs over two drift periods from the register edge at 1105 ns
-    # to the one at 1705 ns. VOUT sits at 880 mV before and swings around
+    # VOUT, 6 units on. DBELOW pulses at 400, 700 and 1000 ns, so the
+    # average runs over two drift periods from the register edge at 405 ns
+    # to the one at 1005 ns. VOUT sits at 880 mV before and swings around
     # 900 mV inside. REGCLK pulses five times in TM and twice at each
-    # decision, so four rising edges fall in (1105, 1705] ns. The replay
+    # decision, so four rising edges fall in (405, 1005] ns. The replay
     # gives a controller current of 20 uA.
     GRID = 0.25e-9
 
     def loop_record(self, path, drop=None):
-        time = numpy.arange(0.0, 2e-6 + self.GRID / 2, self.GRID)
+        time = numpy.arange(0.0, 1.5e-6 + self.GRID / 2, self.GRID)
 
         def pulses(starts, width):
             value = numpy.zeros_like(time)
@@ -302,16 +309,16 @@ class WholeBench(unittest.TestCase):
                 value[(time >= start - 1e-13) & (time <= start + width)] = 1.2
             return value
 
-        interval = time >= 1105e-9
+        interval = time >= 405e-9
         columns = {
             "time": time,
             "v(clk)": numpy.zeros_like(time),
-            "v(xdut.dbelow)": pulses([1100e-9, 1400e-9, 1700e-9], 8e-9),
+            "v(xdut.dbelow)": pulses([400e-9, 700e-9, 1000e-9], 8e-9),
             "v(xdut.dabove)": numpy.zeros_like(time),
             "v(xdut.regclk)": pulses([5.25e-9 + 10e-9 * k for k in range(5)]
-                                     + [instant + offset for instant in (1105.25e-9, 1405.25e-9, 1705.25e-9)
+                                     + [instant + offset for instant in (405.25e-9, 705.25e-9, 1005.25e-9)
                                         for offset in (0.0, 10e-9)], 4e-9),
-            "v(vout)": numpy.where(interval, 0.9 + 0.01 * numpy.sin(2 * numpy.pi * (time - 1105e-9) / 200e-9),
+            "v(vout)": numpy.where(interval, 0.9 + 0.01 * numpy.sin(2 * numpy.pi * (time - 405e-9) / 200e-9),
                                    0.88),
             "i(vsupply)": numpy.full_like(time, -1.1e-3),
             "i(vreference)": numpy.full_like(time, -12e-6),
