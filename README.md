@@ -48,61 +48,65 @@ move. In power-down a PMOS header takes the controller off VDD.
 
 ## Results
 
-The figures below come from sign-off run 8 (the document Sign-off runs lists the runs), a
-`.ci/run` on a fresh clone of commit b6cfbb7 with only the shared folder beside it and an
+The figures below come from sign-off run 10 (the document Sign-off runs lists the runs), a
+`.ci/run` on a fresh clone of commit 8d5f982 with only the shared folder beside it and an
 empty HOME. The window block is drawn and every figure of the window and the loop comes from
 its extracted netlist (Magic, capacitance only), with the schematic power array, the d_cosim
 controller in the loop benches and the synthesized controller on transistors in the
 quiescent replay and power-down benches. Worst means the worst of every condition and corner
-that the row runs. Run 8 ended `SIGNOFF FAIL` for the macro, because one window_edge run
-gave no figure and that row was not yet on the pending list, and `SIGNOFF PASS` for the
-window block's own configuration (DRC, LVS, extraction, the edge row at every corner and
-the three planted faults).
+that the row runs. signoff labels these rows "met on the schematic" because the power array
+and the kit's cells at the macro's inputs have no layout.
 
 | Row | Condition | Worst | Limit | Source | Status |
 |---|---|---|---|---|---|
-| vout_band | 0.2, 1 and 4 mA, 20 mV window, gain 4, four corners | 29.85 mV (fast_hot, 1 mA) | 35 mV | extracted window | met |
-| ripple | 4 mA, 20 mV window, 1.1 V, gain 1, four corners | 0.013 mV p-p (fast_hot) | 8 mV | extracted window | met |
-| vout_band_6ma | 6 mA, 1.2 V, four corners (stretch) | 16.25 mV (tt) | 35 mV | extracted window | met |
-| regulates_typical | 1 mA, every window, gains 1 and 4, tt | 15.82 mV (40 mV window, gain 1) | 35 mV | extracted window | met |
-| regulates | 1 mA, 20 mV window, gain 4, four corners | 29.85 mV (fast_hot) | 35 mV | extracted window | met |
-| window_edge | 20 mV window, 16 mismatch samples, four corners | 6.24 mV (slow_hot); one slow_cold sample gave no figure | 8 mV | extracted window | not measured, pending |
-| undershoot | 0.5 to 2 mA in 1 ns, gain 4, four corners | 37.09 mV (slow_hot) | 120 mV | extracted window | met |
-| step_band (own row) | 1 to 4 mA in 1 ns, gain 4, 20 mV window, four corners | 49.11 mV (fast_hot) | 35 mV | extracted window | missed, pending |
-| wake_time | 1 mA, gain 4, four corners | 255.9 ns (slow_hot) | 1000 ns | extracted window | met |
-| quiescent | 1 mA, tt | 145.8 uA (controller 76.5 uA, rest 69.3 uA) | 120 uA | extracted window | missed, pending |
-| power_down | fast_hot, clock running | 1.42 uA | 5 uA | extracted window | met |
+| vout_band | 0.2, 1 and 4 mA, 20 mV window, gain 4, four corners | 14.24 mV (slow_cold, 0.2 mA) | 35 mV | extracted window | met |
+| ripple | 4 mA, 20 mV window, 1.1 V, gain 1, four corners | 6.32 mV p-p (slow_hot) | 8 mV | extracted window | met |
+| vout_band_6ma | 6 mA, 1.2 V, four corners (stretch) | 10.97 mV (slow_hot) | 35 mV | extracted window | met |
+| regulates_typical | 1 mA, every window, gains 1 and 4, tt | 15.73 mV (40 mV window, gain 1) | 35 mV | extracted window | met |
+| regulates | 1 mA, 20 mV window, gain 4, four corners | 13.59 mV (fast_hot) | 35 mV | extracted window | met |
+| window_edge | 20 mV window, 16 mismatch samples, four corners | 5.22 mV (slow_hot, sample 4) | 8 mV | extracted window | met |
+| undershoot | 0.5 to 2 mA in 1 ns, gain 4, four corners | 41.59 mV (fast_hot) | 120 mV | extracted window | met |
+| step_band (own row) | 1 to 4 mA in 1 ns, gain 4, 20 mV window, four corners | 7.70 mV (tt) | 35 mV | extracted window | met |
+| wake_time | 1 mA, gain 4, four corners | 308.4 ns (slow_cold) | 1000 ns | extracted window | met |
+| quiescent | 1 mA, tt | 113.4 uA (controller 51.5 uA, rest 61.8 uA) | 120 uA | extracted window | met |
+| power_down | fast_hot, clock running | 1.44 uA | 5 uA | extracted window | met |
 | model_agreement | | not built | 15 % | | pending |
 | logic and flow rows | | not built | | | pending |
 
+The ripple row has 1.7 mV of margin. With the first step of one unit, the loop at 4 mA,
+1.1 V and gain 1 no longer rests on one code at every corner (one register clock per us at
+slow_hot), and the last microsecond then holds a step of VOUT.
+
 The window block's own row (`signoff/window.toml`, each edge within 8 mV with nominal
 devices) runs on the extracted window at every corner, with DRC, LVS, extraction and three
-planted faults. The project's rule script (`make rules`) measures LU.b and the wide-line
-spacing rules on the drawn window in CI.
+planted faults, and ended `SIGNOFF PASS`. The project's rule script (`make rules`) measures
+LU.b and the wide-line spacing rules on the drawn window in CI.
 
-The misses and every part not built yet are listed with their reasons in
-`signoff/pending`, which `make test` prints. The notes in `doc/failures/` give the cause of
-each miss and the attempts made.
+Every part not built yet is listed with its reason in `signoff/pending`, which `make test`
+prints. The notes in `doc/failures/` give the cause of each design failure, its fix and the
+attempts made.
 
 ## CI time
 
-Sign-off run 8 took about 74 min of wall time on 8 cores, over the 45 min aim. Its benches
-ran in the order of the configuration, so the quiescent bench, the longest single run,
-started only after the regulation and window runs had used the cores for about 33 min. Each
-bench's runs took, in wall time with eight runs sharing the cores:
+Sign-off run 10 took 43.7 min of wall time (2624 s) on 8 cores, against the 45 min limit.
+signoff starts the runs in the order of the specification's rows, so the regulation and
+window runs come first and the quiescent and power-down runs last. The window block's own
+sign-off runs on one core beside the macro's. Each bench's runs took, in wall time with
+eight runs sharing the cores:
 
 | Bench | Runs | Wall time of one run | Sum |
 |---|---|---|---|
-| regulation | 25 | 6.2 to 11.2 min | 189 core-min |
-| window (16 samples at each corner) | 64 | 1.5 to 1.9 min | 111 core-min |
-| load_step | 8 | 2.7 to 8.3 min | 42 core-min |
-| wakeup | 4 | 4.5 to 5.1 min | 19 core-min |
-| power_down | 1 | 9.1 min | 9 core-min |
-| quiescent | 1 | about 37 min, loop and replay in series | 37 core-min |
+| regulation | 25 | 4.0 to 5.0 min | 111 core-min |
+| window (16 samples at each corner) | 64 | 1.5 to 1.9 min | 107 core-min |
+| load_step | 8 | 2.6 to 8.1 min | 42 core-min |
+| wakeup | 4 | 4.3 to 4.6 min | 18 core-min |
+| power_down | 1 | 8.2 min | 8 core-min |
+| quiescent | 1 | 14.1 min (loop 4.7 min, then five replays side by side, 6.1 to 9.4 min each) | 46 core-min |
+| window block's own configuration | 4 runs, DRC, LVS, extraction, three faults | 7.6 min of spec runs | about 9 core-min |
 
-The sum is about 370 core-min, 46 min on 8 cores even with the quiescent bench first, so the
-regulation runs must be shortened as well (failure note Slow loop runs from the matrix order
-and long starts, section Still open).
+The quiescent bench starts about 29 min into the macro's run and ends the run, so its
+length sets the CI time (failure note Slow loop runs from the matrix order and long starts,
+section Sign-off run 9).
 
 ## Using it
 

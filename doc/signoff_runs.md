@@ -15,6 +15,8 @@ these runs come from the schematic; no layout is drawn yet.
 | 6 | as run 5, with the load-step sink folded back below 0 V by a factor with a kink at 0 V | fresh clone with only the shared folder beside it, empty HOME | `SIGNOFF FAIL`: the step_band run at tt stopped at 0.115 ns | 52.8 min |
 | 7 | as run 6, with the load-step sink folded back smoothly around 0.1 V | fresh clone with only the shared folder beside it, empty HOME | `SIGNOFF OPEN`, 43 tests passed, exit code 0, step_band met at every corner | 65.9 min |
 | 8 | the drawn and extracted window in every loop bench and the window_edge row, the reworked comparator, the controller with the excursion take-back, grouped register clock and power-down header, the window block configuration with three planted faults, KLU | fresh clone of b6cfbb7 with only the shared folder beside it, empty HOME | `SIGNOFF FAIL` for the macro: one window_edge run at slow_cold gave no figure (decision 5.07 ns after the clock edge), and that row was not on the pending list of that commit; `SIGNOFF PASS` for the window block; exit code 2 | about 74 min |
+| 9 | the StrongARM with wider cross-coupled pairs, spines within their spans and short clock and decision buses, the controller with a first step of one unit, the regulation runs from near their settled code, the window block's sign-off beside the macro's | fresh clone of 3e737cd with only the shared folder beside it, empty HOME | `SIGNOFF OPEN` for the macro, `SIGNOFF PASS` for the window block, 95 tests passed, exit code 0 | 54.3 min (3255 s) |
+| 10 | as run 9, with the quiescent bench's loop from near its settled code and its replay split into runs of consecutive cycles side by side | fresh clone of 8d5f982 with only the shared folder beside it, empty HOME | `SIGNOFF OPEN` for the macro, `SIGNOFF PASS` for the window block, 97 tests passed, exit code 0 | 43.7 min (2624 s) |
 
 Between runs 1 and 3 the circuits, the logic and the benches did not change; only the
 simulator options and the ripple row's unit declaration did. The tables of runs 5 and 7
@@ -23,8 +25,8 @@ ones. Those moved in run 6, whose runs start from VOUT near 0 V, and run 7 gave 
 load-step figures as run 6 within 0.3 mV in every run that finished in both. Run 4 spent 21.7 min in the quiescent bench against 16.5 min in
 run 3; why the wall times differ was not looked into.
 
-The README's table of results comes from run 3, except the load-step rows, which come from
-run 7. The load-step bench of runs 1 to 5 started every run from a negative VOUT, as the
+Until run 8, the README's table of results came from run 3, except the load-step rows,
+which came from run 7. The load-step bench of runs 1 to 5 started every run from a negative VOUT, as the
 failure note Load-step bench started from a negative VOUT tells; its sink was mended after
 runs 5 and 6. The failure notes name the run of each figure that they quote.
 
@@ -33,3 +35,9 @@ of the README. Besides window_edge, the rows quiescent and
 step_band miss in it; both were on the pending list of its commit. The window_edge row was
 added to the pending list afterwards, with the slow_cold sample that gave no figure, and
 that tree has not been through a whole CI run.
+
+Runs 9 and 10 gave the same figure in every row but quiescent (113.2 uA in run 9, 113.4 uA
+in run 10, whose bench changed between them). Both met every row of the specification that
+is built, with the drawn window extracted, and listed only the parts of the model, the logic
+bench, the flow and the datasheet as pending. The README's table of results comes from run
+10.

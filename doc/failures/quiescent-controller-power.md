@@ -47,5 +47,5 @@ remade while that run went on. The analog part hardly changed.
 Met at tt with attempt 3, 3.2 uA under the limit, on the drawn window as it was before the
 StrongARM rework of the failure note Late StrongARM decision at slow_cold. That rework cut
 the window block's VDD current at tt from 42.0 to 39.0 uA and the extracted CMPCLK net from
-72.6 to 41.6 fF, which lowers the analog part further. The row is off `signoff/pending`,
-and the README gives the figure of the sign-off run of the present design.
+72.6 to 41.6 fF, which lowers the analog part further. The row is off `signoff/pending`. Sign-off run 10, with the reworked StrongARM, gave 113.4 uA
+(controller 51.5 uA, the rest 61.8 uA, against 69.0 uA in attempt 3), 6.6 uA under the limit.

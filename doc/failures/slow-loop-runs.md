@@ -227,3 +227,35 @@ about 295 core-min, some 42 min on the 7 other cores. The next cuts: the 64 wind
 (111 core-min, of which 200 ns settle and 1.7 us of ramp at 0.05 mV/ns each, whose rate the
 edge measurement needs), the replay's clock-kick breakpoints, and the 1 mA start of the
 wake-up and load-step runs.
+
+## Sign-off run 9: the order of the runs
+
+Sign-off run 9 (`.ci/run` on a fresh clone of 3e737cd, empty HOME) took 54.3 min and ended
+`SIGNOFF OPEN` for the macro and `SIGNOFF PASS` for the window block. Its run folders showed
+that signoff starts the runs in the order of the specification's rows, not in the order of
+the `[[bench]]` entries: every regulation run first (00:30 to 00:44 by the run's clock), then
+the 64 window runs (00:44 to 00:59), the load-step and wake-up runs, and the quiescent and
+power-down runs last, at 01:02. Moving the quiescent bench to the head of the configuration
+therefore changed nothing. The quiescent bench took 22.2 min there (loop 6.7 min, replay of
+16 cycles 15.6 min), and from 01:12 it ran alone while seven cores stood idle, so it set the
+end of the run at 01:24.
+
+Since the rows' order is the locked specification's, the quiescent bench must be short
+itself. Its loop now starts in test mode near its settled code as the regulation bench does,
+runs 1.5 us and averages its whole drift periods from 300 ns. The replay keeps two cycles
+around each active one (REPLAY_MARGIN 2), and each run of consecutive replayed cycles is
+replayed on its own from the loop's register code there, in its own ngspice, all at once.
+The left-out cycles between two such runs hold the code, so nothing carries over.
+
+| Run | Command | Replay | iq_controller_ua | Wall time |
+|---|---|---|---|---|
+| Run 8's fix, margin 3, one replay | replay of the loop record of the controller's own quiescent run by `replay_controller` (plain ngspice, three other replays beside it) | 16 cycles | 47.82 | 1212 s |
+| Margin 2, three runs side by side | the same | 12 cycles, longest run 6 | 48.01 | 606 s |
+| The whole bench | `signoff sim signoff/picoregulator.toml quiescent --corner tt -j 1` (extracted window, other runs beside it) | 24 of 92 cycles over two drift periods, in 5 runs | 51.52 (iq_ua 113.4) | 14 min |
+
+Run 9 had given iq_ua 113.2 with the bench before this change. The bench now needs about
+four processes for its last 10 min, when the other benches have ended.
+
+Sign-off run 10, with these changes and nothing else, took 43.7 min. Its quiescent bench
+started 29 min into the macro's run and took 14.1 min: the loop 4.7 min, then five replays
+of 3 to 6 cycles side by side, 6.1 to 9.4 min each. It printed 113.4 uA.
