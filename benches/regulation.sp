@@ -3,19 +3,11 @@ picoregulator regulation bench
 .param iload = 0.001 window_mv = 20 gain = 4
 * loop starts in test mode near its settled code, with VOUT on its set point,
 * then closes
-* The start code is the load over the current of one unit of the power array
-* at VOUT = 0.9 V. A DC run of power_slice gave 0.080 to 0.125 mA at 1.1 V
-* (slow_hot to fast_hot), 0.126 to 0.194 mA at 1.2 V and 0.266 mA at 1.3 V
-* (fast_hot); the unit below lies between them, so the start lies within about
-* 10 units of the settled code at every corner, which the 8-unit boost and the
-* steps close in a few cycles. The runs used to start from 0 V on the wake
-* preset of 24 units: VOUT overshot to 1.1 V and at 1 mA and tt came back to
-* the window only after 430 ns, at 0.2 mA five times slower.
-* TM holds the start code for 100 ns, because the comparators give no valid
-* decision for some 70 ns after PD falls. With TM released at 50 ns, the loop
-* at tt and 1 mA took a false BELOW, stepped up to 18 units and fell into the
-* large limit cycle (51 register clocks per us, vout_error_mv 22.2) in place of
-* the slow drift cycle that the start from 0 V reaches (8 per us, 11.2).
+* The start code is the load over one power-array unit's current at 0.9 V, from
+* a DC run of power_slice (0.080 to 0.125 mA at 1.1 V, 0.126 to 0.194 mA at
+* 1.2 V, 0.177 to 0.266 mA at 1.3 V over the corners), so it lies within about
+* 10 units of the settled code. TM holds it for 100 ns, because the comparators
+* give no valid decision for some 70 ns after PD falls.
 .param unit_ma = {vdd < 1.2 ? 0.095 + 0.6*(vdd - 1.1) : 0.155 + 0.95*(vdd - 1.2)}
 .param tcode_start = {min(max(floor(1000*iload/unit_ma + 0.5), 1), 64)}
 .param tm_start = 1 t_tm = 100n

@@ -197,17 +197,6 @@ def compress_cycles(active, margin):
     return kept, reference
 
 
-def compressed_segments(start, kept, shift):
-    """Loop spans of the replayed cycles and the offset that moves each into the replay.
-
-    Left-out cycles are closed up, so the replay runs whole clock periods
-    and keeps the clock phase.
-    """
-    return [(start + index * CLOCK_PERIOD, start + (index + 1) * CLOCK_PERIOD,
-             shift + (index - position) * CLOCK_PERIOD)
-            for position, index in enumerate(kept)]
-
-
 def cycle_charges(time, current, begins):
     """Charge of each replayed cycle, one clock period from each of begins."""
     return [average(time, current, begin, begin + CLOCK_PERIOD) * CLOCK_PERIOD
@@ -225,11 +214,6 @@ def mean_over_cycles(charges, reference, count):
         raise MeasureError(f"{len(charges)} replayed cycles out of {count}")
     idle = numpy.mean([charges[position] for position in reference]) if left_out else 0.0
     return (sum(charges) + left_out * idle) / (count * CLOCK_PERIOD)
-
-
-def compressed_average(time, current, begins, reference, count):
-    """Mean current over count cycles, of which the replayed ones begin at begins."""
-    return mean_over_cycles(cycle_charges(time, current, begins), reference, count)
 
 
 def register_code(code_on, below, above):

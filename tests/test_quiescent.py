@@ -137,28 +137,22 @@ class Compression(unittest.TestCase):
         active = quiescent.active_cycles(time, [value], 0.6, 0.0, 5)
         self.assertEqual(active, [False, False, True, False, False])
 
-    def test_segments_close_up_left_out_cycles(self):
-        segments = quiescent.compressed_segments(100e-9, [0, 1, 5], 50e-9)
-        offsets = [offset for _, _, offset in segments]
-        self.assertAlmostEqual(offsets[0], 50e-9)
-        self.assertAlmostEqual(offsets[2], 50e-9 + 3 * quiescent.CLOCK_PERIOD)
-        # the third replayed cycle follows the second one directly
-        self.assertAlmostEqual(segments[2][0] - offsets[2], segments[1][1] - offsets[1])
-
     def test_left_out_cycles_take_the_idle_charge(self):
         # three replayed cycles: 10 uA, 10 uA, 70 uA; 7 cycles left out at the
         # 10 uA of the idle reference: mean (10*9 + 70)/10 = 16 uA
         period = quiescent.CLOCK_PERIOD
         time = numpy.array([0.0, 20e-9, 20e-9 + 1e-15, 31e-9])
         current = numpy.array([10e-6, 10e-6, 70e-6, 70e-6])
-        mean = quiescent.compressed_average(time, current, [0.0, period, 2 * period], [0, 1], 10)
+        mean = quiescent.mean_over_cycles(
+            quiescent.cycle_charges(time, current, [0.0, period, 2 * period]), [0, 1], 10)
         self.assertAlmostEqual(mean * 1e6, 16.0, places=3)
 
     def test_all_replayed_is_the_plain_average(self):
         period = quiescent.CLOCK_PERIOD
         time = numpy.array([0.0, 31e-9])
         current = numpy.array([0.0, 31e-6])
-        mean = quiescent.compressed_average(time, current, [0.0, period, 2 * period], [], 3)
+        mean = quiescent.mean_over_cycles(
+            quiescent.cycle_charges(time, current, [0.0, period, 2 * period]), [], 3)
         self.assertAlmostEqual(mean * 1e6, 15.0, places=3)
 
     def test_runs_of_consecutive_cycles(self):

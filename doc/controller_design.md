@@ -112,11 +112,13 @@ groups). The d_cosim bridges add about 150 ps from CLK to CODE with 50 ps edges.
 The regulation bench and the quiescent bench print the mean VOUT over their measured part as
 `vout_mean_mv`, and the rising edges of REGCLK in that part, per microsecond, as
 `clock_rate_per_us`. The regulation bench measures the last 1 us. The quiescent bench
-measures whole drift periods of its settled part, from 1 us on.
+measures whole drift periods of its settled part, from 300 ns on.
 
-Every figure below comes from the loop with the drawn window extracted, as the configuration
-runs it, with the d_cosim controller in the loop and the synthesized controller on
-transistors in the quiescent replay.
+Every figure below comes from the loop with the drawn window extracted, as it was before
+the StrongARM rework of the failure note Late StrongARM decision at slow_cold, with the
+regulation bench that started from 0 V, with the d_cosim controller in the loop and the synthesized controller on
+transistors in the quiescent replay. The README gives the figures of sign-off run 10 on the
+present design.
 
 | Row | Condition | Figure | Mean VOUT | Clock rate | Limit |
 |---|---|---|---|---|---|
