@@ -6,8 +6,9 @@ up to 4 mA on the domain's 1 nF decoupling capacitor, and wakes from power-down 
 from -20 to 85 C. Its controller works in a dead zone. Two StrongARM comparators behind
 preamps compare VOUT with the two edges of a window taken from a resistor ladder on the
 1.0 V reference. While VOUT is outside the window, a thermometer register switches PMOS
-units of a 64-unit array on or off, GAIN+1 units per 100 MHz cycle. While VOUT is inside,
-the register's clock is gated and the code holds.
+units of a 64-unit array on or off at 100 MHz, one unit in the first cycle of a decision and
+GAIN+1 units in each later one. While VOUT is inside, the register's clock is gated and the
+code holds.
 
 ## Block diagram
 
@@ -26,7 +27,7 @@ CODE[63:0] ─► 64 × power_slice (NAND of CODE and PDB ─► sg13_lv PMOS un
 | Pin | Direction | Function |
 |---|---|---|
 | VDD, VSS | supply | 1.1 to 1.3 V rail and ground |
-| VREF | input | 1.0 V reference, about 12.6 uA at tt |
+| VREF | input | 1.0 V reference, 12.58 uA at tt (window bench of sign-off run 10, extracted window) |
 | VOUT | output | Regulated 0.9 V |
 | CLK | input | 100 MHz clock |
 | PD | input | High: power-down. Units off, ladder and bias open, comparators in precharge, clock stopped |

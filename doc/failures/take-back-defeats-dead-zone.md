@@ -102,7 +102,8 @@ more the last step comes back less one unit, as before. No move is longer than G
 so the group enables look four units ahead again. The regulation run at tt, 1 mA, 20 mV and
 gain 4 (`signoff sim signoff/picoregulator.toml regulation --corner tt --at iload=0.001 -j 1`)
 gave 11.19 mV of error, 21.75 mV peak to peak, a mean VOUT of 896.37 mV and 4 register cycles
-per us, with the drawn window extracted. The quiescent and load-step figures of this
+per us, with the drawn window extracted as it was before the StrongARM rework of the failure
+note Late StrongARM decision at slow_cold. The quiescent and load-step figures of this
 controller are in the failure notes Quiescent current over the limit at 1 mA and Limit cycle
 after a 1 to 4 mA step at fast_hot.
 
