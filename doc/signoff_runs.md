@@ -17,6 +17,7 @@ these runs come from the schematic; no layout is drawn yet.
 | 8 | the drawn and extracted window in every loop bench and the window_edge row, the reworked comparator, the controller with the excursion take-back, grouped register clock and power-down header, the window block configuration with three planted faults, KLU | fresh clone of b6cfbb7 with only the shared folder beside it, empty HOME | `SIGNOFF FAIL` for the macro: one window_edge run at slow_cold gave no figure (decision 5.07 ns after the clock edge), and that row was not on the pending list of that commit; `SIGNOFF PASS` for the window block; exit code 2 | about 74 min |
 | 9 | the StrongARM with wider cross-coupled pairs, spines within their spans and short clock and decision buses, the controller with a first step of one unit, the regulation runs from near their settled code, the window block's sign-off beside the macro's | fresh clone of 3e737cd with only the shared folder beside it, empty HOME | `SIGNOFF OPEN` for the macro, `SIGNOFF PASS` for the window block, 95 tests passed, exit code 0 | 54.3 min (3255 s) |
 | 10 | as run 9, with the quiescent bench's loop from near its settled code and its replay split into runs of consecutive cycles side by side | fresh clone of 8d5f982 with only the shared folder beside it, empty HOME | `SIGNOFF OPEN` for the macro, `SIGNOFF PASS` for the window block, 97 tests passed, exit code 0 | 43.7 min (2624 s) |
+| 11 | as run 10, with the unused replay helpers removed and comments brought up to date | fresh clone of cfdaec2 with only the shared folder beside it, empty HOME | `SIGNOFF OPEN` for the macro, `SIGNOFF PASS` for the window block, 96 tests passed, exit code 0, the same figures as run 10 | 43.0 min (2582 s) |
 
 Between runs 1 and 3 the circuits, the logic and the benches did not change; only the
 simulator options and the ripple row's unit declaration did. The tables of runs 5 and 7
