@@ -10,7 +10,7 @@ BUILD := build
 
 LEAVES := ladder tap_mux bias preamp strongarm power_slice
 
-.PHONY: all netlists controller layout rules sim test unit-tests signoff clean
+.PHONY: all netlists controller logic layout rules sim test unit-tests signoff clean
 
 all: netlists controller layout
 
@@ -50,6 +50,10 @@ $(BUILD)/synth/controller.json: rtl/controller.sv scripts/synth_controller.tcl
 $(BUILD)/spice/controller_gates.spice: $(BUILD)/synth/controller.json scripts/gates_to_spice.py
 	@mkdir -p $(dir $@)
 	$(PYTHON) scripts/gates_to_spice.py $< $(CELL_SPICE) $@
+
+# controller logic bench and reset test in Icarus, on the RTL and the netlist
+logic: controller
+	$(PYTHON) scripts/logic.py
 
 # netlist a leaf schematic as a subcircuit
 # xschem leaves the top-level .subckt commented out, so uncomment it here.
