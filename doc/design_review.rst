@@ -199,3 +199,22 @@ logic bench and the flow are not built yet and stand in ``signoff/pending``.
        StrongARM decision at slow_cold).
      - window_edge row at every corner, 16 samples each; the window bench fails a run
        whose decision comes more than 5 ns after the clock edge.
+   * - R21
+     - Since the register is clocked in eight groups (R11), each group's clock gate needs
+       the TM term of R8 as well as the REGCLK gate. Without it, with TM high and VOUT at
+       0.900 V, REGCLK still pulses but no group loads TCODE, and the tester reads one code
+       for every TCODE.
+     - breaks the tester procedure
+     - Every group gate is enabled by TM and by the wake load, besides its own boundary
+       term.
+     - logic_bench row, case test_mode_inside of the logic bench: TCODE stepped every cycle
+       from 0 to 127 with both decisions low, on the RTL and on the synthesized netlist.
+   * - R22
+     - Planted fault ``test_mode_group_gates``: a patch, applied to a copy, that removes TM
+       from the group gate enables as in R21.
+     - test of the logic bench
+     - None in the design. The fault stays as a ``[[fault]]`` of the macro's sign-off,
+       which rebuilds the controller on the copy and runs the logic_bench row alone.
+     - faults check. With ``signoff run signoff/picoregulator.toml --only faults`` the row
+       failed with 1378 failed checks, the first at cycle 168 of test_mode_inside (CODE 10
+       where TCODE 0 was due).

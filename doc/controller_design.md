@@ -67,8 +67,8 @@ take-backs, on the RTL and on the Yosys netlist `build/synth/controller.v`. That
 on an earlier take-back. The present controller was checked in a directed Icarus run on the
 RTL and on the same netlist, with excursions of one, two and three cycles in both
 directions, a direct reversal, gain 1 and saturation at both ends. CODE, the boost and the
-REGCLK count matched the table above in every case. Neither run is part of the project, and
-the self-checking controller bench is still to be written.
+REGCLK count matched the table above in every case. Neither run is part of the project. The
+logic bench below now checks the same behaviour in CI.
 
 ## Power-down
 
@@ -106,6 +106,87 @@ synthesis report that `make controller` writes (`build/synth/controller.stat`, t
 Liberty), Yosys maps the design to 957 kit cells (15626 um²). Of these, 78 are flip-flops
 and 11 are clock gates (the sequencer's, REGCLK's, the step flags' and those of the eight
 groups). The d_cosim bridges add about 150 ps from CLK to CODE with 50 ps edges.
+
+## Logic bench
+
+The logic bench is the command bench `logic` of the macro's sign-off (`scripts/logic.py`).
+You can run it alone with `make logic`. It compiles two Icarus testbenches, each on the RTL and on the Yosys
+netlist `build/synth/controller.v`, with the kit's cell models for the clock gates, and
+prints `failures` (failed checks of the self-checking bench) and `unknown_outputs` (unknown
+output bits in the reset test), with the number of checks made. It exits with an error, and
+prints no figure, when a compile or a run fails or a log is incomplete or unreadable.
+
+### Self-checking bench
+
+`benches/logic/controller_bench.sv` places the controller in the real-number plant. The
+triode array plant of the model is driven by CODE, with a unit conductance of 350 uS (about
+75 uA a unit at 0.21 V across, as in the array budget) and 1 nF, and the window relay
+(edges 0.890 and 0.910 V, decision 2 ns after the CLK falling edge) reads VOUT. The bench
+makes CORECLK as CLK and not PD, and CMPCLK as NOR(CLK, PD), as the top does. A reference
+model written in the bench follows the table of register actions above in units, not in
+register bits, and gives the expected CODE with its boost. Every cycle it checks:
+
+- CODE 1 ns after the rising edge and again 0.5 ns before the next one, so the boost is
+  checked with the old and with the new decisions,
+- BELOW_PIN and ABOVE_PIN at the same instants, which must follow the decisions in TM and
+  stay low otherwise,
+- REGCLK after the edge, which must pulse when the register moves, in TM and on the wake
+  load, and stay low inside the window without a take-back and with both decisions
+  asserted.
+
+Each case must also produce the events that it is there for (for example a take-back after
+two steps down, or a hold ended by its 96-cycle limit). A missing event counts as a failed
+check. A failed check prints one line with the case, the cycle, the signal, and the
+expected and seen values.
+
+Where a case needs a decision that the loop would not make by itself, the bench forces VOUT
+at the relay input to 0.850 V (below), 0.900 V (inside) or 0.950 V (above). Both decisions
+come from a second relay with a collapsed window (lower edge 0.905 V, upper edge 0.895 V).
+
+| Case | Conditions | What is checked |
+|---|---|---|
+| power_up | PD high from time zero, no load | CODE 0 and REGCLK low in power-down |
+| wake_early | PD released with CLK low, 1 mA, 1.2 V, gain 4, VOUT from 0 V | Two synchronizer cycles, the preset of 24 units with its boost, the hold ended by BELOW clearing, then the loop |
+| test_mode_inside | TM, VOUT forced inside, TCODE 0, 1, 7, 8, 9, 24, 33, 63, 64, 65, 100, 127, 40, 0 | TCODE loaded in every cycle with both decisions low (design review R8), 64 and above saturating, no boost |
+| test_mode_pins | TM, VOUT forced below, above, and both decisions | BELOW_PIN and ABOVE_PIN follow the decisions, TCODE still loads |
+| steps_gain_1 to 4 | Code 32, VOUT forced below for 5 cycles, then above for 5 | First step one unit, later steps GAIN+1, take-back after three steps or more |
+| take_back_gain_1 to 4 | Code 32, excursions of 1 to 4 cycles in both directions, a direct reversal | Boost, hold after one step, take-back after two and after three or more steps, none at gain 1 |
+| both_decisions | Collapsed window at rest and within a run of steps | Register and step count held, no boost, REGCLK low |
+| saturation_top | Codes 59, 61 and 64, VOUT forced below | Whole step onto 64 taken back, saturated step kept, boost limited to 64 |
+| saturation_bottom | Codes 5, 3 and 0, VOUT forced above | Whole step onto 0 taken back, saturated step kept, boost limited to 0 |
+| closed_loop | Code 10 loaded in TM, loop closed, 1, 4, 0.2 and 1 mA | Every step, boost and take-back that the loop makes |
+| power_down | PD asserted 1.3 ns after a rising edge | CODE 0 within 50 ps, then held in power-down |
+| wake_limit | PD released with CLK high, 4 mA, 1.1 V | The hold ended by its limit of 96 cycles, then steps at gain 4 |
+| coverage | End of the run | Every event above was made |
+
+PD released while CLK is high gives CORECLK an edge at the release, because the gate at the
+macro input passes it. The synchronizer counts that edge, so the preset then loads one
+cycle earlier than after a release with CLK low. The reference steps on CORECLK and
+expects this.
+
+### Reset test
+
+`benches/logic/reset_bench.sv` holds PD high from time zero with CLK running into the
+controller itself and every other input known (GAIN 3, TM and both decisions low). It checks
+every bit of CODE, BELOW_PIN, ABOVE_PIN and REGCLK, 1 ns after the rising edge and 1 ns
+after the falling edge, in three cycles of power-down and in the six cycles after PD is
+released with CLK low, which cover the synchronizer and the preset. Any bit that is x or z
+prints one line and counts as an unknown output.
+
+### Logic results
+
+| Figure | Value | Checks |
+|---|---|---|
+| failures | 0 | 20628 (10314 on each view) |
+| unknown_outputs | 0 | 2412 (1206 on each view) |
+
+These come from `signoff sim signoff/picoregulator.toml logic` on commit 4bc91f8, which met
+both logic rows in 3.3 s of wall time. The planted fault `test_mode_group_gates`
+(`tests/cases/fault_test_mode_group_gates.patch`) removes TM from the group clock gates.
+With it, the controller loads no TCODE while VOUT is inside the window, though REGCLK still
+pulses. `signoff run signoff/picoregulator.toml --only faults` applied it, rebuilt the
+controller and ran the logic_bench row, which failed with 1378 failed checks, the first in
+test_mode_inside at cycle 168 (CODE 10 where TCODE 0 was due). That run took 9.7 s.
 
 ## Results
 
