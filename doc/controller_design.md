@@ -68,7 +68,7 @@ on an earlier take-back. The present controller was checked in a directed Icarus
 RTL and on the same netlist, with excursions of one, two and three cycles in both
 directions, a direct reversal, gain 1 and saturation at both ends. CODE, the boost and the
 REGCLK count matched the table above in every case. Neither run is part of the project. The
-logic bench below now checks the same behaviour in CI.
+logic bench below checks the same behaviour in CI.
 
 ## Power-down
 
