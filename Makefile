@@ -95,6 +95,12 @@ rules: $(BUILD)/layout/window.gds
 sim: all
 	signoff sim signoff/picoregulator.toml regulation --corner tt
 
+# datasheet table and curves from the last sign-off run of the macro
+# Name the run, for example make datasheet RUN="sign-off run 12". Needs matplotlib.
+datasheet:
+	@test -n "$(RUN)" || { echo "error: name the sign-off run, RUN=..."; exit 1; }
+	$(PYTHON) scripts/datasheet_figures.py $(BUILD)/signoff/picoregulator/spec doc/datasheet.md "$(RUN)"
+
 unit-tests:
 	$(PYTHON) tests/run_tests.py
 

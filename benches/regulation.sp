@@ -54,9 +54,13 @@ else
   end
   let ripple = 1000*(vmax - vmin)
   let mean = 1000*vmean
+  let highest = 1000*vmax
+  let lowest = 1000*vmin
   echo "vout_error_mv = $&error"
   echo "ripple_mv = $&ripple"
   echo "vout_mean_mv = $&mean"
+  echo "vout_max_mv = $&highest"
+  echo "vout_min_mv = $&lowest"
 end
 end
 * register clock rate: pulses of the step clock REGCLK, one for each cycle in

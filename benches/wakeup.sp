@@ -21,6 +21,7 @@ Rload VOUT 0 {0.9/iload}
 .control
 save v(VOUT)
 tran 0.2n $&tstop
+wrdata vout_wave.txt v(VOUT)
 * last sample outside 0.9 V +/- 35 mV, counted from the middle of the PD edge
 let tend = time[length(time) - 1]
 if tend < tstop - 1n
