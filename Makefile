@@ -10,7 +10,7 @@ BUILD := build
 
 LEAVES := ladder tap_mux bias preamp strongarm power_slice
 
-.PHONY: all netlists controller logic layout rules sim test unit-tests signoff clean
+.PHONY: all netlists controller logic layout rules sim test unit-tests signoff clean datasheet
 
 all: netlists controller layout
 
