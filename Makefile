@@ -91,6 +91,19 @@ rules: $(BUILD)/layout/window.gds
 sim: all
 	signoff sim signoff/picoregulator.toml regulation --corner tt
 
+# controller through the kit's OpenROAD flow, timed at slow and fast
+FLOW_RESULTS := $(BUILD)/flow/results/ihp-sg13g2/controller/base
+.PHONY: flow
+flow:
+	$(PYTHON) scripts/flow.py
+
+$(FLOW_RESULTS)/6_final.gds: rtl/controller.sv scripts/flow.py $(wildcard flow/controller/*)
+	$(PYTHON) scripts/flow.py
+
+# picture of the routed controller for its document (committed)
+doc/controller_layout.png: $(FLOW_RESULTS)/6_final.gds flow/controller/render.py
+	klayout -zz -rd gds=$< -rd out=$@ -r flow/controller/render.py
+
 unit-tests:
 	$(PYTHON) tests/run_tests.py
 
