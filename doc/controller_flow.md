@@ -1,0 +1,120 @@
+# Controller flow
+
+The controller is taken from its RTL to a routed layout by the kit's stock
+OpenROAD-flow-scripts (ORFS, platform ihp-sg13g2). `scripts/flow.py` runs the ORFS steps
+on the design files in `flow/controller/` (synthesis with Yosys and its slang front end,
+floorplan, placement, clock tree, global and detailed routing, fill, final GDS). It then
+times the routed result itself, once at the slow and once at the fast Liberty corner, and
+prints the figures that the flow rows of the specification judge. It works in
+`build/flow/` and writes nothing under `$FLOW_HOME`. The flow's own `make lvs` fails as
+installed and is not run.
+
+```
+make flow                         # run the flow and the timing, print the figures
+make doc/controller_layout.png    # picture of the routed controller
+```
+
+In the sign-off run the same script is the command bench `flow`, on one thread. You can
+run it alone with `signoff sim signoff/picoregulator.toml flow --out DIR`.
+
+## Constraints
+
+The constraints are in `flow/controller/constraint.sdc`. The flow repairs against them and
+the timing run reads them again on the routed result.
+
+| Constraint | Value | Reason |
+|---|---|---|
+| Clock coreclk on CLK | 10 ns | 100 MHz. In the macro CLK is CORECLK, CLK gated by PD in a sg13g2_nor2b_1, which is the driving cell given for CLK |
+| Derate | 0.95 early, 1.05 late, cell and net delays, data and clock paths | On-chip variation of 5 % |
+| BELOW, ABOVE input delay | 1.1 ns (min) and 2.8 ns (max) after the CLK falling edge | The comparators' SR latches change in this range at every corner (window bench decision times of sign-off run 10, extracted window) and hold through the next rising edge |
+| CODE, BELOW_PIN, ABOVE_PIN output delay | 0 ns to the CLK rising edge, 10 fF load | The boost path from the decisions to CODE must settle within the half period before the next rising edge |
+| Clock gate enables | Liberty setup and hold of sg13g2_lgcp_1 | Checked against the CLK pin of each of the eleven gates |
+| PD | false path | Asynchronous clear. Its release passes a two-flop synchronizer and the group clocks stay gated until the wake load two cycles later |
+| TM, TCODE, GAIN | false path | Static pins |
+| REGCLK | no check | The step clock that the benches count. It drives no register in the macro |
+
+The decision times count from the macro's CLK, and CORECLK reaches the controller one gate
+delay later, so counting them from the controller's CLK pin leaves the setup budget short
+by that delay.
+
+## Flow settings
+
+`flow/controller/config.mk` holds the settings. Those that differ from the platform's
+defaults are listed below.
+
+| Setting | Value | Reason |
+|---|---|---|
+| CORNERS, SLOW_LIB_FILES, FAST_LIB_FILES | slow (1.08 V, 125 C) and fast (1.32 V, -40 C) | Repair at both corners, not only at the typical one |
+| SETUP_SLACK_MARGIN, HOLD_SLACK_MARGIN | 0.4 ns, 0.1 ns | Margin against the change from estimated to extracted parasitics |
+| ABC_AREA | 1 | Fewer cells to route. Repair still closes both corners |
+| CORE_UTILIZATION, PLACE_DENSITY | 30 %, 0.40 (raised by the placer to 0.46) | Fewer conflicts for the detailed router (failure note Slow detailed routing of the controller) |
+| CELL_PAD_IN_SITES_GLOBAL_PLACEMENT, _DETAIL_PLACEMENT | 1, 1 | Same reason |
+| MAKE_TRACKS | 0.48 um in x and 0.42 um in y on Metal1 to Metal5 | The platform's tracks miss the cells' grid |
+| FASTROUTE_TCL | layer adjustment 0.3 on Metal2 to Metal5 | Shorter routing on this platform (not measured here) |
+| CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE | 8, 100 um | The Liberty fanout limit of 8 binds the clock tree too |
+| CTS_ARGS | the two settings above and `-no_insertion_delay` | Latency balancing delayed REGCLK's gate and drew hold repair into the decision paths (failure note Hold repair on the decision paths) |
+| SKIP_CTS_REPAIR_TIMING, POST_CTS_TCL | 1, `post_cts.tcl` | Repair runs after the constraints are read again with the built tree and propagated clocks |
+| FILL_CELLS, PRE_DETAIL_ROUTE_TCL | sg13g2_fill_1 and sg13g2_fill_2, `pre_route.tcl` | No decaps. Fill is placed before detailed routing, so the router sees it |
+
+## Timing run
+
+`flow/controller/timing.tcl` runs in its own OpenROAD session for each corner. It reads the
+Liberty of that corner alone, the final database (`6_final.odb`), the constraints and the
+parasitics that the flow's OpenRCX wrote (`6_final.spef`). The platform has one set of
+extraction rules, so both corners use the same nominal parasitics, and the 5 % derate
+covers the nets as well as the cells.
+
+The script reads the figures from the session's log and from the constraints that the
+session wrote back. The derate is the smallest margin among the early and late factors on
+cell and net delays of data and clock paths, as applied. The period is that of the one
+clock that the session reports. The script stops with an error, and prints no figure,
+when a step or a report is missing or cannot be read, when a driver other than a clock-tree
+dummy load has no parasitics, when an endpoint other than REGCLK has no timing check, or
+when a register has no clock.
+
+| Figure | Definition |
+|---|---|
+| setup_slack_ns | Worst setup slack of both corners, including the enable checks of the clock gates and the output paths |
+| hold_slack_ns | Worst hold slack of both corners, including the paths from CORECLK through the clock gates to the register |
+| violations | Final detailed-route DRC count, plus antenna nets of `check_antennas`, plus the max slew, max capacitance and max fanout violations, each at its worse corner |
+| derate_pct | Derate applied by the timing run |
+| clock_period_ns | Period of the clock in the timing run |
+
+The KLayout DRC deck of the platform is not run, so the violations count only what the
+detailed router and the antenna checker see.
+
+## Results
+
+These figures come from `signoff sim signoff/picoregulator.toml flow --out
+/work/runs/flow/sim` on the extracted layout (OpenRCX parasitics of the routed
+controller). A second run of `scripts/flow.py`, through `make doc/controller_layout.png`,
+gave the same figures. The flow ran on one thread.
+
+| Figure | Slow corner | Fast corner |
+|---|---|---|
+| Setup slack, worst (ABOVE to CODE[36]) | 0.359 ns | 1.420 ns |
+| Setup slack into the register D pins | 0.552 ns | 1.523 ns |
+| Setup slack into the clock gate enables | 0.583 ns | 1.527 ns |
+| Hold slack, worst (release_sync[0] to release_sync[1]) | 0.291 ns | 0.123 ns |
+| Hold slack from CORECLK into the register (release_sync[1] to count[19]) | 0.641 ns | 0.264 ns |
+| Hold slack into the clock gate enables (count[40] to group 5) | 0.923 ns | 0.386 ns |
+
+| Result | Value |
+|---|---|
+| Violations (route DRC, antenna, slew, capacitance, fanout) | 0 |
+| Derate | 5 % |
+| Clock period | 10 ns |
+| Cells after synthesis | 1400 (15175 um²) |
+| Cells after routing, without fill | 1726 (19576 um²), of which 385 repair buffers and 34 clock buffers |
+| Die and core | 67553 um² (260 um square), core 50099 um² |
+| Utilization | 39 % |
+| Wall time | 182 s (synthesis 5 s, floorplan 12 s, placement 13 s, clock tree 9 s, routing 131 s, finish 10 s, the two timing sessions about 2 s) |
+
+The synthesis here uses ORFS's own script, so its cell count differs from the 957 cells of
+`scripts/synth_controller.tcl`, whose netlist the transistor benches simulate. The routed
+netlist is not simulated on transistors.
+
+![Routed controller](controller_layout.png)
+
+The picture is the final GDS of the same run, rendered by `flow/controller/render.py` with
+the kit's layer colours.
