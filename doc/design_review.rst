@@ -7,8 +7,8 @@ finding below names the case that fails without the fix, its severity, the fix, 
 or run that covers it. Figures come from the schematic (xschem leaves and hand-written
 SPICE levels above them) at the typical corner unless the entry says otherwise. The first whole sign-off run covered
 every corner and the mismatch samples. R11 to R15 come from the review of the first whole
-loop, and R16 to R20 from drawing the window and from the crossing runs. The model, the
-logic bench and the flow are not built yet and stand in ``signoff/pending``.
+loop, and R16 to R20 from drawing the window and from the crossing runs. R21 to R23 come
+from the logic bench and the planted faults that came with the last parts.
 
 .. list-table::
    :header-rows: 1
@@ -68,7 +68,9 @@ logic bench and the flow are not built yet and stand in ``signoff/pending``.
      - risks vout_band, undershoot
      - CMPCLK = NOR(CLK, PD) and CORECLK = CLK and not PD, each made once in kit cells at
        the macro input.
-     - regulation and load_step rows at fast_hot. Flow hold slack is not built yet.
+     - regulation and load_step rows at fast_hot; flow_hold_slack row, whose timing run
+       includes the paths from CORECLK through the clock gates into the register
+       (document Controller flow).
    * - R7
      - The model added a whole register cycle to the loop delay, so its undershoot was
        20 to 27 % above the transistors'.
@@ -81,8 +83,8 @@ logic bench and the flow are not built yet and stand in ``signoff/pending``.
      - breaks the tester procedure
      - The register clock gate is enabled by TM, by the wake load, or by one decision
        alone.
-     - Every loop bench loads code 24 in TM with VOUT at 0.9 V, inside the window. The
-       logic bench case is not built yet and stands in the pending list.
+     - Every loop bench loads its start code in TM with VOUT at 0.9 V, inside the window.
+       logic_bench row, case test_mode_inside (R21).
    * - R9
      - A latch clock gate toggling at 100 MHz in power-down costs about 1.4 uA at
        fast_hot, which brings the total to 5.9 uA.
@@ -218,3 +220,17 @@ logic bench and the flow are not built yet and stand in ``signoff/pending``.
      - faults check. With ``signoff run signoff/picoregulator.toml --only faults`` the row
        failed with 1378 failed checks, the first at cycle 168 of test_mode_inside (CODE 10
        where TCODE 0 was due).
+   * - R23
+     - Planted fault ``mux_select_slip``: a patch, applied to a copy, that gives the tap
+       multiplexer's 20 mV and 40 mV transmission gates each other's tap inputs, in the
+       schematic and in the layout script alike. LVS then matches, and a 20 mV window
+       selects the 40 mV taps, so each edge moves 10 mV out. The model reads its edges
+       from the window block run, so the slip moves a figure of the model as well.
+     - test of the window block's edge row
+     - None in the design. The fault stays as a ``[[fault]]`` of the window block's
+       sign-off, which rebuilds the netlists and the layout on the copy and runs the edge
+       row alone.
+     - faults check of ``signoff/window.toml``. In a design run on a patched copy
+       (``signoff sim signoff/window.toml window --corner tt``) the bench found BELOW low
+       at the start of its ramp, 10 mV under the nominal lower edge, and gave no figure,
+       so the row fails.
