@@ -108,6 +108,8 @@ def table_rows(spec):
     wakeup = bench_runs(spec, "wakeup")
     quiescent = bench_runs(spec, "quiescent")
     power_down = bench_runs(spec, "power_down")
+    logic = bench_runs(spec, "logic")
+    flow = bench_runs(spec, "flow")
     loop = "transistors, extracted window"
     rows = []
     for iload in (0.0002, 0.001, 0.004):
@@ -141,6 +143,15 @@ def table_rows(spec):
                  "transistors, extracted window, controller replayed on transistors"))
     rows.append(("Power-down current, fast_hot, clock running", "uA",
                  spread(select(power_down, "ipd_ua")), loop))
+    rows.append(("Controller bench failures", "", spread(select(logic, "failures")), "controller RTL and netlist in Icarus"))
+    rows.append(("Controller outputs unknown after reset", "", spread(select(logic, "unknown_outputs")),
+                 "controller RTL and netlist in Icarus"))
+    for name, label in (("setup_slack_ns", "Controller setup slack, 100 MHz, 5 % derate"),
+                        ("hold_slack_ns", "Controller hold slack, 5 % derate")):
+        rows.append((f"{label}, worst of slow and fast", "ns", spread(select(flow, name)),
+                     "routed controller, OpenROAD"))
+    rows.append(("Routing and DRC violations of the routed controller", "", spread(select(flow, "violations")),
+                 "routed controller, OpenROAD"))
     return rows
 
 
