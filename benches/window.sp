@@ -13,7 +13,8 @@ window edge bench
 .param ramp_low = {edge_lo - 0.010}
 .param ramp_high = {edge_hi + 0.010}
 .param settle = 100n
-.param ramp_time = {(ramp_high - ramp_low)/0.05e6}
+.param ramp_rate = 0.05e6
+.param ramp_time = {(ramp_high - ramp_low)/ramp_rate}
 .param top = {settle + ramp_time}
 .param finish = {top + ramp_time + 40n}
 .csparam t_settle = {settle}
@@ -42,7 +43,7 @@ Vwin0 win0_src 0 PWL(0 0 1n 0 1.2n {win0_level})
 Rwin0 win0_src win0 1k
 Xn cmpclk clk pd vdd_logic 0 sg13g2_nor2_2
 
-* VOUT up through both edges and back down, 0.5 mV per cycle
+* VOUT up through both edges and back down, 0.5 mV per cycle by default
 * The ramp spans each edge by 10 mV, so an edge that misses by more is not found.
 * The selected tap settles within 100 ns of the window select, some ten time
 * constants of the ladder and its 1 pF hold capacitor, and the ramp reaches
