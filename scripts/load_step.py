@@ -1,0 +1,401 @@
+#!/usr/bin/env python3
+"""Load step of the macro on transistors and in the real-number model.
+
+The transistor load step runs from benches/load_step.sp. For the 0.5 to 2 mA
+step the window block and the power array also run alone at the same corner,
+and their figures set the parameters of the model in model/, which then runs
+the same sequence in Icarus. The undershoot of both is printed, and how far
+the model's lies from the transistors'.
+"""
+
+import concurrent.futures
+import os
+import re
+import subprocess
+import sys
+
+import numpy
+
+# sequence of the transistor deck, passed to both
+T_STEP_NS = 400.0
+STEP_EDGE_NS = 1.0
+T_PD_NS = 1.0
+T_TM_NS = 20.0
+TCODE_START = 0
+START_VOLTAGE = 0.9
+AFTER_STEP_NS = 400.0
+LONG_AFTER_STEP_NS = 2000.0
+LONG_STEP_FROM = 3e-3
+DEFAULTS = {"gain": 4, "ilow": 0.5e-3, "ihigh": 2e-3, "window_mv": 20.0}
+
+# window block run and loop
+CLOCK_PERIOD_NS = 10.0
+RAMP_RATE = 0.1e6
+RAMP_STEP_MV = RAMP_RATE * CLOCK_PERIOD_NS * 1e-9 * 1e3
+SUPPLY_RESISTANCE = 0.5
+CAPACITANCE = 1e-9
+SHUNT = 1e6
+PREBAND_V = 0.035
+FIT_LEVELS_V = (0.86, 0.87, 0.88, 0.89, 0.90)
+
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
+SWEEP = re.compile(r"^sweep\s+(\S+)\s+mV:\s+(\S+)\s+A\s+(\S+)\s+A\s*$")
+
+
+class MeasureError(Exception):
+    pass
+
+
+# reading logs
+
+def read_figures(text, names):
+    """Figures printed as "name = number", each of names exactly once."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if not match or match.group(1) not in names:
+            continue
+        name, value = match.groups()
+        if name in found:
+            raise MeasureError(f"{name} is printed twice")
+        try:
+            found[name] = float(value)
+        except ValueError:
+            raise MeasureError(f"{name} is not a number: {value}")
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasureError(f"no figure {', '.join(missing)}")
+    return found
+
+
+def read_sweep(text):
+    """Pin currents of the array against VOUT, with unit 0 off and on."""
+    levels, off, on = [], [], []
+    for line in text.splitlines():
+        if not line.startswith("sweep"):
+            continue
+        match = SWEEP.match(line.strip())
+        if not match:
+            raise MeasureError(f"unreadable sweep line: {line.strip()}")
+        try:
+            level, current_off, current_on = (float(field) for field in match.groups())
+        except ValueError:
+            raise MeasureError(f"unreadable sweep line: {line.strip()}")
+        levels.append(level / 1000)
+        off.append(current_off)
+        on.append(current_on)
+    return numpy.array(levels), numpy.array(off), numpy.array(on)
+
+
+def read_record(path):
+    """Time in s and VOUT in V from the model's record."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"no model record {path}")
+    time, vout = [], []
+    with open(path) as handle:
+        header = handle.readline().split()
+        if header[:2] != ["time_ns", "vout"]:
+            raise MeasureError(f"{path}: header {' '.join(header)} is not the model's")
+        for number, line in enumerate(handle, start=2):
+            fields = line.split()
+            if not fields:
+                continue
+            try:
+                time.append(float(fields[0]) * 1e-9)
+                vout.append(float(fields[1]))
+            except (ValueError, IndexError):
+                raise MeasureError(f"{path}:{number}: unreadable line {line.strip()}")
+    if len(time) < 2:
+        raise MeasureError(f"{path}: fewer than two samples")
+    time = numpy.array(time)
+    if numpy.any(numpy.diff(time) <= 0):
+        raise MeasureError(f"{path}: time does not run forwards")
+    return time, numpy.array(vout)
+
+
+# model parameters from the block runs
+
+def relay_edges(figures, vref, window_mv, step_mv):
+    """Window relay crossings in V from the window bench figures.
+
+    The bench takes VOUT at the clock edge that flipped a decision, the first
+    sample past the crossing, so each crossing is moved back by half a ramp
+    step against the direction of its ramp.
+    """
+    low = 0.9 * vref - window_mv / 2000
+    high = 0.9 * vref + window_mv / 2000
+    half = step_mv / 2000
+    return {
+        "LOW_UP": low + figures["edge_low_up_mv"] / 1000 - half,
+        "LOW_DOWN": low + figures["edge_low_down_mv"] / 1000 + half,
+        "HIGH_UP": high + figures["edge_high_up_mv"] / 1000 - half,
+        "HIGH_DOWN": high + figures["edge_high_down_mv"] / 1000 + half,
+    }
+
+
+def fit_conductance(levels, current_off, current_on, vdd, fit_levels=FIT_LEVELS_V):
+    """Unit conductance in S, a fit through the origin of I against VDD - VOUT.
+
+    The unit current is the difference of the two sweeps of the pin current,
+    taken at the fit levels of VOUT. The pin current flows into the array
+    from the VOUT source, so ngspice gives the unit's current negative.
+    """
+    current = current_off - current_on
+    chosen = []
+    for level in fit_levels:
+        near = numpy.nonzero(numpy.abs(levels - level) < 1e-4)[0]
+        if len(near) != 1:
+            raise MeasureError(f"no sweep point at {level * 1000:.0f} mV")
+        chosen.append(near[0])
+    drop = vdd - levels[chosen]
+    current = current[chosen]
+    if numpy.any(drop <= 0):
+        raise MeasureError("VOUT lies above VDD in the sweep")
+    if numpy.any(current <= 0):
+        raise MeasureError("the unit current is not positive at every fit level")
+    return float(numpy.sum(current * drop) / numpy.sum(drop * drop))
+
+
+def array_delays(figures):
+    """Clock phase, controller view and driver delays in ns from the array run.
+
+    Each stage is the mean of its delays on a rising and a falling CODE.
+    """
+    names = ["coreclk_on", "coreclk_off", "cmpclk", "code_on", "code_off", "unit_on", "unit_off"]
+    for name in names + ["clock_on", "clock_off", "clock_fall"]:
+        if figures[name + "_s"] <= 0:
+            raise MeasureError(f"{name} was not measured")
+    stages = {
+        "CORECLK_DELAY_NS": [("coreclk_on", "clock_on"), ("coreclk_off", "clock_off")],
+        "CMPCLK_DELAY_NS": [("cmpclk", "clock_fall")],
+        "CONTROLLER_DELAY_NS": [("code_on", "coreclk_on"), ("code_off", "coreclk_off")],
+        "DRIVER_DELAY_NS": [("unit_on", "code_on"), ("unit_off", "code_off")],
+    }
+    delays = {}
+    for name, pairs in stages.items():
+        values = [figures[late + "_s"] - figures[early + "_s"] for late, early in pairs]
+        for value in values:
+            if not 0 < value < 2e-9:
+                raise MeasureError(f"{name} of {value * 1e9:.3g} ns lies outside 0 to 2 ns")
+        delays[name] = sum(values) / len(values)
+    return {name: value * 1e9 for name, value in delays.items()}
+
+
+# waveform measures
+
+def undershoot(time, vout, t_step, t_stop):
+    """Pre-step level minus the minimum after the step, and the pre-step level, in V.
+
+    The loop must have settled in the 35 mV band over the 100 ns before the
+    step, and VOUT must have turned from its minimum before the last 100 ns.
+    """
+    if t_step - 100e-9 < time[0] or t_stop > time[-1] + 1e-12:
+        raise MeasureError(f"the record {time[0]} to {time[-1]} s misses the step or the stop")
+    before = (time >= t_step - 100e-9) & (time <= t_step)
+    after = (time >= t_step) & (time <= t_stop)
+    tail = (time >= t_stop - 100e-9) & (time <= t_stop)
+    if not numpy.any(before) or not numpy.any(after) or not numpy.any(tail):
+        raise MeasureError("no samples before the step, after it or in the last 100 ns")
+    if numpy.max(vout[before]) > 0.9 + PREBAND_V or numpy.min(vout[before]) < 0.9 - PREBAND_V:
+        raise MeasureError("VOUT left the 35 mV band in the 100 ns before the step")
+    level = float(numpy.interp(t_step, time, vout))
+    low = float(numpy.min(vout[after]))
+    if numpy.min(vout[tail]) < low + 0.1e-3:
+        raise MeasureError("VOUT was still at its minimum in the last 100 ns")
+    return level - low, level
+
+
+def error_pct(model, transistors):
+    """Distance of the model's figure from the transistors' in percent of the latter."""
+    if not transistors > 0:
+        raise MeasureError(f"the transistor figure {transistors} is not positive")
+    if not model > 0:
+        raise MeasureError(f"the model figure {model} is not positive")
+    return 100 * abs(model - transistors) / transistors
+
+
+# decks
+
+def header_params(header):
+    with open(header) as handle:
+        return [line.strip() for line in handle if line.lower().startswith(".param")]
+
+
+def localize(text, root, header, netlist, stdcells, params):
+    """A bench deck made to run alone at the corner of the header.
+
+    The header and the block netlist come after the title, the kit's cells
+    and the controller view are read from their files, and the parameter
+    lines go in front of the .control block, so that they override the
+    deck's own defaults, as signoff does for a deck.
+    """
+    lines = text.splitlines()
+    cosim = os.path.join(root, "cosim", "controller_cosim.spice")
+    body = [lines[0], f".include {header}", f".include {netlist}"]
+    for line in lines[1:]:
+        stripped = line.strip()
+        if stripped == ".include sg13g2_stdcell.spice":
+            body.append(f".include {stdcells}")
+        elif stripped == ".include $ROOT/cosim/controller_cosim.spice":
+            with open(cosim) as handle:
+                body.append(handle.read().replace("$ROOT", root))
+        elif stripped.lower() == ".control":
+            body += params + [line]
+        else:
+            body.append(line.replace("$ROOT", root))
+    if ".control" not in [line.strip().lower() for line in lines]:
+        raise MeasureError("the deck has no .control block")
+    return "\n".join(body) + "\n"
+
+
+def run_ngspice(deck_path, log_path):
+    with open(log_path, "w") as log:
+        result = subprocess.run(["ngspice", "-b", deck_path], stdout=log, stderr=subprocess.STDOUT,
+                                cwd=os.path.dirname(deck_path))
+    with open(log_path) as handle:
+        text = handle.read()
+    if result.returncode != 0 or re.search(r"^error", text, re.M | re.I):
+        raise MeasureError(f"ngspice failed on {deck_path}, see {log_path}")
+    return text
+
+
+def simulate(bench, root, folder, header, netlist, stdcells, params):
+    with open(os.path.join(root, "benches", bench + ".sp")) as handle:
+        text = handle.read()
+    deck = os.path.join(folder, bench + ".sp")
+    with open(deck, "w") as handle:
+        handle.write(localize(text, root, header, netlist, stdcells, params))
+    print(f"load_step: {bench} run started", flush=True)
+    log = run_ngspice(deck, os.path.join(folder, bench + ".log"))
+    print(f"load_step: {bench} run done", flush=True)
+    return log
+
+
+def run_model(root, folder, kit, parameters, record):
+    """Compile the loop model with its parameters and run it in Icarus."""
+    cells = os.path.join(kit, "libs.ref", "sg13g2_stdcell", "verilog")
+    sources = [os.path.join(root, "model", name) for name in
+               ("window_relay.sv", "triode_plant.sv", "regulator_model.sv")]
+    sources += [os.path.join(root, "rtl", "controller.sv"), os.path.join(cells, "sg13g2_udp.v"),
+                os.path.join(cells, "sg13g2_stdcell.v")]
+    binary = os.path.join(folder, "model.vvp")
+    command = ["iverilog", "-g2012", "-s", "regulator_model", "-o", binary]
+    for name, value in parameters.items():
+        command += ["-P", f"regulator_model.{name}={value!r}"]
+    result = subprocess.run(command + sources, capture_output=True, text=True)
+    messages = [line for line in (result.stdout + result.stderr).splitlines()
+                if "sorry: ifnone with an edge-sensitive path" not in line]
+    if result.returncode != 0 or not os.path.isfile(binary):
+        raise MeasureError("the model does not compile: " + " ".join(messages[-3:]))
+    result = subprocess.run(["vvp", "-n", binary, f"+record={record}"], capture_output=True,
+                            text=True, cwd=folder)
+    with open(os.path.join(folder, "model.log"), "w") as handle:
+        handle.write(result.stdout + result.stderr)
+    if result.returncode != 0 or "model: done" not in result.stdout or "error" in result.stdout:
+        raise MeasureError("the model run failed, see model.log")
+
+
+def setting(name):
+    value = os.environ.get("SIGNOFF_" + name.upper())
+    return DEFAULTS[name] if value is None else float(value)
+
+
+def main():
+    root = os.getcwd()
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        folder = os.environ["SIGNOFF_DIR"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        vref = float(os.environ.get("SIGNOFF_VREF", "1.0"))
+        gain, ilow, ihigh, window_mv = (setting(name) for name in ("gain", "ilow", "ihigh", "window_mv"))
+        kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
+    except (KeyError, ValueError) as missing:
+        print(f"error: bench environment incomplete: {missing}")
+        return 1
+    stdcells = os.path.join(kit, "libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
+    corner = header_params(header)
+    after = LONG_AFTER_STEP_NS if ihigh > LONG_STEP_FROM else AFTER_STEP_NS
+    sequence = [f".param gain = {gain:g} window_mv = {window_mv:g} ilow = {ilow!r} ihigh = {ihigh!r}",
+                f".param t_step = {T_STEP_NS}n tcode_start = {TCODE_START} t_tm = {T_TM_NS}n "
+                f"t_pd = {T_PD_NS}n"]
+
+    # The block runs and the model serve the 0.5 to 2 mA step of model_agreement
+    # alone, so a larger step runs only the transistors.
+    with_model = ihigh <= LONG_STEP_FROM
+    try:
+        with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+            loop = pool.submit(simulate, "load_step", root, folder, header, netlist, stdcells,
+                               corner + sequence)
+            if with_model:
+                window_log = simulate("window", root, folder, header, netlist, stdcells,
+                                      corner + [f".param window_mv = {window_mv:g}",
+                                                f".param ramp_rate = {RAMP_RATE:g}"])
+                array_log = simulate("array_unit", root, folder, header, netlist, stdcells, corner)
+            loop_log = loop.result()
+
+        # transistor figures
+        names = ["undershoot_mv", "prestep_mv"] + (["settled_error_mv"] if after > 1500 else [])
+        transistors = read_figures(loop_log, names)
+        if not with_model:
+            for name in names:
+                print(f"{name} = {transistors[name]:.6g}")
+            return 0
+
+        # model parameters
+        window = read_figures(window_log, ["edge_low_up_mv", "edge_low_down_mv", "edge_high_up_mv",
+                                           "edge_high_down_mv", "decision_ns"])
+        edges = relay_edges(window, vref, window_mv, RAMP_STEP_MV)
+        array = read_figures(array_log, ["supply_v", "clock_on_s", "clock_off_s", "clock_fall_s",
+                                         "coreclk_on_s", "coreclk_off_s", "cmpclk_s", "code_on_s",
+                                         "code_off_s", "unit_on_s", "unit_off_s"])
+        levels, current_off, current_on = read_sweep(array_log)
+        conductance = fit_conductance(levels, current_off, current_on, array["supply_v"])
+        delays = array_delays(array)
+        parameters = dict(edges, DECISION_NS=window["decision_ns"], UNIT_CONDUCTANCE=conductance,
+                          **delays)
+        parameters.update(VDD=vdd, LOAD_LOW=ilow, LOAD_HIGH=ihigh, STEP_AT_NS=T_STEP_NS,
+                          STEP_EDGE_NS=STEP_EDGE_NS, START_VOLTAGE=START_VOLTAGE, GAIN=int(gain),
+                          TCODE_START=TCODE_START, PD_END_NS=T_PD_NS, TM_END_NS=T_TM_NS,
+                          SUPPLY_RESISTANCE=SUPPLY_RESISTANCE, CAPACITANCE=CAPACITANCE, SHUNT=SHUNT,
+                          STOP_NS=T_STEP_NS + after)
+
+        # model run
+        print("load_step: model run in Icarus", flush=True)
+        record = os.path.join(folder, "model.txt")
+        run_model(root, folder, kit, parameters, record)
+        time, vout = read_record(record)
+        model_drop, model_level = undershoot(time, vout, T_STEP_NS * 1e-9, (T_STEP_NS + after) * 1e-9)
+        model_error = error_pct(model_drop * 1000, transistors["undershoot_mv"])
+    except MeasureError as error:
+        print(f"error: {error}")
+        return 1
+
+    latency = (CLOCK_PERIOD_NS / 2 + parameters["CORECLK_DELAY_NS"] - parameters["CMPCLK_DELAY_NS"]
+               + parameters["CONTROLLER_DELAY_NS"] + parameters["DRIVER_DELAY_NS"])
+    boost = (parameters["DECISION_NS"] + parameters["CONTROLLER_DELAY_NS"]
+             + parameters["DRIVER_DELAY_NS"])
+    for name in names:
+        print(f"{name} = {transistors[name]:.6g}")
+    print(f"model_undershoot_mv = {model_drop * 1000:.6g}")
+    print(f"model_prestep_mv = {model_level * 1000:.6g}")
+    print(f"model_error_pct = {model_error:.4g}")
+    print(f"model_low_down_mv = {edges['LOW_DOWN'] * 1000:.6g}")
+    print(f"model_low_up_mv = {edges['LOW_UP'] * 1000:.6g}")
+    print(f"model_high_up_mv = {edges['HIGH_UP'] * 1000:.6g}")
+    print(f"model_high_down_mv = {edges['HIGH_DOWN'] * 1000:.6g}")
+    print(f"model_hysteresis_low_mv = {(edges['LOW_UP'] - edges['LOW_DOWN']) * 1000:.4g}")
+    print(f"model_hysteresis_high_mv = {(edges['HIGH_UP'] - edges['HIGH_DOWN']) * 1000:.4g}")
+    print(f"model_decision_ns = {parameters['DECISION_NS']:.4g}")
+    print(f"model_unit_conductance_us = {conductance * 1e6:.5g}")
+    print(f"model_cmpclk_delay_ns = {parameters['CMPCLK_DELAY_NS']:.4g}")
+    print(f"model_coreclk_delay_ns = {parameters['CORECLK_DELAY_NS']:.4g}")
+    print(f"model_controller_delay_ns = {parameters['CONTROLLER_DELAY_NS']:.4g}")
+    print(f"model_driver_delay_ns = {parameters['DRIVER_DELAY_NS']:.4g}")
+    print(f"model_latency_ns = {latency:.4g}")
+    print(f"model_boost_latency_ns = {boost:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
