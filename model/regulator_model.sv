@@ -16,6 +16,7 @@ module regulator_model #(
     parameter real HIGH_UP = 0.910,
     parameter real HIGH_DOWN = 0.910,
     parameter real DECISION_NS = 2.0,
+    parameter real INPUT_LAG_NS = 0.0,
 
     // clock phases, controller view and array
     parameter real CMPCLK_DELAY_NS = 0.0,
@@ -61,12 +62,14 @@ module regulator_model #(
     // pins
     // CLK rises 5 ns into the run and every period after, as the benches
     // drive it. PD and TM fall at their 50 % points.
+    // A negative PD_END_NS leaves PD low from the start.
     initial begin
         vdd = VDD;
         clk = 1'b0;
-        pd = 1'b1;
+        pd = PD_END_NS >= 0.0;
         tm = 1'b1;
-        #(PD_END_NS + 0.1) pd = 1'b0;
+        if (PD_END_NS >= 0.0)
+            #(PD_END_NS + 0.1) pd = 1'b0;
     end
 
     initial #(TM_END_NS + 0.1) tm = 1'b0;
@@ -92,7 +95,8 @@ module regulator_model #(
         .LOW_UP     (LOW_UP),
         .HIGH_UP    (HIGH_UP),
         .HIGH_DOWN  (HIGH_DOWN),
-        .DECISION_NS(DECISION_NS)
+        .DECISION_NS(DECISION_NS),
+        .INPUT_LAG_NS(INPUT_LAG_NS)
     ) relay (
         .cmpclk(cmpclk),
         .vout  (vout),
@@ -164,8 +168,9 @@ module regulator_model #(
         end
     end
 
+    // stop half a sample late, so that the record holds STOP_NS
     initial begin
-        #(STOP_NS);
+        #(STOP_NS + SAMPLE_NS / 2.0);
         $fclose(record);
         $display("model: done at %.1f ns", $realtime);
         $finish;
