@@ -4,8 +4,11 @@ picoregulator load step bench
 .param ilow = 0.5m ihigh = 2m t_step = 400n
 * loop starts in test mode on code 0, then closes
 .param tcode_start = 0 tm_start = 1 t_tm = 20n
-* PD clears the register first, as at every start of the macro
-.param pd_start = 1 pd_end = 0 t_pd = 1n
+* PD stays low, so the window's taps and bias start settled
+* From a PD release the taps settle from VREF for some 150 ns, and the loop's
+* first excursions then follow the taps and not the edges. TM loads the
+* register from the first clock edge, and the wake-up bench covers the release.
+.param pd_start = 0 pd_end = 0 t_pd = 1n
 
 .include sg13g2_stdcell.spice
 .include $ROOT/cells/picoregulator.spice
