@@ -23,9 +23,9 @@ Xcmpclk CMPCLK CLK PD VDD 0 sg13g2_nor2_2
 Ccmpclk CMPCLK 0 30f
 Xcoreclk CORECLK PD CLK VDD 0 sg13g2_nor2b_1
 
-* test mode loads unit 0 at the edges at 45 and 75 ns and clears it at 65 ns
+* test mode loads unit 0 at the edges at 35 and 55 ns and clears it at 45 ns
 Vtm TM 0 {vdd}
-Vtcode0 TCODE0 0 PWL(0 0 42n 0 42.2n {vdd} 57n {vdd} 57.2n 0 72n 0 72.2n {vdd})
+Vtcode0 TCODE0 0 PWL(0 0 32n 0 32.2n {vdd} 37n {vdd} 37.2n 0 47n 0 47.2n {vdd})
 Vtcode TCODEH 0 0
 Vgain GAINS 0 {vdd}
 Vdecision DECISION 0 0
@@ -103,10 +103,11 @@ Vcode61 CODE61 0 0
 Vcode62 CODE62 0 0
 Vcode63 CODE63 0 0
 
-* VOUT swept from 0.91 to 0.85 V with unit 0 off and again with it on
+* VOUT swept from 0.905 to 0.885 V with unit 0 off and again with it on
+* The unit's current leaves the array into Vout, so ngspice gives it positive.
 * Both sweeps have the same slope, so the difference of the two pin currents
 * holds neither the drain capacitance nor the leakage.
-Vout VOUT 0 PWL(0 0.9 10n 0.91 40n 0.85 41n 0.9 78n 0.9 80n 0.91 110n 0.85)
+Vout VOUT 0 PWL(0 0.9 18n 0.9 20n 0.905 30n 0.885 31n 0.9 58n 0.9 60n 0.905 70n 0.885)
 
 * array under test, its drivers enabled
 Vpdb PDB 0 {vdd}
@@ -115,12 +116,12 @@ Xarray VDD 0 VOUT PDB
 
 .control
 save v(CLK) v(CORECLK) v(CMPCLK) v(CODE0) v(VOUT) i(Vout)
-tran 10p 112n
+tran 25p 72n
 let t_end = time[length(time) - 1]
-if t_end < 111n
+if t_end < 71n
   echo "error: the transient stopped at $&t_end s"
 else
-  let half = vdd/2
+  let half = supply/2
   let clock_on = -1
   let clock_fall = -1
   let clock_off = -1
@@ -129,25 +130,25 @@ else
   let compare = -1
   let code_on = -1
   let code_off = -1
-  meas tran clock_on when v(CLK)=$&half rise=1 td=44n
-  meas tran clock_off when v(CLK)=$&half rise=1 td=64n
-  meas tran clock_fall when v(CLK)=$&half fall=1 td=48n
-  meas tran core_on when v(CORECLK)=$&half rise=1 td=44n
-  meas tran core_off when v(CORECLK)=$&half rise=1 td=64n
-  meas tran compare when v(CMPCLK)=$&half rise=1 td=48n
-  meas tran code_on when v(CODE0)=$&half rise=1 td=44n
-  meas tran code_off when v(CODE0)=$&half fall=1 td=64n
+  meas tran clock_on when v(CLK)=$&half rise=1 td=34n
+  meas tran clock_off when v(CLK)=$&half rise=1 td=44n
+  meas tran clock_fall when v(CLK)=$&half fall=1 td=38n
+  meas tran core_on when v(CORECLK)=$&half rise=1 td=34n
+  meas tran core_off when v(CORECLK)=$&half rise=1 td=44n
+  meas tran compare when v(CMPCLK)=$&half rise=1 td=38n
+  meas tran code_on when v(CODE0)=$&half rise=1 td=34n
+  meas tran code_off when v(CODE0)=$&half fall=1 td=44n
 
 * unit current at VOUT 0.9 V with unit 0 off and on
   let current_off = 1
   let current_on = 1
-  meas tran current_off find i(Vout) at=44n
-  meas tran current_on find i(Vout) at=60n
+  meas tran current_off find i(Vout) at=34n
+  meas tran current_on find i(Vout) at=44n
   let current_half = (current_off + current_on)/2
   let unit_on = -1
   let unit_off = -1
-  meas tran unit_on when i(Vout)=$&current_half fall=1 td=44n
-  meas tran unit_off when i(Vout)=$&current_half rise=1 td=64n
+  meas tran unit_on when i(Vout)=$&current_half rise=1 td=34n
+  meas tran unit_off when i(Vout)=$&current_half fall=1 td=44n
   echo "clock_on_s = $&clock_on"
   echo "clock_off_s = $&clock_off"
   echo "clock_fall_s = $&clock_fall"
@@ -160,17 +161,17 @@ else
   echo "unit_off_s = $&unit_off"
 
 * pin current of both sweeps at the same VOUT
-  let level = 0.85
-  while level < 0.9101
-    let sweep_off = 10n + (0.91 - level)/0.06*30n
-    let sweep_on = sweep_off + 70n
+  let level = 0.89
+  while level < 0.9001
+    let sweep_off = 20n + (0.905 - level)/0.02*10n
+    let sweep_on = sweep_off + 40n
     let pin_off = 1
     let pin_on = 1
     meas tran pin_off find i(Vout) at=$&sweep_off
     meas tran pin_on find i(Vout) at=$&sweep_on
     let millivolts = 1000*level
     echo "sweep $&millivolts mV: $&pin_off A $&pin_on A"
-    let level = level + 0.01
+    let level = level + 0.005
   end
   echo "supply_v = $&supply"
 end
