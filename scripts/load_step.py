@@ -9,6 +9,7 @@ the model's lies from the transistors'.
 """
 
 import concurrent.futures
+import math
 import os
 import re
 import subprocess
@@ -19,7 +20,6 @@ import numpy
 # sequence of the transistor deck, passed to both
 T_STEP_NS = 400.0
 STEP_EDGE_NS = 1.0
-T_PD_NS = 1.0
 T_TM_NS = 20.0
 TCODE_START = 0
 START_VOLTAGE = 0.9
@@ -36,10 +36,13 @@ SUPPLY_RESISTANCE = 0.5
 CAPACITANCE = 1e-9
 SHUNT = 1e6
 PREBAND_V = 0.035
-FIT_LEVELS_V = (0.86, 0.87, 0.88, 0.89, 0.90)
+FIT_LEVELS_V = (0.89, 0.90)
 
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 SWEEP = re.compile(r"^sweep\s+(\S+)\s+mV:\s+(\S+)\s+A\s+(\S+)\s+A\s*$")
+SAMPLE = re.compile(r"^sample\s+(\S+)\s+s:\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+V\s*$")
+LAG_SETTLED = 15e-9
+LAG_RANGE = 15e-3
 
 
 class MeasureError(Exception):
@@ -87,6 +90,25 @@ def read_sweep(text):
     return numpy.array(levels), numpy.array(off), numpy.array(on)
 
 
+def read_samples(text):
+    """Preamp outputs, VOUT and the lower tap at each sampling instant."""
+    samples = []
+    for line in text.splitlines():
+        if not line.startswith("sample"):
+            continue
+        match = SAMPLE.match(line.strip())
+        if not match:
+            raise MeasureError(f"unreadable sample line: {line.strip()}")
+        try:
+            sample = tuple(float(field) for field in match.groups())
+        except ValueError:
+            raise MeasureError(f"unreadable sample line: {line.strip()}")
+        if min(sample) <= 0:
+            raise MeasureError(f"a measure failed at a sample: {line.strip()}")
+        samples.append(sample)
+    return samples
+
+
 def read_record(path):
     """Time in s and VOUT in V from the model's record."""
     if not os.path.isfile(path):
@@ -115,21 +137,22 @@ def read_record(path):
 
 # model parameters from the block runs
 
-def relay_edges(figures, vref, window_mv, step_mv):
+def relay_edges(figures, vref, window_mv, step_mv, lag_mv=0.0):
     """Window relay crossings in V from the window bench figures.
 
     The bench takes VOUT at the clock edge that flipped a decision, the first
     sample past the crossing, so each crossing is moved back by half a ramp
-    step against the direction of its ramp.
+    step against the direction of its ramp. The relay adds the input lag
+    itself, so the lag's shift on the bench's ramp (lag_mv) comes off too.
     """
     low = 0.9 * vref - window_mv / 2000
     high = 0.9 * vref + window_mv / 2000
-    half = step_mv / 2000
+    back = (step_mv / 2 + lag_mv) / 1000
     return {
-        "LOW_UP": low + figures["edge_low_up_mv"] / 1000 - half,
-        "LOW_DOWN": low + figures["edge_low_down_mv"] / 1000 + half,
-        "HIGH_UP": high + figures["edge_high_up_mv"] / 1000 - half,
-        "HIGH_DOWN": high + figures["edge_high_down_mv"] / 1000 + half,
+        "LOW_UP": low + figures["edge_low_up_mv"] / 1000 - back,
+        "LOW_DOWN": low + figures["edge_low_down_mv"] / 1000 + back,
+        "HIGH_UP": high + figures["edge_high_up_mv"] / 1000 - back,
+        "HIGH_DOWN": high + figures["edge_high_down_mv"] / 1000 + back,
     }
 
 
@@ -137,10 +160,10 @@ def fit_conductance(levels, current_off, current_on, vdd, fit_levels=FIT_LEVELS_
     """Unit conductance in S, a fit through the origin of I against VDD - VOUT.
 
     The unit current is the difference of the two sweeps of the pin current,
-    taken at the fit levels of VOUT. The pin current flows into the array
-    from the VOUT source, so ngspice gives the unit's current negative.
+    taken at the fit levels of VOUT. The unit's current flows out of the
+    array into the VOUT source, so ngspice gives it positive.
     """
-    current = current_off - current_on
+    current = current_on - current_off
     chosen = []
     for level in fit_levels:
         near = numpy.nonzero(numpy.abs(levels - level) < 1e-4)[0]
@@ -154,6 +177,60 @@ def fit_conductance(levels, current_off, current_on, vdd, fit_levels=FIT_LEVELS_
     if numpy.any(current <= 0):
         raise MeasureError("the unit current is not positive at every fit level")
     return float(numpy.sum(current * drop) / numpy.sum(drop * drop))
+
+
+def lag_of(shift, rate, elapsed):
+    """Time constant of a first-order lag behind a ramp that began elapsed ago.
+
+    Behind a ramp of rate V/s the lagging signal trails by
+    -rate * tau * (1 - exp(-elapsed / tau)), which grows with tau towards
+    -rate * elapsed, so tau is found by bisection.
+    """
+    target = shift / -rate
+    if not 0 < target < elapsed:
+        raise MeasureError(f"a lag of {shift * 1000:.3g} mV cannot follow a ramp of "
+                           f"{rate * 1e-6:.3g} mV/ns after {elapsed * 1e9:.3g} ns")
+    low, high = 0.0, 1e-6
+    for _ in range(100):
+        middle = (low + high) / 2
+        if middle * (1 - math.exp(-elapsed / middle)) < target:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def preamp_lag(samples, ramp_start, rate):
+    """Lag of the lower comparator's input behind VOUT, in s.
+
+    The preamp output at the first and last samples before the ramp gives
+    its gain and offset against VOUT less the lower tap. On the ramp, that
+    line turns each sampled output back into the input that the comparator
+    saw, and its distance from VOUT less the tap before the ramp is the lag.
+    Only samples at least LAG_SETTLED into the ramp and within LAG_RANGE of
+    the tap count, where the preamp is linear and the lag has formed. The
+    tap's own dip on the ramp is part of the lag.
+    """
+    static = [sample for sample in samples if sample[0] < ramp_start]
+    if len(static) < 2:
+        raise MeasureError("fewer than two samples before the ramp")
+    first, last = static[0], static[-1]
+    spread = (first[3] - first[4]) - (last[3] - last[4])
+    if abs(spread) < 2e-3:
+        raise MeasureError("the two levels before the ramp lie too close for a gain")
+    gain = ((first[1] - first[2]) - (last[1] - last[2])) / spread
+    offset = (last[1] - last[2]) - gain * (last[3] - last[4])
+    tap = last[4]
+    lags = []
+    for instant, out_p, out_n, level, _ in samples:
+        elapsed = instant - ramp_start
+        if elapsed < LAG_SETTLED or abs(level - tap) > LAG_RANGE:
+            continue
+        sensed = (out_p - out_n - offset) / gain
+        lags.append(lag_of(sensed - (level - tap), rate, elapsed))
+    if not lags:
+        raise MeasureError("no sample on the ramp lies within the preamp's range")
+    return sum(lags) / len(lags)
 
 
 def array_delays(figures):
@@ -318,7 +395,7 @@ def main():
     after = LONG_AFTER_STEP_NS if ihigh > LONG_STEP_FROM else AFTER_STEP_NS
     sequence = [f".param gain = {gain:g} window_mv = {window_mv:g} ilow = {ilow!r} ihigh = {ihigh!r}",
                 f".param t_step = {T_STEP_NS}n tcode_start = {TCODE_START} t_tm = {T_TM_NS}n "
-                f"t_pd = {T_PD_NS}n"]
+                f"pd_start = 0"]
 
     # The block runs and the model serve the 0.5 to 2 mA step of model_agreement
     # alone, so a larger step runs only the transistors.
@@ -331,6 +408,8 @@ def main():
                 window_log = simulate("window", root, folder, header, netlist, stdcells,
                                       corner + [f".param window_mv = {window_mv:g}",
                                                 f".param ramp_rate = {RAMP_RATE:g}"])
+                dynamics_log = simulate("window_dynamics", root, folder, header, netlist, stdcells,
+                                        corner + [f".param window_mv = {window_mv:g}"])
                 array_log = simulate("array_unit", root, folder, header, netlist, stdcells, corner)
             loop_log = loop.result()
 
@@ -345,18 +424,20 @@ def main():
         # model parameters
         window = read_figures(window_log, ["edge_low_up_mv", "edge_low_down_mv", "edge_high_up_mv",
                                            "edge_high_down_mv", "decision_ns"])
-        edges = relay_edges(window, vref, window_mv, RAMP_STEP_MV)
+        ramp = read_figures(dynamics_log, ["ramp_start_s", "ramp_rate_v_per_s"])
+        lag = preamp_lag(read_samples(dynamics_log), ramp["ramp_start_s"], ramp["ramp_rate_v_per_s"])
+        edges = relay_edges(window, vref, window_mv, RAMP_STEP_MV, RAMP_RATE * lag * 1e3)
         array = read_figures(array_log, ["supply_v", "clock_on_s", "clock_off_s", "clock_fall_s",
                                          "coreclk_on_s", "coreclk_off_s", "cmpclk_s", "code_on_s",
                                          "code_off_s", "unit_on_s", "unit_off_s"])
         levels, current_off, current_on = read_sweep(array_log)
         conductance = fit_conductance(levels, current_off, current_on, array["supply_v"])
         delays = array_delays(array)
-        parameters = dict(edges, DECISION_NS=window["decision_ns"], UNIT_CONDUCTANCE=conductance,
-                          **delays)
+        parameters = dict(edges, DECISION_NS=window["decision_ns"], INPUT_LAG_NS=lag * 1e9,
+                          UNIT_CONDUCTANCE=conductance, **delays)
         parameters.update(VDD=vdd, LOAD_LOW=ilow, LOAD_HIGH=ihigh, STEP_AT_NS=T_STEP_NS,
                           STEP_EDGE_NS=STEP_EDGE_NS, START_VOLTAGE=START_VOLTAGE, GAIN=int(gain),
-                          TCODE_START=TCODE_START, PD_END_NS=T_PD_NS, TM_END_NS=T_TM_NS,
+                          TCODE_START=TCODE_START, PD_END_NS=-1.0, TM_END_NS=T_TM_NS,
                           SUPPLY_RESISTANCE=SUPPLY_RESISTANCE, CAPACITANCE=CAPACITANCE, SHUNT=SHUNT,
                           STOP_NS=T_STEP_NS + after)
 
@@ -387,6 +468,7 @@ def main():
     print(f"model_hysteresis_low_mv = {(edges['LOW_UP'] - edges['LOW_DOWN']) * 1000:.4g}")
     print(f"model_hysteresis_high_mv = {(edges['HIGH_UP'] - edges['HIGH_DOWN']) * 1000:.4g}")
     print(f"model_decision_ns = {parameters['DECISION_NS']:.4g}")
+    print(f"model_input_lag_ns = {parameters['INPUT_LAG_NS']:.4g}")
     print(f"model_unit_conductance_us = {conductance * 1e6:.5g}")
     print(f"model_cmpclk_delay_ns = {parameters['CMPCLK_DELAY_NS']:.4g}")
     print(f"model_coreclk_delay_ns = {parameters['CORECLK_DELAY_NS']:.4g}")

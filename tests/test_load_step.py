@@ -135,6 +135,12 @@ class Edges(unittest.TestCase):
         self.assertAlmostEqual(edges["HIGH_UP"] * 1000, 910 + 0.5 - 0.5, places=6)
         self.assertAlmostEqual(edges["HIGH_DOWN"] * 1000, 910 - 1.0 + 0.5, places=6)
 
+    def test_lag_on_the_bench_ramp_comes_off_each_crossing(self):
+        figures = load_step.read_figures(case("model_window.log"), Figures.names)
+        edges = load_step.relay_edges(figures, 1.0, 20, 1.0, 0.25)
+        self.assertAlmostEqual(edges["LOW_UP"] * 1000, 890 + 1.5 - 0.75, places=6)
+        self.assertAlmostEqual(edges["HIGH_DOWN"] * 1000, 910 - 1.0 + 0.75, places=6)
+
     def test_window_width_and_reference_scale_the_nominal_edges(self):
         figures = dict.fromkeys(Figures.names, 0.0)
         edges = load_step.relay_edges(figures, 1.1, 40, 0.0)
@@ -168,6 +174,47 @@ class Conductance(unittest.TestCase):
     def test_garbled_sweep_fails(self):
         with self.assertRaises(load_step.MeasureError):
             load_step.read_sweep(case("model_array_garbled.log"))
+
+
+class PreampLag(unittest.TestCase):
+    def samples(self):
+        return load_step.read_samples(case("model_window_dynamics.log"))
+
+    def test_first_order_lag_of_six_nanoseconds(self):
+        lag = load_step.preamp_lag(self.samples(), 251e-9, -0.5e6)
+        self.assertAlmostEqual(lag * 1e9, 6.0, delta=0.05)
+
+    def test_ramp_rate_scales_the_lag(self):
+        # the same outputs read against half the rate need a longer lag
+        lag = load_step.preamp_lag(self.samples(), 251e-9, -0.25e6)
+        self.assertGreater(lag * 1e9, 12.0)
+
+    def test_swapped_outputs_give_the_same_lag(self):
+        swapped = [(t, n, p, level, tap) for t, p, n, level, tap in self.samples()]
+        lag = load_step.preamp_lag(swapped, 251e-9, -0.5e6)
+        self.assertAlmostEqual(lag * 1e9, 6.0, delta=0.05)
+
+    def test_output_ahead_of_vout_fails(self):
+        with self.assertRaises(load_step.MeasureError):
+            load_step.preamp_lag(self.samples(), 251e-9, 0.5e6)
+
+    def test_single_level_before_the_ramp_fails(self):
+        samples = [sample for sample in self.samples() if sample[0] > 150e-9]
+        with self.assertRaises(load_step.MeasureError):
+            load_step.preamp_lag(samples, 251e-9, -0.5e6)
+
+    def test_failed_sample_measure_fails(self):
+        with self.assertRaises(load_step.MeasureError):
+            load_step.read_samples("sample -1 s: -1 -1 -1 -1 V\n")
+
+    def test_garbled_sample_fails(self):
+        with self.assertRaises(load_step.MeasureError):
+            load_step.read_samples(case("model_window_dynamics_garbled.log"))
+
+    def test_lag_behind_a_ramp(self):
+        # 0.5 mV/ns for 20 ns behind a 5 ns lag: 0.5 * 5 * (1 - exp(-4)) mV
+        shift = 0.5e6 * 5e-9 * (1 - math.exp(-4))
+        self.assertAlmostEqual(load_step.lag_of(shift, -0.5e6, 20e-9) * 1e9, 5.0, places=4)
 
 
 class Delays(unittest.TestCase):
