@@ -10,7 +10,7 @@ BUILD := build
 
 LEAVES := ladder tap_mux bias preamp strongarm power_slice
 
-.PHONY: all netlists controller layout rules sim test unit-tests signoff clean
+.PHONY: all netlists controller layout rules sim test unit-tests signoff clean model-parameters records
 
 all: netlists controller layout
 
@@ -90,6 +90,22 @@ rules: $(BUILD)/layout/window.gds
 # regulation bench at the typical corner
 sim: all
 	signoff sim signoff/picoregulator.toml regulation --corner tt
+
+# model parameters at tt, from the load step bench's own block runs
+# Two runs of the bench, at the corner's 1.2 V and at 1.1 V, each with its
+# transistor load step. The printed model figures go to a committed table.
+MODEL_RUN := $(BUILD)/model-parameters
+model-parameters: all
+	rm -rf $(MODEL_RUN)
+	signoff sim signoff/picoregulator.toml load_step --corner tt --at ilow=0.0005 --at ihigh=0.002 \
+	  --at vdd=1.2,1.1 -j 2 --out $(MODEL_RUN) > $(MODEL_RUN).log 2>&1 || { tail -n 20 $(MODEL_RUN).log; exit 1; }
+	$(PYTHON) model/records.py parameters --runs $(MODEL_RUN)/spec/load_step
+
+# limit-cycle and ripple records of the model (outside CI)
+records: controller
+	@mkdir -p $(BUILD)/records doc/records
+	$(PYTHON) model/records.py limit_cycles
+	$(PYTHON) model/records.py ripple
 
 unit-tests:
 	$(PYTHON) tests/run_tests.py

@@ -1,0 +1,295 @@
+#!/usr/bin/env python3
+"""Records of the loop model too long for CI.
+
+Both records run model/regulator_model.sv with the parameters that load
+step runs at tt printed, which the parameters step collects into
+doc/records/model_parameters_tt.csv:
+
+  parameters    the model figures of each run under a signoff output folder
+  limit_cycles  limit-cycle mode against the clock frequency over the plant
+                frequency, window closed, beside the describing-function range
+  ripple        ripple against window width at 4 mA and 1.1 V and at 1 mA and
+                1.2 V, gains 1 and 4
+"""
+
+import argparse
+import csv
+import math
+import os
+import re
+import sys
+
+import numpy
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "scripts"))
+import load_step  # noqa: E402
+
+PERIOD_NS = 10.0
+SETTLED_NS = 1000.0
+RUN_NS = 3000.0
+WINDOWS_MV = (10, 15, 20, 25, 30, 40)
+RIPPLE_CONDITIONS = ((4e-3, 1.1), (1e-3, 1.2))
+GAINS = (1, 4)
+CAPACITANCES = (0.05e-9, 0.1e-9, 0.2e-9, 0.5e-9, 1e-9, 2e-9, 5e-9, 10e-9)
+
+
+def read_parameters(path):
+    """Model parameters by supply, from the table that make model-parameters writes."""
+    table = {}
+    with open(path) as handle:
+        for row in csv.DictReader(line for line in handle if not line.startswith("#")):
+            table.setdefault(float(row["vdd"]), {})[row["figure"]] = float(row["value"])
+    if not table:
+        raise load_step.MeasureError(f"{path} holds no parameters")
+    return table
+
+
+def collect_parameters(folder, path):
+    """Model figures of every load step run under folder, by supply."""
+    rows = []
+    for run in sorted(os.listdir(folder)):
+        log = os.path.join(folder, run, "command.log")
+        header = os.path.join(folder, run, "header.spice")
+        if not os.path.isfile(log) or not os.path.isfile(header):
+            continue
+        with open(header) as handle:
+            supply = [line.split("=")[1] for line in handle if line.startswith(".param vdd=")]
+        if len(supply) != 1:
+            raise load_step.MeasureError(f"{header}: no single supply")
+        with open(log) as handle:
+            text = handle.read()
+        names = sorted(set(re.findall(r"^(model_\w+) = ", text, re.M)))
+        figures = load_step.read_figures(text, names + ["undershoot_mv"])
+        for name in names + ["undershoot_mv"]:
+            rows.append((float(supply[0]), name, figures[name]))
+    if not rows:
+        raise load_step.MeasureError(f"no load step run with model figures under {folder}")
+    write_table(path, ["vdd", "figure", "value"], rows, f"load step runs in {folder}, tt")
+
+
+def model_parameters(figures, vdd, window_mv):
+    """Model parameters at a window width, from the figures of a 20 mV run.
+
+    Each crossing keeps its offset from the nominal edge of the 20 mV window.
+    """
+    shift = (window_mv - 20) / 2000
+    return {
+        "VDD": vdd,
+        "LOW_DOWN": figures["model_low_down_mv"] / 1000 - shift,
+        "LOW_UP": figures["model_low_up_mv"] / 1000 - shift,
+        "HIGH_UP": figures["model_high_up_mv"] / 1000 + shift,
+        "HIGH_DOWN": figures["model_high_down_mv"] / 1000 + shift,
+        "DECISION_NS": figures["model_decision_ns"],
+        "UNIT_CONDUCTANCE": figures["model_unit_conductance_us"] * 1e-6,
+        "CMPCLK_DELAY_NS": figures["model_cmpclk_delay_ns"],
+        "CORECLK_DELAY_NS": figures["model_coreclk_delay_ns"],
+        "CONTROLLER_DELAY_NS": figures["model_controller_delay_ns"],
+        "DRIVER_DELAY_NS": figures["model_driver_delay_ns"],
+    }
+
+
+def settled_code(load, vdd, conductance):
+    """Units that carry the load at 0.9 V, for the start in TM."""
+    return int(min(max(round(load / (conductance * (vdd - 0.9))), 1), 64))
+
+
+def run(folder, name, parameters):
+    path = os.path.join(folder, name)
+    os.makedirs(path, exist_ok=True)
+    record = os.path.join(path, "model.txt")
+    load_step.run_model(os.getcwd(), path, os.environ.get("PDK_ROOT", "/opt/pdk") + "/ihp-sg13g2",
+                        parameters, record)
+    return read_full_record(record)
+
+
+def read_full_record(path):
+    data = numpy.genfromtxt(path, skip_header=1, usecols=(0, 1, 2, 3, 4))
+    if data.ndim != 2 or numpy.isnan(data[:, :2]).any():
+        raise load_step.MeasureError(f"{path}: unreadable record")
+    return data
+
+
+def ripple(data, start_ns):
+    """Peak-to-peak VOUT and mean VOUT in V after start_ns."""
+    late = data[:, 0] >= start_ns
+    if not numpy.any(late):
+        raise load_step.MeasureError("no samples in the settled part")
+    vout = data[late, 1]
+    return float(vout.max() - vout.min()), float(vout.mean())
+
+
+def decisions(data, period_ns, start_ns):
+    """Decision at each clock period after start_ns: +1 below, -1 above, 0 inside."""
+    instants = numpy.arange(start_ns, data[-1, 0], period_ns)
+    index = numpy.searchsorted(data[:, 0], instants)
+    index = index[index < len(data)]
+    return (data[index, 3] - data[index, 4]).astype(int)
+
+
+def limit_cycle_mode(pattern):
+    """Mode of a periodic decision pattern: half its period in clock cycles.
+
+    The period is the shortest shift under which the pattern repeats. A
+    pattern that does not repeat within half its length gives 0.
+    """
+    pattern = numpy.asarray(pattern)
+    count = len(pattern)
+    for period in range(2, count // 2 + 1):
+        if numpy.array_equal(pattern[period:], pattern[:-period]):
+            if period % 2:
+                raise load_step.MeasureError(f"odd period of {period} cycles")
+            return period // 2
+    return 0
+
+
+def describing_function_range(mode, delay_ratio):
+    """Range of tau/T in which mode n meets the phase condition.
+
+    The relay's describing function at omega_s/2n leads by 180/2n degrees
+    less phi (0 < phi < 180/n), the integrator lags 90 degrees, the loop
+    delay D lags omega D, and the plant lags atan(omega tau). The reference
+    paper (Section III) takes D as one whole cycle; here D is the loop's own
+    latency, delay_ratio = D/T.
+    """
+    upper = 90 + (90 - 180 * delay_ratio) / mode
+    lower = upper - 180 / mode
+    upper = min(upper, 89.999)
+    lower = max(lower, 0.0)
+    if upper <= lower:
+        return None
+    scale = mode / math.pi
+    return scale * math.tan(math.radians(lower)), scale * math.tan(math.radians(upper))
+
+
+def limit_cycles(table, folder, out):
+    figures = table[1.2]
+    latency = figures["model_latency_ns"] / PERIOD_NS
+    rows = []
+    for gain in GAINS:
+        for capacitance in CAPACITANCES:
+            parameters = model_parameters(figures, 1.2, 20)
+            for name in ("LOW_DOWN", "LOW_UP", "HIGH_UP", "HIGH_DOWN"):
+                parameters[name] = 0.9
+            load = 1e-3
+            code = settled_code(load, 1.2, parameters["UNIT_CONDUCTANCE"])
+            conductance = code * parameters["UNIT_CONDUCTANCE"]
+            tau = capacitance / conductance * 1e9
+            parameters.update(LOAD_LOW=load, LOAD_HIGH=load, CAPACITANCE=capacitance, GAIN=gain,
+                              TCODE_START=code, STOP_NS=RUN_NS, SAMPLE_NS=0.5)
+            print(f"records: limit cycle, gain {gain}, {capacitance * 1e9:g} nF", flush=True)
+            data = run(folder, f"cycle_g{gain}_c{capacitance * 1e12:g}p", parameters)
+            mode = limit_cycle_mode(decisions(data, PERIOD_NS, RUN_NS - SETTLED_NS + 2.0))
+            swing, _ = ripple(data, RUN_NS - SETTLED_NS)
+            rows.append((gain, capacitance * 1e9, tau / PERIOD_NS, mode, swing * 1000))
+    predicted = []
+    for mode in range(1, 13):
+        for name, ratio in (("model", latency), ("paper", 1.0)):
+            bounds = describing_function_range(mode, ratio)
+            if bounds:
+                predicted.append((name, mode, bounds[0], bounds[1]))
+    write_table(os.path.join(out, "limit_cycles.csv"),
+                ["gain", "capacitance_nf", "tau_over_t", "mode", "ripple_mv"], rows,
+                "model runs, window closed at 0.9 V, 1 mA, tt parameters")
+    write_table(os.path.join(out, "limit_cycles_df.csv"), ["delay", "mode", "tau_over_t_min", "tau_over_t_max"],
+                predicted, f"describing-function range, loop delay {latency:.3f} T (model) and 1 T (paper)")
+    plot_limit_cycles(rows, predicted, os.path.join(out, "limit_cycles.png"))
+
+
+def ripple_record(table, folder, out):
+    rows = []
+    for load, vdd in RIPPLE_CONDITIONS:
+        if vdd not in table:
+            raise load_step.MeasureError(f"no parameters at {vdd} V")
+        for gain in GAINS:
+            for window in WINDOWS_MV:
+                parameters = model_parameters(table[vdd], vdd, window)
+                code = settled_code(load, vdd, parameters["UNIT_CONDUCTANCE"])
+                parameters.update(LOAD_LOW=load, LOAD_HIGH=load, GAIN=gain, TCODE_START=code,
+                                  STOP_NS=RUN_NS, SAMPLE_NS=0.5)
+                print(f"records: ripple, {load * 1e3:g} mA, {vdd} V, gain {gain}, {window} mV", flush=True)
+                data = run(folder, f"ripple_{load * 1e3:g}ma_{vdd}v_g{gain}_w{window}", parameters)
+                swing, mean = ripple(data, RUN_NS - SETTLED_NS)
+                rows.append((load * 1e3, vdd, gain, window, swing * 1000, mean * 1000))
+    write_table(os.path.join(out, "ripple.csv"),
+                ["load_ma", "vdd_v", "gain", "window_mv", "ripple_mv", "mean_mv"], rows,
+                "model runs, last 1 us of 3 us, tt parameters")
+    plot_ripple(rows, os.path.join(out, "ripple.png"))
+
+
+def write_table(path, header, rows, source):
+    with open(path, "w") as handle:
+        handle.write(f"# generated by model/records.py: {source}\n")
+        writer = csv.writer(handle, lineterminator="\n")
+        writer.writerow(header)
+        for row in rows:
+            writer.writerow([f"{value:.6g}" if isinstance(value, float) else value for value in row])
+
+
+def plot_limit_cycles(rows, predicted, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    figure, axes = pyplot.subplots(figsize=(6.4, 4.0), dpi=100)
+    for name, colour in (("model", "tab:blue"), ("paper", "tab:gray")):
+        for _, mode, low, high in [row for row in predicted if row[0] == name]:
+            axes.plot([max(low, 0.1), high], [mode, mode], color=colour, linewidth=6, alpha=0.35,
+                      solid_capstyle="butt")
+    for gain, marker in ((1, "o"), (4, "s")):
+        points = [row for row in rows if row[0] == gain]
+        axes.plot([row[2] for row in points], [row[3] for row in points], marker, label=f"model, gain {gain}")
+    axes.plot([], [], color="tab:blue", linewidth=6, alpha=0.35, label="DF range, this loop's delay")
+    axes.plot([], [], color="tab:gray", linewidth=6, alpha=0.35, label="DF range, one-cycle delay")
+    axes.set_xscale("log")
+    axes.set_xlabel("Fs / Fl = tau / T")
+    axes.set_ylabel("limit-cycle mode")
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path)
+
+
+def plot_ripple(rows, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    figure, axes = pyplot.subplots(figsize=(6.4, 4.0), dpi=100)
+    for load, vdd in RIPPLE_CONDITIONS:
+        for gain in GAINS:
+            points = [row for row in rows if row[0] == load * 1e3 and row[1] == vdd and row[2] == gain]
+            axes.plot([row[3] for row in points], [row[4] for row in points], "o-",
+                      label=f"{load * 1e3:g} mA, {vdd} V, gain {gain}")
+    axes.set_xlabel("window width (mV)")
+    axes.set_ylabel("ripple, peak to peak (mV)")
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("record", choices=["parameters", "limit_cycles", "ripple"])
+    parser.add_argument("--runs", default="build/model-parameters/spec/load_step")
+    parser.add_argument("--parameters", default="doc/records/model_parameters_tt.csv")
+    parser.add_argument("--folder", default="build/records")
+    parser.add_argument("--out", default="doc/records")
+    arguments = parser.parse_args()
+    try:
+        if arguments.record == "parameters":
+            collect_parameters(arguments.runs, arguments.parameters)
+            return 0
+        table = read_parameters(arguments.parameters)
+        if arguments.record == "limit_cycles":
+            limit_cycles(table, arguments.folder, arguments.out)
+        else:
+            ripple_record(table, arguments.folder, arguments.out)
+    except load_step.MeasureError as error:
+        print(f"error: {error}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

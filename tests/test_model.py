@@ -1,0 +1,116 @@
+# model record measure tests
+
+import os
+import sys
+import tempfile
+import unittest
+
+import numpy
+
+here = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(here, "..", "model"))
+import records  # noqa: E402
+import load_step  # noqa: E402  (records puts scripts/ on the path)
+
+
+def record(rows):
+    """Model record lines: time_ns, vout, units, below, above."""
+    return numpy.array(rows, dtype=float)
+
+
+class Mode(unittest.TestCase):
+    def test_three_up_three_down_is_mode_three(self):
+        pattern = [1, 1, 1, -1, -1, -1] * 8
+        self.assertEqual(records.limit_cycle_mode(pattern), 3)
+
+    def test_shift_of_the_pattern_does_not_matter(self):
+        pattern = ([1, 1, 1, -1, -1, -1] * 8)[2:]
+        self.assertEqual(records.limit_cycle_mode(pattern), 3)
+
+    def test_unequal_halves_give_the_whole_period(self):
+        # two up, one inside, three down: period 6
+        pattern = [1, 1, 0, -1, -1, -1] * 8
+        self.assertEqual(records.limit_cycle_mode(pattern), 3)
+
+    def test_alternating_decisions_are_mode_one(self):
+        self.assertEqual(records.limit_cycle_mode([1, -1] * 20), 1)
+
+    def test_no_repetition_gives_zero(self):
+        generator = numpy.random.default_rng(7)
+        self.assertEqual(records.limit_cycle_mode(generator.choice([-1, 1], 60)), 0)
+
+    def test_odd_period_fails(self):
+        with self.assertRaises(load_step.MeasureError):
+            records.limit_cycle_mode([1, 1, -1] * 10)
+
+
+class DescribingFunction(unittest.TestCase):
+    def test_paper_mode_three_bound(self):
+        # Section III, equation (12): 0 < Fs/Fl < 1.65 for mode 3 with a one-cycle delay
+        low, high = records.describing_function_range(3, 1.0)
+        self.assertAlmostEqual(low, 0.0, places=6)
+        self.assertAlmostEqual(high, 1.654, delta=0.002)
+
+    def test_shorter_delay_widens_the_range(self):
+        _, paper = records.describing_function_range(3, 1.0)
+        _, half = records.describing_function_range(3, 0.5)
+        self.assertGreater(half, 10 * paper)
+
+    def test_mode_without_range(self):
+        # one-cycle delay, mode 1: upper phase 0 degrees, so no range
+        self.assertIsNone(records.describing_function_range(1, 1.0))
+
+
+class Ripple(unittest.TestCase):
+    def test_peak_to_peak_and_mean_after_start(self):
+        time_ns = numpy.arange(0.0, 3000.0, 0.5)
+        vout = 0.9 + 0.004 * numpy.sin(2 * numpy.pi * time_ns / 100.0)
+        vout[time_ns < 1000] += 0.05
+        data = numpy.column_stack([time_ns, vout, 0 * time_ns, 0 * time_ns, 0 * time_ns])
+        swing, mean = records.ripple(data, 2000.0)
+        self.assertAlmostEqual(swing * 1000, 8.0, delta=0.01)
+        self.assertAlmostEqual(mean * 1000, 900.0, delta=0.01)
+
+    def test_no_settled_samples_fails(self):
+        data = record([[0.0, 0.9, 0, 0, 0], [1.0, 0.9, 0, 0, 0]])
+        with self.assertRaises(load_step.MeasureError):
+            records.ripple(data, 5.0)
+
+
+class Decisions(unittest.TestCase):
+    def test_sign_of_each_decision(self):
+        data = record([[0.0, 0.9, 3, 1, 0], [10.0, 0.9, 3, 0, 1], [20.0, 0.9, 3, 0, 0],
+                       [30.0, 0.9, 3, 1, 0]])
+        self.assertEqual(list(records.decisions(data, 10.0, 0.0)), [1, -1, 0])
+
+
+class Parameters(unittest.TestCase):
+    def test_window_width_moves_each_crossing_outward(self):
+        figures = {"model_low_down_mv": 889.0, "model_low_up_mv": 890.0, "model_high_up_mv": 910.5,
+                   "model_high_down_mv": 909.0, "model_decision_ns": 1.5,
+                   "model_unit_conductance_us": 500.0, "model_cmpclk_delay_ns": 0.1,
+                   "model_coreclk_delay_ns": 0.1, "model_controller_delay_ns": 0.15,
+                   "model_driver_delay_ns": 0.1}
+        parameters = records.model_parameters(figures, 1.2, 40)
+        self.assertAlmostEqual(parameters["LOW_DOWN"], 0.879, places=9)
+        self.assertAlmostEqual(parameters["HIGH_UP"], 0.9205, places=9)
+        self.assertAlmostEqual(parameters["UNIT_CONDUCTANCE"], 500e-6, places=12)
+
+    def test_table_by_supply(self):
+        handle = tempfile.NamedTemporaryFile("w", suffix=".csv", delete=False)
+        handle.write("# generated\nvdd,figure,value\n1.2,model_decision_ns,1.5\n1.1,model_decision_ns,1.9\n")
+        handle.close()
+        table = records.read_parameters(handle.name)
+        self.assertEqual(table[1.1]["model_decision_ns"], 1.9)
+        self.assertEqual(table[1.2]["model_decision_ns"], 1.5)
+
+    def test_empty_table_fails(self):
+        handle = tempfile.NamedTemporaryFile("w", suffix=".csv", delete=False)
+        handle.write("vdd,figure,value\n")
+        handle.close()
+        with self.assertRaises(load_step.MeasureError):
+            records.read_parameters(handle.name)
+
+
+if __name__ == "__main__":
+    unittest.main()
