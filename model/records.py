@@ -27,6 +27,8 @@ import load_step  # noqa: E402
 PERIOD_NS = 10.0
 SETTLED_NS = 1000.0
 RUN_NS = 3000.0
+CYCLE_RUN_NS = 6000.0
+CYCLE_SETTLED_NS = 4000.0
 WINDOWS_MV = (10, 15, 20, 25, 30, 40)
 RIPPLE_CONDITIONS = ((4e-3, 1.1), (1e-3, 1.2))
 GAINS = (1, 4)
@@ -45,8 +47,9 @@ def read_parameters(path):
 
 
 def collect_parameters(folder, path):
-    """Model figures of every load step run under folder, by supply."""
+    """Model figures of the first load step run at each supply under folder."""
     rows = []
+    supplies = set()
     for run in sorted(os.listdir(folder)):
         log = os.path.join(folder, run, "command.log")
         header = os.path.join(folder, run, "header.spice")
@@ -59,6 +62,9 @@ def collect_parameters(folder, path):
         with open(log) as handle:
             text = handle.read()
         names = sorted(set(re.findall(r"^(model_\w+) = ", text, re.M)))
+        if not names or float(supply[0]) in supplies:
+            continue
+        supplies.add(float(supply[0]))
         figures = load_step.read_figures(text, names + ["undershoot_mv"])
         for name in names + ["undershoot_mv"]:
             rows.append((float(supply[0]), name, figures[name]))
@@ -80,6 +86,7 @@ def model_parameters(figures, vdd, window_mv):
         "HIGH_UP": figures["model_high_up_mv"] / 1000 + shift,
         "HIGH_DOWN": figures["model_high_down_mv"] / 1000 + shift,
         "DECISION_NS": figures["model_decision_ns"],
+        "INPUT_LAG_NS": figures["model_input_lag_ns"],
         "UNIT_CONDUCTANCE": figures["model_unit_conductance_us"] * 1e-6,
         "CMPCLK_DELAY_NS": figures["model_cmpclk_delay_ns"],
         "CORECLK_DELAY_NS": figures["model_coreclk_delay_ns"],
@@ -129,16 +136,15 @@ def decisions(data, period_ns, start_ns):
 def limit_cycle_mode(pattern):
     """Mode of a periodic decision pattern: half its period in clock cycles.
 
-    The period is the shortest shift under which the pattern repeats. A
-    pattern that does not repeat within half its length gives 0.
+    The period is the shortest shift under which the pattern repeats, and an
+    odd period gives a half mode. A pattern that does not repeat within half
+    its length gives 0.
     """
     pattern = numpy.asarray(pattern)
     count = len(pattern)
     for period in range(2, count // 2 + 1):
         if numpy.array_equal(pattern[period:], pattern[:-period]):
-            if period % 2:
-                raise load_step.MeasureError(f"odd period of {period} cycles")
-            return period // 2
+            return period / 2
     return 0
 
 
@@ -175,21 +181,21 @@ def limit_cycles(table, folder, out):
             conductance = code * parameters["UNIT_CONDUCTANCE"]
             tau = capacitance / conductance * 1e9
             parameters.update(LOAD_LOW=load, LOAD_HIGH=load, CAPACITANCE=capacitance, GAIN=gain,
-                              TCODE_START=code, STOP_NS=RUN_NS, SAMPLE_NS=0.5)
+                              TCODE_START=code, STOP_NS=CYCLE_RUN_NS, SAMPLE_NS=0.5)
             print(f"records: limit cycle, gain {gain}, {capacitance * 1e9:g} nF", flush=True)
             data = run(folder, f"cycle_g{gain}_c{capacitance * 1e12:g}p", parameters)
-            mode = limit_cycle_mode(decisions(data, PERIOD_NS, RUN_NS - SETTLED_NS + 2.0))
-            swing, _ = ripple(data, RUN_NS - SETTLED_NS)
+            mode = limit_cycle_mode(decisions(data, PERIOD_NS, CYCLE_RUN_NS - CYCLE_SETTLED_NS + 2.0))
+            swing, _ = ripple(data, CYCLE_RUN_NS - CYCLE_SETTLED_NS)
             rows.append((gain, capacitance * 1e9, tau / PERIOD_NS, mode, swing * 1000))
     predicted = []
-    for mode in range(1, 13):
+    for mode in range(1, 41):
         for name, ratio in (("model", latency), ("paper", 1.0)):
             bounds = describing_function_range(mode, ratio)
             if bounds:
                 predicted.append((name, mode, bounds[0], bounds[1]))
     write_table(os.path.join(out, "limit_cycles.csv"),
                 ["gain", "capacitance_nf", "tau_over_t", "mode", "ripple_mv"], rows,
-                "model runs, window closed at 0.9 V, 1 mA, tt parameters")
+                "model runs, window closed at 0.9 V, 1 mA, tt parameters, last 4 us of 6 us")
     write_table(os.path.join(out, "limit_cycles_df.csv"), ["delay", "mode", "tau_over_t_min", "tau_over_t_max"],
                 predicted, f"describing-function range, loop delay {latency:.3f} T (model) and 1 T (paper)")
     plot_limit_cycles(rows, predicted, os.path.join(out, "limit_cycles.png"))
@@ -276,6 +282,8 @@ def main():
     parser.add_argument("--folder", default="build/records")
     parser.add_argument("--out", default="doc/records")
     arguments = parser.parse_args()
+    os.makedirs(arguments.out, exist_ok=True)
+    os.makedirs(arguments.folder, exist_ok=True)
     try:
         if arguments.record == "parameters":
             collect_parameters(arguments.runs, arguments.parameters)

@@ -39,9 +39,8 @@ class Mode(unittest.TestCase):
         generator = numpy.random.default_rng(7)
         self.assertEqual(records.limit_cycle_mode(generator.choice([-1, 1], 60)), 0)
 
-    def test_odd_period_fails(self):
-        with self.assertRaises(load_step.MeasureError):
-            records.limit_cycle_mode([1, 1, -1] * 10)
+    def test_odd_period_gives_a_half_mode(self):
+        self.assertEqual(records.limit_cycle_mode([1, 1, -1] * 10), 1.5)
 
 
 class DescribingFunction(unittest.TestCase):
@@ -87,7 +86,7 @@ class Decisions(unittest.TestCase):
 class Parameters(unittest.TestCase):
     def test_window_width_moves_each_crossing_outward(self):
         figures = {"model_low_down_mv": 889.0, "model_low_up_mv": 890.0, "model_high_up_mv": 910.5,
-                   "model_high_down_mv": 909.0, "model_decision_ns": 1.5,
+                   "model_high_down_mv": 909.0, "model_decision_ns": 1.5, "model_input_lag_ns": 7.0,
                    "model_unit_conductance_us": 500.0, "model_cmpclk_delay_ns": 0.1,
                    "model_coreclk_delay_ns": 0.1, "model_controller_delay_ns": 0.15,
                    "model_driver_delay_ns": 0.1}
@@ -103,6 +102,37 @@ class Parameters(unittest.TestCase):
         table = records.read_parameters(handle.name)
         self.assertEqual(table[1.1]["model_decision_ns"], 1.9)
         self.assertEqual(table[1.2]["model_decision_ns"], 1.5)
+
+    def runs(self, logs):
+        folder = tempfile.mkdtemp()
+        for name, supply, text in logs:
+            os.makedirs(os.path.join(folder, name))
+            with open(os.path.join(folder, name, "header.spice"), "w") as handle:
+                handle.write(f"* corner\n.param vdd={supply}\n.param vref=1.0\n")
+            with open(os.path.join(folder, name, "command.log"), "w") as handle:
+                handle.write(text)
+        return folder
+
+    def test_first_run_at_each_supply_is_kept(self):
+        model = "undershoot_mv = 30\nmodel_input_lag_ns = {}\n"
+        folder = self.runs([("a", 1.2, model.format(7.5)), ("b", 1.2, model.format(9.0)),
+                            ("c", 1.1, model.format(8.0)), ("d", 1.1, "undershoot_mv = 50\n")])
+        path = os.path.join(folder, "table.csv")
+        records.collect_parameters(folder, path)
+        table = records.read_parameters(path)
+        self.assertEqual(table[1.2]["model_input_lag_ns"], 7.5)
+        self.assertEqual(table[1.1]["model_input_lag_ns"], 8.0)
+        self.assertEqual(table[1.1]["undershoot_mv"], 30.0)
+
+    def test_garbled_figure_in_a_run_fails(self):
+        folder = self.runs([("a", 1.2, "undershoot_mv = 30\nmodel_input_lag_ns = 7.x\n")])
+        with self.assertRaises(load_step.MeasureError):
+            records.collect_parameters(folder, os.path.join(folder, "table.csv"))
+
+    def test_no_run_with_model_figures_fails(self):
+        folder = self.runs([("a", 1.2, "undershoot_mv = 30\n")])
+        with self.assertRaises(load_step.MeasureError):
+            records.collect_parameters(folder, os.path.join(folder, "table.csv"))
 
     def test_empty_table_fails(self):
         handle = tempfile.NamedTemporaryFile("w", suffix=".csv", delete=False)
