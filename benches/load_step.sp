@@ -2,8 +2,10 @@ picoregulator load step bench
 
 .param window_mv = 20 gain = 4
 .param ilow = 0.5m ihigh = 2m t_step = 400n
-* loop starts in test mode on code 0, then closes
-.param tcode_start = 0 tm_start = 1 t_tm = 20n
+* loop starts in test mode near its settled code, then closes
+.param unit_ma = {vdd < 1.2 ? 0.095 + 0.6*(vdd - 1.1) : 0.155 + 0.95*(vdd - 1.2)}
+.param tcode_start = {min(max(floor(1000*ilow/unit_ma + 0.5), 1), 64)}
+.param tm_start = 1 t_tm = 20n
 * PD stays low, so the window's taps and bias start settled
 * From a PD release the taps settle from VREF for some 150 ns, and the loop's
 * first excursions then follow the taps and not the edges. TM loads the

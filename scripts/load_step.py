@@ -21,7 +21,6 @@ import numpy
 T_STEP_NS = 400.0
 STEP_EDGE_NS = 1.0
 T_TM_NS = 20.0
-TCODE_START = 0
 START_VOLTAGE = 0.9
 AFTER_STEP_NS = 400.0
 LONG_AFTER_STEP_NS = 2000.0
@@ -282,6 +281,17 @@ def undershoot(time, vout, t_step, t_stop):
     return level - low, level
 
 
+def start_code(vdd, load):
+    """Code near the one that carries the load, for the start in TM.
+
+    The unit current is the regulation bench's estimate at VOUT 0.9 V. The
+    loop then starts close to where it drifts, and its path to the step does
+    not hang on single marginal decisions of a large first excursion.
+    """
+    unit_ma = 0.095 + 0.6 * (vdd - 1.1) if vdd < 1.2 else 0.155 + 0.95 * (vdd - 1.2)
+    return int(min(max(math.floor(1000 * load / unit_ma + 0.5), 1), 64))
+
+
 def error_pct(model, transistors):
     """Distance of the model's figure from the transistors' in percent of the latter."""
     if not transistors > 0:
@@ -393,8 +403,9 @@ def main():
     stdcells = os.path.join(kit, "libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
     corner = header_params(header)
     after = LONG_AFTER_STEP_NS if ihigh > LONG_STEP_FROM else AFTER_STEP_NS
+    code = start_code(vdd, ilow)
     sequence = [f".param gain = {gain:g} window_mv = {window_mv:g} ilow = {ilow!r} ihigh = {ihigh!r}",
-                f".param t_step = {T_STEP_NS}n tcode_start = {TCODE_START} t_tm = {T_TM_NS}n "
+                f".param t_step = {T_STEP_NS}n tcode_start = {code} t_tm = {T_TM_NS}n "
                 f"pd_start = 0"]
 
     # The block runs and the model serve the 0.5 to 2 mA step of model_agreement
@@ -437,7 +448,7 @@ def main():
                           UNIT_CONDUCTANCE=conductance, **delays)
         parameters.update(VDD=vdd, LOAD_LOW=ilow, LOAD_HIGH=ihigh, STEP_AT_NS=T_STEP_NS,
                           STEP_EDGE_NS=STEP_EDGE_NS, START_VOLTAGE=START_VOLTAGE, GAIN=int(gain),
-                          TCODE_START=TCODE_START, PD_END_NS=-1.0, TM_END_NS=T_TM_NS,
+                          TCODE_START=code, PD_END_NS=-1.0, TM_END_NS=T_TM_NS,
                           SUPPLY_RESISTANCE=SUPPLY_RESISTANCE, CAPACITANCE=CAPACITANCE, SHUNT=SHUNT,
                           STOP_NS=T_STEP_NS + after)
 
@@ -458,6 +469,7 @@ def main():
              + parameters["DRIVER_DELAY_NS"])
     for name in names:
         print(f"{name} = {transistors[name]:.6g}")
+    print(f"start_code = {code}")
     print(f"model_undershoot_mv = {model_drop * 1000:.6g}")
     print(f"model_prestep_mv = {model_level * 1000:.6g}")
     print(f"model_error_pct = {model_error:.4g}")

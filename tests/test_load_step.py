@@ -288,6 +288,18 @@ class Undershoot(unittest.TestCase):
             load_step.read_record(os.path.join(here, "cases", "model_none.txt"))
 
 
+class StartCode(unittest.TestCase):
+    def test_code_for_the_load_at_each_supply(self):
+        # 0.5 mA over 155, 95 and 250 uA per unit
+        self.assertEqual(load_step.start_code(1.2, 0.5e-3), 3)
+        self.assertEqual(load_step.start_code(1.1, 0.5e-3), 5)
+        self.assertEqual(load_step.start_code(1.3, 0.5e-3), 2)
+
+    def test_code_stays_within_the_array(self):
+        self.assertEqual(load_step.start_code(1.1, 20e-3), 64)
+        self.assertEqual(load_step.start_code(1.3, 0.0), 1)
+
+
 class Agreement(unittest.TestCase):
     def test_error_is_against_the_transistors(self):
         self.assertAlmostEqual(load_step.error_pct(30.0, 40.0), 25.0)
