@@ -1,0 +1,142 @@
+# Loop model
+
+## Design
+
+The loop model is a real-number SystemVerilog model of picoregulator that runs in Icarus. It
+holds the dead-zone relay of the two comparators, the loop delay, the thermometer register as
+integrator and zero-order hold, and the triode array driving the 1 nF. The integrator and the
+hold are the product's own controller (`rtl/controller.sv`), so the model keeps the boost,
+the first step of one unit and the take-back exactly as the transistor loop has them. Every
+other part takes its parameters from block simulations at the same corner, which the load-step
+bench makes before it runs the model.
+
+| Equation | Module | File |
+|---|---|---|
+| BELOW = 1 while the sensed VOUT < LOW_DOWN, and it clears once the sensed VOUT > LOW_UP. ABOVE likewise with HIGH_UP and HIGH_DOWN | `window_relay` | `model/window_relay.sv` |
+| Sensed VOUT: dV/dt = (VOUT - V) / INPUT_LAG, sampled at each rising CMPCLK, decided DECISION_NS later | `window_relay` | `model/window_relay.sv` |
+| CMPCLK = NOR(CLK, PD) and CORECLK = CLK and not PD, each behind its own gate delay | `regulator_model` | `model/regulator_model.sv` |
+| Register: GAIN+1 units per cycle after a first step of one unit, take-back on re-entry, boost of 8 units while a decision stands, held between CORECLK edges | `controller` | `rtl/controller.sv` |
+| CODE reaches the array CONTROLLER_DELAY after its cause, and each unit's current DRIVER_DELAY after that | `regulator_model`, `triode_plant` | both files |
+| I = n G (VDD_array - VOUT), VDD_array = VDD - R_supply I | `triode_plant` | `model/triode_plant.sv` |
+| C dVOUT/dt = I - I_load - VOUT / R_shunt | `triode_plant` | `model/triode_plant.sv` |
+
+The plant solves each fixed step of 10 ps exactly, because n, VDD and the load hold over a
+step. With the supply resistance folded into the array conductance, VOUT relaxes towards
+(G_n VDD - I_load) / (G_n + 1/R_shunt) with the time constant C / (G_n + 1/R_shunt), where
+G_n = nG / (1 + nG R_supply).
+
+The loop delay is the circuit's own sample-to-code latency. The register acts on the CORECLK
+edge half a period after the sample, so a register step reaches the array
+T/2 - CMPCLK delay + CORECLK delay + controller delay + driver delay after the sample
+(5.19 ns at tt). The boost acts on the decision itself, DECISION_NS + controller delay +
+driver delay after the sample (1.81 ns at tt). The input lag of the relay comes on top of
+both, and it is the largest single delay of the loop.
+
+## Parameters
+
+The load-step bench (`scripts/load_step.py`) runs three block simulations at the corner that
+signoff gives it, through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, so in CI the window block
+is its extracted layout. They run side by side with the transistor load step.
+
+| Parameter | Block run | How it is taken |
+|---|---|---|
+| LOW_DOWN, LOW_UP, HIGH_UP, HIGH_DOWN | `benches/window.sp` at 1 mV per cycle | The four crossings of the window bench, each moved back by half a ramp step and by the lag's shift on the bench's ramp (rate times INPUT_LAG) |
+| DECISION_NS | `benches/window.sp` | decision_ns, the latest decision after the CMPCLK edge |
+| INPUT_LAG_NS | `benches/window_dynamics.sp` | The preamp outputs at each sample, at two VOUT levels for gain and offset and on a 0.5 mV/ns fall through the lower edge. The input that they stand for trails VOUT less the tap before the ramp, and a first-order lag behind a ramp gives the time constant |
+| UNIT_CONDUCTANCE | `benches/array_unit.sp` | Pin current of the array with unit 0 on less with it off, on the same sweep of VOUT, fitted through the origin against VDD - VOUT at 0.89 and 0.90 V |
+| CMPCLK_DELAY_NS, CORECLK_DELAY_NS | `benches/array_unit.sp` | CLK to the outputs of the macro's own sg13g2_nor2_2 and sg13g2_nor2b_1. The CMPCLK load is an estimate of 30 fF |
+| CONTROLLER_DELAY_NS | `benches/array_unit.sp` | CORECLK to CODE0 of the d_cosim controller view, mean of a rising and a falling CODE |
+| DRIVER_DELAY_NS | `benches/array_unit.sp` | CODE0 to half the unit current, mean of turn-on and turn-off |
+| VDD, supply resistance, 1 nF, 1 MOhm, load | the corner and the deck | As the transistor deck drives the macro |
+
+The window's lag is taken on the lower comparator, and the relay applies it to both edges.
+
+## Load step
+
+The bench runs the transistor deck `benches/load_step.sp` and the model on the same sequence:
+PD low from the start, TM loading the code nearest the pre-step load until 20 ns (printed as
+start_code, from the regulation bench's estimate of the unit current), VOUT started at 0.9 V,
+0.5 mA, then a step to 2 mA with a 1 ns edge at 400 ns, gain 4 and the 20 mV window. The model's undershoot
+is taken as the deck takes it, from VOUT at the step to the minimum after it, with the same
+checks that the loop had settled in the 35 mV band before the step and that VOUT had turned
+by the end. The bench prints these figures:
+
+| Figure | Meaning |
+|---|---|
+| undershoot_mv, prestep_mv | Transistors, as the deck prints them |
+| settled_error_mv | Transistors, for steps to more than 3 mA only |
+| start_code | Code loaded in TM, in both |
+| model_undershoot_mv, model_prestep_mv | Model |
+| model_error_pct | 100 · abs(model - transistors) / transistors, on the undershoot |
+| model_low_down_mv to model_high_down_mv, model_hysteresis_low_mv, model_hysteresis_high_mv | Relay crossings and their differences |
+| model_decision_ns, model_input_lag_ns, model_unit_conductance_us | Relay and plant |
+| model_cmpclk_delay_ns, model_coreclk_delay_ns, model_controller_delay_ns, model_driver_delay_ns | Path delays |
+| model_latency_ns, model_boost_latency_ns | Sample to register step and sample to boost at the array |
+
+A negative hysteresis can come out where the ramp's step and the lag correction exceed the
+comparator's own. The relay then takes that edge at the mean of its two crossings.
+
+The block runs and the model serve only the 0.5 to 2 mA step, so the 1 to 4 mA step of the
+row step_band runs the transistors alone.
+
+## Agreement with the transistors
+
+Each corner below was run with `signoff sim signoff/picoregulator.toml load_step --corner CORNER -j 1`
+on the bench as it is committed, with the window block extracted (Magic, capacitance only) and
+the power array schematic, as in every loop bench. The undershoot figures come from the
+transistors and from the model, the parameters from the block runs of the same command.
+
+| Corner | Start code | Transistors | Model | Error | Pre-step level, transistors and model | Unit conductance | Input lag | Decision |
+|---|---|---|---|---|---|---|---|---|
+| tt | 3 | 17.12 mV | 17.61 mV | 2.88 % | 889.9 and 890.2 mV | 525.5 uS | 7.73 ns | 1.57 ns |
+| slow_cold | 5 | 40.82 mV | 39.25 mV | 3.87 % | 900.2 and 899.5 mV | 427.9 uS | 8.27 ns | 2.22 ns |
+| slow_hot | 5 | 29.73 mV | 28.76 mV | 3.27 % | 892.2 and 892.5 mV | 397.9 uS | 7.15 ns | 2.25 ns |
+| fast_hot | 2 | 44.57 mV | 47.45 mV | 6.48 % | 908.7 and 907.3 mV | 662.7 uS | 7.14 ns | 1.17 ns |
+
+The sample-to-code latency was 5.19 to 5.21 ns at every corner, and the boost latency 1.39 to
+2.54 ns. The relay crossings lay within 1.2 mV of their nominal edges.
+
+The undershoot depends on where VOUT is in its drift between the edges when the load steps.
+At 0.5 mA no code holds VOUT still, so the loop drifts on one code, crosses an edge, steps
+one unit and drifts back. A step that meets VOUT just above the lower edge is caught a cycle
+earlier than one that meets it near the upper edge. The model agrees with the transistors
+only where it reproduces that drift to the cycle, which is why the bench starts the loop in
+TM near its settled code with PD low, and why the conductance is fitted where the loop
+drifts. The failure note Model undershoot far from the transistors at tt gives the
+attempts that led there.
+
+## Records
+
+The records run the model alone, outside CI, with the parameters of load-step runs at tt.
+`make model-parameters` runs the bench at tt at 1.2 V and at 1.1 V and writes the model
+figures of both to `doc/records/model_parameters_tt.csv`. `make records` then runs the sweeps
+and writes their tables and plots to `doc/records/`.
+
+### Limit cycles with the window closed
+
+With all four crossings at 0.9 V the relay always asserts one decision, so the register moves
+in every cycle, as in the baseline loop of the reference paper (On Limit Cycle Oscillations
+in Discrete-Time Digital Linear Regulators, Section III). The record runs 1 mA at 1.2 V and
+sweeps the decoupling capacitance, so that the plant's time constant tau = C / (n G) moves
+against the clock period T. The mode is half the period, in cycles, of the repeating pattern
+of decisions over the last 1 us of a 3 us run, and 0 where none repeats.
+
+The describing-function condition of the paper's Section III, with its loop delay of one
+whole cycle replaced by this loop's latency D, gives the range of tau/T in which mode n can
+exist. At the ripple frequency omega = pi / (nT) the relay leads by 90/n degrees less phi
+(0 < phi < 180/n), the integrator lags 90 degrees, the delay omega D, and the plant
+atan(omega tau). The phase condition gives
+
+    atan(pi tau / (n T)) = 90 + (90 - 180 D/T) / n - phi
+
+which with D = T is the paper's own result (0 < tau/T < 1.65 for mode 3). The analysis takes
+the register as a plain integrator of one step per cycle and the plant as linear. The model
+keeps the boost, which acts within the cycle as a proportional term, and the first step of
+one unit, so the model's modes lie below the range where the boost dominates the integrator.
+
+### Ripple against window width
+
+The record runs the loop at 4 mA and 1.1 V and at 1 mA and 1.2 V, at gains 1 and 4, over
+windows of 10 to 40 mV, from TM on the code nearest the load. Each crossing keeps the offset
+from its nominal edge that the 20 mV window run gave. Ripple is the peak-to-peak VOUT over
+the last 1 us of 3 us.
