@@ -93,14 +93,15 @@ sim: all
 
 # model parameters at tt, from the load step bench's own block runs
 # The bench runs at the corner's 1.2 V and at 1.1 V, each time with its
-# transistor load step, and the step_band row runs the same condition again.
-# The model figures of the first run at each supply go to a committed table.
+# transistor load step. The step_band row runs the same condition again and
+# reports no settled error there, so signoff's verdict is not used. Instead
+# the table step fails unless both supplies gave every model figure.
 MODEL_RUN := $(BUILD)/model-parameters
 model-parameters: all
 	rm -rf $(MODEL_RUN)
-	signoff sim signoff/picoregulator.toml load_step --corner tt --at ilow=0.0005 --at ihigh=0.002 \
-	  --at vdd=1.2,1.1 -j 1 --out $(MODEL_RUN) > $(MODEL_RUN).log 2>&1 || { tail -n 20 $(MODEL_RUN).log; exit 1; }
-	$(PYTHON) model/records.py parameters --runs $(MODEL_RUN)/spec/load_step
+	-signoff sim signoff/picoregulator.toml load_step --corner tt --at ilow=0.0005 --at ihigh=0.002 \
+	  --at vdd=1.2,1.1 -j 1 --out $(MODEL_RUN) > $(MODEL_RUN).log 2>&1
+	$(PYTHON) model/records.py parameters --runs $(MODEL_RUN)/spec/load_step --supplies 1.2,1.1
 
 # limit-cycle and ripple records of the model (outside CI)
 records: controller

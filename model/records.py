@@ -1,16 +1,5 @@
 #!/usr/bin/env python3
-"""Records of the loop model too long for CI.
-
-Both records run model/regulator_model.sv with the parameters that load
-step runs at tt printed, which the parameters step collects into
-doc/records/model_parameters_tt.csv:
-
-  parameters    the model figures of each run under a signoff output folder
-  limit_cycles  limit-cycle mode against the clock frequency over the plant
-                frequency, window closed, beside the describing-function range
-  ripple        ripple against window width at 4 mA and 1.1 V and at 1 mA and
-                1.2 V, gains 1 and 4
-"""
+"""Records of the loop model too long for CI."""
 
 import argparse
 import csv
@@ -46,7 +35,7 @@ def read_parameters(path):
     return table
 
 
-def collect_parameters(folder, path):
+def collect_parameters(folder, path, supplies_needed=()):
     """Model figures of the first load step run at each supply under folder."""
     rows = []
     supplies = set()
@@ -70,7 +59,11 @@ def collect_parameters(folder, path):
             rows.append((float(supply[0]), name, figures[name]))
     if not rows:
         raise load_step.MeasureError(f"no load step run with model figures under {folder}")
-    write_table(path, ["vdd", "figure", "value"], rows, f"load step runs in {folder}, tt")
+    missing = [supply for supply in supplies_needed if supply not in supplies]
+    if missing:
+        raise load_step.MeasureError(f"no model figures at {missing} V under {folder}")
+    write_table(path, ["vdd", "figure", "value"], rows,
+                f"make model-parameters, the load step bench at tt and 1.2 and 1.1 V, runs in {folder}")
 
 
 def model_parameters(figures, vdd, window_mv):
@@ -278,6 +271,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("record", choices=["parameters", "limit_cycles", "ripple"])
     parser.add_argument("--runs", default="build/model-parameters/spec/load_step")
+    parser.add_argument("--supplies", default="", help="supplies that must have model figures")
     parser.add_argument("--parameters", default="doc/records/model_parameters_tt.csv")
     parser.add_argument("--folder", default="build/records")
     parser.add_argument("--out", default="doc/records")
@@ -286,7 +280,8 @@ def main():
     os.makedirs(arguments.folder, exist_ok=True)
     try:
         if arguments.record == "parameters":
-            collect_parameters(arguments.runs, arguments.parameters)
+            needed = [float(value) for value in arguments.supplies.split(",") if value]
+            collect_parameters(arguments.runs, arguments.parameters, needed)
             return 0
         table = read_parameters(arguments.parameters)
         if arguments.record == "limit_cycles":

@@ -2,10 +2,10 @@
 """Load step of the macro on transistors and in the real-number model.
 
 The transistor load step runs from benches/load_step.sp. For the 0.5 to 2 mA
-step the window block and the power array also run alone at the same corner,
-and their figures set the parameters of the model in model/, which then runs
-the same sequence in Icarus. The undershoot of both is printed, and how far
-the model's lies from the transistors'.
+step the window block (its edges, and its lag on a ramp) and one unit of the
+power array also run alone at the same corner, beside it. Their figures set
+the parameters of the model in model/, which then runs the same sequence in
+Icarus.
 """
 
 import concurrent.futures
@@ -365,6 +365,8 @@ def run_model(root, folder, kit, parameters, record):
                ("window_relay.sv", "triode_plant.sv", "regulator_model.sv")]
     sources += [os.path.join(root, "rtl", "controller.sv"), os.path.join(cells, "sg13g2_udp.v"),
                 os.path.join(cells, "sg13g2_stdcell.v")]
+    folder = os.path.abspath(folder)
+    record = os.path.abspath(record)
     binary = os.path.join(folder, "model.vvp")
     command = ["iverilog", "-g2012", "-s", "regulator_model", "-o", binary]
     for name, value in parameters.items():

@@ -124,6 +124,11 @@ class Parameters(unittest.TestCase):
         self.assertEqual(table[1.1]["model_input_lag_ns"], 8.0)
         self.assertEqual(table[1.1]["undershoot_mv"], 30.0)
 
+    def test_missing_supply_fails(self):
+        folder = self.runs([("a", 1.2, "undershoot_mv = 30\nmodel_input_lag_ns = 7.5\n")])
+        with self.assertRaises(load_step.MeasureError):
+            records.collect_parameters(folder, os.path.join(folder, "table.csv"), [1.2, 1.1])
+
     def test_garbled_figure_in_a_run_fails(self):
         folder = self.runs([("a", 1.2, "undershoot_mv = 30\nmodel_input_lag_ns = 7.x\n")])
         with self.assertRaises(load_step.MeasureError):

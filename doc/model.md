@@ -108,18 +108,22 @@ attempts that led there.
 ## Records
 
 The records run the model alone, outside CI, with the parameters of load-step runs at tt.
-`make model-parameters` runs the bench at tt at 1.2 V and at 1.1 V and writes the model
-figures of both to `doc/records/model_parameters_tt.csv`. `make records` then runs the sweeps
-and writes their tables and plots to `doc/records/`.
+`make model-parameters` runs the bench at tt at 1.2 V and at 1.1 V
+(`signoff sim signoff/picoregulator.toml load_step --corner tt --at ilow=0.0005 --at ihigh=0.002 --at vdd=1.2,1.1 -j 1`)
+and writes the model figures of both runs to `doc/records/model_parameters_tt.csv`. Those
+runs also gave the model's agreement at 1.1 V: 36.77 mV against 37.27 mV on the transistors
+(1.34 %). `make records` then runs the sweeps in Icarus (about 30 s) and writes their tables
+and plots to `doc/records/`. Every figure of this section comes from the model.
 
 ### Limit cycles with the window closed
 
 With all four crossings at 0.9 V the relay always asserts one decision, so the register moves
 in every cycle, as in the baseline loop of the reference paper (On Limit Cycle Oscillations
 in Discrete-Time Digital Linear Regulators, Section III). The record runs 1 mA at 1.2 V and
-sweeps the decoupling capacitance, so that the plant's time constant tau = C / (n G) moves
-against the clock period T. The mode is half the period, in cycles, of the repeating pattern
-of decisions over the last 1 us of a 3 us run, and 0 where none repeats.
+sweeps the decoupling capacitance from 0.05 to 10 nF, so that the plant's time constant
+tau = C / (n G) moves against the clock period T. The ratio is the paper's Fs/Fl, with Fl
+taken as 1/tau. The mode is half the period, in cycles, of the repeating pattern of decisions
+over the last 4 us of a 6 us run, and 0 where none repeats within 200 cycles.
 
 The describing-function condition of the paper's Section III, with its loop delay of one
 whole cycle replaced by this loop's latency D, gives the range of tau/T in which mode n can
@@ -129,14 +133,55 @@ atan(omega tau). The phase condition gives
 
     atan(pi tau / (n T)) = 90 + (90 - 180 D/T) / n - phi
 
-which with D = T is the paper's own result (0 < tau/T < 1.65 for mode 3). The analysis takes
-the register as a plain integrator of one step per cycle and the plant as linear. The model
-keeps the boost, which acts within the cycle as a proportional term, and the first step of
-one unit, so the model's modes lie below the range where the boost dominates the integrator.
+which with D = T is the paper's own result (0 < tau/T < 1.65 for mode 3). The record takes
+D = 0.52 T, the latency of 5.19 ns at tt. The analysis takes the register as a plain
+integrator of one unit per cycle, the relay as ideal and the plant as linear, and it gives a
+necessary range only. The model keeps the boost of 8 units, the first step of one unit, the
+GAIN+1 steps after it and the input lag of the comparators.
+
+![Limit-cycle mode against tau/T](records/limit_cycles.png)
+
+| Gain | tau/T | Mode | Ripple | Range of that mode, this loop's delay | Range, one-cycle delay |
+|---|---|---|---|---|---|
+| 1 | 1.6 to 6.3 | 2 | 400 to 100 mV | 0 to 21.9 | 0 to 0.64 |
+| 1 | 15.9 and 31.7 | 3 | 60 and 30 mV | 0.53 to 49.3 | 0 to 1.65 |
+| 1 | 63 | 59 | 15.6 mV | 346 and more | 235 to 705 |
+| 4 | 6.3 | 11 | 158 mV | 11.7 to 663 | 7.7 to 24.4 |
+| 4 | 15.9 | 7.5 | 90 mV | 5.3 to 308 | 3.3 to 11.2 |
+| 4 | 31.7 | 18 | 47 mV | 31.9 to 1774 | 21.4 to 65.5 |
+
+At gain 1 the modes stay within the range of this loop's delay, and lie well outside the
+ranges of a one-cycle delay, which the shorter latency moves to far longer time constants.
+At gain 4 and with long periods the model parts from both ranges: mode 11 at tau/T of 6.3 lies
+under its range, and the slow modes at tau/T of 63 (59 at gain 1, 39 at gain 4) lie far
+under theirs. There the boost and the steps of several units carry VOUT further per decision
+than one unit per cycle would, which the describing function does not hold. At tau/T of 158
+and more (5 and 10 nF) no pattern repeated within 200 cycles, except mode 10.5 at gain 4
+and 10 nF. The tables are `doc/records/limit_cycles.csv` (model runs) and
+`doc/records/limit_cycles_df.csv` (ranges up to mode 40).
 
 ### Ripple against window width
 
 The record runs the loop at 4 mA and 1.1 V and at 1 mA and 1.2 V, at gains 1 and 4, over
-windows of 10 to 40 mV, from TM on the code nearest the load. Each crossing keeps the offset
-from its nominal edge that the 20 mV window run gave. Ripple is the peak-to-peak VOUT over
-the last 1 us of 3 us.
+windows of 10, 15, 20, 25, 30 and 40 mV, from TM on the code nearest the load. Each crossing
+keeps the offset from its nominal edge that the 20 mV window gave at tt. Ripple is the
+peak-to-peak VOUT over the last 1 us of 3 us. The 4 mA runs use the parameters of the 1.1 V
+run and the 1 mA runs those of the 1.2 V run.
+
+![Ripple against window width](records/ripple.png)
+
+| Condition | 10 mV | 15 mV | 20 mV | 25 mV | 30 mV | 40 mV |
+|---|---|---|---|---|---|---|
+| 4 mA, 1.1 V, gain 1 and 4 | 0 | 0 | 0 | 0 | 0 | 0 |
+| 1 mA, 1.2 V, gain 1 | 28.1 mV | 16.3 mV | 21.0 mV | 25.5 mV | 30.4 mV | 0.02 mV |
+| 1 mA, 1.2 V, gain 4 | 14.0 mV | 16.3 mV | 21.0 mV | 25.5 mV | 30.4 mV | 0.02 mV |
+
+At 4 mA and 1.1 V one unit moves VOUT by less than the narrowest window, so the loop settles
+on one code and the model, which has no comparator kick or clock feedthrough, shows no
+ripple at all. The transistor ripple there comes from the kick of the comparators on the
+1 nF. At 1 mA and 1.2 V one unit moves VOUT by some 36 mV, so no code
+lies inside a window of 30 mV or less, and VOUT drifts between the edges. The ripple then
+follows the window width, because the register steps one unit per excursion at both gains.
+In the 40 mV window one code (882 mV) lies inside and the loop holds it. In the 10 mV window
+the ripple at gain 1 is twice that at gain 4, which was not looked into. The table is
+`doc/records/ripple.csv`.
