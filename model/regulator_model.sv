@@ -23,15 +23,15 @@ module regulator_model #(
     parameter real CORECLK_DELAY_NS = 0.0,
     parameter real CONTROLLER_DELAY_NS = 0.15,
     parameter real DRIVER_DELAY_NS = 0.1,
-    parameter real UNIT_CONDUCTANCE = 150e-6,
+    parameter real UNIT_CONDUCTANCE = 525e-6,
     parameter real CAPACITANCE = 1e-9,
     parameter real SHUNT = 1e6,
     parameter real SUPPLY_RESISTANCE = 0.5,
 
     // pins and start sequence
     parameter int  GAIN = 4,
-    parameter int  TCODE_START = 0,
-    parameter real PD_END_NS = 1.0,
+    parameter int  TCODE_START = 3,
+    parameter real PD_END_NS = -1.0,
     parameter real TM_END_NS = 20.0,
 
     // run and record
