@@ -10,7 +10,7 @@ BUILD := build
 
 LEAVES := ladder tap_mux bias preamp strongarm power_slice
 
-.PHONY: all netlists controller logic layout rules sim test unit-tests signoff clean datasheet
+.PHONY: all netlists controller logic layout rules sim test unit-tests signoff clean datasheet model-parameters records
 
 all: netlists controller layout
 
@@ -113,6 +113,24 @@ $(FLOW_RESULTS)/6_final.gds: rtl/controller.sv scripts/flow.py $(wildcard flow/c
 # picture of the routed controller for its document (committed)
 doc/controller_layout.png: $(FLOW_RESULTS)/6_final.gds flow/controller/render.py
 	klayout -zz -rd gds=$< -rd out=$@ -r flow/controller/render.py
+
+# model parameters at tt, from the load step bench's own block runs
+# The bench runs at the corner's 1.2 V and at 1.1 V, each time with its
+# transistor load step. The step_band row runs the same condition again and
+# reports no settled error there, so signoff's verdict is not used. Instead
+# the table step fails unless both supplies gave every model figure.
+MODEL_RUN := $(BUILD)/model-parameters
+model-parameters: all
+	rm -rf $(MODEL_RUN)
+	-signoff sim signoff/picoregulator.toml load_step --corner tt --at ilow=0.0005 --at ihigh=0.002 \
+	  --at vdd=1.2,1.1 -j 1 --out $(MODEL_RUN) > $(MODEL_RUN).log 2>&1
+	$(PYTHON) model/records.py parameters --runs $(MODEL_RUN)/spec/load_step --supplies 1.2,1.1
+
+# limit-cycle and ripple records of the model (outside CI)
+records: controller
+	@mkdir -p $(BUILD)/records doc/records
+	$(PYTHON) model/records.py limit_cycles
+	$(PYTHON) model/records.py ripple
 
 unit-tests:
 	$(PYTHON) tests/run_tests.py
