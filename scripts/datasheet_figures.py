@@ -184,17 +184,22 @@ def write_table(datasheet, table):
         handle.write(head + table + tail)
 
 
-def read_wave(path):
-    """Two columns of an ngspice wrdata file."""
+def read_wave(path, header=False, time_scale=1.0):
+    """The first two columns of a waveform file (ngspice wrdata, or the model's record).
+
+    With header, the first line names the columns and is skipped. Times are
+    multiplied by time_scale to give seconds.
+    """
     if not os.path.isfile(path):
         raise FigureError(f"no waveform at {path}")
     time, value = [], []
-    for line in open(path):
+    lines = open(path).readlines()
+    for line in lines[1:] if header else lines:
         parts = line.split()
         if len(parts) < 2:
             continue
         try:
-            time.append(float(parts[0]))
+            time.append(float(parts[0]) * time_scale)
             value.append(float(parts[1]))
         except ValueError:
             raise FigureError(f"{path}: garbled line: {line.strip()}")
@@ -277,8 +282,9 @@ def plot_curves(spec, folder):
     for corner, conditions, _, run in bench_runs(spec, "load_step"):
         if "ihigh" in conditions:
             continue
-        for name, style in (("transistor_vout.txt", "-"), ("model_vout.txt", ":")):
-            time, value = read_wave(os.path.join(run, name))
+        for name, style, header, scale in (("vout_wave.txt", "-", False, 1.0),
+                                           ("model.txt", ":", True, 1e-9)):
+            time, value = read_wave(os.path.join(run, name), header, scale)
             axes.plot([t * 1e9 for t in time], [v * 1e3 for v in value], style, color=colours[corner],
                       linewidth=0.8, label=f"{corner}, {'model' if 'model' in name else 'transistors'}")
     axes.set_xlim(350, 600)

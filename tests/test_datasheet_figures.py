@@ -119,6 +119,21 @@ class ReadWave(unittest.TestCase):
             handle.write(" 0.0 0.1\n 1e-9 0.9\n")
         self.assertEqual(datasheet.read_wave(path), ([0.0, 1e-9], [0.1, 0.9]))
 
+    def test_model_record_in_nanoseconds_with_header(self):
+        path = os.path.join(tempfile.mkdtemp(), "model.txt")
+        with open(path, "w") as handle:
+            handle.write("time_ns vout units\n0.0 0.9 3\n2.5 0.85 4\n")
+        time, value = datasheet.read_wave(path, header=True, time_scale=1e-9)
+        self.assertEqual(value, [0.9, 0.85])
+        self.assertAlmostEqual(time[1], 2.5e-9)
+
+    def test_header_read_as_data_fails(self):
+        path = os.path.join(tempfile.mkdtemp(), "model.txt")
+        with open(path, "w") as handle:
+            handle.write("time_ns vout units\n0.0 0.9 3\n")
+        with self.assertRaises(datasheet.FigureError):
+            datasheet.read_wave(path)
+
     def test_garbled_wave_fails(self):
         path = os.path.join(tempfile.mkdtemp(), "wave.txt")
         with open(path, "w") as handle:
