@@ -113,7 +113,9 @@ section Sign-off run 9).
 
 You need the tools of the design machine: ngspice 45 with the ivlng co-simulation library,
 Icarus Verilog, Yosys with read_slang, xschem, Magic, KLayout with its Python module,
-Netgen, GNU make, Python 3 with NumPy, the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`,
+Netgen, OpenROAD with the OpenROAD flow scripts under `FLOW_HOME`, GNU make, Python 3 with
+NumPy (and matplotlib for the plots, which CI does not draw), the IHP SG13G2 kit under
+`PDK_ROOT`, and `signoff`,
 the machine's sign-off command, which the project needs and does not contain. Only a last
 line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means that every miss is
 on the pending list, which CI prints.
@@ -122,6 +124,10 @@ on the pending list, which CI prints.
 make sim     # regulation bench at the typical corner, printing its figures
 make layout  # draw the window block (build/layout/window.gds)
 make rules   # LU.b and wide-line spacing of the drawn window
+make logic   # controller testbench and reset test in Icarus
+make flow    # controller through the OpenROAD flow, timed at slow and fast
+make records # model records: limit-cycle mode and ripple against window width
+make datasheet RUN="sign-off run N"  # datasheet table and curves from the last sign-off run
 make test    # build, project tests, rule script, signoff run on every configuration in signoff/
 ```
 
@@ -134,11 +140,13 @@ make test    # build, project tests, rule script, signoff run on every configura
 | `xschem/` | Leaf schematics and symbols: ladder, tap_mux, bias, preamp, strongarm, power_slice |
 | `cells/` | Hand-written levels (window, picoregulator) and the generated power array |
 | `rtl/` | Controller in SystemVerilog, and its co-simulation top |
+| `model/` | Real-number SystemVerilog model of the loop, and its records |
+| `flow/` | OpenROAD flow settings and constraints of the controller |
 | `cosim/` | d_cosim view of the controller |
-| `benches/` | ngspice decks of the benches |
-| `scripts/` | Array generator, gate-netlist writer, synthesis script, quiescent bench |
+| `benches/` | ngspice decks of the benches, and the controller's testbenches in `benches/logic/` |
+| `scripts/` | Array generator, gate-netlist writer, synthesis script, the command benches (quiescent, load step with the model, logic, flow) and the datasheet's figures |
 | `layout/` | Magic script of the window block, its EXTBlock pass, its rule script and its picture |
 | `signoff/` | Sign-off configurations (the macro, the drawn window block), the locked limits and the pending list |
 | `crossings/` | Configuration and script of the crossing runs, outside CI |
 | `tests/` | Tests of the project's own measurements |
-| `doc/` | Design review, block notes and notes on design failures |
+| `doc/` | Datasheet, design review, block notes and notes on design failures |

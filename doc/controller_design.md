@@ -197,7 +197,8 @@ measures whole drift periods of its settled part, from 300 ns on.
 
 Every figure below comes from the loop with the drawn window extracted, as it was before
 the StrongARM rework of the failure note Late StrongARM decision at slow_cold, with the
-regulation bench that started from 0 V, with the d_cosim controller in the loop and the synthesized controller on
+regulation bench that started from 0 V, the load-step bench that started from code 0
+after a PD pulse (it now starts in TM near its settled code, document Loop model), with the d_cosim controller in the loop and the synthesized controller on
 transistors in the quiescent replay. The README gives the figures of sign-off run 10 on the
 present design.
 
