@@ -83,6 +83,19 @@ devices) runs on the extracted window at every corner, with DRC, LVS, extraction
 planted faults, and ended `SIGNOFF PASS`. The project's rule script (`make rules`) measures
 LU.b and the wide-line spacing rules on the drawn window in CI.
 
+## Planted faults
+
+Each fault is a patch in `tests/cases/` that sign-off applies to a copy of the project. The
+check named must then fail.
+
+| Fault | Slip | Configuration | Caught by |
+|---|---|---|---|
+| swapped_ladder_tap | The layout script draws the 0.880 V and 0.890 V ladder taps to each other's wires | window block | LVS |
+| missing_substrate_tie | The layout script leaves out a substrate tie | window block | rule script, LU.b |
+| swapped_mux_taps | The window netlist feeds the lower multiplexer's 10 mV and 20 mV taps in each other's places | window block | LVS |
+| mux_select_slip | The tap multiplexer's 20 mV and 40 mV gates take each other's taps in schematic and layout alike, so each edge moves 10 mV out, and with it the model's edges | window block | edge row |
+| test_mode_group_gates | The register's group clock gates lose their TM term, so TCODE is not loaded with VOUT inside the window | macro | logic_bench row |
+
 Every part not built yet is listed with its reason in `signoff/pending`, which `make test`
 prints. The notes in `doc/failures/` give the cause of each design failure, its fix and the
 attempts made.
