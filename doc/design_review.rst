@@ -76,7 +76,9 @@ from the logic bench and the planted faults that came with the last parts.
        20 to 27 % above the transistors'.
      - blocks model_agreement
      - The model's delay is the circuit's measured sample-to-code latency.
-     - model_agreement row. The model is not built yet and stands in the pending list.
+     - model_agreement row at every corner. The model's register step reaches the array
+       5.19 ns after the sample at tt, half a period plus the measured gate, controller
+       and driver delays (document Loop model).
    * - R8
      - With TM high and VOUT forced inside the window, the clock gate never opens and TCODE
        is never loaded.
