@@ -223,16 +223,18 @@ from the logic bench and the planted faults that came with the last parts.
        failed with 1378 failed checks, the first at cycle 168 of test_mode_inside (CODE 10
        where TCODE 0 was due).
    * - R23
-     - Planted fault ``mux_select_slip``: a patch, applied to a copy, that gives the tap
-       multiplexer's 20 mV and 40 mV transmission gates each other's tap inputs, in the
-       schematic and in the layout script alike. LVS then matches, and a 20 mV window
-       selects the 40 mV taps, so each edge moves 10 mV out. The model reads its edges
-       from the window block run, so the slip moves a figure of the model as well.
+     - Planted fault ``lower_mux_tap_slip``: a patch, applied to a copy, that gives the
+       lower tap multiplexer the 0.910 V tap for its 20 mV input, in the window netlist and
+       in the layout script alike. LVS then matches, and with the 20 mV window the lower
+       edge moves 20 mV up. The model reads its edges from the window block run, so the
+       slip moves a figure of the model as well. A first version of this fault gave the
+       20 mV gates the 40 mV taps. Its edges moved 10 mV out, onto the start of the bench's
+       ramp, so the bench gave no figure, and sign-off does not count a row without a
+       figure as caught (sign-off run 12).
      - test of the window block's edge row
      - None in the design. The fault stays as a ``[[fault]]`` of the window block's
        sign-off, which rebuilds the netlists and the layout on the copy and runs the edge
        row alone.
      - faults check of ``signoff/window.toml``. In a design run on a patched copy
-       (``signoff sim signoff/window.toml window --corner tt``) the bench found BELOW low
-       at the start of its ramp, 10 mV under the nominal lower edge, and gave no figure,
-       so the row fails.
+       (``signoff sim signoff/window.toml window --corner tt``) DRC and LVS passed, and the
+       lower edge was found 20.21 mV above nominal on the way up.

@@ -93,7 +93,7 @@ check named must then fail.
 | swapped_ladder_tap | The layout script draws the 0.880 V and 0.890 V ladder taps to each other's wires | window block | LVS |
 | missing_substrate_tie | The layout script leaves out a substrate tie | window block | rule script, LU.b |
 | swapped_mux_taps | The window netlist feeds the lower multiplexer's 0.880 V and 0.890 V taps in each other's places | window block | LVS |
-| mux_select_slip | The tap multiplexer's 20 mV and 40 mV gates take each other's taps in schematic and layout alike, so each edge moves 10 mV out, and with it the model's edges | window block | edge row |
+| lower_mux_tap_slip | The lower multiplexer takes the 0.910 V tap for its 20 mV input in the netlist and the layout alike, so the lower edge moves 20 mV up, and with it the model's edge | window block | edge row |
 | test_mode_group_gates | The register's group clock gates lose their TM term, so TCODE is not loaded with VOUT inside the window | macro | logic_bench row |
 
 Every part not built yet is listed with its reason in `signoff/pending`, which `make test`
