@@ -7,8 +7,9 @@ finding below names the case that fails without the fix, its severity, the fix, 
 or run that covers it. Figures come from the schematic (xschem leaves and hand-written
 SPICE levels above them) at the typical corner unless the entry says otherwise. The first whole sign-off run covered
 every corner and the mismatch samples. R11 to R15 come from the review of the first whole
-loop, and R16 to R20 from drawing the window and from the crossing runs. R21 to R23 come
-from the logic bench and the planted faults that came with the last parts.
+loop, and R16 to R20 from drawing the window and from the crossing runs. R21 to R25 come
+from the logic bench, the model, the flow and the planted faults that came with the last
+parts.
 
 .. list-table::
    :header-rows: 1
@@ -238,3 +239,24 @@ from the logic bench and the planted faults that came with the last parts.
      - faults check of ``signoff/window.toml``. In a design run on a patched copy
        (``signoff sim signoff/window.toml window --corner tt``) DRC and LVS passed, and the
        lower edge was found 20.21 mV above nominal on the way up.
+   * - R24
+     - The first model gave 17.87 mV of undershoot at tt against 37.34 mV on the
+       transistors (52 %). It left out the lag of about 7.7 ns with which the comparators
+       follow VOUT, and at 0.5 mA no code holds VOUT still, so the undershoot depends on the
+       point of the drift at which the load steps. A start from code 0 or from PD set that
+       point by one marginal decision.
+     - blocks model_agreement
+     - The relay senses VOUT through the lag that a window block run measures, the unit
+       conductance is fitted at 0.89 and 0.90 V, and the load-step deck and the model start
+       with PD low, in TM, near the settled code (failure note Model undershoot far from
+       the transistors at tt).
+     - model_agreement row at every corner; the load-step bench prints its start code.
+   * - R25
+     - The clock tree builder padded the clock of REGCLK's gate to balance branches that it
+       does not drive, and hold repair then put four delay cells of about 0.7 ns on the
+       decision path into the step flags' gate, leaving 0.19 ns of setup slack at the slow
+       corner.
+     - risks flow_setup_slack, and the boost path
+     - The tree is built without insertion-delay balancing (failure note Hold repair on the
+       decision paths).
+     - flow_setup_slack and flow_hold_slack rows.
