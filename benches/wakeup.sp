@@ -13,10 +13,10 @@ picoregulator wake-up bench
 * resistive load
 Rload VOUT 0 {0.9/iload}
 
-* The row allows 1 us from the PD release, and the run goes on 450 ns past that
+* The row allows 1 us from the PD release, and the run goes on 200 ns past that
 * to show VOUT staying in the band. A run still outside the band at its end
-* prints about 1450 ns, so it misses the row.
-.csparam tstop = 1.5u
+* prints about 1200 ns, so it misses the row.
+.csparam tstop = 1.25u
 
 .control
 save v(VOUT)

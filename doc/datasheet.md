@@ -158,8 +158,8 @@ block.
 ## Limits of this datasheet
 
 Every figure is a simulation. None was measured on silicon. The model rows are model
-figures, and the table says so. The quiescent figure replays only the first two drift
-periods of the settled loop on the synthesized controller, and only the cycles near a
+figures, and the table says so. The quiescent figure replays only the first drift
+period of the settled loop on the synthesized controller, and only the cycles near a
 decision, and gives each cycle left out the mean charge of the idle cycles it replayed
 (`scripts/quiescent.py`). The limit-cycle and ripple records are model runs and are not
 checked against the transistors except through the load-step agreement.
