@@ -79,12 +79,16 @@ def bench_runs(spec, bench):
 
 
 def select(runs, figure, **conditions):
-    """Values of a figure by corner (lists, for mismatch samples) where conditions match."""
+    """Values of a figure by corner (lists, for mismatch samples) where conditions match.
+
+    A run with a condition that is not asked for (other than its mismatch
+    sample) is left out, so a 1.1 V run never stands for the default supply.
+    """
     values = {}
     for corner, have, figures, _ in runs:
-        if any(abs(have.get(key, float("nan")) - value) > 1e-12 for key, value in conditions.items()):
+        if any(key not in have or abs(have[key] - value) > 1e-12 for key, value in conditions.items()):
             continue
-        if "vdd" in have and "vdd" not in conditions:
+        if any(key not in conditions and key != "sample" for key in have):
             continue
         if figure not in figures:
             raise FigureError(f"run at {corner} {have} printed no {figure}")
@@ -119,7 +123,7 @@ def table_rows(spec):
         rows.append((f"VOUT error against 0.9 V, {iload * 1e3:g} mA, gain 4", "mV",
                      spread(select(regulation, "vout_error_mv", iload=iload, gain=4, window_mv=20)), loop))
     rows.append(("Ripple, 4 mA, 1.1 V, gain 1", "mV p-p",
-                 spread(select(regulation, "ripple_mv", iload=0.004, gain=1, vdd=1.1)), loop))
+                 spread(select(regulation, "ripple_mv", iload=0.004, gain=1, vdd=1.1, window_mv=20)), loop))
     for name, label in (("edge_low_down_mv", "Lower edge, VOUT falling"),
                         ("edge_low_up_mv", "Lower edge, VOUT rising"),
                         ("edge_high_up_mv", "Upper edge, VOUT rising"),
@@ -136,9 +140,9 @@ def table_rows(spec):
     rows.append(("Model against transistors, undershoot", "%",
                  spread(select(load_step, "model_error_pct", gain=4)), "model and transistors"))
     rows.append(("Settled error, 1 to 4 mA step, last 1 us", "mV",
-                 spread(select(load_step, "settled_error_mv", gain=4, ilow=0.001, ihigh=0.004)), loop))
+                 spread(select(load_step, "settled_error_mv", gain=4, ilow=0.001, ihigh=0.004, window_mv=20)), loop))
     rows.append(("Wake time, PD release to the 35 mV band, 1 mA", "ns",
-                 spread(select(wakeup, "settle_ns", iload=0.001)), loop))
+                 spread(select(wakeup, "settle_ns", iload=0.001, gain=4)), loop))
     rows.append(("Quiescent current, 1 mA, tt", "uA", spread(select(quiescent, "iq_ua", iload=0.001)),
                  "transistors, extracted window, controller replayed on transistors"))
     rows.append(("Power-down current, fast_hot, clock running", "uA",

@@ -79,6 +79,18 @@ class Spread(unittest.TestCase):
         least, typical, greatest = datasheet.spread({"tt": [1.0, 3.0], "slow_hot": [-4.0]})
         self.assertEqual((least, typical, greatest), (-4.0, 2.0, 3.0))
 
+    def test_run_with_a_further_condition_is_left_out(self):
+        with self.assertRaises(datasheet.FigureError):
+            datasheet.select(self.runs(896.0, 880.5), "vout_mean_mv", iload=0.001)
+
+    def test_run_without_a_condition_asked_for_is_left_out(self):
+        with self.assertRaises(datasheet.FigureError):
+            datasheet.select(self.runs(896.0, 880.5), "vout_mean_mv", iload=0.001, gain=4, window_mv=20)
+
+    def test_supply_run_found_when_asked_for(self):
+        values = datasheet.select(self.runs(896.0, 880.5), "vout_mean_mv", iload=0.001, gain=1, vdd=1.1)
+        self.assertEqual(values, {"tt": [800.0]})
+
     def test_figure_not_printed_fails(self):
         with self.assertRaises(datasheet.FigureError):
             datasheet.select(self.runs(896.0, 880.5), "ripple_mv", iload=0.001)
