@@ -240,6 +240,9 @@ def plot_curves(spec, folder):
     for level in (865, 935):
         axes.axhline(level, color="grey", linestyle="--", linewidth=0.8)
     axes.set_xscale("log")
+    axes.set_xticks([0.2, 1, 4])
+    axes.set_xticklabels(["0.2", "1", "4"])
+    axes.minorticks_off()
     axes.set_xlabel("load current (mA)")
     axes.set_ylabel("VOUT (mV)")
     axes.legend(fontsize=7)
