@@ -259,3 +259,29 @@ four processes for its last 10 min, when the other benches have ended.
 Sign-off run 10, with these changes and nothing else, took 43.7 min. Its quiescent bench
 started 29 min into the macro's run and took 14.1 min: the loop 4.7 min, then five replays
 of 3 to 6 cycles side by side, 6.1 to 9.4 min each. It printed 113.4 uA.
+
+## Sign-off runs 12 and 13: the model, the flow and a fourth window fault
+
+### What was seen
+
+Sign-off run 13 was green but took 46.5 min (2793 s). The macro's run added the model's
+block runs to its four undershoot runs (about 1.2 core-min each, beside the transistor
+step), the controller flow (4.2 min on one core), the logic bench, and the planted logic
+fault. The window block's own run added eight window runs for its fourth fault (the row
+unpatched and patched at every corner), and ran at a lower priority two runs at a time. The
+quiescent bench started 30.5 min into the run, its loop took 5.0 min and its five replays
+about 10 min, and the macro's run ended at about 46 min. The window block's run ended 40 s
+after it. Run 12 had been slower still, with design runs of the window block beside it.
+
+### Fix
+
+The quiescent bench now averages one whole drift period (535 to 995 ns at tt) and replays
+the cycles of that period only, so its loop stops at 1.2 us and it replays three runs of
+cycles in place of five. Evaluated offline on the loop record and replays of sign-off run
+11, the one-period figure is 113.35 uA against 113.36 uA over two periods (controller 51.50
+against 51.52 uA). The replay loads its register code in one TM cycle (10 ns) in place of
+two. A design run of the whole bench with that change alone
+(`signoff sim signoff/picoregulator.toml quiescent --corner tt`) gave 113.4 uA, with
+replays of 296 to 487 s. The wake-up bench stops 200 ns after the row's 1 us in place of
+450 ns. The window block's own run takes four runs at a time at the lower priority, so that
+it finishes in the cores that the quiescent replays leave idle.
