@@ -19,6 +19,7 @@ these runs come from the schematic; no layout is drawn yet.
 | 10 | as run 9, with the quiescent bench's loop from near its settled code and its replay split into runs of consecutive cycles side by side | fresh clone of 8d5f982 with only the shared folder beside it, empty HOME | `SIGNOFF OPEN` for the macro, `SIGNOFF PASS` for the window block, 97 tests passed, exit code 0 | 43.7 min (2624 s) |
 | 11 | as run 10, with the unused replay helpers removed and comments brought up to date | fresh clone of cfdaec2 with only the shared folder beside it, empty HOME | `SIGNOFF OPEN` for the macro, `SIGNOFF PASS` for the window block, 96 tests passed, exit code 0, the same figures as run 10 | 43.0 min (2582 s) |
 | 12 | the real-number model in the load-step bench with its block runs, the logic bench and reset test, the controller's OpenROAD flow, the datasheet's figures in the regulation and wake-up benches, the window block's fourth fault (its first version) | fresh clone of 0c60305 with only the shared folder beside it, empty HOME, while design runs of the window block used one to two more cores | `SIGNOFF FAIL` for the window block: its fault mux_select_slip moved the edges onto the start of the bench's ramp, so the edge row gave no figure, which sign-off does not count as a catch. The macro's run was stopped at 49 min, in its quiescent replays, before its verdict | stopped at 49 min |
+| 13 | as run 12, with the window block's fourth fault moving the lower edge 20 mV inside the bench's ramp, the quiescent replay's code loaded in one TM cycle, and the window block's run at a lower priority | fresh clone of c2275bf with only the shared folder beside it, empty HOME | `SIGNOFF PASS` for the macro and for the window block, exit code 0, but over the 45 min limit (failure note Slow loop runs from the matrix order and long starts, section Sign-off runs 12 and 13) | 46.5 min (2793 s) |
 
 Between runs 1 and 3 the circuits, the logic and the benches did not change; only the
 simulator options and the ripple row's unit declaration did. The tables of runs 5 and 7
