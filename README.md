@@ -49,14 +49,16 @@ move. In power-down a PMOS header takes the controller off VDD.
 
 ## Results
 
-The figures below come from sign-off run 10 (the document Sign-off runs lists the runs), a
-`.ci/run` on a fresh clone of commit 8d5f982 with only the shared folder beside it and an
-empty HOME. The window block is drawn and every figure of the window and the loop comes from
-its extracted netlist (Magic, capacitance only), with the schematic power array, the d_cosim
-controller in the loop benches and the synthesized controller on transistors in the
-quiescent replay and power-down benches. Worst means the worst of every condition and corner
-that the row runs. signoff labels these rows "met on the schematic" because the power array
-and the kit's cells at the macro's inputs have no layout.
+The figures below come from sign-off run 14 (the document Sign-off runs lists the runs), a
+`.ci/run` on a fresh clone of commit 8d0d054 with only the shared folder beside it and an
+empty HOME. Both configurations ended `SIGNOFF PASS`. The window block is drawn and every
+figure of the window and the loop comes from its extracted netlist (Magic, capacitance
+only), with the schematic power array, the d_cosim controller in the loop benches and the
+synthesized controller on transistors in the quiescent replay and power-down benches.
+Worst means the worst of every condition and corner that the row runs. signoff labels
+these rows "met on the schematic" because the power array and the kit's cells at the
+macro's inputs have no layout. The datasheet (`doc/datasheet.md`) gives the least, typical
+and greatest figures of the same run.
 
 | Row | Condition | Worst | Limit | Source | Status |
 |---|---|---|---|---|---|
@@ -66,20 +68,29 @@ and the kit's cells at the macro's inputs have no layout.
 | regulates_typical | 1 mA, every window, gains 1 and 4, tt | 15.73 mV (40 mV window, gain 1) | 35 mV | extracted window | met |
 | regulates | 1 mA, 20 mV window, gain 4, four corners | 13.59 mV (fast_hot) | 35 mV | extracted window | met |
 | window_edge | 20 mV window, 16 mismatch samples, four corners | 5.22 mV (slow_hot, sample 4) | 8 mV | extracted window | met |
-| undershoot | 0.5 to 2 mA in 1 ns, gain 4, four corners | 41.59 mV (fast_hot) | 120 mV | extracted window | met |
+| undershoot | 0.5 to 2 mA in 1 ns, gain 4, four corners | 44.57 mV (fast_hot) | 120 mV | extracted window | met |
+| model_agreement | the same step, model against transistors, four corners | 6.48 % (fast_hot) | 15 % | model and extracted window | met |
 | step_band (own row) | 1 to 4 mA in 1 ns, gain 4, 20 mV window, four corners | 7.70 mV (tt) | 35 mV | extracted window | met |
 | wake_time | 1 mA, gain 4, four corners | 308.4 ns (slow_cold) | 1000 ns | extracted window | met |
-| quiescent | 1 mA, tt | 113.4 uA (controller 51.5 uA, rest 61.8 uA) | 120 uA | extracted window | met |
+| quiescent | 1 mA, tt | 113.4 uA (controller 51.5 uA, rest 61.9 uA) | 120 uA | extracted window | met |
 | power_down | fast_hot, clock running | 1.44 uA | 5 uA | extracted window | met |
-| model_agreement | | not built | 15 % | | pending |
-| logic and flow rows | | not built | | | pending |
+| logic_bench | controller RTL and netlist in the real-number plant, Icarus | 0 failures in 20628 checks | 0 | RTL and synthesized netlist | met |
+| logic_reset | every output after reset, Icarus | 0 unknown in 2412 checks | 0 | RTL and synthesized netlist | met |
+| flow_setup_slack, flow_hold_slack | 100 MHz, slow and fast, 5 % derate | 0.359 ns setup, 0.123 ns hold | 0 ns | routed controller | met |
+| flow_violations, flow_derate, flow_period | routed controller | 0 violations, 5 %, 10 ns | 0, 5 %, 10 ns | routed controller | met |
+
+The undershoot depends on the point of the drift between the edges at which the load
+steps. The load-step bench starts in TM near its settled code with PD low, so that the model
+and the transistors meet the step at the same point (document Loop model). That start moved
+the tt undershoot from 37.3 mV to 17.1 mV. No worse phase was searched for, and every corner
+stays below 45 mV against the 120 mV limit.
 
 The ripple row has 1.7 mV of margin. With the first step of one unit, the loop at 4 mA,
 1.1 V and gain 1 no longer rests on one code at every corner (one register clock per us at
 slow_hot), and the last microsecond then holds a step of VOUT.
 
 The window block's own row (`signoff/window.toml`, each edge within 8 mV with nominal
-devices) runs on the extracted window at every corner, with DRC, LVS, extraction and three
+devices) runs on the extracted window at every corner, with DRC, LVS, extraction and four
 planted faults, and ended `SIGNOFF PASS`. The project's rule script (`make rules`) measures
 LU.b and the wide-line spacing rules on the drawn window in CI.
 
@@ -96,31 +107,33 @@ check named must then fail.
 | lower_mux_tap_slip | The lower multiplexer takes the 0.910 V tap for its 20 mV input in the netlist and the layout alike, so the lower edge moves 20 mV up, and with it the model's edge | window block | edge row |
 | test_mode_group_gates | The register's group clock gates lose their TM term, so TCODE is not loaded with VOUT inside the window | macro | logic_bench row |
 
-Every part not built yet is listed with its reason in `signoff/pending`, which `make test`
-prints. The notes in `doc/failures/` give the cause of each design failure, its fix and the
+Every part of the specification is built and every row is met, so `signoff/pending`, which
+`make test` prints, holds no item. The notes in `doc/failures/` give the cause of each design failure, its fix and the
 attempts made.
 
 ## CI time
 
-Sign-off run 10 took 43.7 min of wall time (2624 s) on 8 cores, against the 45 min limit.
+Sign-off run 14 took 41.5 min of wall time (2487 s) on 8 cores, against the 45 min limit.
 signoff starts the runs in the order of the specification's rows, so the regulation and
-window runs come first and the quiescent and power-down runs last. The window block's own
-sign-off runs on one core beside the macro's. Each bench's runs took, in wall time with
-eight runs sharing the cores:
+window runs come first and the quiescent, power-down, logic and flow runs last. The window
+block's own sign-off runs beside the macro's at a lower priority, four runs at a time.
+Each bench's runs took, in wall time with eight or more runs sharing the cores:
 
 | Bench | Runs | Wall time of one run | Sum |
 |---|---|---|---|
-| regulation | 25 | 4.0 to 5.0 min | 111 core-min |
-| window (16 samples at each corner) | 64 | 1.5 to 1.9 min | 107 core-min |
-| load_step | 8 | 2.6 to 8.1 min | 42 core-min |
-| wakeup | 4 | 4.3 to 4.6 min | 18 core-min |
-| power_down | 1 | 8.2 min | 8 core-min |
-| quiescent | 1 | 14.1 min (loop 4.7 min, then five replays side by side, 6.1 to 9.4 min each) | 46 core-min |
-| window block's own configuration | 4 runs, DRC, LVS, extraction, three faults | 7.6 min of spec runs | about 9 core-min |
+| regulation | 25 | 3.9 to 4.6 min | 104 core-min |
+| window (16 samples at each corner) | 64 | 1.5 to 2.5 min | 115 core-min |
+| load_step (with the model's block runs beside the 0.5 to 2 mA steps) | 8 | 3.0 to 7.1 min | 40 core-min, and about 5 core-min of block runs |
+| wakeup | 4 | 3.4 to 4.3 min | 15 core-min |
+| power_down | 1 | 7.6 min | 8 core-min |
+| quiescent | 1 | 11.4 min (loop, then three replays side by side, 5.0 to 7.9 min each) | about 24 core-min |
+| logic | 1 | 0.1 min | |
+| flow | 1 | 3.9 min | 4 core-min |
+| window block's own configuration | 4 runs, DRC, LVS, extraction, four faults (eight more window runs) | 23.6 min of spec runs and 17.1 min of faults, at the lower priority | not summed |
 
-The quiescent bench starts about 29 min into the macro's run and ends the run, so its
-length sets the CI time (failure note Slow loop runs from the matrix order and long starts,
-section Sign-off run 9).
+The quiescent bench starts about 30 min into the macro's run and ends it, so its length sets
+the CI time (failure note Slow loop runs from the matrix order and long starts, sections
+Sign-off run 9 and Sign-off runs 12 and 13).
 
 ## Using it
 
