@@ -111,8 +111,8 @@ $(FLOW_RESULTS)/6_final.gds: rtl/controller.sv scripts/flow.py $(wildcard flow/c
 	$(PYTHON) scripts/flow.py
 
 # picture of the routed controller for its document (committed)
-doc/controller_layout.png: $(FLOW_RESULTS)/6_final.gds flow/controller/render.py
-	klayout -zz -rd gds=$< -rd out=$@ -r flow/controller/render.py
+doc/controller_layout.png: $(FLOW_RESULTS)/6_final.gds layout/render.py
+	klayout -zz -rd gds=$< -rd out=$@ -rd cell=controller -rd width=600 -rd height=600 -r layout/render.py
 
 # model parameters at tt, from the load step bench's own block runs
 # The bench runs at the corner's 1.2 V and at 1.1 V, each time with its

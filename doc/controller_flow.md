@@ -116,5 +116,5 @@ netlist is not simulated on transistors.
 
 ![Routed controller](controller_layout.png)
 
-The picture is the final GDS of the same run, rendered by `flow/controller/render.py` with
+The picture is the final GDS of the same run, rendered by `layout/render.py` with
 the kit's layer colours.
