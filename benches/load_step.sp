@@ -3,8 +3,7 @@ picoregulator load step bench
 .param window_mv = 20 gain = 4
 .param ilow = 0.5m ihigh = 2m t_step = 400n
 * loop starts in test mode near its settled code, then closes
-.param unit_ma = {vdd < 1.2 ? 0.095 + 0.6*(vdd - 1.1) : 0.155 + 0.95*(vdd - 1.2)}
-.param tcode_start = {min(max(floor(1000*ilow/unit_ma + 0.5), 1), 64)}
+* scripts/load_step.py sets tcode_start, because the model starts on the same code.
 .param tm_start = 1 t_tm = 20n
 * PD stays low, so the window's taps and bias start settled
 * From a PD release the taps settle from VREF for some 150 ns, and the loop's
