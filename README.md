@@ -49,9 +49,9 @@ move. In power-down a PMOS header takes the controller off VDD.
 
 ## Results
 
-The figures below come from sign-off run 14 (the document Sign-off runs lists the runs), a
-`.ci/run` on a fresh clone of commit 8d0d054 with only the shared folder beside it and an
-empty HOME. Both configurations ended `SIGNOFF PASS`. The window block is drawn and every
+The figures below come from sign-off run 15 (the document Sign-off runs lists the runs), a
+`.ci/run` on a fresh clone of commit 4113252 with only the shared folder beside it and an
+empty HOME. Both configurations ended `SIGNOFF PASS`, with the same figures as run 14. The window block is drawn and every
 figure of the window and the loop comes from its extracted netlist (Magic, capacitance
 only), with the schematic power array, the d_cosim controller in the loop benches and the
 synthesized controller on transistors in the quiescent replay and power-down benches.
@@ -113,7 +113,7 @@ attempts made.
 
 ## CI time
 
-Sign-off run 14 took 41.5 min of wall time (2487 s) on 8 cores, against the 45 min limit.
+Sign-off run 15 took 40.9 min of wall time (2455 s) on 8 cores, against the 45 min limit.
 signoff starts the runs in the order of the specification's rows, so the regulation and
 window runs come first and the quiescent, power-down, logic and flow runs last. The window
 block's own sign-off runs beside the macro's at a lower priority, four runs at a time.
@@ -121,15 +121,15 @@ Each bench's runs took, in wall time with eight or more runs sharing the cores:
 
 | Bench | Runs | Wall time of one run | Sum |
 |---|---|---|---|
-| regulation | 25 | 3.9 to 4.6 min | 104 core-min |
-| window (16 samples at each corner) | 64 | 1.5 to 2.5 min | 115 core-min |
-| load_step (with the model's block runs beside the 0.5 to 2 mA steps) | 8 | 3.0 to 7.1 min | 40 core-min, and about 5 core-min of block runs |
-| wakeup | 4 | 3.4 to 4.3 min | 15 core-min |
-| power_down | 1 | 7.6 min | 8 core-min |
-| quiescent | 1 | 11.4 min (loop, then three replays side by side, 5.0 to 7.9 min each) | about 24 core-min |
+| regulation | 25 | 3.7 to 4.3 min | 99 core-min |
+| window (16 samples at each corner) | 64 | 1.5 to 2.4 min | 115 core-min |
+| load_step (with the model's block runs beside the 0.5 to 2 mA steps) | 8 | 3.4 to 7.0 min | 41 core-min, and about 5 core-min of block runs |
+| wakeup | 4 | 3.5 to 4.7 min | 17 core-min |
+| power_down | 1 | 7.3 min | 7 core-min |
+| quiescent | 1 | 11.1 min (loop, then three replays side by side, 4.7 to 7.6 min each) | about 24 core-min |
 | logic | 1 | 0.1 min | |
-| flow | 1 | 3.9 min | 4 core-min |
-| window block's own configuration | 4 runs, DRC, LVS, extraction, four faults (eight more window runs) | 23.6 min of spec runs and 17.1 min of faults, at the lower priority | not summed |
+| flow | 1 | 3.6 min | 4 core-min |
+| window block's own configuration | 4 runs, DRC, LVS, extraction, four faults (eight more window runs) | 23.0 min of spec runs and 16.8 min of faults, at the lower priority | not summed |
 
 The quiescent bench starts about 30 min into the macro's run and ends it, so its length sets
 the CI time (failure note Slow loop runs from the matrix order and long starts, sections

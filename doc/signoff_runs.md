@@ -21,6 +21,7 @@ these runs come from the schematic; no layout is drawn yet.
 | 12 | the real-number model in the load-step bench with its block runs, the logic bench and reset test, the controller's OpenROAD flow, the datasheet's figures in the regulation and wake-up benches, the window block's fourth fault (its first version) | fresh clone of 0c60305 with only the shared folder beside it, empty HOME, while design runs of the window block used one to two more cores | `SIGNOFF FAIL` for the window block: its fault mux_select_slip moved the edges onto the start of the bench's ramp, so the edge row gave no figure, which sign-off does not count as a catch. The macro's run was stopped at 49 min, in its quiescent replays, before its verdict | stopped at 49 min |
 | 13 | as run 12, with the window block's fourth fault moving the lower edge 20 mV inside the bench's ramp, the quiescent replay's code loaded in one TM cycle, and the window block's run at a lower priority | fresh clone of c2275bf with only the shared folder beside it, empty HOME | `SIGNOFF PASS` for the macro and for the window block, exit code 0, but over the 45 min limit (failure note Slow loop runs from the matrix order and long starts, section Sign-off runs 12 and 13) | 46.5 min (2793 s) |
 | 14 | as run 13, with the quiescent bench over one drift period (loop to 1.2 us, three replays), the wake-up bench to 1.25 us, and the window block's run four runs at a time | fresh clone of 8d0d054 with only the shared folder beside it, empty HOME | `SIGNOFF PASS` for the macro and for the window block, 228 tests passed, exit code 0, every row met with the figures of run 13 and quiescent 113.4 uA | 41.5 min (2487 s) |
+| 15 | as run 14, with one layout picture script and the load-step deck's start code from the load-step script alone | fresh clone of 4113252 with only the shared folder beside it, empty HOME | `SIGNOFF PASS` for the macro and for the window block, 231 tests passed, exit code 0, every figure the same as run 14 | 40.9 min (2455 s) |
 
 Between runs 1 and 3 the circuits, the logic and the benches did not change; only the
 simulator options and the ripple row's unit declaration did. The tables of runs 5 and 7
@@ -44,4 +45,5 @@ Runs 9 and 10 gave the same figure in every row but quiescent (113.2 uA in run 9
 in run 10, whose bench changed between them). Both met every row of the specification that
 is built, with the drawn window extracted, and listed only the parts of the model, the logic
 bench, the flow and the datasheet as pending. Run 14 is the first with every part built and
-nothing pending, and the README's table of results and the datasheet come from it.
+nothing pending. Run 15 gave the same figures, and the README's table of results and the
+datasheet come from it.
