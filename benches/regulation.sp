@@ -3,11 +3,10 @@ picoregulator regulation bench
 .param iload = 0.001 window_mv = 20 gain = 4
 * loop starts in test mode near its settled code, with VOUT on its set point,
 * then closes
-* The start code is the load over one power-array unit's current at 0.9 V, from
-* a DC run of power_slice (0.080 to 0.125 mA at 1.1 V, 0.126 to 0.194 mA at
-* 1.2 V, 0.177 to 0.266 mA at 1.3 V over the corners), so it lies within about
-* 10 units of the settled code. TM holds it for 100 ns, because the comparators
-* give no valid decision for some 70 ns after PD falls.
+* The start code is the load over one power-array unit's current at 0.9 V, the
+* line of scripts/loop_start.py, so it lies within about 10 units of the settled
+* code. TM holds it for 100 ns, because the comparators give no valid decision
+* for some 70 ns after PD falls.
 .param unit_ma = {vdd < 1.2 ? 0.095 + 0.6*(vdd - 1.1) : 0.155 + 0.95*(vdd - 1.2)}
 .param tcode_start = {min(max(floor(1000*iload/unit_ma + 0.5), 1), 64)}
 .param tm_start = 1 t_tm = 100n

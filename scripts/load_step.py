@@ -17,6 +17,8 @@ import sys
 
 import numpy
 
+from loop_start import start_code
+
 # sequence of the transistor deck, passed to both
 T_STEP_NS = 400.0
 STEP_EDGE_NS = 1.0
@@ -281,17 +283,6 @@ def undershoot(time, vout, t_step, t_stop):
     return level - low, level
 
 
-def start_code(vdd, load):
-    """Code near the one that carries the load, for the start in TM.
-
-    The unit current is the regulation bench's estimate at VOUT 0.9 V. The
-    loop then starts close to where it drifts, and its path to the step does
-    not hang on single marginal decisions of a large first excursion.
-    """
-    unit_ma = 0.095 + 0.6 * (vdd - 1.1) if vdd < 1.2 else 0.155 + 0.95 * (vdd - 1.2)
-    return int(min(max(math.floor(1000 * load / unit_ma + 0.5), 1), 64))
-
-
 def error_pct(model, transistors):
     """Distance of the model's figure from the transistors' in percent of the latter."""
     if not transistors > 0:
@@ -405,6 +396,8 @@ def main():
     stdcells = os.path.join(kit, "libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
     corner = header_params(header)
     after = LONG_AFTER_STEP_NS if ihigh > LONG_STEP_FROM else AFTER_STEP_NS
+    # Start near the code that carries the low load, so that the path to the
+    # step does not hang on single marginal decisions of a large first excursion.
     code = start_code(vdd, ilow)
     sequence = [f".param gain = {gain:g} window_mv = {window_mv:g} ilow = {ilow!r} ihigh = {ihigh!r}",
                 f".param t_step = {T_STEP_NS}n tcode_start = {code} t_tm = {T_TM_NS}n "

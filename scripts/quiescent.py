@@ -17,6 +17,8 @@ import sys
 
 import numpy
 
+from loop_start import start_code
+
 CLOCK_PERIOD = 10e-9
 CLOCK_DELAY = 5e-9
 TM_RELEASE = 100e-9
@@ -280,7 +282,7 @@ def code_nodes():
     return [f"v(xdut.code{unit})" for unit in range(UNITS)]
 
 
-def loop_deck(root, header, netlist, stdcells, iload, data):
+def loop_deck(root, header, netlist, stdcells, vdd, iload, data):
     cosim = open(os.path.join(root, "cosim", "controller_cosim.spice")).read().replace("$ROOT", root)
     codes = " ".join(code_nodes())
     drive = open(os.path.join(root, "benches", "macro_drive.spice")).read()
@@ -292,8 +294,7 @@ def loop_deck(root, header, netlist, stdcells, iload, data):
 {cosim}
 .param window_mv = 20 gain = 4
 * start in test mode near the settled code, as the regulation bench does
-.param unit_ma = {{vdd < 1.2 ? 0.095 + 0.6*(vdd - 1.1) : 0.155 + 0.95*(vdd - 1.2)}}
-.param tcode_start = {{min(max(floor(1000*{iload}/unit_ma + 0.5), 1), 64)}}
+.param tcode_start = {start_code(vdd, iload)}
 .param tm_start = 1 t_tm = {TM_RELEASE}
 .ic v(VOUT)=0.9
 .param pd_start = 1 pd_end = 0 t_pd = 1n
@@ -452,6 +453,7 @@ def main():
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
         folder = os.environ["SIGNOFF_DIR"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
         iload = float(os.environ["SIGNOFF_ILOAD"])
         kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
     except (KeyError, ValueError) as missing:
@@ -465,13 +467,12 @@ def main():
         loop_data = os.path.join(folder, "loop.txt")
         loop_path = os.path.join(folder, "loop.sp")
         with open(loop_path, "w") as handle:
-            handle.write(loop_deck(root, header, netlist, stdcells, iload, loop_data))
+            handle.write(loop_deck(root, header, netlist, stdcells, vdd, iload, loop_data))
         run_ngspice(loop_path, os.path.join(folder, "loop.log"))
         names = (["time", "v(clk)", "v(xdut.dbelow)", "v(xdut.dabove)", "v(xdut.regclk)", "v(vout)",
                   "i(vsupply)", "i(vreference)", "i(vsense)"] + code_nodes())
         loop = read_table(loop_data, names)
         time = loop["time"]
-        vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
 
         # find whole drift periods
         edges = numpy.arange(CLOCK_DELAY + CLOCK_PERIOD, STOP, CLOCK_PERIOD)

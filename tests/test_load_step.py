@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 import subprocess
 import sys
 import tempfile
@@ -288,6 +289,22 @@ class Undershoot(unittest.TestCase):
             load_step.read_record(os.path.join(here, "cases", "model_none.txt"))
 
 
+def deck_start_code(lines, vdd, load):
+    """tcode_start of the given .param lines, as ngspice evaluates it."""
+    deck = (f"start code\n.param vdd = {vdd} iload = {load}\n" + "\n".join(lines)
+            + "\nVcode code 0 {tcode_start}\nRcode code 0 1\n.control\nop\nprint v(code)\n.endc\n.end\n")
+    with tempfile.TemporaryDirectory() as folder:
+        path = os.path.join(folder, "start.sp")
+        with open(path, "w") as handle:
+            handle.write(deck)
+        result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True,
+                                timeout=60)
+    match = re.search(r"^v\(code\) = (\S+)$", result.stdout, re.M)
+    if not match:
+        raise AssertionError(f"ngspice printed no start code:\n{result.stdout}{result.stderr}")
+    return int(round(float(match.group(1))))
+
+
 class StartCode(unittest.TestCase):
     def test_code_for_the_load_at_each_supply(self):
         # 0.5 mA over 155, 95 and 250 uA per unit
@@ -298,6 +315,16 @@ class StartCode(unittest.TestCase):
     def test_code_stays_within_the_array(self):
         self.assertEqual(load_step.start_code(1.1, 20e-3), 64)
         self.assertEqual(load_step.start_code(1.3, 0.0), 1)
+
+    def test_regulation_bench_starts_on_the_same_code(self):
+        with open(os.path.join(root, "benches", "regulation.sp")) as handle:
+            deck = handle.read()
+        lines = re.findall(r"^\.param (?:unit_ma|tcode_start) = .*$", deck, re.M)
+        self.assertEqual(len(lines), 2, "regulation.sp: unit_ma or tcode_start missing")
+        cases = [(1.1, 0.2e-3), (1.15, 1e-3), (1.2, 4e-3), (1.25, 1e-3), (1.3, 0.2e-3), (1.3, 4e-3), (1.1, 6e-3)]
+        for vdd, load in cases:
+            with self.subTest(vdd=vdd, load=load):
+                self.assertEqual(deck_start_code(lines, vdd, load), load_step.start_code(vdd, load))
 
 
 class Agreement(unittest.TestCase):

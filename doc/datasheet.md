@@ -118,7 +118,7 @@ kick, not noise.
 ## Curves
 
 The curves are drawn by `scripts/datasheet_figures.py` from the bench runs of the same
-sign-off run (`make datasheet`), except for the records of the model, which `make records`
+sign-off run (`make datasheet`), except for the two records of the model, which `make records`
 draws.
 
 ![VOUT against load current](datasheet/vout_load.png)
@@ -141,6 +141,22 @@ corner.
 
 The four crossings of the two window edges, from nominal, for the 16 mismatch samples of
 each corner (extracted window).
+
+![Ripple against window width](records/ripple.png)
+
+Ripple against window width, from the model with the tt parameters of `make model-parameters`
+(window block extracted). At 4 mA and 1.1 V one unit moves VOUT by less than the narrowest
+window, so the loop settles on one code and the model shows no ripple. The transistors show
+some ripple there (table above), which the model, without the comparators' kick or clock
+feedthrough, does not hold. At 1 mA and
+1.2 V one unit moves VOUT by about 36 mV, so VOUT drifts between the edges and the ripple
+follows the window width.
+
+![Limit-cycle mode against tau/T](records/limit_cycles.png)
+
+The limit-cycle mode of the loop with the window closed, against the ratio of the plant's time
+constant to the clock period, from the model beside the describing-function range of each
+mode. The document Loop model, section Records, gives both records in full.
 
 ## Drawn window
 
