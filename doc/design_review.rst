@@ -9,7 +9,7 @@ SPICE levels above them) at the typical corner unless the entry says otherwise. 
 every corner and the mismatch samples. R11 to R15 come from the review of the first whole
 loop, and R16 to R20 from drawing the window and from the crossing runs. R21 to R25 come
 from the logic bench, the model, the flow and the planted faults that came with the last
-parts.
+parts, and R26 from repeating the crossing runs on the finished window.
 
 .. list-table::
    :header-rows: 1
@@ -260,3 +260,15 @@ parts.
      - The tree is built without insertion-delay balancing (failure note Hold repair on the
        decision paths).
      - flow_setup_slack and flow_hold_slack rows.
+   * - R26
+     - At fast transistors and passives, 85 C and 1.1 V, a crossing that the ranges allow,
+       the preamp pairs have 50 to 100 mV from drain to source and run in triode. Their
+       gate-drain capacitance then carries the StrongARM's kick to the tap, which held
+       1 pF, while the 1 nF decap holds VOUT. Both edges sat 6 to 9 mV high with nominal
+       devices, 8.71 mV at worst (schematic, crossing run at commit 19f1a4e). R1's preamp
+       keeps the kick off the taps only while its pair is saturated.
+     - blocks window_edge at that crossing
+     - Each tap holds three cap_cmim of 29.8 um, 4 pF in all (failure note Window edges
+       high at fast, hot and low supply).
+     - edge row of ``signoff/window.toml`` at its fifth corner, fast_hot_low (extracted
+       window, 1.71 mV in a design run), and the crossing runs.

@@ -7,7 +7,9 @@ identical rppd units (2 um by 3.6 um, about 500 Ohm each) runs from VREF to an N
 VSS, so each unit drops 5 mV and the taps sit at 0.880, 0.890, 0.895, 0.905, 0.910 and
 0.920 V of a 1.0 V reference. Two tap_mux cells pick the lower and upper edge from WIN1 and
 WIN0 through transmission gates, whose PMOS carries the tap at 0.9 V where the NMOS is weak.
-A 1 pF cap_cmim holds each selected tap against coupling.
+Three cap_cmim of 29.8 um, 4 pF in all, hold each selected tap, because at fast
+transistors, 85 C and 1.1 V the preamp pair runs in triode and passes the StrongARM's kick
+to the tap (failure note Window edges high at fast, hot and low supply).
 
 Each edge has a preamp and a StrongARM. The preamp is an NMOS pair of 16 um by 2 um per
 device with 100 kOhm rppd loads and a tail mirrored from the bias block (7.2 uA at tt), so
