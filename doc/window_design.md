@@ -7,7 +7,7 @@ identical rppd units (2 um by 3.6 um, about 500 Ohm each) runs from VREF to an N
 VSS, so each unit drops 5 mV and the taps sit at 0.880, 0.890, 0.895, 0.905, 0.910 and
 0.920 V of a 1.0 V reference. Two tap_mux cells pick the lower and upper edge from WIN1 and
 WIN0 through transmission gates, whose PMOS carries the tap at 0.9 V where the NMOS is weak.
-Three cap_cmim of 29.8 um, 4 pF in all, hold each selected tap, because at fast
+Two cap_cmim of 25.8 um, 2 pF in all, hold each selected tap, because at fast
 transistors, 85 C and 1.1 V the preamp pair runs in triode and passes the StrongARM's kick
 to the tap (failure note Window edges high at fast, hot and low supply).
 
@@ -201,3 +201,8 @@ The VDD current of the block rose from 25.3 uA on the schematic to 42.0 uA, beca
 StrongARM nets carry their wiring and the clocked devices are wider. The wiring of the
 StrongARM decides the edges as much as its devices do. The failure note Window edges moved
 outward by the drawn StrongARM wiring gives the case and the rules that the layout keeps.
+
+The taps then went from 1 pF to 2 pF (failure note Window edges high at fast, hot and low
+supply). `signoff sim signoff/window.toml window --corner fast_hot_low` gave 0.71 mV on the
+extracted window with nominal devices, at the crossing that had put the edges of the
+schematic 8.71 mV high. The figures of the tables above come from the 1 pF taps.

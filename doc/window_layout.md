@@ -14,16 +14,14 @@ The ladder lies in one row of 204 rppd units along the bottom of the block, with
 switch that PD opens and its driver at the left end. Above it, one band holds the leaf
 cells from left to right: the lower tap multiplexer with its hold capacitors, the lower
 preamp, the lower StrongARM, the bias, and the upper StrongARM, preamp and multiplexer.
-The kit's generator draws no cap_cmim wider than 30 um, so each multiplexer carries three
-in a row, and the band runs past the right end of the ladder. The block measures 49612 um²
-(signoff's area figure).
+The block measures 44632 um² (signoff's area figure).
 Above the band, metal5 buses carry every net between the cells, and the ten ports of the
 block are labelled on metal5 at the left end of their buses.
 
 | Cell | Contents |
 |---|---|
 | ladder | 200 units of 2 um by 3.6 um, two dummies at each end, PD switch and driver |
-| tap_mux | Window decode, three transmission gates, three 29.8 um cap_cmim on VTAP |
+| tap_mux | Window decode, three transmission gates, two 25.8 um cap_cmim on VTAP |
 | bias | 485 um reference resistor in 20 segments, diode, PD switch and driver |
 | preamp | Input pair (8 um by 2 um halves), tail, two 194 um loads in 8 segments each |
 | strongarm | Input pair, cross-coupled pairs, precharge, two inverters, NOR latch, output inverter |

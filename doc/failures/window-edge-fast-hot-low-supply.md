@@ -17,6 +17,12 @@ The worst, 8.71 mV, is over the 8 mV of the specification with no mismatch at al
 same crossing gave 7.21 mV at commit 916e5cc, before the StrongARM's latch chain and
 cross-coupled pairs were widened.
 
+The drawn block behaved better. The same tree, with the window block's own configuration
+given this crossing as a corner, gave 1.71 mV on the extracted window
+(`signoff sim signoff/window.toml window --corner fast_hot_low`). The schematic leaves of the
+window carry no wire loads, because every sign-off run uses the extracted block, and the
+difference below shows that the drawn wiring damps the kick.
+
 ## Cause
 
 Plain ngspice runs of a copy of the crossing's run deck, with the preamp outputs, the taps
@@ -41,10 +47,10 @@ StrongARM's kick on the preamp outputs into the gate on the tap's side, which 1 
 against the ladder. VOUT, on the other gate, is held by the 1 nF decap. The kick then acts
 like a tap higher than the ladder's, at both edges alike.
 
-## Fix
+## Attempts
 
-The tap capacitance was raised from 1 pF to 4 pF. Copies of the deck with one larger
-cap_cmim gave these edges on the rising ramp:
+Copies of the deck with one larger cap_cmim in each tap multiplexer gave these edges on the
+rising ramp (schematic):
 
 | Tap capacitance | Lower edge | Upper edge |
 |---|---|---|
@@ -52,10 +58,28 @@ cap_cmim gave these edges on the rising ramp:
 | 2.25 pF (38.7 um) | +2.7 mV | +3.7 mV |
 | 4 pF (51.6 um) | +1.2 mV | +1.7 mV |
 
-The kit's generator draws no cap_cmim wider than 30 um, and a 51.6 um request came out
-30 um wide and failed LVS, so each tap multiplexer now holds three caps of 29.8 um. The
-window block grew from 44632 to 49612 um² (signoff's area figure), because the band of leaf
-cells is now longer than the ladder.
+First, each tap got 4 pF. The kit's generator draws no cap_cmim wider than 30 um (a
+51.6 um request came out 30 um wide and failed LVS), so three caps of 29.8 um made it, and
+the block grew from 44632 to 49612 um². The crossing then gave 1.71 mV on the schematic,
+and slow_hot with mismatch on the extracted block 4.22 mV at worst, against 5.22 mV before.
+But the taps float up to VREF in power-down, and after PD falls both tap capacitances
+discharge through the ladder together. With 4 pF each they settled with a time constant of
+about 125 ns at slow_hot, and at 300 ns after the release, where the regulation bench's last
+microsecond begins, the upper tap still stood 8 mV high. At 4 mA, 1.1 V and gain 1 the loop
+rested just under the settling upper edge until the edge met it, about 580 ns after the
+release, and that step with its boost made the ripple row 7.70 mV against 8 mV (6.32 mV
+with 1 pF in sign-off run 15).
+
+## Fix
+
+Each tap now holds two caps of 25.8 um, 2 pF, which still fit over the ladder, so the block
+keeps its 44632 um², and half the capacitance halves the settling time constant. With these
+taps, `BENCHES=window crossings/run_crossings.sh ff_bcs_hot_low` gave 4.21 mV on the
+schematic (edges +3.21 and +2.29 mV lower, +4.21 and +3.29 mV upper), `signoff sim
+signoff/window.toml window --corner fast_hot_low` gave 0.71 mV on the extracted block, and
+`signoff sim signoff/picoregulator.toml regulation --corner slow_hot --at iload=0.004 --at
+gain=1 --at window_mv=20 --at vdd=1.1` gave 1.00 mV of ripple on the extracted block, with
+the loop at rest on one code.
 
 The crossing is kept as a row: the window block's own configuration runs its edge row at a
 fifth corner, fast_hot_low (ff, bcs passives, 1.1 V, 85 C), on the extracted block.
