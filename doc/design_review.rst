@@ -263,14 +263,14 @@ parts, and R26 from repeating the crossing runs on the finished window.
    * - R26
      - At fast transistors and passives, 85 C and 1.1 V, a crossing that the ranges allow,
        the preamp pairs have 50 to 100 mV from drain to source and run in triode. Their
-       gate-drain capacitance then carries the StrongARM's kick to the tap, which held
+       gate-drain capacitance then carries the StrongARM's kick to the tap, which holds
        1 pF, while the 1 nF decap holds VOUT. On the schematic both edges sat 6 to 9 mV
-       high with nominal devices, 8.71 mV at worst (crossing run at commit 19f1a4e), and
-       1.71 mV on the extracted block. R1's preamp keeps the kick off the taps only while
-       its pair is saturated.
+       high with nominal devices, 8.71 mV at worst (crossing run at commit 19f1a4e). R1's
+       preamp keeps the kick off the taps only while its pair is saturated.
      - risks window_edge at that crossing
-     - Each tap holds two cap_cmim of 25.8 um, 2 pF. A first attempt with 4 pF made the taps
-       settle so slowly after PD that the ripple row came within 0.3 mV of its limit
-       (failure note Window edges high at fast, hot and low supply).
+     - None in the circuit. The extracted block gives 1.71 mV there. Taps of 4 pF and 2 pF
+       were tried and not kept, because they moved the loop's figures (sign-off run 16
+       missed model_agreement), as the failure note Window edges high at fast, hot and low
+       supply gives.
      - edge row of ``signoff/window.toml`` at its fifth corner, fast_hot_low (extracted
-       window, 0.71 mV in a design run), and the crossing runs.
+       window); the schematic's miss is listed in the document Crossing runs.

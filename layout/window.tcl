@@ -561,10 +561,8 @@ proc draw_tap_mux {} {
     # join the channels
     set x [spines [expr {$end + 0.6}] {WIN1 WIN0 WIN1B WIN0B SEL10B SEL20B SEL10 SEL20 VTAP TAP10 TAP20 TAP40} {gates mid psd}]
 
-    # hold capacitors, top plates on VTAP, bottom plates on VSS
-    foreach cap {c1 c2} {
-        set x [expr {[mim $cap $x 7.0 25.8 VTAP psd VSS mid] + 2.0}]
-    }
+    # hold capacitor, top plate on VTAP, bottom plate on VSS
+    mim c1 $x 7.0 25.8 VTAP psd VSS mid
     ports -1.5 {gates WIN1 gates WIN0 mid TAP10 mid TAP20 mid TAP40 psd VDD mid VSS psd VTAP}
     draw_tracks
 }

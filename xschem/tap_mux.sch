@@ -137,7 +137,4 @@ T {conducts at 0.9 V where the NMOS is weak} 1005 700 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1280 660 0 0 {name=C1 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1280 630 0 0 {name=l89 lab=VTAP}
 C {lab_pin.sym} 1280 690 0 0 {name=l90 lab=VSS}
-T {2 pF against the kick of a preamp pair in triode (ff, 85 C, 1.1 V), and no more, because the taps settle on this after PD} 1325 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 660 0 0 {name=C2 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1600 630 0 0 {name=l91 lab=VTAP}
-C {lab_pin.sym} 1600 690 0 0 {name=l92 lab=VSS}
+T {1 pF holds the tap against leakage and coupling} 1325 700 0 0 0.2 0.2 {}

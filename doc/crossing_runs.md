@@ -150,36 +150,40 @@ it. The loop at ff_bcs_hot_low, 1 mA, 20 mV and gain 4 now rests on one code: 0.
 error, 1.44 mV peak to peak, a mean VOUT of 899.7 mV and no register clock in the last 1 us,
 where the controller before the take-back of two-step excursions cycled by 60 mV.
 
-## With the finished window and 2 pF taps
+## With the finished window
 
-The crossings were run again on the window as it stands after the StrongARM rework, the
-controller of the sign-off runs and the taps of 2 pF, with `crossings/run_crossings.sh
-CORNER`, the three corners side by side (two ngspice runs each), on the schematic. The tree
-was commit 0e132af with the change to 2 pF taps, which is the next commit. At commit 19f1a4e,
-with 1 pF taps, the window bench alone had missed at ff_bcs_hot_low (8.71 mV) and met at the
-other three crossings, 0.71 mV at ss_wcs_cold_low and ss_bcs_cold_low and 1.70 mV at
-ff_wcs_hot_high (failure note Window edges high at fast, hot and low supply).
+The crossings were run again on the window as it stands after the StrongARM rework, with the
+controller of the sign-off runs, on the schematic. The window runs used
+`BENCHES=window crossings/run_crossings.sh` with the four corners named, at commit 19f1a4e.
+The loop runs used `BENCHES=regulation crossings/run_crossings.sh CORNER`, the three corners
+side by side, on commit 0b6410d with its window put back to that of 19f1a4e, which is the
+next commit. The window circuits of both trees are the same.
 
 | Corner | Lower edge, up and down | Upper edge, up and down | Hysteresis | Decision | window_edge (8 mV) |
 |---|---|---|---|---|---|
-| ff_bcs_hot_low | +3.21 and +2.29 mV | +4.21 and +3.29 mV | 0.91 mV | 1.07 ns | 4.21 mV, met |
-| ss_bcs_cold_low | -0.29 and -1.21 mV | -0.29 and -1.21 mV | 0.92 mV | 1.42 ns | 1.21 mV, met |
-| ff_wcs_hot_high | +0.70 and -0.21 mV | +0.71 and -0.21 mV | 0.91 mV | 0.71 ns | 0.71 mV, met |
+| ss_wcs_cold_low (slow_cold) | +0.21 and -0.71 mV | +0.21 and -0.71 mV | 0.92 mV | 1.42 ns | 0.71 mV, met |
+| ff_bcs_hot_low | +6.71 and +5.79 mV | +8.71 and +7.79 mV | 0.91 mV | 1.05 ns | 8.71 mV, missed |
+| ss_bcs_cold_low | +0.21 and -0.71 mV | +0.21 and -0.71 mV | 0.92 mV | 1.36 ns | 0.71 mV, met |
+| ff_wcs_hot_high | +1.70 and +0.79 mV | +1.70 and +0.79 mV | 0.91 mV | 0.76 ns | 1.70 mV, met |
+
+The miss at ff_bcs_hot_low is the schematic's. The extracted block, which every sign-off run
+uses, gave 1.71 mV there (`signoff sim signoff/window.toml window --corner fast_hot_low`),
+and the window block's own configuration keeps that corner as a row. The failure note Window
+edges high at fast, hot and low supply gives the cause and the larger taps that were tried.
 
 | Corner | Load | Mean VOUT | VOUT minimum to maximum | Register clock | vout_band (35 mV) |
 |---|---|---|---|---|---|
-| ff_bcs_hot_low | 1 mA | 900.6 mV | 899.5 to 914.1 mV | 1 per us | 14.14 mV, met |
+| ff_bcs_hot_low | 1 mA | 903.7 mV | 899.6 to 918.5 mV | 1 per us | 18.47 mV, met |
 | ff_bcs_hot_low | 4 mA | 897.8 mV | 897.8 to 897.9 mV | 0 | 2.20 mV, met |
-| ss_bcs_cold_low | 1 mA | 906.9 mV | 906.7 to 908.1 mV | 0 | 8.08 mV, met |
+| ss_bcs_cold_low | 1 mA | 903.9 mV | 889.6 to 906.5 mV | 1 per us | 10.37 mV, met |
 | ss_bcs_cold_low | 4 mA | 904.8 mV | 904.7 to 904.8 mV | 0 | 4.80 mV, met |
-| ff_wcs_hot_high | 1 mA | 901.9 mV | 887.7 to 911.2 mV | 13 per us | 12.33 mV, met |
-| ff_wcs_hot_high | 4 mA | 897.4 mV | 896.7 to 897.5 mV | 0 | 3.32 mV, met |
+| ff_wcs_hot_high | 1 mA | 903.1 mV | 888.5 to 911.9 mV | 12 per us | 11.85 mV, met |
+| ff_wcs_hot_high | 4 mA | 897.4 mV | 896.4 to 897.5 mV | 0 | 3.62 mV, met |
 
 At ff_wcs_hot_high and 1 mA one unit moves VOUT by more than the window, so VOUT drifts
-between the edges with a register step about every 77 ns, as the specification expects at
-light load and high supply. The extracted window at ff_bcs_hot_low is covered in CI by the
-window block's own configuration (corner fast_hot_low). slow_cold is a sign-off corner.
-Each window run took 77 to 81 s and each regulation run 227 to 247 s of wall time.
+between the edges with a register step about every 83 ns, as the specification expects at
+light load and high supply. Each window run took 88 to 106 s and each regulation run 257 to
+264 s of wall time.
 
 ## Not run
 

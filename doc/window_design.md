@@ -7,9 +7,7 @@ identical rppd units (2 um by 3.6 um, about 500 Ohm each) runs from VREF to an N
 VSS, so each unit drops 5 mV and the taps sit at 0.880, 0.890, 0.895, 0.905, 0.910 and
 0.920 V of a 1.0 V reference. Two tap_mux cells pick the lower and upper edge from WIN1 and
 WIN0 through transmission gates, whose PMOS carries the tap at 0.9 V where the NMOS is weak.
-Two cap_cmim of 25.8 um, 2 pF in all, hold each selected tap, because at fast
-transistors, 85 C and 1.1 V the preamp pair runs in triode and passes the StrongARM's kick
-to the tap (failure note Window edges high at fast, hot and low supply).
+A 1 pF cap_cmim holds each selected tap against coupling.
 
 Each edge has a preamp and a StrongARM. The preamp is an NMOS pair of 16 um by 2 um per
 device with 100 kOhm rppd loads and a tail mirrored from the bias block (7.2 uA at tt), so
@@ -202,7 +200,9 @@ StrongARM nets carry their wiring and the clocked devices are wider. The wiring 
 StrongARM decides the edges as much as its devices do. The failure note Window edges moved
 outward by the drawn StrongARM wiring gives the case and the rules that the layout keeps.
 
-The taps then went from 1 pF to 2 pF (failure note Window edges high at fast, hot and low
-supply). `signoff sim signoff/window.toml window --corner fast_hot_low` gave 0.71 mV on the
-extracted window with nominal devices, at the crossing that had put the edges of the
-schematic 8.71 mV high. The figures of the tables above come from the 1 pF taps.
+At fast transistors and passives, 85 C and 1.1 V, a crossing of the specification's ranges,
+the preamp pairs run in triode and pass the StrongARM's kick to the taps. The schematic then
+puts every edge 6 to 9 mV high, and the extracted block only 1.71 mV (`signoff sim
+signoff/window.toml window --corner fast_hot_low`). Taps of 2 and 4 pF kept the schematic
+within 4.21 and 1.71 mV but moved the loop's figures, so the taps stay at 1 pF (failure note
+Window edges high at fast, hot and low supply).

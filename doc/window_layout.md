@@ -12,7 +12,7 @@ over each PolyRes body, as wide as the kit's own rppd cell draws it.
 
 The ladder lies in one row of 204 rppd units along the bottom of the block, with the
 switch that PD opens and its driver at the left end. Above it, one band holds the leaf
-cells from left to right: the lower tap multiplexer with its hold capacitors, the lower
+cells from left to right: the lower tap multiplexer with its hold capacitor, the lower
 preamp, the lower StrongARM, the bias, and the upper StrongARM, preamp and multiplexer.
 The block measures 44632 um² (signoff's area figure).
 Above the band, metal5 buses carry every net between the cells, and the ten ports of the
@@ -21,7 +21,7 @@ block are labelled on metal5 at the left end of their buses.
 | Cell | Contents |
 |---|---|
 | ladder | 200 units of 2 um by 3.6 um, two dummies at each end, PD switch and driver |
-| tap_mux | Window decode, three transmission gates, two 25.8 um cap_cmim on VTAP |
+| tap_mux | Window decode, three transmission gates, 25.8 um cap_cmim on VTAP |
 | bias | 485 um reference resistor in 20 segments, diode, PD switch and driver |
 | preamp | Input pair (8 um by 2 um halves), tail, two 194 um loads in 8 segments each |
 | strongarm | Input pair, cross-coupled pairs, precharge, two inverters, NOR latch, output inverter |

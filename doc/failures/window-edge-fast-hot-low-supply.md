@@ -17,12 +17,6 @@ The worst, 8.71 mV, is over the 8 mV of the specification with no mismatch at al
 same crossing gave 7.21 mV at commit 916e5cc, before the StrongARM's latch chain and
 cross-coupled pairs were widened.
 
-The drawn block behaved better. The same tree, with the window block's own configuration
-given this crossing as a corner, gave 1.71 mV on the extracted window
-(`signoff sim signoff/window.toml window --corner fast_hot_low`). The schematic leaves of the
-window carry no wire loads, because every sign-off run uses the extracted block, and the
-difference below shows that the drawn wiring damps the kick.
-
 ## Cause
 
 Plain ngspice runs of a copy of the crossing's run deck, with the preamp outputs, the taps
@@ -58,7 +52,7 @@ rising ramp (schematic):
 | 2.25 pF (38.7 um) | +2.7 mV | +3.7 mV |
 | 4 pF (51.6 um) | +1.2 mV | +1.7 mV |
 
-First, each tap got 4 pF. The kit's generator draws no cap_cmim wider than 30 um (a
+Attempt 1 gave each tap 4 pF. The kit's generator draws no cap_cmim wider than 30 um (a
 51.6 um request came out 30 um wide and failed LVS), so three caps of 29.8 um made it, and
 the block grew from 44632 to 49612 um². The crossing then gave 1.71 mV on the schematic,
 and slow_hot with mismatch on the extracted block 4.22 mV at worst, against 5.22 mV before.
@@ -70,19 +64,32 @@ rested just under the settling upper edge until the edge met it, about 580 ns af
 release, and that step with its boost made the ripple row 7.70 mV against 8 mV (6.32 mV
 with 1 pF in sign-off run 15).
 
-## Fix
+Attempt 2 gave each tap 2 pF in two caps of 25.8 um, which fit over the ladder, so the block
+kept its 44632 um². The crossing gave 4.21 mV on the schematic (edges +3.21 and +2.29 mV
+lower, +4.21 and +3.29 mV upper) and 0.71 mV on the extracted block (`signoff sim
+signoff/window.toml window --corner fast_hot_low`). Sign-off run 16 then ran every row on
+it. The loop figures moved with the new tap dynamics, and not for the better: ripple 7.60 mV
+at tt against 8 mV, window_edge 6.22 mV at slow_hot (sample 16), and model_agreement
+28.54 % at fast_hot against 15 %, where run 15 gave 6.32 mV, 5.22 mV and 6.48 %. Each of
+these figures depends on where the loop rests or drifts between the edges when it is
+measured, and larger taps move that.
 
-Each tap now holds two caps of 25.8 um, 2 pF, which still fit over the ladder, so the block
-keeps its 44632 um², and half the capacitance halves the settling time constant. With these
-taps, `BENCHES=window crossings/run_crossings.sh ff_bcs_hot_low` gave 4.21 mV on the
-schematic (edges +3.21 and +2.29 mV lower, +4.21 and +3.29 mV upper), `signoff sim
-signoff/window.toml window --corner fast_hot_low` gave 0.71 mV on the extracted block, and
-`signoff sim signoff/picoregulator.toml regulation --corner slow_hot --at iload=0.004 --at
-gain=1 --at window_mv=20 --at vdd=1.1` gave 1.00 mV of ripple on the extracted block, with
-the loop at rest on one code.
+The drawn block was then checked with its 1 pF taps at the same crossing, on a checkout of
+commit 19f1a4e with the window block's fifth corner added: `signoff sim signoff/window.toml window
+--corner fast_hot_low` gave 1.71 mV (edges +1.71 and +0.29 mV lower, +1.21 and +0.29 mV
+upper). The schematic's window leaves carry no wire loads, because every sign-off run uses
+the extracted block, so the drawn block differs from it in the wiring capacitance of every
+net, and that difference is what keeps its edges in place here. Which nets do it was not
+looked into.
 
-The crossing is kept as a row: the window block's own configuration runs its edge row at a
-fifth corner, fast_hot_low (ff, bcs passives, 1.1 V, 85 C), on the extracted block.
+## Outcome
+
+The taps stay at 1 pF. The drawn block, which every sign-off run of the window and the loop
+uses, meets window_edge at this crossing with 1.71 mV, and the crossing is kept as a row:
+the window block's own configuration runs its edge row at a fifth corner, fast_hot_low (ff,
+bcs passives, 1.1 V, 85 C), on the extracted block. The schematic's miss there stays listed
+in the document Crossing runs. Larger taps would need a faster path to settle them after
+PD, and a full sign-off run to show that the loop figures hold.
 
 Raising the preamp's headroom instead would lower its gain at every corner, because the load
 drop sets the gain of a pair in weak inversion, and the StrongARM's offset would then weigh
