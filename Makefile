@@ -136,15 +136,13 @@ unit-tests:
 	$(PYTHON) tests/run_tests.py
 
 # whole sign-off on every configuration, then the project's own tests
-# The window block's own run is short, so it runs beside the macro's, which
-# would otherwise leave cores idle while its last bench ends. It runs at a
-# lower priority, so that it takes those idle cores and not the macro's, whose
-# quiescent bench starts late and sets the CI time. Five runs at a time, one
-# for each corner of the window block, let it finish in the cores that the
-# quiescent replays leave idle.
+# The window block's own run is short, so it runs beside the macro's, three
+# runs at a time. It runs at the macro's priority, because at a lower one
+# its runs starved behind the macro's and hit signoff's 30 minute time-out
+# on a slower machine (sign-off run 17).
 signoff: all
 	@status=0; \
-	nice -n 10 signoff run -j 5 signoff/window.toml > $(BUILD)/signoff-window.log 2>&1 & window=$$!; \
+	signoff run -j 3 signoff/window.toml > $(BUILD)/signoff-window.log 2>&1 & window=$$!; \
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml|signoff/window.toml) continue;; esac; \
 	  signoff run $$config | tee $(BUILD)/signoff-$$(basename $$config .toml).log; \

@@ -90,8 +90,10 @@ The ripple row has 1.7 mV of margin. With the first step of one unit, the loop a
 slow_hot), and the last microsecond then holds a step of VOUT.
 
 The window block's own row (`signoff/window.toml`, each edge within 8 mV with nominal
-devices) runs on the extracted window at every corner, with DRC, LVS, extraction and four
-planted faults, and ended `SIGNOFF PASS`. The project's rule script (`make rules`) measures
+devices) runs on the extracted window at every corner and at a fifth, fast_hot_low (ff,
+bcs passives, 1.1 V, 85 C), a crossing at which the schematic puts the edges up to 8.71 mV
+high (document Crossing runs), with DRC, LVS, extraction and four planted faults, and ended
+`SIGNOFF PASS`. The project's rule script (`make rules`) measures
 LU.b and the wide-line spacing rules on the drawn window in CI.
 
 ## Planted faults

@@ -22,6 +22,7 @@ these runs come from the schematic; no layout is drawn yet.
 | 13 | as run 12, with the window block's fourth fault moving the lower edge 20 mV inside the bench's ramp, the quiescent replay's code loaded in one TM cycle, and the window block's run at a lower priority | fresh clone of c2275bf with only the shared folder beside it, empty HOME | `SIGNOFF PASS` for the macro and for the window block, exit code 0, but over the 45 min limit (failure note Slow loop runs from the matrix order and long starts, section Sign-off runs 12 and 13) | 46.5 min (2793 s) |
 | 14 | as run 13, with the quiescent bench over one drift period (loop to 1.2 us, three replays), the wake-up bench to 1.25 us, and the window block's run four runs at a time | fresh clone of 8d0d054 with only the shared folder beside it, empty HOME | `SIGNOFF PASS` for the macro and for the window block, 228 tests passed, exit code 0, every row met with the figures of run 13 and quiescent 113.4 uA | 41.5 min (2487 s) |
 | 15 | as run 14, with one layout picture script and the load-step deck's start code from the load-step script alone | fresh clone of 4113252 with only the shared folder beside it, empty HOME | `SIGNOFF PASS` for the macro and for the window block, 231 tests passed, exit code 0, every figure the same as run 14 | 40.9 min (2455 s) |
+| 16 | as run 15, with the loop benches' start code from one Python module, window taps of 2 pF in two cap_cmim, and the window block's own configuration at a fifth corner, fast_hot_low, five runs at a time | fresh clone of 0b6410d with only the shared folder beside it, empty HOME | `SIGNOFF FAIL` for the macro: model_agreement 28.54 % at fast_hot against 15 % (ripple 7.60 mV at tt, window_edge 6.22 mV at slow_hot, every other row met); `SIGNOFF PASS` for the window block, its fault caught at all five corners; 232 tests passed; exit code non-zero | 61.1 min |
 
 Between runs 1 and 3 the circuits, the logic and the benches did not change; only the
 simulator options and the ripple row's unit declaration did. The tables of runs 5 and 7
