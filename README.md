@@ -49,9 +49,12 @@ move. In power-down a PMOS header takes the controller off VDD.
 
 ## Results
 
-The figures below come from sign-off run 15 (the document Sign-off runs lists the runs), a
-`.ci/run` on a fresh clone of commit 4113252 with only the shared folder beside it and an
-empty HOME. Both configurations ended `SIGNOFF PASS`, with the same figures as run 14. The window block is drawn and every
+The figures below come from sign-off run 17 (the document Sign-off runs lists the runs), a
+`.ci/run` on a fresh clone of commit e44da3f with only the shared folder beside it and an
+empty HOME. The macro's configuration ended `SIGNOFF PASS`, with the same figures as runs 14
+and 15. The window block's own configuration ended `SIGNOFF FAIL` in that run, because its
+runs, then at a lower priority, starved behind the macro's and hit signoff's 30 minute
+time-out; the section CI time gives the change that followed. The window block is drawn and every
 figure of the window and the loop comes from its extracted netlist (Magic, capacitance
 only), with the schematic power array, the d_cosim controller in the loop benches and the
 synthesized controller on transistors in the quiescent replay and power-down benches.
@@ -115,27 +118,35 @@ attempts made.
 
 ## CI time
 
-Sign-off run 15 took 40.9 min of wall time (2455 s) on 8 cores, against the 45 min limit.
+CI is over its 45 min limit on the machine of the latest runs. Sign-off run 15 took 40.9 min
+of wall time (2455 s) on 8 cores. Sign-off run 17, with the same circuits and benches and one
+more window run in the window block's configuration, took 67.9 min, of which the macro's
+configuration took 66.0 min. The benches themselves ran slower there: one regulation run
+(tt, 1 mA, gain 4) took 294 s on an idle machine, against 3.7 to 4.3 min for every
+regulation run of run 15 with eight or more runs sharing the cores, and 6.6 to 8.7 min in
+run 17 under the same sharing. The machine's speed was not looked into further, and no run
+was made shorter to make up for it.
+
 signoff starts the runs in the order of the specification's rows, so the regulation and
 window runs come first and the quiescent, power-down, logic and flow runs last. The window
-block's own sign-off runs beside the macro's at a lower priority, four runs at a time.
-Each bench's runs took, in wall time with eight or more runs sharing the cores:
+block's own sign-off runs beside the macro's, three runs at a time, at the macro's priority.
+At a lower priority its runs starved and timed out in run 17. Each bench's runs took, in wall
+time with eight or more runs sharing the cores:
 
-| Bench | Runs | Wall time of one run | Sum |
-|---|---|---|---|
-| regulation | 25 | 3.7 to 4.3 min | 99 core-min |
-| window (16 samples at each corner) | 64 | 1.5 to 2.4 min | 115 core-min |
-| load_step (with the model's block runs beside the 0.5 to 2 mA steps) | 8 | 3.4 to 7.0 min | 41 core-min, and about 5 core-min of block runs |
-| wakeup | 4 | 3.5 to 4.7 min | 17 core-min |
-| power_down | 1 | 7.3 min | 7 core-min |
-| quiescent | 1 | 11.1 min (loop, then three replays side by side, 4.7 to 7.6 min each) | about 24 core-min |
-| logic | 1 | 0.1 min | |
-| flow | 1 | 3.6 min | 4 core-min |
-| window block's own configuration | 4 runs, DRC, LVS, extraction, four faults (eight more window runs) | 23.0 min of spec runs and 16.8 min of faults, at the lower priority | not summed |
+| Bench | Runs | Run 15, one run | Run 17, one run | Run 17, sum |
+|---|---|---|---|---|
+| regulation | 25 | 3.7 to 4.3 min | 6.6 to 8.7 min | 188 core-min |
+| window (16 samples at each corner) | 64 | 1.5 to 2.4 min | 2.3 to 4.0 min | 186 core-min |
+| load_step (with the model's block runs beside the 0.5 to 2 mA steps) | 8 | 3.4 to 7.0 min | 4.5 to 10.9 min | about 60 core-min |
+| wakeup | 4 | 3.5 to 4.7 min | 5.3 to 6.0 min | 23 core-min |
+| power_down | 1 | 7.3 min | 10.4 min | 10 core-min |
+| quiescent | 1 | 11.1 min | 16.1 min (loop 5.2 min, then three replays side by side, 6.9 to 10.8 min each) | 33 core-min |
+| logic | 1 | 0.1 min | 0.1 min | |
+| flow | 1 | 3.6 min | 5.7 min | 6 core-min |
 
-The quiescent bench starts about 30 min into the macro's run and ends it, so its length sets
-the CI time (failure note Slow loop runs from the matrix order and long starts, sections
-Sign-off run 9 and Sign-off runs 12 and 13).
+The quiescent bench starts late in the macro's run and ends it, so its length sets the CI
+time (failure note Slow loop runs from the matrix order and long starts, sections Sign-off
+run 9 and Sign-off runs 12 and 13).
 
 ## Using it
 

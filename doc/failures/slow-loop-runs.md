@@ -285,3 +285,23 @@ two. A design run of the whole bench with that change alone
 replays of 296 to 487 s. The wake-up bench stops 200 ns after the row's 1 us in place of
 450 ns. The window block's own run takes four runs at a time at the lower priority, so that
 it finishes in the cores that the quiescent replays leave idle.
+
+## Sign-off runs 16 and 17: a slower machine and a starved window block
+
+### What was seen
+
+Run 16 took 61.1 min and run 17 67.9 min, against 40.9 min for run 15, with the same benches
+and one more window run in the window block's configuration (its fifth corner). Every bench
+ran slower: a regulation run took 6.6 to 8.7 min in run 17 against 3.7 to 4.3 min in run 15,
+and the same regulation run (tt, 1 mA, gain 4) took 294 s on the otherwise idle machine.
+In run 17 the window block's five edge runs, at nice 10 behind the macro's eight, had not
+finished after signoff's 30 minute time-out, so its edge row gave no value, its planted
+fault could not be judged, and its configuration ended `SIGNOFF FAIL`. In run 16 the same
+runs had ended after 29.1 min.
+
+### Fix
+
+The window block's configuration now runs at the macro's priority, three runs at a time,
+and its window bench has the macro benches' time-out of 100 min. Its runs then take their
+share of the cores from the start. The CI time stays over the 45 min limit on this machine;
+nothing was cut from the benches to make up for it.
