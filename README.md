@@ -49,12 +49,10 @@ move. In power-down a PMOS header takes the controller off VDD.
 
 ## Results
 
-The figures below come from sign-off run 17 (the document Sign-off runs lists the runs), a
-`.ci/run` on a fresh clone of commit e44da3f with only the shared folder beside it and an
-empty HOME. The macro's configuration ended `SIGNOFF PASS`, with the same figures as runs 14
-and 15. The window block's own configuration ended `SIGNOFF FAIL` in that run, because its
-runs, then at a lower priority, starved behind the macro's and hit signoff's 30 minute
-time-out; the section CI time gives the change that followed. The window block is drawn and every
+The figures below come from sign-off run 18 (the document Sign-off runs lists the runs), a
+`.ci/run` on a fresh clone of commit 605c724 with only the shared folder beside it and an
+empty HOME. Both configurations ended `SIGNOFF PASS`, with the same figures as runs 15 and
+17, in 53.8 min. The window block is drawn and every
 figure of the window and the loop comes from its extracted netlist (Magic, capacitance
 only), with the schematic power array, the d_cosim controller in the loop benches and the
 synthesized controller on transistors in the quiescent replay and power-down benches.
@@ -118,9 +116,10 @@ attempts made.
 
 ## CI time
 
-CI is over its 45 min limit on the machine of the latest runs. Sign-off run 15 took 40.9 min
-of wall time (2455 s) on 8 cores. Sign-off run 17, with the same circuits and benches and one
-more window run in the window block's configuration, took 67.9 min, of which the macro's
+CI is over its 45 min limit on the machine of the latest runs. Sign-off run 18 took 53.8 min
+of wall time on 8 cores, and run 15, with the same circuits and two window runs fewer in the
+window block's configuration, 40.9 min (2455 s). Sign-off run 17, with the circuits and
+benches of run 18, took 67.9 min, of which the macro's
 configuration took 66.0 min. The benches themselves ran slower there: one regulation run
 (tt, 1 mA, gain 4) took 294 s on an idle machine, against 3.7 to 4.3 min for every
 regulation run of run 15 with eight or more runs sharing the cores, and 6.6 to 8.7 min in

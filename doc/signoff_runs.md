@@ -24,6 +24,7 @@ these runs come from the schematic; no layout is drawn yet.
 | 15 | as run 14, with one layout picture script and the load-step deck's start code from the load-step script alone | fresh clone of 4113252 with only the shared folder beside it, empty HOME | `SIGNOFF PASS` for the macro and for the window block, 231 tests passed, exit code 0, every figure the same as run 14 | 40.9 min (2455 s) |
 | 16 | as run 15, with the loop benches' start code from one Python module, window taps of 2 pF in two cap_cmim, and the window block's own configuration at a fifth corner, fast_hot_low, five runs at a time | fresh clone of 0b6410d with only the shared folder beside it, empty HOME | `SIGNOFF FAIL` for the macro: model_agreement 28.54 % at fast_hot against 15 % (ripple 7.60 mV at tt, window_edge 6.22 mV at slow_hot, every other row met); `SIGNOFF PASS` for the window block, its fault caught at all five corners; 232 tests passed; exit code non-zero | 61.1 min |
 | 17 | as run 16, with the window taps back at 1 pF, so every circuit and bench as in run 15 but the start-code module, and the window block's configuration at five corners, five runs at a time at a lower priority | fresh clone of e44da3f with only the shared folder beside it, empty HOME | `SIGNOFF PASS` for the macro, every figure the same as run 15; `SIGNOFF FAIL` for the window block: its five edge runs, niced behind the macro's, had not finished after signoff's 30 minute time-out, so the row gave no value and its planted fault could not be judged; 232 tests passed; exit code non-zero | 67.9 min |
+| 18 | as run 17, with the window block's configuration at the macro's priority, three runs at a time, and a 100 min time-out on its window bench | fresh clone of 605c724 with only the shared folder beside it, empty HOME | `SIGNOFF PASS` for the macro and for the window block, 232 tests passed, exit code 0, every macro figure the same as runs 15 and 17 | 53.8 min |
 
 Between runs 1 and 3 the circuits, the logic and the benches did not change; only the
 simulator options and the ripple row's unit declaration did. The tables of runs 5 and 7
@@ -50,4 +51,4 @@ bench, the flow and the datasheet as pending. Run 14 is the first with every par
 nothing pending. Run 15 gave the same figures. Runs 16 and 17 ran on a machine on which one
 regulation run took 4.9 min alone, longer than any regulation run of run 15 with the cores
 shared (3.7 to 4.3 min), and 6.6 to 8.7 min with the cores shared (README, section CI time). The README's table of results and the
-datasheet come from run 17, whose macro figures equal those of run 15.
+datasheet come from run 18, whose macro figures equal those of runs 15 and 17.
