@@ -142,6 +142,7 @@ time with eight or more runs sharing the cores:
 | quiescent | 1 | 11.1 min | 16.1 min (loop 5.2 min, then three replays side by side, 6.9 to 10.8 min each) | 33 core-min |
 | logic | 1 | 0.1 min | 0.1 min | |
 | flow | 1 | 3.6 min | 5.7 min | 6 core-min |
+| window block's own configuration | 5 edge runs, DRC, LVS, extraction, four faults | 23.0 min of spec runs and 16.8 min of faults, at the lower priority, four corners | 6.0 min of spec runs and 12.0 min of faults in run 18, at the macro's priority (in run 17 its niced runs timed out) | not summed |
 
 The quiescent bench starts late in the macro's run and ends it, so its length sets the CI
 time (failure note Slow loop runs from the matrix order and long starts, sections Sign-off

@@ -202,7 +202,7 @@ outward by the drawn StrongARM wiring gives the case and the rules that the layo
 
 At fast transistors and passives, 85 C and 1.1 V, a crossing of the specification's ranges,
 the preamp pairs run in triode and pass the StrongARM's kick to the taps. The schematic then
-puts every edge 6 to 9 mV high, and the extracted block only 1.71 mV (`signoff sim
+puts every edge 6 to 9 mV high (crossing run at commit 19f1a4e, nominal devices), and the extracted block only 1.71 mV (`signoff sim
 signoff/window.toml window --corner fast_hot_low`). Taps of 2 and 4 pF kept the schematic
 within 4.21 and 1.71 mV but moved the loop's figures, so the taps stay at 1 pF (failure note
 Window edges high at fast, hot and low supply).

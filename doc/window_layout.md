@@ -14,7 +14,7 @@ The ladder lies in one row of 204 rppd units along the bottom of the block, with
 switch that PD opens and its driver at the left end. Above it, one band holds the leaf
 cells from left to right: the lower tap multiplexer with its hold capacitor, the lower
 preamp, the lower StrongARM, the bias, and the upper StrongARM, preamp and multiplexer.
-The block measures 44632 um² (signoff's area figure).
+The block measures 44632 um² (signoff's area figure in sign-off run 18).
 Above the band, metal5 buses carry every net between the cells, and the ten ports of the
 block are labelled on metal5 at the left end of their buses.
 
