@@ -4,41 +4,16 @@
 # place of the macro, and checks the figures that the block prints.
 
 import os
-import re
-import subprocess
-import tempfile
 import unittest
 
-here = os.path.dirname(os.path.abspath(__file__))
-root = os.path.dirname(here)
-
-
-def control_block(bench):
-    text = open(os.path.join(root, "benches", bench + ".sp")).read()
-    match = re.search(r"^\.control$.*?^\.endc$", text, re.M | re.S)
-    if not match:
-        raise AssertionError(f"{bench}: no .control block")
-    return match.group(0)
+from bench_control import control_block, here, run_deck
 
 
 def run(bench, case, stop="2u"):
     circuit = open(os.path.join(here, "cases", case + ".cir")).read()
     deck = (f"{bench} measure test\n.param vdd = 1.2\n.csparam tstop = {stop}\n{circuit}\n"
             f"{control_block(bench)}\n.end\n")
-    with tempfile.TemporaryDirectory() as folder:
-        path = os.path.join(folder, "test.sp")
-        with open(path, "w") as handle:
-            handle.write(deck)
-        result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True,
-                                timeout=120)
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = re.match(r"^(\w+) = (\S+)$", line.strip())
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    errors = [line for line in result.stdout.splitlines() if line.startswith("error:")]
-    print(f"  {bench} on {case}: {figures or 'no figures'}{' ' + errors[0] if errors else ''}", flush=True)
-    return figures, errors
+    return run_deck(deck, f"{bench} on {case}")
 
 
 class Regulation(unittest.TestCase):

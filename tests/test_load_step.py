@@ -14,6 +14,7 @@ here = os.path.dirname(os.path.abspath(__file__))
 root = os.path.dirname(here)
 sys.path.insert(0, os.path.join(root, "scripts"))
 import load_step  # noqa: E402
+from bench_control import ngspice_output  # noqa: E402
 
 
 def case(name):
@@ -293,12 +294,7 @@ def deck_start_code(lines, vdd, load):
     """tcode_start of the given .param lines, as ngspice evaluates it."""
     deck = (f"start code\n.param vdd = {vdd} iload = {load}\n" + "\n".join(lines)
             + "\nVcode code 0 {tcode_start}\nRcode code 0 1\n.control\nop\nprint v(code)\n.endc\n.end\n")
-    with tempfile.TemporaryDirectory() as folder:
-        path = os.path.join(folder, "start.sp")
-        with open(path, "w") as handle:
-            handle.write(deck)
-        result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True,
-                                timeout=60)
+    result = ngspice_output(deck)
     match = re.search(r"^v\(code\) = (\S+)$", result.stdout, re.M)
     if not match:
         raise AssertionError(f"ngspice printed no start code:\n{result.stdout}{result.stderr}")

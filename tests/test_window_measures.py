@@ -5,45 +5,16 @@
 # 10 ns clock cycle, and BELOW and ABOVE flip after chosen clock edges.
 
 import os
-import re
-import subprocess
-import tempfile
 import unittest
 
-here = os.path.dirname(os.path.abspath(__file__))
-root = os.path.dirname(here)
-
-
-def control_block():
-    with open(os.path.join(root, "benches", "window.sp")) as handle:
-        text = handle.read()
-    match = re.search(r"^\.control$.*?^\.endc$", text, re.M | re.S)
-    if not match:
-        raise AssertionError("window: no .control block")
-    return match.group(0)
+from bench_control import control_block, here, run_deck
 
 
 def run(case):
     with open(os.path.join(here, "cases", "window_" + case + ".cir")) as handle:
         circuit = handle.read()
-    deck = f"window measure test\n{circuit}\n{control_block()}\n.end\n"
-    with tempfile.TemporaryDirectory() as folder:
-        path = os.path.join(folder, "test.sp")
-        with open(path, "w") as handle:
-            handle.write(deck)
-        result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True,
-                                timeout=120)
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = re.match(r"^(\w+) = (\S+)$", line.strip())
-        if match:
-            try:
-                figures[match.group(1)] = float(match.group(2))
-            except ValueError:
-                figures[match.group(1)] = match.group(2)
-    errors = [line for line in result.stdout.splitlines() if line.startswith("error:")]
-    print(f"  window on {case}: {figures or 'no figures'}{' ' + errors[0] if errors else ''}", flush=True)
-    return figures, errors
+    deck = f"window measure test\n{circuit}\n{control_block('window')}\n.end\n"
+    return run_deck(deck, f"window on {case}")
 
 
 class Crossings(unittest.TestCase):
