@@ -9,7 +9,8 @@ SPICE levels above them) at the typical corner unless the entry says otherwise. 
 every corner and the mismatch samples. R11 to R15 come from the review of the first whole
 loop, and R16 to R20 from drawing the window and from the crossing runs. R21 to R25 come
 from the logic bench, the model, the flow and the planted faults that came with the last
-parts, and R26 from repeating the crossing runs on the finished window.
+parts, and R26 from repeating the crossing runs on the finished window. R27 comes from the
+review of the finished specification (its case S7).
 
 .. list-table::
    :header-rows: 1
@@ -274,3 +275,15 @@ parts, and R26 from repeating the crossing runs on the finished window.
        supply gives.
      - edge row of ``signoff/window.toml`` at its fifth corner, fast_hot_low (extracted
        window); the schematic's miss is listed in the document Crossing runs.
+   * - R27
+     - With every part built, the clean-clone CI took 49.0 min in the review's run and
+       53.8 min in sign-off run 18, about 375 core-min against the 240 that 30 min on
+       8 cores allows. The regulation and window runs were some 70 % of it, and ngspice
+       spent 83 % of a loop run evaluating devices at reltol 1e-4.
+     - blocks the CI time limit, leaves no room for new rows
+     - The macro's runs take reltol 1e-3, chosen from a run of every row at tt at both
+       settings (document Sign-off runs, section Solver tolerance). The window block's
+       own runs stay at 1e-4, because its fifth corner stopped with "Timestep too small"
+       at 1e-3. The new rows that the wake-up, second array and adaptive gain bring are
+       not built yet and must fit the same time.
+     - CI wall time and each bench's core-minutes in the README, from sign-off run 20.

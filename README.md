@@ -49,10 +49,11 @@ move. In power-down a PMOS header takes the controller off VDD.
 
 ## Results
 
-The figures below come from sign-off run 18 (the document Sign-off runs lists the runs), a
-`.ci/run` on a fresh clone of commit 605c724 with only the shared folder beside it and an
-empty HOME. Both configurations ended `SIGNOFF PASS`, with the same figures as runs 15 and
-17, in 53.8 min. The window block is drawn and every
+The figures below come from sign-off run 20 (the document Sign-off runs lists the runs), a
+`.ci/run` on a fresh clone of commit 7f78cae with only the shared folder beside it and an
+empty HOME. Both configurations ended `SIGNOFF PASS` in 25.8 min. The macro's runs are made
+at reltol 1e-3 from run 19 on (document Sign-off runs, section Solver tolerance), and its
+figures equal those of run 19. The window block is drawn and every
 figure of the window and the loop comes from its extracted netlist (Magic, capacitance
 only), with the schematic power array, the d_cosim controller in the loop benches and the
 synthesized controller on transistors in the quiescent replay and power-down benches.
@@ -63,22 +64,27 @@ and greatest figures of the same run.
 
 | Row | Condition | Worst | Limit | Source | Status |
 |---|---|---|---|---|---|
-| vout_band | 0.2, 1 and 4 mA, 20 mV window, gain 4, four corners | 14.24 mV (slow_cold, 0.2 mA) | 35 mV | extracted window | met |
-| ripple | 4 mA, 20 mV window, 1.1 V, gain 1, four corners | 6.32 mV p-p (slow_hot) | 8 mV | extracted window | met |
-| vout_band_6ma | 6 mA, 1.2 V, four corners (stretch) | 10.97 mV (slow_hot) | 35 mV | extracted window | met |
+| vout_band | 0.2, 1 and 4 mA, 20 mV window, gain 4, four corners | 14.19 mV (slow_cold, 0.2 mA) | 35 mV | extracted window | met |
+| ripple | 4 mA, 20 mV window, 1.1 V, gain 1, four corners | 6.36 mV p-p (slow_hot) | 8 mV | extracted window | met |
+| vout_band_6ma | 6 mA, 1.2 V, four corners (stretch) | 19.32 mV (fast_hot) | 35 mV | extracted window | met |
 | regulates_typical | 1 mA, every window, gains 1 and 4, tt | 15.73 mV (40 mV window, gain 1) | 35 mV | extracted window | met |
-| regulates | 1 mA, 20 mV window, gain 4, four corners | 13.59 mV (fast_hot) | 35 mV | extracted window | met |
-| window_edge | 20 mV window, 16 mismatch samples, four corners | 5.22 mV (slow_hot, sample 4) | 8 mV | extracted window | met |
-| undershoot | 0.5 to 2 mA in 1 ns, gain 4, four corners | 44.57 mV (fast_hot) | 120 mV | extracted window | met |
-| model_agreement | the same step, model against transistors, four corners | 6.48 % (fast_hot) | 15 % | model and extracted window | met |
+| regulates | 1 mA, 20 mV window, gain 4, four corners | 13.69 mV (fast_hot) | 35 mV | extracted window | met |
+| window_edge | 20 mV window, 16 mismatch samples, four corners | 5.72 mV (slow_hot, sample 4) | 8 mV | extracted window | met |
+| undershoot | 0.5 to 2 mA in 1 ns, gain 4, four corners | 44.63 mV (fast_hot) | 120 mV | extracted window | met |
+| model_agreement | the same step, model against transistors, four corners | 6.65 % (fast_hot) | 15 % | model and extracted window | met |
 | step_band (own row) | 1 to 4 mA in 1 ns, gain 4, 20 mV window, four corners | 7.70 mV (tt) | 35 mV | extracted window | met |
-| wake_time | 1 mA, gain 4, four corners | 308.4 ns (slow_cold) | 1000 ns | extracted window | met |
-| quiescent | 1 mA, tt | 113.4 uA (controller 51.5 uA, rest 61.9 uA) | 120 uA | extracted window | met |
-| power_down | fast_hot, clock running | 1.44 uA | 5 uA | extracted window | met |
+| wake_time | 1 mA, gain 4, four corners | 308.6 ns (slow_cold) | 1000 ns | extracted window | met |
+| quiescent | 1 mA, tt | 115.0 uA (controller 53.5 uA, rest 61.4 uA) | 120 uA | extracted window | met |
+| power_down | fast_hot, clock running | 1.37 uA | 5 uA | extracted window | met |
 | logic_bench | controller RTL and netlist in the real-number plant, Icarus | 0 failures in 20628 checks | 0 | RTL and synthesized netlist | met |
 | logic_reset | every output after reset, Icarus | 0 unknown in 2412 checks | 0 | RTL and synthesized netlist | met |
 | flow_setup_slack, flow_hold_slack | 100 MHz, slow and fast, 5 % derate | 0.359 ns setup, 0.123 ns hold | 0 ns | routed controller | met |
 | flow_violations, flow_derate, flow_period | routed controller | 0 violations, 5 %, 10 ns | 0, 5 %, 10 ns | routed controller | met |
+
+The quiescent figure is 1.6 uA above that of run 18 at reltol 1e-4 (113.4 uA), all of it in
+the controller replay. At fast_hot, 6 mA and 1.2 V the loop rested near one code at 1e-4
+(10.79 mV from 0.9 V) and drifts across the window at 1e-3 (19.32 mV). Both are printed by
+the stretch row, which gates nothing (document Sign-off runs, section Solver tolerance).
 
 The undershoot depends on the point of the drift between the edges at which the load
 steps. The load-step bench starts in TM near its settled code with PD low, so that the model
@@ -86,15 +92,15 @@ and the transistors meet the step at the same point (document Loop model). That 
 the tt undershoot from 37.3 mV to 17.1 mV. No worse phase was searched for, and every corner
 stays below 45 mV against the 120 mV limit.
 
-The ripple row has 1.7 mV of margin. With the first step of one unit, the loop at 4 mA,
+The ripple row has 1.6 mV of margin. With the first step of one unit, the loop at 4 mA,
 1.1 V and gain 1 no longer rests on one code at every corner (one register clock per us at
 slow_hot), and the last microsecond then holds a step of VOUT.
 
 The window block's own row (`signoff/window.toml`, each edge within 8 mV with nominal
-devices) runs on the extracted window at every corner and at a fifth, fast_hot_low (ff,
+devices) runs on the extracted window at reltol 1e-4 at every corner and at a fifth, fast_hot_low (ff,
 bcs passives, 1.1 V, 85 C), a crossing at which the schematic puts the edges up to 8.71 mV
 high (document Crossing runs), with DRC, LVS, extraction and four planted faults, and ended
-`SIGNOFF PASS`. The project's rule script (`make rules`) measures
+`SIGNOFF PASS` (worst edge 1.72 mV, slow_hot, in run 20). The project's rule script (`make rules`) measures
 LU.b and the wide-line spacing rules on the drawn window in CI.
 
 ## Planted faults
@@ -116,37 +122,32 @@ attempts made.
 
 ## CI time
 
-CI is over its 45 min limit on the machine of the latest runs. Sign-off run 18 took 53.8 min
-of wall time on 8 cores, and run 15, with the same circuits and two window runs fewer in the
-window block's configuration, 40.9 min (2455 s). Sign-off run 17, with the circuits and
-benches of run 18, took 67.9 min, of which the macro's
-configuration took 66.0 min. The benches themselves ran slower there: one regulation run
-(tt, 1 mA, gain 4) took 294 s on an idle machine, against 3.7 to 4.3 min for every
-regulation run of run 15 with eight or more runs sharing the cores, and 6.6 to 8.7 min in
-run 17 under the same sharing. The machine's speed was not looked into further, and no run
-was made shorter to make up for it.
+Sign-off run 20, the `.ci/run` of the results above, took 25.8 min (1548 s) of wall time on
+8 cores, within the 30 min aim. Its macro configuration took 25.3 min, the window block's
+configuration beside it about 16 min, and the build and project tests before them about half a
+minute. Run 18, with the same circuits and benches at reltol 1e-4, took 53.8 min.
 
 signoff starts the runs in the order of the specification's rows, so the regulation and
 window runs come first and the quiescent, power-down, logic and flow runs last. The window
 block's own sign-off runs beside the macro's, three runs at a time, at the macro's priority.
-At a lower priority its runs starved and timed out in run 17. Each bench's runs took, in wall
-time with eight or more runs sharing the cores:
+Each bench's runs in run 20, in wall time with eight or more runs sharing the cores, read
+from the times of the files in each run folder:
 
-| Bench | Runs | Run 15, one run | Run 17, one run | Run 17, sum |
-|---|---|---|---|---|
-| regulation | 25 | 3.7 to 4.3 min | 6.6 to 8.7 min | 188 core-min |
-| window (16 samples at each corner) | 64 | 1.5 to 2.4 min | 2.3 to 4.0 min | 186 core-min |
-| load_step (with the model's block runs beside the 0.5 to 2 mA steps) | 8 | 3.4 to 7.0 min | 4.5 to 10.9 min | about 60 core-min |
-| wakeup | 4 | 3.5 to 4.7 min | 5.3 to 6.0 min | 23 core-min |
-| power_down | 1 | 7.3 min | 10.4 min | 10 core-min |
-| quiescent | 1 | 11.1 min | 16.1 min (loop 5.2 min, then three replays side by side, 6.9 to 10.8 min each) | 33 core-min |
-| logic | 1 | 0.1 min | 0.1 min | |
-| flow | 1 | 3.6 min | 5.7 min | 6 core-min |
-| window block's own configuration | 5 edge runs, DRC, LVS, extraction, four faults | 23.0 min of spec runs and 16.8 min of faults, at the lower priority, four corners | 6.0 min of spec runs and 12.0 min of faults in run 18, at the macro's priority (in run 17 its niced runs timed out) | not summed |
+| Bench | Runs | One run | Sum |
+|---|---|---|---|
+| regulation | 25 | 2.3 to 3.1 min | 66 core-min |
+| window (16 samples at each corner) | 64 | 0.9 to 1.6 min | 71 core-min |
+| load_step | 8 | 2.0 to 3.8 min | 23 core-min, and the model's block runs beside the four 0.5 to 2 mA steps, not timed apart |
+| wakeup | 4 | 2.2 to 2.4 min | 9 core-min |
+| quiescent | 1 | 6.6 min: the loop about 2 min, then three replays side by side, 3.1 to 4.6 min each | 14 core-min |
+| power_down | 1 | 4.5 min | 4.5 core-min |
+| flow | 1 | 4.0 min | 4 core-min |
+| logic | 1 | 0.1 min | 0.1 core-min |
+| window block's own configuration, at reltol 1e-4 | 5 edge runs, DRC, LVS, extraction, four faults | edge runs 2.2 to 2.9 min, the fault's five edge runs 2.1 to 4.4 min | about 32 core-min |
 
-The quiescent bench starts late in the macro's run and ends it, so its length sets the CI
-time (failure note Slow loop runs from the matrix order and long starts, sections Sign-off
-run 9 and Sign-off runs 12 and 13).
+The macro's runs sum to about 192 core-min. The quiescent bench starts 18.7 min into the
+macro's run and ends it, so its length sets the CI time (failure note Slow loop runs from
+the matrix order and long starts).
 
 ## Using it
 

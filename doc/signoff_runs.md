@@ -25,6 +25,8 @@ these runs come from the schematic; no layout is drawn yet.
 | 16 | as run 15, with the loop benches' start code from one Python module, window taps of 2 pF in two cap_cmim, and the window block's own configuration at a fifth corner, fast_hot_low, five runs at a time | fresh clone of 0b6410d with only the shared folder beside it, empty HOME | `SIGNOFF FAIL` for the macro: model_agreement 28.54 % at fast_hot against 15 % (ripple 7.60 mV at tt, window_edge 6.22 mV at slow_hot, every other row met); `SIGNOFF PASS` for the window block, its fault caught at all five corners; 232 tests passed; exit code non-zero | 61.1 min |
 | 17 | as run 16, with the window taps back at 1 pF, so every circuit and bench as in run 15 but the start-code module, and the window block's configuration at five corners, five runs at a time at a lower priority | fresh clone of e44da3f with only the shared folder beside it, empty HOME | `SIGNOFF PASS` for the macro, every figure the same as run 15; `SIGNOFF FAIL` for the window block: its five edge runs, niced behind the macro's, had not finished after signoff's 30 minute time-out, so the row gave no value and its planted fault could not be judged; 232 tests passed; exit code non-zero | 67.9 min |
 | 18 | as run 17, with the window block's configuration at the macro's priority, three runs at a time, and a 100 min time-out on its window bench | fresh clone of 605c724 with only the shared folder beside it, empty HOME | `SIGNOFF PASS` for the macro and for the window block, 232 tests passed, exit code 0, every macro figure the same as runs 15 and 17 | 53.8 min |
+| 19 | as run 18, with reltol 1e-3 in place of 1e-4 in both configurations | fresh clone of 93c356e with only the shared folder beside it, empty HOME | `SIGNOFF PASS` for the macro; `SIGNOFF FAIL` for the window block: its edge run at fast_hot_low stopped with "Timestep too small" at 716 ns, so the row gave no value there and its planted fault could not be judged; 232 tests passed; exit code non-zero | 23.8 min |
+| 20 | as run 19, with the window block's configuration back at reltol 1e-4 and the tests' ngspice runs in one helper | fresh clone of 7f78cae with only the shared folder beside it, empty HOME | `SIGNOFF PASS` for the macro and for the window block, 232 tests passed, exit code 0, every macro figure the same as run 19 | 25.8 min (1548 s) |
 
 Between runs 1 and 3 the circuits, the logic and the benches did not change; only the
 simulator options and the ripple row's unit declaration did. The tables of runs 5 and 7
@@ -50,5 +52,72 @@ is built, with the drawn window extracted, and listed only the parts of the mode
 bench, the flow and the datasheet as pending. Run 14 is the first with every part built and
 nothing pending. Run 15 gave the same figures. Runs 16 and 17 ran on a machine on which one
 regulation run took 4.9 min alone, longer than any regulation run of run 15 with the cores
-shared (3.7 to 4.3 min), and 6.6 to 8.7 min with the cores shared (README, section CI time). The README's table of results and the
-datasheet come from run 18, whose macro figures equal those of runs 15 and 17.
+shared (3.7 to 4.3 min), and 6.6 to 8.7 min with the cores shared (README, section CI time). Run 18's macro figures equal those of runs 15 and 17.
+Run 19 is the first at reltol 1e-3 (section Solver tolerance below). The README's table of
+results and the datasheet come from run 20, whose macro figures equal those of run 19.
+
+## Solver tolerance
+
+From run 19 on, every simulation of both configurations runs at `reltol=1e-3` in place of
+`1e-4` (with `method=gear`, KLU and, in the macro, `xtrtol=7`). The setting was chosen from a
+run of every row of the macro at tt at both settings, on the extracted window, with all other
+keys of `signoff/picoregulator.toml` unchanged: `signoff sim signoff/picoregulator.toml
+regulation window load_step wakeup quiescent power_down --corner tt -j 4`, once with each
+tolerance, both at once on the 8 cores (so up to about eleven ngspice processes shared them).
+The power-down row, which sits at fast_hot, ran at tt there. The logic and flow rows run no
+ngspice and were not repeated.
+
+| Row | Run at tt | reltol 1e-4 | reltol 1e-3 | Time of one run, 1e-4 and 1e-3 |
+|---|---|---|---|---|
+| vout_band | 0.2, 1 and 4 mA, 20 mV window, gain 4 | 13.81, 10.708, 6.6738 mV | 13.629, 10.713, 6.6739 mV | 3.8 to 5.2 min and 2.1 to 2.8 min, every regulation run |
+| ripple | 4 mA, 1.1 V, gain 1 | 0.9974 mV | 0.8689 mV | |
+| vout_band_6ma | 6 mA, 1.2 V | 5.5398 mV | 5.5399 mV | |
+| regulates_typical | 1 mA, 10, 20 and 40 mV windows, gain 1 | 7.8633, 10.708, 15.731 mV | 8.1039, 10.713, 15.731 mV | |
+| regulates_typical | 1 mA, 10 and 40 mV windows, gain 4 | 7.859, 15.731 mV | 8.1241, 15.731 mV | |
+| regulates | 1 mA, 20 mV window, gain 4 | 10.708 mV | 10.713 mV | |
+| window_edge | 16 mismatch samples | worst 4.7121 mV (sample 4) | worst 4.7122 mV (sample 4) | 1.6 to 1.9 min and 0.9 to 1.1 min |
+| undershoot | 0.5 to 2 mA, gain 4 | 17.119 mV | 17.117 mV | 2.1 min and 1.3 min, with the model's block runs beside it |
+| model_agreement | the same step | 2.88 % (model 17.612 mV) | 1.72 % (model 17.412 mV) | |
+| step_band | 1 to 4 mA, gain 4 | 7.6957 mV | 7.6955 mV | 7.1 min and 3.8 min |
+| wake_time | 1 mA, gain 4 | 261.24 ns | 261.38 ns | 3.2 min and 1.9 min |
+| quiescent | 1 mA | 113.4 uA (controller 51.52 uA) | 115.0 uA (controller 53.53 uA) | 11.9 min and 6.5 min, loop and three replays side by side |
+| power_down | clock running, at tt | 0.5115 uA | 0.4540 uA | 7.3 min and 4.5 min |
+
+Across the 16 window samples, 13 gave every crossing within 0.001 mV at both settings. In
+samples 10, 14 and 16 one crossing moved by one step of the bench's ramp (0.5 mV), which
+moved the edge error of sample 14 from 2.71 to 3.21 mV and the hysteresis of samples 10 and
+16 from 1.42 to 0.92 mV. The decision time came out 0.01 to 0.40 ns shorter at 1e-3, and so
+did the model's decision parameter (1.423 against 1.572 ns). No loop figure moved by more than
+0.35 mV (the ripple of the 10 mV window at gain 4, 13.832 against 14.180 mV). The quiescent
+figure moved most: 1.6 uA upwards, all of it in the controller replay, whose charge per cycle
+the tolerance sets. The row is judged on the higher figure. The wall times of these runs,
+added up, were 57.6 min at 1e-3 against 103.3 min at 1e-4.
+
+The tolerance was not compared at the other three corners before run 19. Against run 18
+(1e-4), run 19 (1e-3) moved the worst figure of every other row of the macro by at most 0.11 mV,
+0.16 ns, 0.17 % or 0.08 uA (power_down, 1.44 against 1.37 uA). These three moved more:
+
+| Row | Run 18, 1e-4 | Run 19, 1e-3 | What moved |
+|---|---|---|---|
+| window_edge | 5.22 mV (slow_hot, sample 4) | 5.716 mV (slow_hot, sample 4) | one crossing by one 0.5 mV ramp step |
+| quiescent | 113.4 uA | 115.0 uA | the controller replay, as at tt above |
+| vout_band_6ma (stretch) | 10.97 mV (slow_hot) | 19.32 mV (fast_hot) | the fast_hot run |
+
+At fast_hot, 6 mA and 1.2 V the loop fell into another cycle. A design run of that case at
+1e-4 (`signoff sim` on the configuration of commit 1f975ba, `regulation --corner fast_hot
+--at iload=0.006 --at vdd=1.2 --at window_mv=20 --at gain=4`) gave 10.785 mV with 14.49 mV
+peak to peak and one register clock in the last 1 us. At 1e-3 the same run drifted across
+the window with 25.23 mV peak to peak and 17 register clocks per us, 19.32 mV from 0.9 V.
+At that load one step of gain 4 moves VOUT by about twice the window, and the loop has both
+a resting and a drifting state; which one a run reaches depends on small differences along
+its way, as the failure note Slow loop runs from the matrix order and long starts found for
+the start code. The row is a stretch row and stays met.
+
+The window block's own configuration ran its five edge runs at 1e-3 in run 19, and the one
+at fast_hot_low (ff, bcs passives, 1.1 V, 85 C) stopped at 716 ns with "Timestep too small"
+on node vdd. That configuration is held at 1e-4 from run 20 on, where run 18 had met it.
+It runs beside the macro's and ends well before it, so the tighter tolerance costs no wall
+time. The 64 window runs of the macro's configuration met at 1e-3 at every corner.
+
+The crossing runs (document Crossing runs) were made at 1e-4, and
+`crossings/picoregulator_crossings.toml` keeps that setting.

@@ -305,3 +305,22 @@ The window block's configuration now runs at the macro's priority, three runs at
 and its window bench has the macro benches' time-out of 100 min. Its runs then take their
 share of the cores from the start. The CI time stays over the 45 min limit on this machine;
 nothing was cut from the benches to make up for it.
+
+## Sign-off runs 19 and 20: the solver tolerance
+
+### What was read
+
+ngspice's `rusage` on the tt 1 mA regulation deck put 83 % of the run in its load phase,
+where the devices and the XSPICE bridges are evaluated, so the number of Newton iterations
+sets a loop run's time. The same deck took 129 s at reltol 1e-3 against 237 s at 1e-4. A
+run of every row of the macro at tt at both settings (document Sign-off runs, section Solver
+tolerance) gave the same figures within 0.35 mV, one 0.5 mV ramp step on a window crossing,
+and 1.6 uA on the quiescent figure, in a little over half the time.
+
+### Fix
+
+The macro's configuration runs at reltol 1e-3. Sign-off run 19 then took 23.8 min, its
+macro configuration `SIGNOFF PASS`. The window block's own configuration stays at 1e-4,
+because at 1e-3 its fifth corner stopped with "Timestep too small". With that, sign-off
+run 20 ended `SIGNOFF PASS` on both configurations in 25.8 min. No bench was shortened and
+no run was left out.
