@@ -276,10 +276,11 @@ review of the finished specification (its case S7).
      - edge row of ``signoff/window.toml`` at its fifth corner, fast_hot_low (extracted
        window); the schematic's miss is listed in the document Crossing runs.
    * - R27
-     - With every part built, the clean-clone CI took 49.0 min in the review's run and
-       53.8 min in sign-off run 18, about 375 core-min against the 240 that 30 min on
-       8 cores allows. The regulation and window runs were some 70 % of it, and ngspice
-       spent 83 % of a loop run evaluating devices at reltol 1e-4.
+     - With every part built, the clean-clone CI took 49.0 min and about 375 core-min in
+       the review's run, against the 240 core-min that 30 min on 8 cores allows, and
+       53.8 min in sign-off run 18. The regulation and window runs were some 70 % of the
+       review's core-minutes, and ngspice spent 83 % of a loop run evaluating devices at
+       reltol 1e-4.
      - blocks the CI time limit, leaves no room for new rows
      - The macro's runs take reltol 1e-3, chosen from a run of every row at tt at both
        settings (document Sign-off runs, section Solver tolerance). The window block's

@@ -58,8 +58,10 @@ results and the datasheet come from run 20, whose macro figures equal those of r
 
 ## Solver tolerance
 
-From run 19 on, every simulation of both configurations runs at `reltol=1e-3` in place of
-`1e-4` (with `method=gear`, KLU and, in the macro, `xtrtol=7`). The setting was chosen from a
+From run 19 on, every simulation of the macro's configuration runs at `reltol=1e-3` in place
+of `1e-4` (with `method=gear`, KLU and `xtrtol=7`). The window block's own configuration ran
+at 1e-3 in run 19 only and is back at 1e-4 from run 20 on, for the reason given at the end
+of this section. The setting was chosen from a
 run of every row of the macro at tt at both settings, on the extracted window, with all other
 keys of `signoff/picoregulator.toml` unchanged: `signoff sim signoff/picoregulator.toml
 regulation window load_step wakeup quiescent power_down --corner tt -j 4`, once with each
