@@ -27,6 +27,7 @@ these runs come from the schematic; no layout is drawn yet.
 | 18 | as run 17, with the window block's configuration at the macro's priority, three runs at a time, and a 100 min time-out on its window bench | fresh clone of 605c724 with only the shared folder beside it, empty HOME | `SIGNOFF PASS` for the macro and for the window block, 232 tests passed, exit code 0, every macro figure the same as runs 15 and 17 | 53.8 min |
 | 19 | as run 18, with reltol 1e-3 in place of 1e-4 in both configurations | fresh clone of 93c356e with only the shared folder beside it, empty HOME | `SIGNOFF PASS` for the macro; `SIGNOFF FAIL` for the window block: its edge run at fast_hot_low stopped with "Timestep too small" at 716 ns, so the row gave no value there and its planted fault could not be judged; 232 tests passed; exit code non-zero | 23.8 min |
 | 20 | as run 19, with the window block's configuration back at reltol 1e-4 and the tests' ngspice runs in one helper | fresh clone of 7f78cae with only the shared folder beside it, empty HOME | `SIGNOFF PASS` for the macro and for the window block, 232 tests passed, exit code 0, every macro figure the same as run 19 | 25.8 min (1548 s) |
+| 21 | as run 20; the commits after it change only documents and the datasheet's plots | fresh clone of f0acd26 with only the shared folder beside it, empty HOME | `SIGNOFF PASS` for the macro and for the window block, 232 tests passed, exit code 0, every macro figure the same as run 20 | 25.3 min (1517 s) |
 
 Between runs 1 and 3 the circuits, the logic and the benches did not change; only the
 simulator options and the ripple row's unit declaration did. The tables of runs 5 and 7
