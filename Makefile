@@ -10,7 +10,7 @@ BUILD := build
 
 LEAVES := ladder tap_mux bias preamp strongarm power_slice
 
-.PHONY: all netlists controller logic layout rules sim test unit-tests signoff clean datasheet model-parameters records
+.PHONY: all netlists controller logic layout rules sim test unit-tests signoff clean datasheet model-parameters records wake-model
 
 all: netlists controller layout
 
@@ -131,6 +131,11 @@ records: controller
 	@mkdir -p $(BUILD)/records doc/records
 	$(PYTHON) model/records.py limit_cycles
 	$(PYTHON) model/records.py ripple
+
+# wake-up of the loop model from 0 V at every corner, both supply ends and loads to 4 mA
+wake-model: netlists controller
+	@mkdir -p $(BUILD)/records doc/records
+	$(PYTHON) model/records.py wake --folder $(BUILD)/records/wake
 
 unit-tests:
 	$(PYTHON) tests/run_tests.py

@@ -30,7 +30,7 @@ Vtcode TCODEH 0 0
 Vgain GAINS 0 {vdd}
 Vdecision DECISION 0 0
 Xcontroller VDD 0 CORECLK PD DECISION DECISION GAINS GAINS TM
-+ TCODEH TCODEH TCODEH TCODEH TCODEH TCODEH TCODE0 BELOW_PIN ABOVE_PIN REGCLK
++ TCODEH TCODEH TCODEH TCODEH TCODEH TCODEH TCODE0 BELOW_PIN ABOVE_PIN REGCLK APPR
 + CODE0 CODET1 CODET2 CODET3 CODET4 CODET5 CODET6 CODET7 CODET8 CODET9 CODET10 CODET11
 + CODET12 CODET13 CODET14 CODET15 CODET16 CODET17 CODET18 CODET19 CODET20 CODET21 CODET22
 + CODET23 CODET24 CODET25 CODET26 CODET27 CODET28 CODET29 CODET30 CODET31 CODET32 CODET33

@@ -32,8 +32,12 @@ let last = vecmax(time*outside)
 let settle = 1e9*(last - 50.1e-9)
 let final = v(VOUT)[length(time) - 1]
 let finalmv = 1000*final
+* peak VOUT after the PD release
+let released = time gt 50.1e-9
+let peak = 1000*vecmax(v(VOUT)*released)
 echo "settle_ns = $&settle"
 echo "final_mv = $&finalmv"
+echo "wake_peak_mv = $&peak"
 end
 .endc
 

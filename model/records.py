@@ -6,6 +6,7 @@ import csv
 import math
 import os
 import re
+import subprocess
 import sys
 
 import numpy
@@ -21,6 +22,7 @@ CYCLE_SETTLED_NS = 4000.0
 WINDOWS_MV = (10, 15, 20, 25, 30, 40)
 RIPPLE_CONDITIONS = ((4e-3, 1.1), (1e-3, 1.2))
 GAINS = (1, 4)
+TAP_LAG_NS = 8.0
 CAPACITANCES = (0.05e-9, 0.1e-9, 0.2e-9, 0.5e-9, 1e-9, 2e-9, 5e-9, 10e-9)
 
 
@@ -267,9 +269,178 @@ def plot_ripple(rows, path):
     figure.savefig(path)
 
 
+# wake-up from power-down at every corner, both supply ends and loads up to 4 mA
+
+WAKE_LOADS = (10e-6, 0.2e-3, 0.5e-3, 1e-3, 2e-3, 3e-3, 4e-3)
+WAKE_SUPPLIES = (1.1, 1.3)
+WAKE_RELEASE_NS = 50.0
+WAKE_STOP_NS = 1250.0
+WAKE_BAND_V = 0.035
+LIBRARIES = (("cornerMOSlv.lib", "mos_{process}"), ("cornerRES.lib", "res_{res}"),
+             ("cornerCAP.lib", "cap_{cap}"))
+KIT_TRIM = {"tt": "typ"}
+
+
+def read_corners(path):
+    """Corners of the limits file: name, process, passives and temperature."""
+    corners = []
+    current = None
+    with open(path) as handle:
+        for line in handle:
+            line = line.strip()
+            if line == "[[corner]]":
+                current = {}
+                corners.append(current)
+            elif line.startswith("[") or not line:
+                if line.startswith("[") and line != "[[corner]]":
+                    current = None
+            elif current is not None and "=" in line and not line.startswith("params"):
+                key, value = (part.strip() for part in line.split("=", 1))
+                current[key] = value.strip('"')
+    for corner in corners:
+        for key in ("name", "process", "temp"):
+            if key not in corner:
+                raise load_step.MeasureError(f"{path}: a corner has no {key}")
+    return corners
+
+
+def read_iv(text):
+    """VOUT in V and unit current in A from the unit bench's iv lines."""
+    levels, currents = [], []
+    for line in text.splitlines():
+        if not line.startswith("iv "):
+            continue
+        match = re.match(r"^iv\s+(\S+)\s+mV:\s+(\S+)\s+A\s*$", line)
+        if not match:
+            raise load_step.MeasureError(f"unreadable iv line: {line}")
+        try:
+            level, current = float(match.group(1)) / 1000, float(match.group(2))
+        except ValueError:
+            raise load_step.MeasureError(f"unreadable iv line: {line}")
+        if not (math.isfinite(level) and math.isfinite(current)):
+            raise load_step.MeasureError(f"iv line is not finite: {line}")
+        levels.append(level)
+        currents.append(current)
+    if len(levels) < 10:
+        raise load_step.MeasureError("the unit bench printed fewer than 10 iv lines")
+    return numpy.array(levels), numpy.array(currents)
+
+
+def fit_saturation(levels, currents, vdd):
+    """Unit conductance at 0.895 V and the saturation voltage of the plant.
+
+    The plant's unit carries G (VDD - VOUT) (1 + d0 / Vs) / (1 + (VDD - VOUT) / Vs),
+    with d0 = VDD - 0.895 V. G is taken at 0.895 V and Vs from the current at 0 V.
+    """
+    at_fit = float(numpy.interp(0.895, levels, currents))
+    at_zero = float(numpy.interp(0.0, levels, currents))
+    drop0 = vdd - 0.895
+    if at_fit <= 0:
+        raise load_step.MeasureError(f"the unit carries {at_fit:.3g} A at 0.895 V")
+    conductance = at_fit / drop0
+    ratio = at_zero / at_fit
+    scale = vdd / drop0
+    if not 1.0 < ratio < scale:
+        raise load_step.MeasureError(f"unit currents {at_zero:.3g} A at 0 V and {at_fit:.3g} A "
+                                     "at 0.895 V do not fit the plant")
+    saturation = vdd * drop0 * (ratio - 1.0) / (vdd - ratio * drop0)
+    return conductance, saturation
+
+
+def unit_iv(folder, corner, vdd, kit):
+    """Run the unit bench at a corner and supply, return its iv lines."""
+    models = os.path.join(kit, "libs.tech", "ngspice", "models")
+    osdi = os.path.join(kit, "libs.tech", "ngspice", "osdi")
+    values = {"process": corner["process"], "res": corner.get("res", KIT_TRIM["tt"]),
+              "cap": corner.get("cap", KIT_TRIM["tt"])}
+    lines = [f"osdi '{os.path.join(osdi, name)}'" for name in ("psp103.osdi", "r3_cmc.osdi")]
+    path = os.path.join(folder, f"iv_{corner['name']}_{vdd}")
+    os.makedirs(path, exist_ok=True)
+    with open(os.path.join(path, ".spiceinit"), "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    deck = open(os.path.join(os.getcwd(), "benches", "unit_iv.sp")).read()
+    title, body = deck.split("\n", 1)
+    header = [title]
+    for library, section in LIBRARIES:
+        header.append(f".lib {os.path.join(models, library)} {section.format(**values)}")
+    header += [f".temp {corner['temp']}", f".param vdd={vdd}"]
+    body = body.replace("$ROOT", os.getcwd())
+    with open(os.path.join(path, "run.sp"), "w") as handle:
+        handle.write("\n".join(header) + "\n" + body)
+    result = subprocess.run(["ngspice", "-b", "run.sp"], capture_output=True, text=True, cwd=path)
+    with open(os.path.join(path, "run.log"), "w") as handle:
+        handle.write(result.stdout + result.stderr)
+    return read_iv(result.stdout)
+
+
+def wake_figures(data, release_ns=WAKE_RELEASE_NS):
+    """Peak VOUT after the release and the last time outside the band, from a record."""
+    time, vout = data[:, 0], data[:, 1]
+    after = time > release_ns
+    if not after.any():
+        raise load_step.MeasureError("the record ends before the release")
+    outside = numpy.abs(vout - 0.9) > WAKE_BAND_V
+    last = time[outside].max() if outside.any() else release_ns
+    return float(vout[after].max()), float(last - release_ns), float(vout[-1])
+
+
+def wake_record(folder, out, limits="signoff/picoregulator.limits.toml"):
+    kit = os.environ.get("PDK_ROOT", "/opt/pdk") + "/ihp-sg13g2"
+    table = read_parameters(os.path.join("doc", "records", "model_parameters_tt.csv"))
+    rows = []
+    for corner in read_corners(limits):
+        for vdd in WAKE_SUPPLIES:
+            levels, currents = unit_iv(folder, corner, vdd, kit)
+            conductance, saturation = fit_saturation(levels, currents, vdd)
+            print(f"wake: {corner['name']} {vdd} V: unit {conductance * 1e6:.0f} uS, "
+                  f"saturation {saturation:.3f} V", flush=True)
+            for load in WAKE_LOADS:
+                parameters = model_parameters(table[1.1], vdd, 20)
+                parameters.update({"UNIT_CONDUCTANCE": conductance, "SATURATION_V": saturation,
+                                   "LOAD_LOW": load, "LOAD_HIGH": load, "RESISTIVE_LOAD": 1,
+                                   "START_VOLTAGE": 0.0, "PD_END_NS": WAKE_RELEASE_NS,
+                                   "TM_END_NS": 0.0, "STEP_AT_NS": WAKE_STOP_NS * 2,
+                                   "STOP_NS": WAKE_STOP_NS, "TAP_LAG_NS": TAP_LAG_NS})
+                name = f"{corner['name']}_{vdd}_{load * 1e3:g}mA"
+                data = run(folder, name, parameters)
+                peak, settle, final = wake_figures(data)
+                rows.append((corner["name"], vdd, load * 1e3, round(peak * 1e3, 2),
+                             round(settle, 1), round(final * 1e3, 2)))
+                print(f"wake: {name}: peak {peak * 1e3:.1f} mV, in the band from {settle:.0f} ns",
+                      flush=True)
+    write_table(os.path.join(out, "wake.csv"),
+                ["corner", "vdd", "load_ma", "peak_mv", "settle_ns", "final_mv"], rows,
+                "make wake-model, the loop model from 0 V at every corner, unit currents from the "
+                "unit bench at each corner and supply, tt window parameters at 1.1 V")
+    plot_wake(rows, os.path.join(out, "wake.png"))
+    return rows
+
+
+def plot_wake(rows, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    figure, axes = plt.subplots(1, 2, figsize=(9, 3.4))
+    for corner in sorted({row[0] for row in rows}):
+        for vdd, style in zip(WAKE_SUPPLIES, ("-", "--")):
+            chosen = [row for row in rows if row[0] == corner and row[1] == vdd]
+            loads = [row[2] for row in chosen]
+            axes[0].plot(loads, [row[3] for row in chosen], style, marker="o", label=f"{corner} {vdd} V")
+            axes[1].plot(loads, [row[4] for row in chosen], style, marker="o")
+    axes[0].axhline(935, color="grey", linewidth=0.8)
+    axes[1].axhline(1000, color="grey", linewidth=0.8)
+    axes[0].set_xlabel("load (mA)")
+    axes[0].set_ylabel("peak VOUT (mV)")
+    axes[1].set_xlabel("load (mA)")
+    axes[1].set_ylabel("in the band from (ns)")
+    axes[0].legend(fontsize=6)
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("record", choices=["parameters", "limit_cycles", "ripple"])
+    parser.add_argument("record", choices=["parameters", "limit_cycles", "ripple", "wake"])
     parser.add_argument("--runs", default="build/model-parameters/spec/load_step")
     parser.add_argument("--supplies", default="", help="supplies that must have model figures")
     parser.add_argument("--parameters", default="doc/records/model_parameters_tt.csv")
@@ -282,6 +453,9 @@ def main():
         if arguments.record == "parameters":
             needed = [float(value) for value in arguments.supplies.split(",") if value]
             collect_parameters(arguments.runs, arguments.parameters, needed)
+            return 0
+        if arguments.record == "wake":
+            wake_record(arguments.folder, arguments.out)
             return 0
         table = read_parameters(arguments.parameters)
         if arguments.record == "limit_cycles":

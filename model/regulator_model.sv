@@ -17,6 +17,8 @@ module regulator_model #(
     parameter real HIGH_DOWN = 0.910,
     parameter real DECISION_NS = 2.0,
     parameter real INPUT_LAG_NS = 0.0,
+    parameter real APPROACH = 0.840,
+    parameter real TAP_LAG_NS = 0.0,
 
     // clock phases, controller view and array
     parameter real CMPCLK_DELAY_NS = 0.0,
@@ -24,6 +26,8 @@ module regulator_model #(
     parameter real CONTROLLER_DELAY_NS = 0.15,
     parameter real DRIVER_DELAY_NS = 0.1,
     parameter real UNIT_CONDUCTANCE = 525e-6,
+    parameter real SATURATION_V = 0.0,
+    parameter bit  RESISTIVE_LOAD = 1'b0,
     parameter real CAPACITANCE = 1e-9,
     parameter real SHUNT = 1e6,
     parameter real SUPPLY_RESISTANCE = 0.5,
@@ -53,6 +57,7 @@ module regulator_model #(
     logic        below_pin;
     logic        above_pin;
     logic        regclk;
+    logic        approach;
     real         vdd;
     real         load_current;
     real         vout;
@@ -96,10 +101,14 @@ module regulator_model #(
         .HIGH_UP    (HIGH_UP),
         .HIGH_DOWN  (HIGH_DOWN),
         .DECISION_NS(DECISION_NS),
-        .INPUT_LAG_NS(INPUT_LAG_NS)
+        .INPUT_LAG_NS(INPUT_LAG_NS),
+        .APPROACH   (APPROACH),
+        .TAP_LAG_NS (TAP_LAG_NS)
     ) relay (
-        .cmpclk(cmpclk),
-        .vout  (vout),
+        .cmpclk  (cmpclk),
+        .pd      (pd),
+        .approach(approach),
+        .vout    (vout),
         .below (below),
         .above (above)
     );
@@ -116,7 +125,8 @@ module regulator_model #(
         .CODE     (code),
         .BELOW_PIN(below_pin),
         .ABOVE_PIN(above_pin),
-        .REGCLK   (regclk)
+        .REGCLK   (regclk),
+        .APPR     (approach)
     );
 
     // controller view delay, clock or decision to CODE
@@ -124,8 +134,11 @@ module regulator_model #(
         code_driven <= #(CONTROLLER_DELAY_NS) code;
 
     // load current with its edge
+    // A resistive load draws its current at 0.9 V and scales with VOUT.
     always #(STEP_NS) begin
-        if ($realtime < STEP_AT_NS)
+        if (RESISTIVE_LOAD)
+            load_current = LOAD_LOW * vout / 0.9;
+        else if ($realtime < STEP_AT_NS)
             load_current = LOAD_LOW;
         else if ($realtime < STEP_AT_NS + STEP_EDGE_NS)
             load_current = LOAD_LOW + (LOAD_HIGH - LOAD_LOW) * ($realtime - STEP_AT_NS) / STEP_EDGE_NS;
@@ -140,6 +153,7 @@ module regulator_model #(
         .UNIT_CONDUCTANCE (UNIT_CONDUCTANCE),
         .CAPACITANCE      (CAPACITANCE),
         .SHUNT            (SHUNT),
+        .SATURATION_V     (SATURATION_V),
         .SUPPLY_RESISTANCE(SUPPLY_RESISTANCE),
         .DRIVER_DELAY_NS  (DRIVER_DELAY_NS),
         .STEP_NS          (STEP_NS),
@@ -160,10 +174,10 @@ module regulator_model #(
             $display("error: cannot open %s", record_path);
             $finish;
         end
-        $fdisplay(record, "time_ns vout units below above regclk");
+        $fdisplay(record, "time_ns vout units below above regclk approach");
         forever begin
-            $fdisplay(record, "%.3f %.6f %0d %0d %0d %0d", $realtime, vout, $countones(code_driven),
-                      below, above, regclk);
+            $fdisplay(record, "%.3f %.6f %0d %0d %0d %0d %0d", $realtime, vout, $countones(code_driven),
+                      below, above, regclk, approach);
             #(SAMPLE_NS);
         end
     end

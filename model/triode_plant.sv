@@ -2,7 +2,8 @@
 `timescale 1ns / 1ps
 
 module triode_plant #(
-    parameter real UNIT_CONDUCTANCE = 80e-6,  // S per unit, against VDD - VOUT
+    parameter real UNIT_CONDUCTANCE = 80e-6,  // S per unit, against VDD - VOUT, near 0.895 V
+    parameter real SATURATION_V = 0.0,        // velocity saturation of a unit, 0 for none
     parameter real CAPACITANCE = 1e-9,
     parameter real SHUNT = 1e6,
     parameter real SUPPLY_RESISTANCE = 0.5,
@@ -17,6 +18,8 @@ module triode_plant #(
 );
 
     real units;
+    real unit_conductance;
+    real drop;
     real conductance;
     real settled;
     real time_constant;
@@ -34,8 +37,17 @@ module triode_plant #(
     // The inputs hold over a step, so the step is solved exactly: the
     // supply resistance is folded into the array conductance, and VOUT
     // relaxes towards its settled level with the RC time constant.
+    // A unit saturates as its drop grows. The conductance is scaled so that
+    // it equals UNIT_CONDUCTANCE at VOUT = 0.895 V, where it was fitted, and
+    // falls as 1 / (1 + drop / SATURATION_V) away from there.
     always #(STEP_NS) begin
-        conductance = units * UNIT_CONDUCTANCE / (1.0 + units * UNIT_CONDUCTANCE * SUPPLY_RESISTANCE);
+        drop = vdd - vout;
+        if (SATURATION_V > 0.0)
+            unit_conductance = UNIT_CONDUCTANCE * (1.0 + (vdd - 0.895) / SATURATION_V)
+                               / (1.0 + ((drop > 0.0) ? drop : 0.0) / SATURATION_V);
+        else
+            unit_conductance = UNIT_CONDUCTANCE;
+        conductance = units * unit_conductance / (1.0 + units * unit_conductance * SUPPLY_RESISTANCE);
         settled = (conductance * vdd - load_current) / (conductance + 1.0 / SHUNT);
         time_constant = CAPACITANCE / (conductance + 1.0 / SHUNT) * 1e9;
         vout = settled + (vout - settled) * $exp(-STEP_NS / time_constant);

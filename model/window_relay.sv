@@ -8,9 +8,13 @@ module window_relay #(
     parameter real HIGH_DOWN = 0.910,  // ABOVE clears when VOUT falls under this
     parameter real DECISION_NS = 2.0,  // sample to decision
     parameter real INPUT_LAG_NS = 0.0, // first-order lag of the sensed VOUT, 0 for none
+    parameter real APPROACH = 0.840,   // upper edge while approach is high
+    parameter real TAP_LAG_NS = 0.0,   // first-order lag of the edges, 0 for none
     parameter real LAG_STEP_NS = 0.05
 ) (
     input  logic cmpclk,   // samples VOUT on its rising edge (the CLK falling edge)
+    input  logic pd,       // taps held at 0 V
+    input  logic approach, // upper comparator on the approach tap
     input  real  vout,
     output logic below,
     output logic above
@@ -28,6 +32,9 @@ module window_relay #(
     logic above_state;
     logic started;
     real  sensed;
+    real  low_scale;
+    real  high_level;
+    real  high_target;
 
     initial begin
         below = 1'b0;
@@ -53,10 +60,43 @@ module window_relay #(
         end
     endgenerate
 
+    // follow the taps
+    // In power-down the ladder is open at its top and every tap sits at 0 V.
+    // After the release the taps and the upper comparator's input charge
+    // with TAP_LAG_NS, and so does a switch of that input to or from the
+    // approach tap. The lower edges scale with the lower tap and the upper
+    // edges are shifted with the upper input.
+    initial low_scale = 1.0;
+
+    generate
+        if (TAP_LAG_NS > 0.0) begin : taps
+            initial high_level = 0.0;
+
+            always #(LAG_STEP_NS) begin
+                high_target = approach ? APPROACH : 0.5 * (HighSet + HighClear);
+                if (pd) begin
+                    low_scale = 0.0;
+                    high_level = 0.0;
+                end else begin
+                    low_scale = low_scale + (1.0 - low_scale) * (1.0 - $exp(-LAG_STEP_NS / TAP_LAG_NS));
+                    high_level = high_level + (high_target - high_level)
+                                 * (1.0 - $exp(-LAG_STEP_NS / TAP_LAG_NS));
+                end
+            end
+        end else begin : fixed
+            initial high_level = 0.5 * (HighSet + HighClear);
+
+            always @(approach)
+                high_level = approach ? APPROACH : 0.5 * (HighSet + HighClear);
+        end
+    endgenerate
+
     // sample, keep the previous decision's side, decide later
     always @(posedge cmpclk) begin
-        below_state = below_state ? (sensed <= LowClear) : (sensed < LowSet);
-        above_state = above_state ? (sensed >= HighClear) : (sensed > HighSet);
+        below_state = below_state ? (sensed <= LowClear * low_scale) : (sensed < LowSet * low_scale);
+        above_state = above_state
+                      ? (sensed >= HighClear + high_level - 0.5 * (HighSet + HighClear))
+                      : (sensed > HighSet + high_level - 0.5 * (HighSet + HighClear));
         below <= #(DECISION_NS) below_state;
         above <= #(DECISION_NS) above_state;
     end

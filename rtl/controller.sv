@@ -12,27 +12,39 @@ module controller (
     output logic [63:0] CODE,
     output logic        BELOW_PIN,
     output logic        ABOVE_PIN,
-    output logic        REGCLK
+    output logic        REGCLK,
+    output logic        APPR
 );
 
-    localparam logic [63:0] PresetCode = 64'hFF_FFFF;
-    localparam logic [6:0] HoldLimit = 7'd96;
+    localparam logic [63:0] PresetCode = 64'hFF;
+    localparam logic [6:0] MaskCycles = 7'd3;
+    localparam logic [6:0] FastCycles = 7'd38;
+    localparam logic [6:0] WakeLimit = 7'd100;
+    localparam logic [2:0] Cuts = 3'd4;
     localparam int Boost = 8;
     localparam int Groups = 8;
 
     logic [1:0]  release_sync;
     logic        preset_done;
-    logic [6:0]  hold_count;
-    logic        hold_done;
+    logic [6:0]  wake_count;
+    logic        wake_done;
     logic        wake_load;
-    logic        holding;
+    logic        waking;
+    logic        settled;
+    logic        approach_last;
+    logic        approach_rise;
+    logic        climbing;
+    logic [2:0]  cut_count;
+    logic        cutting;
+    logic [4:0]  wake_move;
+    logic        wake_end;
     logic        loop_step;
     logic        sequence_enable;
     logic        sequence_clock;
     logic        register_enable;
     logic        flag_enable;
     logic        flag_clock;
-    logic [2:0]  move;
+    logic [4:0]  move;
     logic [63:0] test_code;
     logic [63:0] up_code;
     logic [63:0] down_code;
@@ -61,13 +73,43 @@ module controller (
     assign ABOVE_PIN = TM & ABOVE;
 
     // wake sequence state
-    assign hold_done = hold_count >= HoldLimit;
+    // During the wake-up the upper comparator watches the approach tap (APPR
+    // high), so ABOVE there means VOUT above the approach level. Decisions in
+    // the first MaskCycles after the preset come from taps and preamps that
+    // are still settling from 0 V and are ignored.
     assign wake_load = release_sync[1] & ~preset_done;
-    assign holding = preset_done & ~hold_done & BELOW;
+    assign waking = preset_done & ~wake_done;
+    assign settled = wake_count >= MaskCycles;
+    assign approach_rise = waking & settled & ABOVE & ~approach_last;
+    assign cutting = approach_rise & (cut_count != Cuts);
+    assign wake_end = waking & settled & (~BELOW | (wake_count >= WakeLimit));
+    assign APPR = ~wake_done & ~TM;
 
-    // Stop the sequencer clock once the hold is over, because these flops
+    // Below the approach tap the code climbs one unit every second cycle,
+    // then two a cycle once FastCycles have passed, until the first crossing.
+    // Each upward crossing takes back 16, 8, 4 and then 2 units at once, so a
+    // light load, which crosses early and fast, enters the window with few
+    // units, and a heavy load climbs back. Above the approach tap the code
+    // climbs one unit every second cycle, under it after a cut one a cycle.
+    always_comb begin
+        wake_move = 5'd0;
+        if (!settled)
+            wake_move = 5'd0;
+        else if (cutting)
+            wake_move = 5'd16 >> cut_count;
+        else if (ABOVE)
+            wake_move = {4'd0, wake_count[0]};
+        else if (climbing)
+            wake_move = 5'd1;
+        else if (wake_count >= FastCycles)
+            wake_move = 5'd2;
+        else
+            wake_move = {4'd0, wake_count[0]};
+    end
+
+    // Stop the sequencer clock once the wake-up is over, because these flops
     // would otherwise take clock power on every cycle in regulation.
-    assign sequence_enable = TM | ~hold_done;
+    assign sequence_enable = TM | ~wake_done;
 
     sg13g2_lgcp_1 sequence_gate (
         .GCLK(sequence_clock),
@@ -75,22 +117,34 @@ module controller (
         .GATE(sequence_enable)
     );
 
-    // synchronize release, load preset, count hold
+    // synchronize release, load preset, run the wake-up
     // Test mode completes the sequence, so the loop runs as soon as TM falls.
     always_ff @(posedge sequence_clock or posedge PD) begin
         if (PD) begin
-            release_sync <= 2'b00;
-            preset_done  <= 1'b0;
-            hold_count   <= 7'd0;
+            release_sync  <= 2'b00;
+            preset_done   <= 1'b0;
+            wake_done     <= 1'b0;
+            wake_count    <= 7'd0;
+            approach_last <= 1'b0;
+            climbing      <= 1'b0;
+            cut_count     <= 3'd0;
         end else begin
             release_sync <= {release_sync[0], 1'b1};
             if (TM) begin
                 preset_done <= 1'b1;
-                hold_count  <= HoldLimit;
+                wake_done   <= 1'b1;
             end else if (wake_load) begin
                 preset_done <= 1'b1;
-            end else if (preset_done && !hold_done) begin
-                hold_count <= BELOW ? hold_count + 7'd1 : HoldLimit;
+            end else if (waking) begin
+                if (wake_count != 7'h7f)
+                    wake_count <= wake_count + 7'd1;
+                approach_last <= settled & ABOVE;
+                if (cutting) begin
+                    cut_count <= cut_count + 3'd1;
+                    climbing  <= 1'b1;
+                end
+                if (wake_end)
+                    wake_done <= 1'b1;
             end
         end
     end
@@ -100,12 +154,12 @@ module controller (
     // benches count its pulses as the register clock rate. The step flags
     // have their own gate, which also opens on the re-entry after a single
     // step to clear them while the register holds.
-    assign running = preset_done & ~TM;
+    assign running = wake_done & ~TM;
     assign in_window = ~BELOW & ~ABOVE;
-    assign loop_step = preset_done & ~holding & (BELOW ^ ABOVE);
+    assign loop_step = wake_done & (BELOW ^ ABOVE);
     assign continuing = (BELOW & last_up) | (ABOVE & last_down);
     assign take_back = running & in_window & run[1] & (GAIN != 2'd0);
-    assign register_enable = TM | wake_load | loop_step | take_back;
+    assign register_enable = TM | wake_load | waking | loop_step | take_back;
     assign flag_enable = register_enable | (running & in_window & (last_up | last_down));
 
     sg13g2_lgcp_1 register_gate (
@@ -134,20 +188,21 @@ module controller (
     // Three steps or more follow a load change, and only the last one comes
     // back, less one unit.
     assign back = (run == 2'd2) ? {1'b0, GAIN} + 3'd1 : {1'b0, GAIN};
-    assign move = take_back ? back : continuing ? {1'b0, GAIN} + 3'd1 : 3'd1;
+    assign move = waking ? wake_move
+                  : take_back ? {2'd0, back} : continuing ? {2'd0, {1'b0, GAIN} + 3'd1} : 5'd1;
     assign up_code = ~(~count << move);
     assign down_code = count >> move;
 
     // A step is whole when the register does not saturate on it, and only
     // a whole step is taken back.
     assign up_whole = ~count[7'd64 - 7'(move)];
-    assign down_whole = count[move - 3'd1];
+    assign down_whole = count[move - 5'd1];
 
     // select next code
     // Groups that do not open keep their units, so the hold case needs no
     // term here.
-    assign going_up = (loop_step & BELOW) | (take_back & last_down);
-    assign going_down = (loop_step & ABOVE) | (take_back & last_up);
+    assign going_up = (loop_step & BELOW) | (take_back & last_down) | (waking & ~cutting);
+    assign going_down = (loop_step & ABOVE) | (take_back & last_up) | cutting;
 
     always_comb begin
         if (TM)
@@ -173,7 +228,7 @@ module controller (
             assign down_moves[group] = count[8 * group];
         else
             assign down_moves[group] = count[8 * group] & ~count[8 * group + 11];
-        assign group_enable[group] = TM | wake_load | (going_up & up_moves[group])
+        assign group_enable[group] = TM | wake_load | waking | (going_up & up_moves[group])
                                      | (going_down & down_moves[group]);
 
         sg13g2_lgcp_1 group_gate (
@@ -215,10 +270,13 @@ module controller (
 
     // add the boost while a decision stands
     // Boost units follow the comparators within half a cycle, ahead of the
-    // register, and give the loop its proportional part.
+    // register, and give the loop its proportional part. A cut of the
+    // wake-up takes effect in the same way, ahead of the register.
     always_comb begin
         CODE = count;
-        if (running && BELOW && !ABOVE)
+        if (cutting)
+            CODE = count >> (5'd16 >> cut_count);
+        else if (running && BELOW && !ABOVE)
             CODE = ~(~count << Boost);
         else if (running && ABOVE && !BELOW)
             CODE = count >> Boost;

@@ -7,7 +7,7 @@
 // a port wider than 32 bits, so CODE leaves in two halves.
 module controller_cosim (
     input  logic [0:13] inputs,
-    output logic [0:2]  pins,
+    output logic [0:3]  pins,
     output logic [0:31] code_low,
     output logic [0:31] code_high
 );
@@ -25,7 +25,8 @@ module controller_cosim (
         .CODE     (code),
         .BELOW_PIN(pins[0]),
         .ABOVE_PIN(pins[1]),
-        .REGCLK   (pins[2])
+        .REGCLK   (pins[2]),
+        .APPR     (pins[3])
     );
 
     // list CODE from unit 0 up

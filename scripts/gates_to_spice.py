@@ -14,7 +14,7 @@ import sys
 PORT_ORDER = (
     ["VDD", "VSS", "CLK", "PD", "BELOW", "ABOVE", "GAIN1", "GAIN0", "TM"]
     + [f"TCODE{bit}" for bit in range(6, -1, -1)]
-    + ["BELOW_PIN", "ABOVE_PIN", "REGCLK"]
+    + ["BELOW_PIN", "ABOVE_PIN", "REGCLK", "APPR"]
     + [f"CODE{bit}" for bit in range(64)]
 )
 SUPPLIES = {"VDD": "VDD", "VSS": "VSS"}

@@ -97,6 +97,14 @@ class Wakeup(unittest.TestCase):
         figures, _ = run("wakeup", "wakeup_never", stop="1.5u")
         self.assertGreater(figures["settle_ns"], 1440)
 
+    def test_peak_is_the_highest_vout_after_the_release(self):
+        figures, _ = run("wakeup", "wakeup_early_exit", stop="1.5u")
+        self.assertAlmostEqual(figures["wake_peak_mv"], 960.0, delta=0.5)
+
+    def test_peak_before_the_release_is_left_out(self):
+        figures, _ = run("wakeup", "wakeup_peak_before_release", stop="1.5u")
+        self.assertAlmostEqual(figures["wake_peak_mv"], 920.0, delta=0.5)
+
     def test_exit_near_the_end_misses(self):
         figures, _ = run("wakeup", "wakeup_exit_near_end", stop="1.5u")
         # VOUT returns inside the band at 1413 ns
@@ -119,7 +127,8 @@ class MissingInput(unittest.TestCase):
         for bench, figure in [("regulation", "vout_error_mv"), ("regulation", "vout_mean_mv"),
                               ("regulation", "clock_rate_per_us"),
                               ("load_step", "undershoot_mv"),
-                              ("wakeup", "settle_ns"), ("power_down", "ipd_ua")]:
+                              ("wakeup", "settle_ns"), ("wakeup", "wake_peak_mv"),
+                              ("power_down", "ipd_ua")]:
             with self.subTest(bench=bench):
                 figures, _ = run(bench, "regulation_no_vout")
                 self.assertNotIn(figure, figures)

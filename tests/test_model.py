@@ -147,5 +147,76 @@ class Parameters(unittest.TestCase):
             records.read_parameters(handle.name)
 
 
+class WakeRecord(unittest.TestCase):
+    def plant_current(self, vout, vdd, conductance, saturation):
+        drop = vdd - vout
+        return conductance * drop * (1 + (vdd - 0.895) / saturation) / (1 + drop / saturation)
+
+    def test_saturation_fit_returns_the_plant_it_came_from(self):
+        levels = numpy.linspace(0.0, 1.0, 101)
+        currents = self.plant_current(levels, 1.3, 660e-6, 0.47)
+        conductance, saturation = records.fit_saturation(levels, currents, 1.3)
+        self.assertAlmostEqual(conductance * 1e6, 660.0, delta=1.0)
+        self.assertAlmostEqual(saturation, 0.47, delta=0.005)
+
+    def test_unit_that_does_not_saturate_fails(self):
+        levels = numpy.linspace(0.0, 1.0, 101)
+        with self.assertRaises(load_step.MeasureError):
+            records.fit_saturation(levels, 500e-6 * (1.3 - levels), 1.3)
+
+    def test_current_of_the_wrong_sign_fails(self):
+        levels = numpy.linspace(0.0, 1.0, 101)
+        currents = -self.plant_current(levels, 1.3, 660e-6, 0.47)
+        with self.assertRaises(load_step.MeasureError):
+            records.fit_saturation(levels, currents, 1.3)
+
+    def test_iv_lines_are_read_in_volts(self):
+        text = "\n".join(f"iv {10 * index} mV: {1e-6 * index} A" for index in range(20))
+        levels, currents = records.read_iv("noise\n" + text)
+        self.assertAlmostEqual(levels[5], 0.05)
+        self.assertAlmostEqual(currents[5], 5e-6)
+
+    def test_garbled_iv_line_fails(self):
+        text = "\n".join(f"iv {10 * index} mV: {1e-6 * index} A" for index in range(20))
+        with self.assertRaises(load_step.MeasureError):
+            records.read_iv(text + "\niv 200 mV: nan-ish A")
+
+    def test_too_few_iv_lines_fail(self):
+        with self.assertRaises(load_step.MeasureError):
+            records.read_iv("iv 0 mV: 1e-6 A\n")
+
+    def test_peak_and_return_after_the_release(self):
+        # 1.0 V before the release is left out, the peak after it is 0.95 V,
+        # and VOUT is back in the band from 400 ns
+        time = numpy.arange(0.0, 1000.0, 1.0)
+        vout = numpy.where(time < 40, 1.0, numpy.where(time < 50, 0.0,
+                           numpy.where(time < 300, 0.95 * (time - 50) / 250,
+                                       numpy.where(time < 400, 0.95, 0.9))))
+        data = numpy.column_stack([time, vout, numpy.zeros_like(time)])
+        peak, settle, final = records.wake_figures(data, release_ns=50.0)
+        self.assertAlmostEqual(peak, 0.95, delta=1e-6)
+        self.assertAlmostEqual(settle, 349.0, delta=1.0)
+        self.assertAlmostEqual(final, 0.9)
+
+    def test_record_that_ends_before_the_release_fails(self):
+        data = numpy.column_stack([numpy.arange(0.0, 40.0), numpy.zeros(40), numpy.zeros(40)])
+        with self.assertRaises(load_step.MeasureError):
+            records.wake_figures(data, release_ns=50.0)
+
+    def test_corner_without_a_process_fails(self):
+        with tempfile.NamedTemporaryFile("w", suffix=".toml", delete=False) as handle:
+            handle.write('[[corner]]\nname = "tt"\ntemp = 27\n')
+        try:
+            with self.assertRaises(load_step.MeasureError):
+                records.read_corners(handle.name)
+        finally:
+            os.unlink(handle.name)
+
+    def test_corners_are_read_in_order(self):
+        corners = records.read_corners(os.path.join(here, "..", "signoff", "picoregulator.limits.toml"))
+        self.assertEqual([corner["name"] for corner in corners], ["tt", "slow_cold", "slow_hot", "fast_hot"])
+        self.assertEqual(corners[3]["process"], "ff")
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -4,9 +4,13 @@
 module controller_bench;
 
     localparam int Units = 64;
-    localparam int Preset = 24;
-    localparam int HoldLimit = 96;
+    localparam int Preset = 8;
+    localparam int MaskCycles = 3;
+    localparam int FastCycles = 38;
+    localparam int WakeLimit = 100;
+    localparam int Cuts = 4;
     localparam int Boost = 8;
+    localparam real Deep = 0.800;
     localparam real Below = 0.850;
     localparam real Inside = 0.900;
     localparam real Above = 0.950;
@@ -17,8 +21,8 @@ module controller_bench;
     localparam int Quiet = 2;
 
     // coverage events
-    localparam int HoldEndedByBelow = 0;
-    localparam int HoldEndedByLimit = 1;
+    localparam int WakeEndedInWindow = 0;
+    localparam int WakeEndedByLimit = 1;
     localparam int FirstStepUp = 2;
     localparam int FirstStepDown = 3;
     localparam int LaterStepGain1 = 4;
@@ -44,7 +48,15 @@ module controller_bench;
     localparam int AbovePinInTest = 24;
     localparam int PinsLowOutsideTest = 25;
     localparam int ClearedMidRun = 26;
-    localparam int Events = 27;
+    localparam int WakeMasked = 27;
+    localparam int WakeRamp = 28;
+    localparam int WakeFastRamp = 29;
+    localparam int WakeCut = 30;
+    localparam int WakeCutsSpent = 31;
+    localparam int WakeCreep = 32;
+    localparam int WakeClimbAfterCut = 33;
+    localparam int WakeEndedByTest = 34;
+    localparam int Events = 35;
 
     logic        clk;
     logic        pd;
@@ -55,6 +67,7 @@ module controller_bench;
     logic        below_pin;
     logic        above_pin;
     logic        regclk;
+    logic        appr;
     logic        core_clock;
     logic        comparator_clock;
 
@@ -87,8 +100,11 @@ module controller_bench;
     int expected_register;
     int sync_edges;
     bit preset_loaded;
-    bit hold_over;
-    int hold_cycles;
+    bit wake_done;
+    int wake_count;
+    bit approach_last;
+    bit climbing;
+    int cut_count;
     int run_direction;
     int run_steps;
     int clock_expectation;
@@ -116,6 +132,8 @@ module controller_bench;
 
     window_relay window (
         .cmpclk(comparator_clock),
+        .pd(pd),
+        .approach(appr),
         .vout(relay_vout),
         .below(window_below),
         .above(window_above)
@@ -130,6 +148,8 @@ module controller_bench;
         .HIGH_DOWN(0.895)
     ) collapsed_window (
         .cmpclk(comparator_clock),
+        .pd(pd),
+        .approach(appr),
         .vout(relay_vout),
         .below(collapsed_below),
         .above(collapsed_above)
@@ -149,7 +169,8 @@ module controller_bench;
         .CODE(code),
         .BELOW_PIN(below_pin),
         .ABOVE_PIN(above_pin),
-        .REGCLK(regclk)
+        .REGCLK(regclk),
+        .APPR(appr)
     );
 
     initial begin
@@ -159,8 +180,8 @@ module controller_bench;
 
     function automatic string event_name(int index);
         case (index)
-            HoldEndedByBelow:       return "hold_ended_by_below";
-            HoldEndedByLimit:       return "hold_ended_by_limit";
+            WakeEndedInWindow:      return "wake_ended_in_window";
+            WakeEndedByLimit:       return "wake_ended_by_limit";
             FirstStepUp:            return "first_step_up";
             FirstStepDown:          return "first_step_down";
             LaterStepGain1:         return "later_step_gain_1";
@@ -186,6 +207,14 @@ module controller_bench;
             AbovePinInTest:         return "above_pin_in_test";
             PinsLowOutsideTest:     return "pins_low_outside_test";
             ClearedMidRun:          return "cleared_mid_run";
+            WakeMasked:             return "wake_masked";
+            WakeRamp:               return "wake_ramp";
+            WakeFastRamp:           return "wake_fast_ramp";
+            WakeCut:                return "wake_cut";
+            WakeCutsSpent:          return "wake_cuts_spent";
+            WakeCreep:              return "wake_creep";
+            WakeClimbAfterCut:      return "wake_climb_after_cut";
+            WakeEndedByTest:        return "wake_ended_by_test";
             default:                return "unnamed";
         endcase
     endfunction
@@ -212,14 +241,73 @@ module controller_bench;
         expected_register = 0;
         sync_edges = 0;
         preset_loaded = 0;
-        hold_over = 0;
-        hold_cycles = 0;
+        wake_done = 0;
+        wake_count = 0;
+        approach_last = 0;
+        climbing = 0;
+        cut_count = 0;
         run_direction = 0;
         run_steps = 0;
     endtask
 
     always @(posedge pd)
         clear_reference();
+
+    // cut of the wake-up while the approach decision has just risen
+    function automatic int wake_cut();
+        if (preset_loaded && !wake_done && wake_count >= MaskCycles && above && !approach_last
+            && cut_count < Cuts)
+            return 16 >> cut_count;
+        return 0;
+    endfunction
+
+    // step the wake-up at a register clock edge
+    // ABOVE is the approach decision here. The register is clocked on every
+    // edge of the wake-up, also where it does not move.
+    task automatic wake_edge();
+        bit settled;
+        int cut;
+        int move;
+
+        settled = wake_count >= MaskCycles;
+        cut = wake_cut();
+        if (!settled) begin
+            move = 0;
+            if (above)
+                events[WakeMasked]++;
+        end else if (cut > 0) begin
+            move = -cut;
+            events[WakeCut]++;
+        end else if (above) begin
+            move = wake_count % 2;
+            events[WakeCreep]++;
+            if (!approach_last)
+                events[WakeCutsSpent]++;
+        end else if (climbing) begin
+            move = 1;
+            events[WakeClimbAfterCut]++;
+        end else if (wake_count >= FastCycles) begin
+            move = 2;
+            events[WakeFastRamp]++;
+        end else begin
+            move = wake_count % 2;
+            events[WakeRamp]++;
+        end
+        expected_register = limit(expected_register + move);
+
+        if (cut > 0) begin
+            cut_count++;
+            climbing = 1;
+        end
+        approach_last = settled && above;
+        if (settled && (!below || wake_count >= WakeLimit)) begin
+            wake_done = 1;
+            events[below ? WakeEndedByLimit : WakeEndedInWindow]++;
+        end
+        if (wake_count < 127)
+            wake_count++;
+        clock_expectation = Clocked;
+    endtask
 
     // step the reference at a register clock edge
     // The expected code follows the behaviour table of the controller's
@@ -238,8 +326,10 @@ module controller_bench;
 
         if (tm) begin
             expected_register = limit(tcode);
+            if (preset_loaded && !wake_done)
+                events[WakeEndedByTest]++;
             preset_loaded = 1;
-            hold_over = 1;
+            wake_done = 1;
             run_direction = 0;
             run_steps = 0;
             clock_expectation = Clocked;
@@ -253,17 +343,12 @@ module controller_bench;
             end else begin
                 expected_register = Preset;
                 preset_loaded = 1;
-                hold_cycles = 0;
+                wake_count = 0;
                 clock_expectation = Clocked;
             end
-        end else if (!hold_over && below && hold_cycles < HoldLimit) begin
-            hold_cycles++;
+        end else if (!wake_done) begin
+            wake_edge();
         end else begin
-            if (!hold_over) begin
-                hold_over = 1;
-                events[below ? HoldEndedByLimit : HoldEndedByBelow]++;
-            end
-
             if (below && above) begin
                 events[BothHeld]++;
                 clock_expectation = Quiet;
@@ -321,13 +406,16 @@ module controller_bench;
             clock_expectation = Clocked;
     endtask
 
-    // expected CODE: the register with the boost of a lone decision
+    // expected CODE: the register with the boost of a lone decision, or
+    // with the cut of the wake-up
     function automatic int expected_code();
         if (pd)
             return 0;
-        if (preset_loaded && !tm && below && !above)
+        if (wake_cut() > 0)
+            return limit(expected_register - wake_cut());
+        if (wake_done && !tm && below && !above)
             return limit(expected_register + Boost);
-        if (preset_loaded && !tm && above && !below)
+        if (wake_done && !tm && above && !below)
             return limit(expected_register - Boost);
         return expected_register;
     endfunction
@@ -353,11 +441,15 @@ module controller_bench;
     task automatic check_pins();
         logic expected_below;
         logic expected_above;
+        logic expected_appr;
         if (pd)
             return;
         expected_below = tm & below;
         expected_above = tm & above;
-        checks += 2;
+        expected_appr = !wake_done && !tm;
+        checks += 3;
+        if (appr !== expected_appr)
+            fail("APPR", $sformatf("%b", expected_appr), $sformatf("%b", appr));
         if (below_pin !== expected_below)
             fail("BELOW_PIN", $sformatf("%b", expected_below), $sformatf("%b", below_pin));
         if (above_pin !== expected_above)
@@ -470,12 +562,50 @@ module controller_bench;
         collapsed = 1'b0;
 
         // wake from 0 V at 1 mA, PD released while CLK is low
-        // BELOW clears inside the 96 cycles of the hold.
         next_cycles(5);
         start_case("wake_early");
         load_current = 1e-3;
         #4 pd = 1'b0;
         next_cycles(160);
+
+        // wake-up step by step with VOUT forced: an approach decision in the
+        // mask, the ramp and its faster part, four cuts with a climb under the
+        // approach tap after each, a crossing after the last cut, and the end
+        // in the window
+        start_case("wake_sequence");
+        #1.3 pd = 1'b1;
+        force_vout(Deep);
+        next_cycles(3);
+        pd = 1'b0;
+        next_cycles(3);
+        force_vout(Below);
+        next_cycles(2);
+        force_vout(Deep);
+        next_cycles(45);
+        for (int crossing = 0; crossing <= Cuts; crossing++) begin
+            force_vout(Below);
+            next_cycles(3);
+            force_vout(Deep);
+            next_cycles(3);
+        end
+        force_vout(Below);
+        next_cycles(4);
+        force_vout(Inside);
+        next_cycles(6);
+
+        // test mode during the wake-up ends it
+        start_case("wake_test_mode");
+        #1.3 pd = 1'b1;
+        force_vout(Deep);
+        next_cycles(3);
+        pd = 1'b0;
+        next_cycles(10);
+        tm = 1'b1;
+        tcode = 7'd20;
+        force_vout(Inside);
+        next_cycles(3);
+        tm = 1'b0;
+        next_cycles(3);
 
         // test mode with VOUT inside the window
         start_case("test_mode_inside");
@@ -585,13 +715,21 @@ module controller_bench;
         next_cycles(85);
 
         // wake at 4 mA and 1.1 V, PD released while CLK is high
-        // The preset with its boost settles below the window there, so
-        // BELOW stands through the whole hold.
-        start_case("wake_limit");
+        start_case("wake_heavy");
         vdd = 1.1;
         load_current = 4e-3;
         #1 pd = 1'b0;
         next_cycles(250);
+
+        // VOUT held under the approach tap ends the wake-up at its limit
+        start_case("wake_limit");
+        #1.3 pd = 1'b1;
+        force_vout(Deep);
+        next_cycles(3);
+        pd = 1'b0;
+        next_cycles(WakeLimit + 10);
+        force_vout(Inside);
+        next_cycles(5);
 
         // every case has made its event
         start_case("coverage");

@@ -14,6 +14,7 @@ module reset_bench;
     logic        below_pin;
     logic        above_pin;
     logic        regclk;
+    logic        appr;
 
     string view;
     string phase;
@@ -32,7 +33,8 @@ module reset_bench;
         .CODE(code),
         .BELOW_PIN(below_pin),
         .ABOVE_PIN(above_pin),
-        .REGCLK(regclk)
+        .REGCLK(regclk),
+        .APPR(appr)
     );
 
     // drive every input from time zero
@@ -64,6 +66,7 @@ module reset_bench;
         check_bit("BELOW_PIN", below_pin);
         check_bit("ABOVE_PIN", above_pin);
         check_bit("REGCLK", regclk);
+        check_bit("APPR", appr);
     endtask
 
     // check both clock phases of a number of cycles
