@@ -27,7 +27,8 @@ START_VOLTAGE = 0.9
 AFTER_STEP_NS = 400.0
 LONG_AFTER_STEP_NS = 2000.0
 LONG_STEP_FROM = 3e-3
-DEFAULTS = {"gain": 4, "ilow": 0.5e-3, "ihigh": 2e-3, "window_mv": 20.0}
+# t_step_ns moves the step for the undershoot phase record; the rows keep 400 ns
+DEFAULTS = {"gain": 4, "ilow": 0.5e-3, "ihigh": 2e-3, "window_mv": 20.0, "t_step_ns": T_STEP_NS}
 
 # window block run and loop
 CLOCK_PERIOD_NS = 10.0
@@ -388,7 +389,8 @@ def main():
         folder = os.environ["SIGNOFF_DIR"]
         vdd = float(os.environ["SIGNOFF_VDD"])
         vref = float(os.environ.get("SIGNOFF_VREF", "1.0"))
-        gain, ilow, ihigh, window_mv = (setting(name) for name in ("gain", "ilow", "ihigh", "window_mv"))
+        gain, ilow, ihigh, window_mv, t_step = (setting(name) for name in
+                                                ("gain", "ilow", "ihigh", "window_mv", "t_step_ns"))
         kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
     except (KeyError, ValueError) as missing:
         print(f"error: bench environment incomplete: {missing}")
@@ -400,7 +402,7 @@ def main():
     # step does not hang on single marginal decisions of a large first excursion.
     code = start_code(vdd, ilow)
     sequence = [f".param gain = {gain:g} window_mv = {window_mv:g} ilow = {ilow!r} ihigh = {ihigh!r}",
-                f".param t_step = {T_STEP_NS}n tcode_start = {code} t_tm = {T_TM_NS}n "
+                f".param t_step = {t_step!r}n tcode_start = {code} t_tm = {T_TM_NS}n "
                 f"pd_start = 0"]
 
     # The block runs and the model serve the 0.5 to 2 mA step of model_agreement
@@ -441,18 +443,18 @@ def main():
         delays = array_delays(array)
         parameters = dict(edges, DECISION_NS=window["decision_ns"], INPUT_LAG_NS=lag * 1e9,
                           UNIT_CONDUCTANCE=conductance, **delays)
-        parameters.update(VDD=vdd, LOAD_LOW=ilow, LOAD_HIGH=ihigh, STEP_AT_NS=T_STEP_NS,
+        parameters.update(VDD=vdd, LOAD_LOW=ilow, LOAD_HIGH=ihigh, STEP_AT_NS=t_step,
                           STEP_EDGE_NS=STEP_EDGE_NS, START_VOLTAGE=START_VOLTAGE, GAIN=int(gain),
                           TCODE_START=code, PD_END_NS=-1.0, TM_END_NS=T_TM_NS,
                           SUPPLY_RESISTANCE=SUPPLY_RESISTANCE, CAPACITANCE=CAPACITANCE, SHUNT=SHUNT,
-                          STOP_NS=T_STEP_NS + after)
+                          STOP_NS=t_step + after)
 
         # model run
         print("load_step: model run in Icarus", flush=True)
         record = os.path.join(folder, "model.txt")
         run_model(root, folder, kit, parameters, record)
         time, vout = read_record(record)
-        model_drop, model_level = undershoot(time, vout, T_STEP_NS * 1e-9, (T_STEP_NS + after) * 1e-9)
+        model_drop, model_level = undershoot(time, vout, t_step * 1e-9, (t_step + after) * 1e-9)
         model_error = error_pct(model_drop * 1000, transistors["undershoot_mv"])
     except MeasureError as error:
         print(f"error: {error}")
