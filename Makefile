@@ -10,7 +10,8 @@ BUILD := build
 
 LEAVES := ladder tap_mux bias preamp strongarm power_slice
 
-.PHONY: all netlists controller logic layout rules sim test unit-tests signoff clean datasheet model-parameters records
+.PHONY: all netlists controller logic layout rules sim test unit-tests signoff clean datasheet model-parameters records \
+	undershoot-parameters undershoot-phase comparator-noise
 
 all: netlists controller layout
 
@@ -131,6 +132,38 @@ records: controller
 	@mkdir -p $(BUILD)/records doc/records
 	$(PYTHON) model/records.py limit_cycles
 	$(PYTHON) model/records.py ripple
+
+# undershoot of the 0.5 to 2 mA step over one drift period (outside CI)
+# undershoot-parameters runs the load step bench once at each corner for the
+# model's parameters and the transistor figure at the row's own step. The
+# window_mv and t_step_ns settings make the undershoot and step_band rows ask
+# for one and the same run. undershoot-phase sweeps the step over the drift in
+# the model, then runs the transistors with the step at the model's worst phase.
+# As in model-parameters, the table steps judge the runs, not signoff's verdict.
+PHASE_RUN := $(BUILD)/undershoot-phase
+PHASE_CORNERS := tt fast_hot slow_cold slow_hot
+PHASE_CHECKED := tt fast_hot
+PHASE_STEP := --at ilow=0.0005 --at ihigh=0.002 --at window_mv=20
+undershoot-parameters: all
+	rm -rf $(PHASE_RUN)/parameters-*
+	@mkdir -p $(PHASE_RUN)
+	for corner in $(PHASE_CORNERS); do \
+	  signoff sim signoff/picoregulator.toml load_step --corner $$corner $(PHASE_STEP) --at t_step_ns=400 \
+	    -j 1 --out $(PHASE_RUN)/parameters-$$corner > $(PHASE_RUN)/parameters-$$corner.log 2>&1 || true; \
+	done
+	$(PYTHON) model/records.py corner_parameters --folder $(PHASE_RUN)
+
+undershoot-phase: all
+	rm -rf $(PHASE_RUN)/transistors-* $(PHASE_RUN)/*_phase* $(PHASE_RUN)/model_sweep.csv
+	@mkdir -p $(PHASE_RUN) doc/records
+	$(PYTHON) model/records.py undershoot_phase --folder $(PHASE_RUN)
+	for corner in $(PHASE_CHECKED); do \
+	  step=$$($(PYTHON) model/records.py worst_step --corner $$corner --folder $(PHASE_RUN)) || exit 1; \
+	  echo "undershoot-phase: transistors at $$corner, step at $$step ns"; \
+	  signoff sim signoff/picoregulator.toml load_step --corner $$corner $(PHASE_STEP) --at t_step_ns=$$step \
+	    -j 1 --out $(PHASE_RUN)/transistors-$$corner > $(PHASE_RUN)/transistors-$$corner.log 2>&1 || true; \
+	done
+	$(PYTHON) model/records.py phase_table --folder $(PHASE_RUN) --checked "$(PHASE_CHECKED)"
 
 unit-tests:
 	$(PYTHON) tests/run_tests.py

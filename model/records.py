@@ -6,6 +6,7 @@ import csv
 import math
 import os
 import re
+import subprocess
 import sys
 
 import numpy
@@ -22,6 +23,16 @@ WINDOWS_MV = (10, 15, 20, 25, 30, 40)
 RIPPLE_CONDITIONS = ((4e-3, 1.1), (1e-3, 1.2))
 GAINS = (1, 4)
 CAPACITANCES = (0.05e-9, 0.1e-9, 0.2e-9, 0.5e-9, 1e-9, 2e-9, 5e-9, 10e-9)
+
+# undershoot against the drift phase
+PHASE_CORNERS = ("tt", "fast_hot", "slow_cold", "slow_hot")
+PHASES_PER_CYCLE = 4
+DRIFT_CYCLES = 600
+DRIFT_TAIL_CYCLES = 300
+DRIFT_REPEAT_V = 0.5e-3
+STEP_LOW = 0.5e-3
+STEP_HIGH = 2e-3
+STEP_GAIN = 4
 
 
 def read_parameters(path):
@@ -215,6 +226,288 @@ def ripple_record(table, folder, out):
     plot_ripple(rows, os.path.join(out, "ripple.png"))
 
 
+# undershoot against the drift phase
+
+def collect_corner_parameters(folders, path, source):
+    """Model and transistor figures of the 0.5 to 2 mA load step at each corner.
+
+    folders maps each corner to the load step folder of its run, and the
+    first run there that printed model figures counts.
+    """
+    rows = []
+    for corner, folder in folders.items():
+        if not os.path.isdir(folder):
+            raise load_step.MeasureError(f"no load step runs at {corner} in {folder}")
+        found = False
+        for run in sorted(os.listdir(folder)):
+            log = os.path.join(folder, run, "command.log")
+            header = os.path.join(folder, run, "header.spice")
+            if not os.path.isfile(log) or not os.path.isfile(header):
+                continue
+            with open(header) as handle:
+                supply = [line.split("=")[1] for line in handle if line.startswith(".param vdd=")]
+            if len(supply) != 1:
+                raise load_step.MeasureError(f"{header}: no single supply")
+            with open(log) as handle:
+                text = handle.read()
+            names = sorted(set(re.findall(r"^(model_\w+) = ", text, re.M)))
+            if not names:
+                continue
+            names += ["undershoot_mv", "prestep_mv", "start_code"]
+            figures = load_step.read_figures(text, names)
+            for name in names:
+                rows.append((corner, float(supply[0]), name, figures[name]))
+            found = True
+            break
+        if not found:
+            raise load_step.MeasureError(f"no load step run with model figures at {corner} in {folder}")
+    write_table(path, ["corner", "vdd", "figure", "value"], rows, source)
+
+
+def read_corner_parameters(path, corners=PHASE_CORNERS):
+    """Figures and supply of each corner, from the table of collect_corner_parameters."""
+    table = {}
+    with open(path) as handle:
+        for row in csv.DictReader(line for line in handle if not line.startswith("#")):
+            try:
+                figures = table.setdefault(row["corner"], {"vdd": float(row["vdd"])})
+                figures[row["figure"]] = float(row["value"])
+            except (KeyError, TypeError, ValueError):
+                raise load_step.MeasureError(f"{path}: unreadable row {row}")
+    missing = [corner for corner in corners if corner not in table]
+    if missing:
+        raise load_step.MeasureError(f"{path} holds no parameters at {', '.join(missing)}")
+    return table
+
+
+def step_parameters(figures):
+    """Model parameters of the load step bench's 0.5 to 2 mA step at one corner."""
+    vdd = figures["vdd"]
+    code = load_step.start_code(vdd, STEP_LOW)
+    if code != figures["start_code"]:
+        raise load_step.MeasureError(f"start code {code} differs from the bench's {figures['start_code']:g}")
+    parameters = model_parameters(figures, vdd, 20)
+    parameters.update(LOAD_LOW=STEP_LOW, LOAD_HIGH=STEP_HIGH, GAIN=STEP_GAIN, TCODE_START=code,
+                      PD_END_NS=-1.0, TM_END_NS=load_step.T_TM_NS, STEP_EDGE_NS=load_step.STEP_EDGE_NS,
+                      START_VOLTAGE=load_step.START_VOLTAGE, SUPPLY_RESISTANCE=load_step.SUPPLY_RESISTANCE,
+                      CAPACITANCE=load_step.CAPACITANCE, SHUNT=load_step.SHUNT, SAMPLE_NS=0.1)
+    return parameters
+
+
+def cycle_states(data, start_ns, period_ns):
+    """Units, decisions and VOUT once a clock period from start_ns to the end of a model record.
+
+    Each state is one integer: units * 4 + below * 2 + above.
+    """
+    instants = numpy.arange(start_ns, data[-1, 0] + 1e-9, period_ns)
+    if len(instants) < 4 or data[0, 0] > start_ns:
+        raise load_step.MeasureError("the record is too short for the drift")
+    index = numpy.minimum(numpy.searchsorted(data[:, 0], instants), len(data) - 1)
+    states = data[index, 2].astype(int) * 4 + data[index, 3].astype(int) * 2 + data[index, 4].astype(int)
+    return states, data[index, 1]
+
+
+def drift_period(states):
+    """Clock cycles in one drift of the loop, as a whole number rounded up.
+
+    The states are cut into runs of equal state. Without the partial first
+    and last runs, the shortest repeating sequence of run states is one drift,
+    and its mean length in cycles over every whole repeat is the period. A
+    loop that holds one state rests, and its period is one cycle.
+    """
+    states = numpy.asarray(states)
+    if states.size < 2:
+        raise load_step.MeasureError("too few cycles for a drift period")
+    edges = numpy.flatnonzero(states[1:] != states[:-1]) + 1
+    if edges.size == 0:
+        return 1
+    kinds = states[edges[:-1]]
+    lengths = numpy.diff(edges)
+    for count in range(1, len(kinds) // 2 + 1):
+        if numpy.array_equal(kinds[count:], kinds[:-count]):
+            repeats = len(kinds) // count
+            return int(math.ceil(numpy.sum(lengths[:repeats * count]) / repeats - 1e-9))
+    raise load_step.MeasureError(f"the loop's states do not repeat within {len(kinds)} runs")
+
+
+def settled_start(vout, period, tolerance=DRIFT_REPEAT_V):
+    """First cycle from which VOUT stays within the span of its last period.
+
+    The span is that of the last period cycles of the record, widened by
+    tolerance on either side.
+    """
+    vout = numpy.asarray(vout, dtype=float)
+    if period < 1 or vout.size < 2 * period or numpy.isnan(vout).any():
+        raise load_step.MeasureError("the record is too short or unreadable for its drift period")
+    low = vout[-period:].min() - tolerance
+    high = vout[-period:].max() + tolerance
+    outside = numpy.flatnonzero((vout < low) | (vout > high))
+    return 0 if outside.size == 0 else int(outside[-1]) + 1
+
+
+def phase_instants(period_cycles, first_ns=load_step.T_STEP_NS, per_cycle=PHASES_PER_CYCLE):
+    """Step instants in ns over one drift period, per_cycle to a clock period."""
+    if period_cycles < 1 or per_cycle < 1:
+        raise load_step.MeasureError("a drift period and a phase grid need whole cycles")
+    count = period_cycles * per_cycle
+    return [first_ns + index * PERIOD_NS / per_cycle for index in range(count)]
+
+
+def phase_undershoots(traces, after_ns=load_step.AFTER_STEP_NS):
+    """Undershoot and pre-step level in V for each (step_ns, time_s, vout) trace, in phase order."""
+    if not traces:
+        raise load_step.MeasureError("no trace to measure")
+    points = []
+    for step_ns, time, vout in traces:
+        drop, level = load_step.undershoot(time, vout, step_ns * 1e-9, (step_ns + after_ns) * 1e-9)
+        points.append((step_ns, drop, level))
+    return points
+
+
+def worst_phase(undershoots):
+    """Index of the deepest undershoot, the first one where several are equal."""
+    values = numpy.asarray(undershoots, dtype=float)
+    if values.size == 0 or numpy.isnan(values).any():
+        raise load_step.MeasureError("no undershoot, or one that was not measured")
+    return int(numpy.argmax(values))
+
+
+def run_phase(folder, corner, index, parameters):
+    name = f"{corner}_phase{index:04d}"
+    path = os.path.join(folder, name)
+    os.makedirs(path, exist_ok=True)
+    record = os.path.join(path, "model.txt")
+    load_step.run_model(os.getcwd(), path, os.environ.get("PDK_ROOT", "/opt/pdk") + "/ihp-sg13g2",
+                        parameters, record)
+    time, vout = load_step.read_record(record)
+    return parameters["STEP_AT_NS"], time, vout
+
+
+def model_sweep(table, folder, out):
+    """Model undershoot over one drift period at every corner, written to out."""
+    import concurrent.futures
+
+    rows = []
+    for corner in PHASE_CORNERS:
+        parameters = step_parameters(table[corner])
+
+        # drift period of the loop without a step, and its settled start
+        flat = dict(parameters, LOAD_HIGH=STEP_LOW, SAMPLE_NS=0.5,
+                    STOP_NS=load_step.T_STEP_NS + DRIFT_CYCLES * PERIOD_NS)
+        print(f"records: undershoot phase, {corner}, drift without a step", flush=True)
+        data = run(folder, f"{corner}_drift", flat)
+        states, levels = cycle_states(data, load_step.T_STEP_NS, PERIOD_NS)
+        period = drift_period(states[-DRIFT_TAIL_CYCLES:])
+        first = settled_start(levels, period)
+        instants = phase_instants(period, load_step.T_STEP_NS + first * PERIOD_NS)
+        print(f"records: {corner} drifts over {period} cycles, settled {first} cycles after the row's step, "
+              f"{len(instants)} phases", flush=True)
+
+        # one model run for each step instant, two at a time
+        runs = []
+        for index, instant in enumerate(instants):
+            runs.append(dict(parameters, STEP_AT_NS=instant, STOP_NS=instant + load_step.AFTER_STEP_NS))
+        with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+            traces = list(pool.map(lambda item: run_phase(folder, corner, *item), enumerate(runs)))
+        points = phase_undershoots(traces)
+        worst = worst_phase([drop for _, drop, _ in points])
+        print(f"records: {corner} worst {points[worst][1] * 1000:.2f} mV at phase {worst}/{len(points)}, "
+              f"step at {points[worst][0]:.2f} ns", flush=True)
+        for index, (instant, drop, level) in enumerate(points):
+            rows.append((corner, "model", period, index, index / len(points), instant, drop * 1000,
+                         level * 1000))
+    write_table(out, PHASE_HEADER, rows, "model sweep of make undershoot-phase")
+    return rows
+
+
+PHASE_HEADER = ["corner", "source", "period_cycles", "phase_index", "phase", "step_ns", "undershoot_mv",
+                "prestep_mv"]
+
+
+def read_phase_table(path):
+    """Rows of an undershoot phase table, as written by model_sweep and phase_record."""
+    rows = []
+    with open(path) as handle:
+        reader = csv.DictReader(line for line in handle if not line.startswith("#"))
+        if reader.fieldnames != PHASE_HEADER:
+            raise load_step.MeasureError(f"{path}: header {reader.fieldnames} is not a phase table's")
+        for row in reader:
+            try:
+                rows.append((row["corner"], row["source"], int(row["period_cycles"]), int(row["phase_index"]),
+                             float(row["phase"]), float(row["step_ns"]), float(row["undershoot_mv"]),
+                             float(row["prestep_mv"])))
+            except (TypeError, ValueError):
+                raise load_step.MeasureError(f"{path}: unreadable row {row}")
+    if not rows:
+        raise load_step.MeasureError(f"{path} holds no phase")
+    return rows
+
+
+def worst_of_corner(rows, corner, source="model"):
+    """Row of the deepest undershoot of one corner and source."""
+    chosen = [row for row in rows if row[0] == corner and row[1] == source]
+    if not chosen:
+        raise load_step.MeasureError(f"no {source} phase at {corner}")
+    return chosen[worst_phase([row[6] for row in chosen])]
+
+
+def transistor_point(folder, step_ns):
+    """Undershoot, pre-step level and model undershoot of a load step run whose step is at step_ns."""
+    logs = []
+    for run in sorted(os.listdir(folder)) if os.path.isdir(folder) else []:
+        log = os.path.join(folder, run, "command.log")
+        deck = os.path.join(folder, run, "load_step.sp")
+        if os.path.isfile(log) and os.path.isfile(deck):
+            logs.append((log, deck))
+    if len(logs) != 1:
+        raise load_step.MeasureError(f"{len(logs)} load step runs in {folder}, not one")
+    log, deck = logs[0]
+    with open(deck) as handle:
+        steps = re.findall(r"^\.param t_step = (\S+)n ", handle.read(), re.M)
+    try:
+        deck_step = float(steps[-1])
+    except (IndexError, ValueError):
+        raise load_step.MeasureError(f"{deck}: no step instant")
+    if abs(deck_step - step_ns) > 1e-6:
+        raise load_step.MeasureError(f"{deck} steps at {deck_step} ns, not at {step_ns} ns")
+    with open(log) as handle:
+        figures = load_step.read_figures(handle.read(), ["undershoot_mv", "prestep_mv", "model_undershoot_mv"])
+    return figures["undershoot_mv"], figures["prestep_mv"], figures["model_undershoot_mv"]
+
+
+def phase_record(sweep_path, table, folders, out, source):
+    """Phase table with the transistor points, and its plot.
+
+    Every corner gets the transistor and model figures of the row's own step
+    from the parameter runs, with a negative phase where the sweep starts
+    later, and each corner in folders its transistor figure at the model's
+    worst phase.
+    """
+    rows = [row for row in read_phase_table(sweep_path) if row[1] == "model"]
+    for corner in PHASE_CORNERS:
+        first = [row for row in rows if row[0] == corner and row[3] == 0]
+        if len(first) != 1:
+            raise load_step.MeasureError(f"no model phase 0 at {corner}")
+        period, start = first[0][2], first[0][5]
+        index = round((load_step.T_STEP_NS - start) * PHASES_PER_CYCLE / PERIOD_NS)
+        phase = index / (period * PHASES_PER_CYCLE)
+        figures = table[corner]
+        rows.append((corner, "transistors", period, index, phase, load_step.T_STEP_NS, figures["undershoot_mv"],
+                     figures["prestep_mv"]))
+        rows.append((corner, "bench_model", period, index, phase, load_step.T_STEP_NS,
+                     figures["model_undershoot_mv"], figures["model_prestep_mv"]))
+    for corner, folder in folders.items():
+        worst = worst_of_corner(rows, corner)
+        drop, level, model = transistor_point(folder, worst[5])
+        print(f"records: {corner} at phase {worst[3]}, transistors {drop:.2f} mV, the bench's model "
+              f"{model:.2f} mV, the sweep {worst[6]:.2f} mV", flush=True)
+        rows.append((corner, "transistors", worst[2], worst[3], worst[4], worst[5], drop, level))
+        rows.append((corner, "bench_model", worst[2], worst[3], worst[4], worst[5], model, float("nan")))
+    write_table(os.path.join(out, "undershoot_phase.csv"), PHASE_HEADER, rows, source)
+    plot_phase(rows, os.path.join(out, "undershoot_phase.png"))
+    return rows
+
+
 def write_table(path, header, rows, source):
     with open(path, "w") as handle:
         handle.write(f"# generated by model/records.py: {source}\n")
@@ -267,9 +560,49 @@ def plot_ripple(rows, path):
     figure.savefig(path)
 
 
+def plot_phase(rows, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    figure, axes = pyplot.subplots(figsize=(6.4, 4.0), dpi=100)
+    for corner, colour in zip(PHASE_CORNERS, ("tab:blue", "tab:red", "tab:green", "tab:orange")):
+        model = [row for row in rows if row[0] == corner and row[1] == "model"]
+        axes.plot([(row[5] - load_step.T_STEP_NS) / PERIOD_NS for row in model], [row[6] for row in model],
+                  ".-", color=colour, linewidth=1, markersize=3,
+                  label=f"{corner}, model, drift of {model[0][2]} cycles")
+        points = [row for row in rows if row[0] == corner and row[1] == "transistors"]
+        axes.plot([(row[5] - load_step.T_STEP_NS) / PERIOD_NS for row in points], [row[6] for row in points], "o",
+                  color=colour, markeredgecolor="black")
+    axes.plot([], [], "o", color="white", markeredgecolor="black", label="transistors")
+    axes.set_xlabel("step instant, clock cycles after the row's step")
+    axes.set_ylabel("undershoot (mV)")
+    axes.set_ylim(bottom=0)
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path)
+
+
+def run_name():
+    """Commit of the working tree, marked where it holds changes."""
+    result = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True)
+    if result.returncode != 0:
+        raise load_step.MeasureError("git cannot name the commit of this run")
+    return result.stdout.strip()
+
+
+def corner_folders(folder, prefix, corners):
+    return {corner: os.path.join(folder, f"{prefix}-{corner}", "spec", "load_step") for corner in corners}
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("record", choices=["parameters", "limit_cycles", "ripple"])
+    parser.add_argument("record", choices=["parameters", "limit_cycles", "ripple", "corner_parameters",
+                                           "undershoot_phase", "worst_step", "phase_table"])
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--checked", default="tt,fast_hot", help="corners run on transistors at the worst phase")
+    parser.add_argument("--corner-parameters", default="doc/records/model_parameters_corners.csv")
     parser.add_argument("--runs", default="build/model-parameters/spec/load_step")
     parser.add_argument("--supplies", default="", help="supplies that must have model figures")
     parser.add_argument("--parameters", default="doc/records/model_parameters_tt.csv")
@@ -282,6 +615,26 @@ def main():
         if arguments.record == "parameters":
             needed = [float(value) for value in arguments.supplies.split(",") if value]
             collect_parameters(arguments.runs, arguments.parameters, needed)
+            return 0
+        if arguments.record == "corner_parameters":
+            folders = corner_folders(arguments.folder, "parameters", PHASE_CORNERS)
+            collect_corner_parameters(folders, arguments.corner_parameters,
+                                      f"make undershoot-parameters at {run_name()}, the load step bench's "
+                                      f"0.5 to 2 mA step at each corner, runs in {arguments.folder}")
+            return 0
+        sweep = os.path.join(arguments.folder, "model_sweep.csv")
+        if arguments.record == "undershoot_phase":
+            model_sweep(read_corner_parameters(arguments.corner_parameters), arguments.folder, sweep)
+            return 0
+        if arguments.record == "worst_step":
+            print(f"{worst_of_corner(read_phase_table(sweep), arguments.corner)[5]:.6g}")
+            return 0
+        if arguments.record == "phase_table":
+            checked = arguments.checked.replace(",", " ").split()
+            phase_record(sweep, read_corner_parameters(arguments.corner_parameters),
+                         corner_folders(arguments.folder, "transistors", checked), arguments.out,
+                         f"make undershoot-phase at {run_name()}, model sweep and load step runs in "
+                         f"{arguments.folder}, model parameters from model_parameters_corners.csv")
             return 0
         table = read_parameters(arguments.parameters)
         if arguments.record == "limit_cycles":
