@@ -147,5 +147,176 @@ class Parameters(unittest.TestCase):
             records.read_parameters(handle.name)
 
 
+def drift_trace(step_ns, depth):
+    """Model record times in s and VOUT: a sawtooth drift, then a dip of depth 25 ns after the step."""
+    time_ns = numpy.arange(0.0, step_ns + 400.05, 0.1)
+    vout = 0.895 + 0.005 * ((time_ns / 100.0) % 1.0)
+    vout -= depth * numpy.exp(-((time_ns - step_ns - 25.0) / 8.0) ** 2)
+    return time_ns * 1e-9, vout
+
+
+class DriftPeriod(unittest.TestCase):
+    def test_repeating_runs_give_their_length(self):
+        # five cycles of one state, three of another, two of a third
+        states = ([12] * 5 + [20] * 3 + [7] * 2) * 12
+        self.assertEqual(records.drift_period(states), 10)
+
+    def test_uneven_drifts_round_up_their_mean(self):
+        # drifts of 26, 26 and 27 cycles: mean 26.33
+        states = []
+        for length in [26, 26, 27] * 6:
+            states += [8] * (length - 2) + [1, 41]
+        self.assertEqual(records.drift_period(states), 27)
+
+    def test_resting_loop_has_one_cycle(self):
+        self.assertEqual(records.drift_period([24] * 50), 1)
+
+    def test_states_without_repeat_fail(self):
+        generator = numpy.random.default_rng(3)
+        states = numpy.repeat(generator.permutation(40), 3)
+        with self.assertRaises(load_step.MeasureError):
+            records.drift_period(states)
+
+    def test_empty_states_fail(self):
+        with self.assertRaises(load_step.MeasureError):
+            records.drift_period([])
+
+
+class SettledStart(unittest.TestCase):
+    def test_settling_level_reaches_the_band(self):
+        # 4.4 mV settling with a 39-cycle time constant enters 0.5 mV at cycle 85
+        cycles = numpy.arange(600)
+        vout = 0.90465 - 0.0044 * numpy.exp(-cycles / 39.0)
+        expected = int(numpy.ceil(39.0 * numpy.log(4.4 / 0.5)))
+        self.assertEqual(records.settled_start(vout, 1), expected)
+
+    def test_drift_inside_its_span_is_settled_at_once(self):
+        vout = 0.89 + 0.02 * ((numpy.arange(400) / 25.0) % 1.0)
+        self.assertEqual(records.settled_start(vout, 25), 0)
+
+    def test_sign_of_the_settling_does_not_matter(self):
+        cycles = numpy.arange(300)
+        rising = records.settled_start(0.9 - 0.004 * numpy.exp(-cycles / 20.0), 1)
+        falling = records.settled_start(0.9 + 0.004 * numpy.exp(-cycles / 20.0), 1)
+        self.assertEqual(rising, falling)
+
+    def test_short_record_fails(self):
+        with self.assertRaises(load_step.MeasureError):
+            records.settled_start([0.9] * 10, 8)
+
+    def test_unmeasured_level_fails(self):
+        with self.assertRaises(load_step.MeasureError):
+            records.settled_start([0.9, float("nan")] * 10, 1)
+
+
+class CycleStates(unittest.TestCase):
+    def test_state_and_level_at_each_clock(self):
+        data = record([[0.0, 0.90, 3, 0, 0], [10.0, 0.89, 3, 1, 0], [20.0, 0.91, 4, 0, 1],
+                       [30.0, 0.90, 4, 0, 0], [40.0, 0.90, 4, 0, 0]])
+        states, levels = records.cycle_states(data, 0.0, 10.0)
+        self.assertEqual(list(states), [12, 14, 17, 16, 16])
+        self.assertAlmostEqual(levels[2], 0.91)
+
+    def test_record_that_starts_late_fails(self):
+        data = record([[5.0, 0.9, 3, 0, 0]] * 6)
+        with self.assertRaises(load_step.MeasureError):
+            records.cycle_states(data, 0.0, 10.0)
+
+
+class PhaseUndershoot(unittest.TestCase):
+    def test_instants_cover_the_period_by_count(self):
+        instants = records.phase_instants(3, 400.0, 4)
+        self.assertEqual(len(instants), 12)
+        self.assertAlmostEqual(instants[1] - instants[0], 2.5)
+        self.assertAlmostEqual(instants[-1], 427.5)
+
+    def test_depth_and_level_of_each_phase(self):
+        traces = [(400.0, *drift_trace(400.0, 0.030)), (450.0, *drift_trace(450.0, 0.045))]
+        points = records.phase_undershoots(traces)
+        # the drift stands at 895 and 897.5 mV at the two steps
+        self.assertAlmostEqual(points[0][2] * 1000, 895.0, delta=0.01)
+        self.assertAlmostEqual(points[1][2] * 1000, 897.5, delta=0.01)
+        self.assertAlmostEqual(points[0][1] * 1000, 30.0 + 895.0 - 896.25, delta=0.05)
+        self.assertAlmostEqual(points[1][1] * 1000, 45.0 + 897.5 - 898.75, delta=0.05)
+
+    def test_worst_phase_in_either_order(self):
+        depths = [0.020, 0.050, 0.030]
+        traces = [(400.0 + 10 * index, *drift_trace(400.0 + 10 * index, depth))
+                  for index, depth in enumerate(depths)]
+        points = records.phase_undershoots(traces)
+        self.assertEqual(records.worst_phase([drop for _, drop, _ in points]), 1)
+        points = records.phase_undershoots(traces[::-1])
+        self.assertEqual(records.worst_phase([drop for _, drop, _ in points]), 1)
+        self.assertEqual(records.worst_phase([0.01, 0.02, 0.04]), 2)
+        self.assertEqual(records.worst_phase([0.04, 0.02, 0.01]), 0)
+
+    def test_unmeasured_phase_fails(self):
+        with self.assertRaises(load_step.MeasureError):
+            records.worst_phase([0.02, float("nan")])
+        with self.assertRaises(load_step.MeasureError):
+            records.worst_phase([])
+
+    def test_trace_that_ends_at_its_minimum_fails(self):
+        time, vout = drift_trace(400.0, 0.030)
+        vout[time > 700e-9] = 0.8
+        with self.assertRaises(load_step.MeasureError):
+            records.phase_undershoots([(400.0, time, vout)])
+
+
+class PhaseTable(unittest.TestCase):
+    def write(self, lines):
+        handle = tempfile.NamedTemporaryFile("w", suffix=".csv", delete=False)
+        handle.write("# generated\n" + ",".join(records.PHASE_HEADER) + "\n" + "".join(lines))
+        handle.close()
+        return handle.name
+
+    def test_worst_row_of_a_corner(self):
+        path = self.write(["tt,model,2,0,0,400,17,890\n", "tt,model,2,1,0.5,405,31,900\n",
+                           "fast_hot,model,1,0,0,400,44,908\n", "tt,transistors,2,1,0.5,405,40,900\n"])
+        rows = records.read_phase_table(path)
+        self.assertEqual(records.worst_of_corner(rows, "tt")[5], 405.0)
+        self.assertEqual(records.worst_of_corner(rows, "fast_hot")[6], 44.0)
+
+    def test_garbled_row_fails(self):
+        path = self.write(["tt,model,2,0,0,400,1x,890\n"])
+        with self.assertRaises(load_step.MeasureError):
+            records.read_phase_table(path)
+
+    def test_missing_corner_fails(self):
+        rows = records.read_phase_table(self.write(["tt,model,2,0,0,400,17,890\n"]))
+        with self.assertRaises(load_step.MeasureError):
+            records.worst_of_corner(rows, "slow_hot")
+
+
+class TransistorPoint(unittest.TestCase):
+    def run_folder(self, deck_step, log):
+        folder = tempfile.mkdtemp()
+        os.makedirs(os.path.join(folder, "tt_gain_4"))
+        with open(os.path.join(folder, "tt_gain_4", "load_step.sp"), "w") as handle:
+            handle.write(f"title\n.param ilow = 0.5m ihigh = 2m t_step = 400n\n"
+                         f".param t_step = {deck_step}n tcode_start = 3 t_tm = 20.0n pd_start = 0\n")
+        with open(os.path.join(folder, "tt_gain_4", "command.log"), "w") as handle:
+            handle.write(log)
+        return folder
+
+    log = "undershoot_mv = 21.5\nprestep_mv = 905.1\nmodel_undershoot_mv = 22.25\n"
+
+    def test_figures_of_the_moved_step(self):
+        drop, level, model = records.transistor_point(self.run_folder(427.5, self.log), 427.5)
+        self.assertEqual((drop, level, model), (21.5, 905.1, 22.25))
+
+    def test_step_not_moved_fails(self):
+        with self.assertRaises(load_step.MeasureError):
+            records.transistor_point(self.run_folder(400.0, self.log), 427.5)
+
+    def test_garbled_figure_fails(self):
+        with self.assertRaises(load_step.MeasureError):
+            records.transistor_point(self.run_folder(427.5, self.log.replace("21.5", "21.x")), 427.5)
+
+    def test_missing_run_fails(self):
+        with self.assertRaises(load_step.MeasureError):
+            records.transistor_point(os.path.join(tempfile.mkdtemp(), "none"), 427.5)
+
+
 if __name__ == "__main__":
     unittest.main()
