@@ -165,6 +165,12 @@ undershoot-phase: all
 	done
 	$(PYTHON) model/records.py phase_table --folder $(PHASE_RUN) --checked "$(PHASE_CHECKED)"
 
+# input-referred noise of both comparator paths at tt, fast_hot and slow_hot
+# (outside CI), on the schematic window with the StrongARMs in precharge
+comparator-noise: netlists
+	@mkdir -p doc/records
+	$(PYTHON) scripts/comparator_noise.py --folder $(BUILD)/comparator-noise --out doc/records/comparator_noise.csv
+
 unit-tests:
 	$(PYTHON) tests/run_tests.py
 
