@@ -353,14 +353,30 @@ def phase_instants(period_cycles, first_ns=load_step.T_STEP_NS, per_cycle=PHASES
     return [first_ns + index * PERIOD_NS / per_cycle for index in range(count)]
 
 
+def turned(time, vout, t_step, t_stop):
+    """Whether VOUT rose from its minimum after the step before the last 100 ns."""
+    after = (time >= t_step) & (time <= t_stop)
+    tail = (time >= t_stop - 100e-9) & (time <= t_stop)
+    if not numpy.any(after) or not numpy.any(tail):
+        raise load_step.MeasureError("no samples after the step or in the last 100 ns")
+    return bool(numpy.min(vout[tail]) >= numpy.min(vout[after]) + 0.1e-3)
+
+
 def phase_undershoots(traces, after_ns=load_step.AFTER_STEP_NS):
-    """Undershoot and pre-step level in V for each (step_ns, time_s, vout) trace, in phase order."""
+    """Undershoot and pre-step level in V for each (step_ns, time_s, vout) trace, in phase order.
+
+    Each point also says whether VOUT turned before the last 100 ns. Where it
+    did not, the loop still swings at the end of the window, and the figure
+    is the window's own, which the bench would refuse.
+    """
     if not traces:
         raise load_step.MeasureError("no trace to measure")
     points = []
     for step_ns, time, vout in traces:
-        drop, level = load_step.undershoot(time, vout, step_ns * 1e-9, (step_ns + after_ns) * 1e-9)
-        points.append((step_ns, drop, level))
+        start, stop = step_ns * 1e-9, (step_ns + after_ns) * 1e-9
+        rose = turned(time, vout, start, stop)
+        drop, level = load_step.undershoot(time, vout, start, stop, require_turn=rose)
+        points.append((step_ns, drop, level, rose))
     return points
 
 
@@ -410,18 +426,19 @@ def model_sweep(table, folder, out):
         with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
             traces = list(pool.map(lambda item: run_phase(folder, corner, *item), enumerate(runs)))
         points = phase_undershoots(traces)
-        worst = worst_phase([drop for _, drop, _ in points])
+        worst = worst_phase([drop for _, drop, _, _ in points])
+        swinging = sum(1 for point in points if not point[3])
         print(f"records: {corner} worst {points[worst][1] * 1000:.2f} mV at phase {worst}/{len(points)}, "
-              f"step at {points[worst][0]:.2f} ns", flush=True)
-        for index, (instant, drop, level) in enumerate(points):
+              f"step at {points[worst][0]:.2f} ns, {swinging} phases still swinging at the end", flush=True)
+        for index, (instant, drop, level, rose) in enumerate(points):
             rows.append((corner, "model", period, index, index / len(points), instant, drop * 1000,
-                         level * 1000))
+                         level * 1000, int(rose)))
     write_table(out, PHASE_HEADER, rows, "model sweep of make undershoot-phase")
     return rows
 
 
 PHASE_HEADER = ["corner", "source", "period_cycles", "phase_index", "phase", "step_ns", "undershoot_mv",
-                "prestep_mv"]
+                "prestep_mv", "turned"]
 
 
 def read_phase_table(path):
@@ -435,7 +452,7 @@ def read_phase_table(path):
             try:
                 rows.append((row["corner"], row["source"], int(row["period_cycles"]), int(row["phase_index"]),
                              float(row["phase"]), float(row["step_ns"]), float(row["undershoot_mv"]),
-                             float(row["prestep_mv"])))
+                             float(row["prestep_mv"]), int(row["turned"])))
             except (TypeError, ValueError):
                 raise load_step.MeasureError(f"{path}: unreadable row {row}")
     if not rows:
@@ -493,16 +510,16 @@ def phase_record(sweep_path, table, folders, out, source):
         phase = index / (period * PHASES_PER_CYCLE)
         figures = table[corner]
         rows.append((corner, "transistors", period, index, phase, load_step.T_STEP_NS, figures["undershoot_mv"],
-                     figures["prestep_mv"]))
+                     figures["prestep_mv"], 1))
         rows.append((corner, "bench_model", period, index, phase, load_step.T_STEP_NS,
-                     figures["model_undershoot_mv"], figures["model_prestep_mv"]))
+                     figures["model_undershoot_mv"], figures["model_prestep_mv"], 1))
     for corner, folder in folders.items():
         worst = worst_of_corner(rows, corner)
         drop, level, model = transistor_point(folder, worst[5])
         print(f"records: {corner} at phase {worst[3]}, transistors {drop:.2f} mV, the bench's model "
               f"{model:.2f} mV, the sweep {worst[6]:.2f} mV", flush=True)
-        rows.append((corner, "transistors", worst[2], worst[3], worst[4], worst[5], drop, level))
-        rows.append((corner, "bench_model", worst[2], worst[3], worst[4], worst[5], model, float("nan")))
+        rows.append((corner, "transistors", worst[2], worst[3], worst[4], worst[5], drop, level, 1))
+        rows.append((corner, "bench_model", worst[2], worst[3], worst[4], worst[5], model, float("nan"), 1))
     write_table(os.path.join(out, "undershoot_phase.csv"), PHASE_HEADER, rows, source)
     plot_phase(rows, os.path.join(out, "undershoot_phase.png"))
     return rows
@@ -571,10 +588,14 @@ def plot_phase(rows, path):
         axes.plot([(row[5] - load_step.T_STEP_NS) / PERIOD_NS for row in model], [row[6] for row in model],
                   ".-", color=colour, linewidth=1, markersize=3,
                   label=f"{corner}, model, drift of {model[0][2]} cycles")
+        swinging = [row for row in model if not row[8]]
+        axes.plot([(row[5] - load_step.T_STEP_NS) / PERIOD_NS for row in swinging], [row[6] for row in swinging],
+                  "x", color=colour, markersize=4)
         points = [row for row in rows if row[0] == corner and row[1] == "transistors"]
         axes.plot([(row[5] - load_step.T_STEP_NS) / PERIOD_NS for row in points], [row[6] for row in points], "o",
                   color=colour, markeredgecolor="black")
     axes.plot([], [], "o", color="white", markeredgecolor="black", label="transistors")
+    axes.plot([], [], "x", color="black", label="model, still swinging 400 ns after the step")
     axes.set_xlabel("step instant, clock cycles after the row's step")
     axes.set_ylabel("undershoot (mV)")
     axes.set_ylim(bottom=0)

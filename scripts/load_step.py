@@ -262,11 +262,12 @@ def array_delays(figures):
 
 # waveform measures
 
-def undershoot(time, vout, t_step, t_stop):
+def undershoot(time, vout, t_step, t_stop, require_turn=True):
     """Pre-step level minus the minimum after the step, and the pre-step level, in V.
 
     The loop must have settled in the 35 mV band over the 100 ns before the
-    step, and VOUT must have turned from its minimum before the last 100 ns.
+    step, and VOUT must have turned from its minimum before the last 100 ns
+    unless require_turn is false.
     """
     if t_step - 100e-9 < time[0] or t_stop > time[-1] + 1e-12:
         raise MeasureError(f"the record {time[0]} to {time[-1]} s misses the step or the stop")
@@ -279,7 +280,7 @@ def undershoot(time, vout, t_step, t_stop):
         raise MeasureError("VOUT left the 35 mV band in the 100 ns before the step")
     level = float(numpy.interp(t_step, time, vout))
     low = float(numpy.min(vout[after]))
-    if numpy.min(vout[tail]) < low + 0.1e-3:
+    if require_turn and numpy.min(vout[tail]) < low + 0.1e-3:
         raise MeasureError("VOUT was still at its minimum in the last 100 ns")
     return level - low, level
 

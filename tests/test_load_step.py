@@ -272,6 +272,12 @@ class Undershoot(unittest.TestCase):
         with self.assertRaises(load_step.MeasureError):
             self.measure([(0.040, 800.0)])
 
+    def test_minimum_at_the_end_counts_where_no_turn_is_required(self):
+        time_ns, vout = step_record([(0.040, 800.0)])
+        time, level = load_step.read_record(write_record(time_ns, vout))
+        drop, _ = load_step.undershoot(time, level, 400e-9, 800e-9, require_turn=False)
+        self.assertAlmostEqual(drop * 1000, 40.0, delta=0.01)
+
     def test_short_record_fails(self):
         time_ns, vout = step_record([(0.040, 430.0)])
         time, level = load_step.read_record(write_record(time_ns[:6000], vout[:6000]))

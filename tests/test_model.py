@@ -244,9 +244,9 @@ class PhaseUndershoot(unittest.TestCase):
         traces = [(400.0 + 10 * index, *drift_trace(400.0 + 10 * index, depth))
                   for index, depth in enumerate(depths)]
         points = records.phase_undershoots(traces)
-        self.assertEqual(records.worst_phase([drop for _, drop, _ in points]), 1)
+        self.assertEqual(records.worst_phase([point[1] for point in points]), 1)
         points = records.phase_undershoots(traces[::-1])
-        self.assertEqual(records.worst_phase([drop for _, drop, _ in points]), 1)
+        self.assertEqual(records.worst_phase([point[1] for point in points]), 1)
         self.assertEqual(records.worst_phase([0.01, 0.02, 0.04]), 2)
         self.assertEqual(records.worst_phase([0.04, 0.02, 0.01]), 0)
 
@@ -256,9 +256,22 @@ class PhaseUndershoot(unittest.TestCase):
         with self.assertRaises(load_step.MeasureError):
             records.worst_phase([])
 
-    def test_trace_that_ends_at_its_minimum_fails(self):
+    def test_swing_at_the_end_is_flagged_with_the_window_figure(self):
         time, vout = drift_trace(400.0, 0.030)
-        vout[time > 700e-9] = 0.8
+        vout[time > 760e-9] = 0.85
+        points = records.phase_undershoots([(400.0, time, vout), (400.0, *drift_trace(400.0, 0.030))])
+        self.assertFalse(points[0][3])
+        self.assertTrue(points[1][3])
+        self.assertAlmostEqual(points[0][1] * 1000, 45.0, delta=0.01)
+
+    def test_trace_that_misses_the_step_fails(self):
+        time, vout = drift_trace(400.0, 0.030)
+        with self.assertRaises(load_step.MeasureError):
+            records.phase_undershoots([(400.0, time[time < 600e-9], vout[time < 600e-9])])
+
+    def test_unsettled_start_fails(self):
+        time, vout = drift_trace(400.0, 0.030)
+        vout[(time > 320e-9) & (time < 380e-9)] = 0.85
         with self.assertRaises(load_step.MeasureError):
             records.phase_undershoots([(400.0, time, vout)])
 
@@ -271,19 +284,19 @@ class PhaseTable(unittest.TestCase):
         return handle.name
 
     def test_worst_row_of_a_corner(self):
-        path = self.write(["tt,model,2,0,0,400,17,890\n", "tt,model,2,1,0.5,405,31,900\n",
-                           "fast_hot,model,1,0,0,400,44,908\n", "tt,transistors,2,1,0.5,405,40,900\n"])
+        path = self.write(["tt,model,2,0,0,400,17,890,1\n", "tt,model,2,1,0.5,405,31,900,1\n",
+                           "fast_hot,model,1,0,0,400,44,908,0\n", "tt,transistors,2,1,0.5,405,40,900,1\n"])
         rows = records.read_phase_table(path)
         self.assertEqual(records.worst_of_corner(rows, "tt")[5], 405.0)
         self.assertEqual(records.worst_of_corner(rows, "fast_hot")[6], 44.0)
 
     def test_garbled_row_fails(self):
-        path = self.write(["tt,model,2,0,0,400,1x,890\n"])
+        path = self.write(["tt,model,2,0,0,400,1x,890,1\n"])
         with self.assertRaises(load_step.MeasureError):
             records.read_phase_table(path)
 
     def test_missing_corner_fails(self):
-        rows = records.read_phase_table(self.write(["tt,model,2,0,0,400,17,890\n"]))
+        rows = records.read_phase_table(self.write(["tt,model,2,0,0,400,17,890,1\n"]))
         with self.assertRaises(load_step.MeasureError):
             records.worst_of_corner(rows, "slow_hot")
 
