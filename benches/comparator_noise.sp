@@ -28,9 +28,12 @@ Vout vout 0 dc {vout_level} ac 1
 * block under test
 Xdut vdd 0 vref vout cmpclk pd win1 win0 below above window
 
-* preamp outputs of the path under test
-Bp pre_p 0 V = {path_hi > 0 ? 1 : 0}*v(xdut.phip) + {path_hi > 0 ? 0 : 1}*v(xdut.plop)
-Bn pre_n 0 V = {path_hi > 0 ? 1 : 0}*v(xdut.phin) + {path_hi > 0 ? 0 : 1}*v(xdut.plon)
+* preamp outputs of the path under test, picked by two sources in series
+.param pick_hi = {path_hi > 0 ? 1 : 0}
+Ephi pre_p mid_p xdut.phip 0 {pick_hi}
+Eplo mid_p 0 xdut.plop 0 {1 - pick_hi}
+Enhi pre_n mid_n xdut.phin 0 {pick_hi}
+Enlo mid_n 0 xdut.plon 0 {1 - pick_hi}
 
 .control
 * operating point: the preamp must sit near balance, with its tail on
