@@ -582,7 +582,7 @@ def plot_phase(rows, path):
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
-    figure, axes = pyplot.subplots(figsize=(6.4, 4.0), dpi=100)
+    figure, axes = pyplot.subplots(figsize=(6.4, 4.6), dpi=100)
     for corner, colour in zip(PHASE_CORNERS, ("tab:blue", "tab:red", "tab:green", "tab:orange")):
         model = [row for row in rows if row[0] == corner and row[1] == "model"]
         axes.plot([(row[5] - load_step.T_STEP_NS) / PERIOD_NS for row in model], [row[6] for row in model],
@@ -600,9 +600,9 @@ def plot_phase(rows, path):
     axes.set_ylabel("undershoot (mV)")
     axes.set_ylim(bottom=0)
     axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=8)
+    axes.legend(fontsize=7, loc="upper center", bbox_to_anchor=(0.5, -0.16), ncol=2)
     figure.tight_layout()
-    figure.savefig(path)
+    figure.savefig(path, bbox_inches="tight")
 
 
 def run_name():
