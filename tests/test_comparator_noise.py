@@ -184,7 +184,7 @@ class RppdNoise(unittest.TestCase):
                 "Vin in 0 dc 0 ac 1\nRbig in out 1e15\nXR out 0 0 rppd w=0.5e-6 l=97e-6 m=1 b=0\n"
                 "Vt t 0 dc 0.1\nXT t 0 0 rppd w=0.5e-6 l=97e-6 m=1 b=0\n"
                 ".control\nop\nlet r = 0.1/(-i(Vt))\necho \"r_ohm = $&r\"\n"
-                "noise v(out) Vin dec 1 1k 10k\nlet density = onoise_spectrum[0]\n"
+                "noise v(out) Vin dec 1 1k 10k\nsetplot noise1\nlet density = onoise_spectrum[0]\n"
                 "echo \"density = $&density\"\n.endc\n.end\n")
         with tempfile.TemporaryDirectory() as folder:
             with open(os.path.join(folder, ".spiceinit"), "w") as handle:

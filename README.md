@@ -167,6 +167,9 @@ make rules   # LU.b and wide-line spacing of the drawn window
 make logic   # controller testbench and reset test in Icarus
 make flow    # controller through the OpenROAD flow, timed at slow and fast
 make records # model records: limit-cycle mode and ripple against window width
+make undershoot-parameters  # load step bench at every corner for the model (about 5 min)
+make undershoot-phase       # undershoot over one drift period, model and transistors (about 4 min)
+make comparator-noise       # input-referred noise of both comparator paths from .noise
 make datasheet RUN="sign-off run N"  # datasheet table and curves from the last sign-off run
 make test    # build, project tests, rule script, signoff run on every configuration in signoff/
 ```

@@ -185,3 +185,83 @@ follows the window width, because the register steps one unit per excursion at b
 In the 40 mV window one code (882 mV) lies inside and the loop holds it. In the 10 mV window
 the ripple at gain 1 is twice that at gain 4, which was not looked into. The table is
 `doc/records/ripple.csv`.
+
+### Undershoot against the drift phase
+
+The undershoot row steps the load at one instant, 400 ns into the run, where the model and
+the transistors stand at the same point of the loop's drift (section Agreement with the
+transistors). This record moves the 0.5 to 2 mA step over one whole drift period at every
+corner. `make undershoot-parameters` runs the load-step bench once at each corner
+(`signoff sim signoff/picoregulator.toml load_step --corner CORNER --at ilow=0.0005 --at ihigh=0.002 --at window_mv=20 --at t_step_ns=400 -j 1`)
+and writes its model and transistor figures to `doc/records/model_parameters_corners.csv`.
+`make undershoot-phase` then runs the model in Icarus with those parameters:
+
+1. The loop runs 600 cycles past the row's step without a step. The drift period is the
+   mean length, in whole cycles rounded up, of the repeating sequence of register states over
+   the last 300 cycles. A loop that holds one code has a period of one cycle.
+2. The sweep starts at the row's step, or where VOUT is still settling, at the first cycle
+   from which VOUT stays within the span of its last period widened by 0.5 mV.
+3. The step is placed at 4 instants per clock cycle over one period, and each run is measured
+   as the bench measures the row.
+4. The load-step bench runs the transistors at tt and fast_hot with the step at the model's
+   worst instant (`--at t_step_ns=567.5` at tt and `--at t_step_ns=460` at fast_hot, with the
+   other settings of step 1).
+
+The table `doc/records/undershoot_phase.csv` and the plot below come from
+`make undershoot-phase` at commit b0fb45d (the plot was redrawn from that table with its
+legend moved). The whole target took 4.3 min, of which the model sweep took under 2 min and
+each transistor run about 1 min. The transistor points are schematic power array, extracted
+window.
+
+![Undershoot against the step instant](records/undershoot_phase.png)
+
+| Corner | Drift period | Sweep start after the row's step | Model at the row's step | Model, least to worst | Worst instant | Transistors at the row's step | Transistors at the model's worst instant |
+|---|---|---|---|---|---|---|---|
+| tt | 92 cycles | 0 | 17.41 mV | 2.93 to 53.44 mV | 567.5 ns (phase 67 of 368) | 17.12 mV | 35.96 mV |
+| fast_hot | 27 cycles | 0 | 47.59 mV | 11.18 to 48.11 mV | 460 ns (phase 24 of 108) | 44.63 mV | 35.74 mV |
+| slow_cold | 1 cycle | 85 cycles | 39.38 mV | 37.13 to 46.14 mV | 1255 ns (phase 2 of 4) | 40.88 mV | not run |
+| slow_hot | 1 cycle | 68 cycles | 28.69 mV | 22.05 to 31.48 mV | 1087.5 ns (phase 3 of 4) | 29.74 mV | not run |
+
+The worst undershoot found is 53.44 mV, from the model at tt with the step at 567.5 ns. The
+worst transistor figure is still the row's own, 44.63 mV at fast_hot. Both lie well under
+the 120 mV limit.
+
+At tt and at 0.5 mA the loop passes through a long cycle of 92 clock periods, in which it
+holds code 3 for some 54 cycles and then makes a burst of excursions through both edges for some 38
+cycles. A step during that burst, while the register holds no unit just after an ABOVE
+decision, meets the array with too little drive, and the undershoot rises to three times the
+row's. The first burst after the start, which the sweep covers, holds one excursion more
+than the later ones (the register then settles into the 92-cycle pattern). The worst state
+recurs in every later cycle, and model runs with the step 103 and 195 cycles later gave
+53.44 mV again. At
+fast_hot the loop drifts between the edges every 26 to 27 cycles, and the row's step already
+falls near its worst. At slow_cold and slow_hot the loop settles on one code (6 units) inside
+the window, so only the step's instant within the clock cycle matters, and the spread of
+9 mV at slow_cold comes from that alone. At those two corners VOUT is still settling at the
+row's step (900.2 mV at slow_cold, against 904.7 mV settled), so the settled loop gives
+the larger undershoot.
+
+The transistors do not follow the model far past the matched start. At tt, 167.5 ns after the
+row's step, the pre-step levels still agree (903.5 mV on the transistors, 903.1 mV in the
+model), yet the transistors undershoot by 35.96 mV against the model's 53.44 mV, 48.6 %
+apart. At fast_hot, 60 ns after the row's step, the pre-step levels are already 11 mV apart
+(897.4 and 908.4 mV), so the transistors meet the step at another point of their drift. The
+transistors' own worst instant was not searched, and their figures at the model's worst
+instants are not worsts. The agreement row holds at the row's own step only.
+
+At 9 of the 108 instants at fast_hot the model loop still swings 400 ns after the step, in
+a cycle of about 6 clock periods between 876 and 916 mV at 2 mA. The bench would refuse
+these runs, and the table keeps their figure over the 400 ns window with `turned` at 0
+(crosses in the plot). Whether the transistors swing after the step at those instants was
+not run.
+
+The undershoot row keeps its step at 400 ns, because there the model agrees with the
+transistors to within 6.65 % at every corner. For the datasheet:
+
+> The undershoot row is measured with the load step at one point of the loop's drift between
+> the window edges, chosen so that the loop model and the transistor simulation meet the step
+> in the same state, which the model agreement row needs. Over one whole drift period, the
+> loop model gives undershoots from 2.9 to 53.4 mV, the worst at tt, against 17.1 to 44.6 mV
+> at the row's own step on transistors. A transistor simulation with the step at the model's
+> worst instant gave 36.0 mV at tt and 35.7 mV at fast_hot. Every figure lies below the
+> 120 mV limit.

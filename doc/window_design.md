@@ -206,3 +206,51 @@ puts every edge 6 to 9 mV high (crossing run at commit 19f1a4e, nominal devices)
 signoff/window.toml window --corner fast_hot_low`). Taps of 2 and 4 pF kept the schematic
 within 4.21 and 1.71 mV but moved the loop's figures, so the taps stay at 1 pF (failure note
 Window edges high at fast, hot and low supply).
+
+## Noise
+
+The window edges also move with the comparators' own noise. This is an estimate from
+ngspice's `.noise` on the small-signal operating point of the schematic window
+(`build/spice/window.spice`, with its estimated wire loads), made by `make comparator-noise`
+at commit 08ac9a0 (six runs, about 3 s in all). The bench `benches/comparator_noise.sp`
+holds CMPCLK low, so each StrongARM is in precharge and loads its preamp as it does while the
+preamp tracks VOUT, selects the 20 mV window and sets VOUT on the edge of the path under
+test, so that its preamp is balanced. VOUT, VREF and VDD come from ideal sources, so every
+noise source is inside the block. The output is the preamp's differential output, and the
+input-referred figure is its RMS noise divided by the gain from VOUT at 1 kHz.
+
+The noise is integrated from 1 kHz to 10 GHz. The preamp's output pole (85 to 109 MHz) sets
+the bandwidth, and the band runs two decades past it. The StrongARM samples that output at
+100 MHz, so all of the preamp's output noise folds into each decision and no part of the band
+above the pole can be left out. Below 100 kHz there is almost nothing: the part from 100 kHz
+up is within 0.1 % of the whole at every corner, so the lower limit does not matter.
+
+| Corner | Path | Gain | Bandwidth | Input noise, RMS | 3 sigma | Preamp pair | rppd resistors |
+|---|---|---|---|---|---|---|---|
+| tt | lower | 6.09 | 90.7 MHz | 0.285 mV | 0.85 mV | 83 % | 12 % |
+| tt | upper | 6.08 | 91.2 MHz | 0.285 mV | 0.86 mV | 83 % | 12 % |
+| fast_hot | lower | 5.08 | 105 MHz | 0.341 mV | 1.02 mV | 84 % | 12 % |
+| fast_hot | upper | 4.60 | 109 MHz | 0.347 mV | 1.04 mV | 84 % | 12 % |
+| slow_hot | lower | 5.15 | 84.9 MHz | 0.355 mV | 1.07 mV | 84 % | 12 % |
+| slow_hot | upper | 5.14 | 85.5 MHz | 0.355 mV | 1.07 mV | 84 % | 12 % |
+
+The last two columns are shares of the output noise power. The preamp loads carry about 10 %
+and the ladder with its tap_mux about 5 %. The bias, the preamp tails and the StrongARM in
+precharge each carry less than 0.5 %. The table is `doc/records/comparator_noise.csv`.
+
+The worst edge spread from noise, 1.07 mV at three sigma at slow_hot, is a fifth of the
+worst mismatch error of the window_edge row (5.72 mV at slow_hot, sample 4, extracted window,
+sign-off run 20), and a noise sigma of 0.36 mV is small beside the edge sigma of 2.4 to
+2.8 mV that mismatch gives at slow_hot (section Mismatch).
+
+The rppd resistors are compiled models, and their noise was checked twice. One preamp load
+segment alone (0.5 by 97 um, 49.4 kOhm at tt) gives 28.62 nV/sqrt(Hz) in `.noise`, which is
+sqrt(4kTR) at 27 C (a test in `tests/test_comparator_noise.py`), and the same deck with KLU
+gives no noise output at all, so the bench runs with the default solver. In the block, every
+run fails unless the ladder, bias and load resistors appear among the noise sources with
+noise above zero, and their share is printed (12 % above).
+
+ngspice has no periodic noise analysis, so this estimate holds the preamp at a fixed
+operating point. The StrongARM's own noise while it samples and regenerates, and the kT/C
+noise of its integration nodes, are not analysed. The supply, the reference and the power
+array's noise on VOUT are left out as well.
