@@ -89,8 +89,9 @@ the stretch row, which gates nothing (document Sign-off runs, section Solver tol
 The undershoot depends on the point of the drift between the edges at which the load
 steps. The load-step bench starts in TM near its settled code with PD low, so that the model
 and the transistors meet the step at the same point (document Loop model). That start moved
-the tt undershoot from 37.3 mV to 17.1 mV. No worse phase was searched for, and every corner
-stays below 45 mV against the 120 mV limit.
+the tt undershoot from 37.3 mV to 17.1 mV. Over one whole drift period the model's worst is
+53.44 mV (tt, step at 567.5 ns), and the transistors gave 35.96 mV at that instant (document
+Loop model, section Undershoot against the drift phase), against the 120 mV limit.
 
 The ripple row has 1.6 mV of margin. With the first step of one unit, the loop at 4 mA,
 1.1 V and gain 1 no longer rests on one code at every corner (one register clock per us at
