@@ -3,7 +3,7 @@
 .subckt window VDD VSS VREF VOUT CMPCLK PD WIN1 WIN0 BELOW ABOVE
 
 * ladder and edge selection
-Xladder VDD VSS VREF PD T880 T890 T895 T905 T910 T920 ladder
+Xladder VDD VSS VREF PD T840 T880 T890 T895 T905 T910 T920 ladder
 Xmuxlo VDD VSS WIN1 WIN0 T895 T890 T880 VLO tap_mux
 Xmuxhi VDD VSS WIN1 WIN0 T905 T910 T920 VHI tap_mux
 

@@ -303,9 +303,9 @@ proc wire_row {placed sdchannel gatechannel} {
 }
 
 # ---------------------------------------------------------------- ladder
-# 200 rppd units in one row with two dummies at each end. The 24 units
-# from VREF to T880, which hold every tap, sit at the centre of the row,
-# and the other 176 units are split evenly on both sides, so a linear
+# 200 rppd units in one row with two dummies at each end. The 32 units
+# from VREF to T840, which hold every tap, sit at the centre of the row,
+# and the other 168 units are split evenly on both sides, so a linear
 # gradient along the row leaves the tap ratios unchanged.
 
 # stub from a terminal through metal4, which crosses metal2 pads and
@@ -326,14 +326,15 @@ proc draw_ladder {} {
     set pitch 2.40
     set units 200
     set dummies 2
-    set centre [expr {$dummies + ($units - 24)/2}]
+    set held 32
+    set centre [expr {$dummies + ($units - $held)/2}]
     set order {}
-    for {set p $centre} {$p < $centre + 24} {incr p} {lappend order $p}
-    for {set p [expr {$centre + 24}]} {$p < $dummies + $units} {incr p} {lappend order $p}
+    for {set p $centre} {$p < $centre + $held} {incr p} {lappend order $p}
+    for {set p [expr {$centre + $held}]} {$p < $dummies + $units} {incr p} {lappend order $p}
     for {set p [expr {$centre - 1}]} {$p >= $dummies} {incr p -1} {lappend order $p}
 
     # taps by the count of units from VREF
-    array set taps {16 T920 18 T910 19 T905 21 T895 22 T890 24 T880}
+    array set taps {16 T920 18 T910 19 T905 21 T895 22 T890 24 T880 32 T840}
 
     # place the units
     set positions [expr {$units + 2*$dummies}]
@@ -346,19 +347,16 @@ proc draw_ladder {} {
     set chan(bottom) below
     set right [expr {($positions - 1)*$pitch}]
 
-    # switch and its driver left of the row, all gates at one height
-    set swx -4.0
-    set sw [mos msw sg13_lv_nmos $swx [expr {$ytop - 2.595}] 10 0.13 2]
+    # switch left of the row, diffusion ending 0.5 um under the row's top
+    set sw [mos msw sg13_lv_pmos -8.0 [expr {$ytop - 3.095}] 80 0.13 16]
     set gatey [dict get $sw gate_y]
-    set base [expr {$gatey + 0.22 + 0.25 - 0.095}]
-    set inn [mos mnpd sg13_lv_nmos -7.0 $base 0.5 0.13 1]
-    set pbase [expr {$gatey + 0.22 + 0.5 - 0.095}]
-    set inp [mos mppd sg13_lv_pmos -10.5 $pbase 1 0.13 1]
-    rect nwell -12.0 [expr {$gatey - 0.2}] -9.0 [expr {$pbase + 2.2}]
-    ntap_strip -11.3 -9.7 [expr {$pbase + 1.5}]
+    set welltie [expr {$ytop + 0.1}]
+    rect nwell -13.3 [expr {$gatey - 0.3}] -2.9 [expr {$welltie + 0.5}]
+    ntap_strip -12.9 -3.4 $welltie
+
     # channels above and below the row
-    channel above [expr {$ytop + 1.2}] {RETURN BOT VREF T920 T910 T905 T895 T890 T880 VDD VSS PDB}
-    channel below [expr {$gatey - 1.2}] {RETURN BOT VSS PD PDB} -0.6
+    channel above [expr {$ytop + 1.2}] {RETURN TOP VREF T920 T910 T905 T895 T890 T880 T840 VDD VSS}
+    channel below [expr {$gatey - 1.2}] {VSS PD} -0.6
 
     # string the units in electrical order
     set in top
@@ -367,7 +365,7 @@ proc draw_ladder {} {
     foreach p $order {
         set x [expr {$p*$pitch}]
         if {$previous < 0} {
-            drop above VREF $x $side(top)
+            drop above TOP $x $side(top)
         } elseif {abs($p - $previous) == 1} {
             set in $out
             hwire metal2 $side($in) [expr {$previous*$pitch}] $x
@@ -384,7 +382,7 @@ proc draw_ladder {} {
         }
         set previous $p
     }
-    drop $chan($out) BOT $x $side($out)
+    drop $chan($out) VSS $x $side($out)
 
     # dummies to VSS
     foreach p [list 0 1 [expr {$positions - 2}] [expr {$positions - 1}]] {
@@ -400,31 +398,18 @@ proc draw_ladder {} {
         via via1 $x $tiey
         drop below VSS $x $tiey
     }
-    set tie2 [expr {$gatey - 0.6}]
-    ptap_strip -8.0 -3.0 $tie2
 
-    # switch: drains to BOT, source to VSS, gates from PDB
-    up above BOT $sw 0
-    up above BOT $sw 2
-    up above VSS $sw 1
-    down below PDB $sw
-
-    # driver
-    up above PDB $inn 0
-    up above VSS $inn 1
-    up above PDB $inp 0
-    up above VDD $inp 1
-    down below PD $inn
-    down below PD $inp
-    lassign [dict get $inp contacts] p0 p1
-    via via1 $p1 [expr {$pbase + 1.5}] 0.21 0.30
-    spine PDB -13.0 {above below}
+    # switch: drains to TOP, sources to VREF, gates from PD, well on VDD
+    for {set i 0} {$i <= 16} {incr i} {
+        up above [expr {$i % 2 ? "VREF" : "TOP"}] $sw $i
+    }
+    down below PD $sw
+    via via1 -12.6 $welltie 0.21 0.30
+    drop above VDD -12.6 $welltie
     spine VSS -13.6 {above below}
-    via via1 -5.5 $tie2
-    drop below VSS -5.5 $tie2
 
     # ports
-    ports -15.0 {above VREF above T920 above T910 above T905 above T895 above T890 above T880 above VDD below PD below VSS}
+    ports -15.0 {above VREF above T920 above T910 above T905 above T895 above T890 above T880 above T840 above VDD below PD below VSS}
     draw_tracks
 }
 
@@ -771,7 +756,7 @@ proc draw_window {} {
     # Each preamp output bus runs between two quiet buses that span the
     # whole band, and only the block's ports run to its left edge, so the
     # two outputs of a preamp carry the same load and the clock stays away.
-    set buses {CMPCLK BELOW ABOVE PD WIN1 WIN0 VREF NBIAS PLOP PLON VSS PHIP PHIN VDD VOUT VLO VHI T880 T890 T895 T905 T910 T920}
+    set buses {CMPCLK BELOW ABOVE PD WIN1 WIN0 VREF NBIAS PLOP PLON VSS PHIP PHIN VDD VOUT VLO VHI T840 T880 T890 T895 T905 T910 T920}
     set outside {VDD VSS VREF PD WIN1 WIN0 VOUT}
     # The clock and the decisions switch on every cycle or carry the
     # decision, so their buses end at the comparators and their ports sit
@@ -782,7 +767,7 @@ proc draw_window {} {
     # place the ladder and the band
     put ladder ladder 0 0
     set drops {}
-    foreach {port net} {VDD VDD VSS VSS VREF VREF PD PD T880 T880 T890 T890 T895 T895 T905 T905 T910 T910 T920 T920} {
+    foreach {port net} {VDD VDD VSS VSS VREF VREF PD PD T840 T840 T880 T880 T890 T890 T895 T895 T905 T905 T910 T910 T920 T920} {
         lassign $portxy(ladder,$port) px py
         lappend drops [list $net $px $py]
     }

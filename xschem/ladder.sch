@@ -8,14 +8,15 @@ C {iopin.sym} -500 0 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -500 40 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -500 80 0 0 {name=p3 lab=VREF}
 C {ipin.sym} -500 120 0 0 {name=p4 lab=PD}
-C {opin.sym} -500 160 0 0 {name=p5 lab=T880}
-C {opin.sym} -500 200 0 0 {name=p6 lab=T890}
-C {opin.sym} -500 240 0 0 {name=p7 lab=T895}
-C {opin.sym} -500 280 0 0 {name=p8 lab=T905}
-C {opin.sym} -500 320 0 0 {name=p9 lab=T910}
-C {opin.sym} -500 360 0 0 {name=p10 lab=T920}
+C {opin.sym} -500 160 0 0 {name=p11 lab=T840}
+C {opin.sym} -500 200 0 0 {name=p5 lab=T880}
+C {opin.sym} -500 240 0 0 {name=p6 lab=T890}
+C {opin.sym} -500 280 0 0 {name=p7 lab=T895}
+C {opin.sym} -500 320 0 0 {name=p8 lab=T905}
+C {opin.sym} -500 360 0 0 {name=p9 lab=T910}
+C {opin.sym} -500 400 0 0 {name=p10 lab=T920}
 C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R200 w=2e-6 l=3.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=VREF}
+C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=TOP}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=n199}
 T {200 units of 500 Ohm give 5 mV taps; 7 um2 each keeps the tap ratio within 0.2 mV} 45 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 320 0 0 0 {name=R199 w=2e-6 l=3.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
@@ -110,9 +111,9 @@ C {lab_pin.sym} 0 1070 0 0 {name=l61 lab=n170}
 C {lab_pin.sym} 0 1130 0 0 {name=l62 lab=n169}
 C {sg13g2_pr/rppd.sym} 320 1100 0 0 {name=R169 w=2e-6 l=3.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 320 1070 0 0 {name=l63 lab=n169}
-C {lab_pin.sym} 320 1130 0 0 {name=l64 lab=n168}
+C {lab_pin.sym} 320 1130 0 0 {name=l64 lab=T840}
 C {sg13g2_pr/rppd.sym} 640 1100 0 0 {name=R168 w=2e-6 l=3.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 640 1070 0 0 {name=l65 lab=n168}
+C {lab_pin.sym} 640 1070 0 0 {name=l65 lab=T840}
 C {lab_pin.sym} 640 1130 0 0 {name=l66 lab=n167}
 C {sg13g2_pr/rppd.sym} 960 1100 0 0 {name=R167 w=2e-6 l=3.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 960 1070 0 0 {name=l67 lab=n167}
@@ -614,21 +615,10 @@ C {lab_pin.sym} 0 7230 0 0 {name=l397 lab=n2}
 C {lab_pin.sym} 0 7290 0 0 {name=l398 lab=n1}
 C {sg13g2_pr/rppd.sym} 320 7260 0 0 {name=R1 w=2e-6 l=3.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 320 7230 0 0 {name=l399 lab=n1}
-C {lab_pin.sym} 320 7290 0 0 {name=l400 lab=BOT}
-C {lv_nmos.sym} 640 7260 0 0 {name=MSW w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 660 7230 0 1 {name=l401 lab=BOT}
-C {lab_pin.sym} 620 7260 0 0 {name=l402 lab=PDB}
-C {lab_pin.sym} 660 7290 0 1 {name=l403 lab=VSS}
-C {lab_pin.sym} 670 7260 0 1 {name=l404 lab=VSS}
-T {about 40 Ohm, moves the taps by 0.04 mV} 685 7300 0 0 0.2 0.2 {}
-C {lv_pmos.sym} 960 7260 0 0 {name=MPPD w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 7290 0 1 {name=l405 lab=PDB}
-C {lab_pin.sym} 940 7260 0 0 {name=l406 lab=PD}
-C {lab_pin.sym} 980 7230 0 1 {name=l407 lab=VDD}
-C {lab_pin.sym} 990 7260 0 1 {name=l408 lab=VDD}
-T {minimum inverter} 1005 7300 0 0 0.2 0.2 {}
-C {lv_nmos.sym} 1280 7260 0 0 {name=MNPD w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1300 7230 0 1 {name=l409 lab=PDB}
-C {lab_pin.sym} 1260 7260 0 0 {name=l410 lab=PD}
-C {lab_pin.sym} 1300 7290 0 1 {name=l411 lab=VSS}
-C {lab_pin.sym} 1310 7260 0 1 {name=l412 lab=VSS}
+C {lab_pin.sym} 320 7290 0 0 {name=l400 lab=VSS}
+C {lv_pmos.sym} 640 7260 0 0 {name=MSW w=80u l=0.13u ng=16 as=15.2p ad=16.7p ps=86.08u pd=96.68u model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 660 7290 0 1 {name=l401 lab=TOP}
+C {lab_pin.sym} 620 7260 0 0 {name=l402 lab=PD}
+C {lab_pin.sym} 660 7230 0 1 {name=l403 lab=VREF}
+C {lab_pin.sym} 670 7260 0 1 {name=l404 lab=VDD}
+T {about 37 Ohm at slow_hot, lowers the taps by 0.36 mV at most} 685 7300 0 0 0.2 0.2 {}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -10 80 -10 {}
-L 4 -80 130 80 130 {}
-L 4 -80 -10 -80 130 {}
-L 4 80 -10 80 130 {}
+L 4 -80 150 80 150 {}
+L 4 -80 -10 -80 150 {}
+L 4 80 -10 80 150 {}
 L 4 -100 10 -80 10 {}
 B 5 -102.5 7.5 -97.5 12.5 {name=VDD dir=inout sim_pinnumber=1}
 T {VDD} -75 4 0 0 0.2 0.2 {}
@@ -24,22 +24,25 @@ L 4 -100 70 -80 70 {}
 B 5 -102.5 67.5 -97.5 72.5 {name=PD dir=in sim_pinnumber=4}
 T {PD} -75 64 0 0 0.2 0.2 {}
 L 4 100 10 80 10 {}
-B 5 97.5 7.5 102.5 12.5 {name=T880 dir=out sim_pinnumber=5}
-T {T880} 75 4 0 1 0.2 0.2 {}
+B 5 97.5 7.5 102.5 12.5 {name=T840 dir=out sim_pinnumber=5}
+T {T840} 75 4 0 1 0.2 0.2 {}
 L 4 100 30 80 30 {}
-B 5 97.5 27.5 102.5 32.5 {name=T890 dir=out sim_pinnumber=6}
-T {T890} 75 24 0 1 0.2 0.2 {}
+B 5 97.5 27.5 102.5 32.5 {name=T880 dir=out sim_pinnumber=6}
+T {T880} 75 24 0 1 0.2 0.2 {}
 L 4 100 50 80 50 {}
-B 5 97.5 47.5 102.5 52.5 {name=T895 dir=out sim_pinnumber=7}
-T {T895} 75 44 0 1 0.2 0.2 {}
+B 5 97.5 47.5 102.5 52.5 {name=T890 dir=out sim_pinnumber=7}
+T {T890} 75 44 0 1 0.2 0.2 {}
 L 4 100 70 80 70 {}
-B 5 97.5 67.5 102.5 72.5 {name=T905 dir=out sim_pinnumber=8}
-T {T905} 75 64 0 1 0.2 0.2 {}
+B 5 97.5 67.5 102.5 72.5 {name=T895 dir=out sim_pinnumber=8}
+T {T895} 75 64 0 1 0.2 0.2 {}
 L 4 100 90 80 90 {}
-B 5 97.5 87.5 102.5 92.5 {name=T910 dir=out sim_pinnumber=9}
-T {T910} 75 84 0 1 0.2 0.2 {}
+B 5 97.5 87.5 102.5 92.5 {name=T905 dir=out sim_pinnumber=9}
+T {T905} 75 84 0 1 0.2 0.2 {}
 L 4 100 110 80 110 {}
-B 5 97.5 107.5 102.5 112.5 {name=T920 dir=out sim_pinnumber=10}
-T {T920} 75 104 0 1 0.2 0.2 {}
+B 5 97.5 107.5 102.5 112.5 {name=T910 dir=out sim_pinnumber=10}
+T {T910} 75 104 0 1 0.2 0.2 {}
+L 4 100 130 80 130 {}
+B 5 97.5 127.5 102.5 132.5 {name=T920 dir=out sim_pinnumber=11}
+T {T920} 75 124 0 1 0.2 0.2 {}
 T {@symname} -40 -30 0 0 0.25 0.25 {}
-T {@name} -40 135 0 0 0.2 0.2 {}
+T {@name} -40 155 0 0 0.2 0.2 {}
