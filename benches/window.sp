@@ -57,8 +57,8 @@ Cout vout 0 1n
 Vnomlo nom_lo 0 {edge_lo}
 Vnomhi nom_hi 0 {edge_hi}
 
-* block under test and its loads
-Xdut vdd 0 vref vout cmpclk pd win1 win0 below above window
+* block under test and its loads, APPR low
+Xdut vdd 0 vref vout cmpclk pd win1 win0 0 below above window
 Xbufbelow below_load below vdd_logic 0 sg13g2_buf_1
 Xbufabove above_load above vdd_logic 0 sg13g2_buf_1
 

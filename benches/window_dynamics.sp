@@ -38,8 +38,8 @@ Vout vout_src 0 PWL(0 {0.9*vref} 150n {0.9*vref} 150.2n {0.9*vref - 0.005} {ramp
 Rout vout_src vout 1
 Cout vout 0 1n
 
-* block under test and its loads
-Xdut vdd 0 vref vout cmpclk pd win1 win0 below above window
+* block under test and its loads, APPR low
+Xdut vdd 0 vref vout cmpclk pd win1 win0 0 below above window
 Xbufbelow below_load below vdd_logic 0 sg13g2_buf_1
 Xbufabove above_load above vdd_logic 0 sg13g2_buf_1
 

@@ -10,7 +10,7 @@ Xcmpclk CMPCLK CLK PD VDD VSS sg13g2_nor2_2
 Xcoreclk CORECLK PD CLK VDD VSS sg13g2_nor2b_1
 
 * window comparators
-Xwindow VDD VSS VREF VOUT CMPCLK PD WIN1 WIN0 DBELOW DABOVE window
+Xwindow VDD VSS VREF VOUT CMPCLK PD WIN1 WIN0 APPR DBELOW DABOVE window
 
 * power-down control on VDD
 * PDB is high while the macro runs. It enables the array drivers and the

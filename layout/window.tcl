@@ -506,27 +506,37 @@ proc draw_tap_mux {} {
     new_cell tap_mux
     set nmos {
         {mn1 0.5 0.13 1 WIN1B WIN1 VSS} {mn0 0.5 0.13 1 WIN0B WIN0 VSS}
-        {mna10 0.5 0.13 1 SEL10B WIN1B mid10} {mnb10 0.5 0.13 1 mid10 WIN0B VSS}
+        {mnap 0.5 0.13 1 APPRB APPR VSS}
+        {mna10 0.5 0.13 1 SEL10B WIN1B mid10} {mnb10 0.5 0.13 1 mid10 WIN0B low10}
+        {mnc10 0.5 0.13 1 low10 APPRB VSS}
         {mn10 0.5 0.13 1 SEL10 SEL10B VSS}
-        {mna20 0.5 0.13 1 SEL20B WIN1B mid20} {mnb20 0.5 0.13 1 mid20 WIN0 VSS}
+        {mna20 0.5 0.13 1 SEL20B WIN1B mid20} {mnb20 0.5 0.13 1 mid20 WIN0 low20}
+        {mnc20 0.5 0.13 1 low20 APPRB VSS}
         {mn20 0.5 0.13 1 SEL20 SEL20B VSS}
+        {mna40 0.5 0.13 1 SEL40B WIN1 mid40} {mnb40 0.5 0.13 1 mid40 APPRB VSS}
+        {mn40 0.5 0.13 1 SEL40 SEL40B VSS}
         {mtn10 0.5 0.13 1 VTAP SEL10 TAP10} {mtn20 0.5 0.13 1 VTAP SEL20 TAP20}
-        {mtn40 0.5 0.13 1 VTAP WIN1 TAP40}
+        {mtn40 0.5 0.13 1 VTAP SEL40 TAP40} {mtnap 0.5 0.13 1 VTAP APPR TAPAPPR}
     }
     set pmos {
         {mp1 1 0.13 1 WIN1B WIN1 VDD} {mp0 1 0.13 1 WIN0B WIN0 VDD}
+        {mpap 1 0.13 1 APPRB APPR VDD}
         {mpa10 0.5 0.13 1 SEL10B WIN1B VDD} {mpb10 0.5 0.13 1 SEL10B WIN0B VDD}
+        {mpc10 0.5 0.13 1 SEL10B APPRB VDD}
         {mp10 1 0.13 1 SEL10 SEL10B VDD}
         {mpa20 0.5 0.13 1 SEL20B WIN1B VDD} {mpb20 0.5 0.13 1 SEL20B WIN0 VDD}
+        {mpc20 0.5 0.13 1 SEL20B APPRB VDD}
         {mp20 1 0.13 1 SEL20 SEL20B VDD}
+        {mpa40 0.5 0.13 1 SEL40B WIN1 VDD} {mpb40 0.5 0.13 1 SEL40B APPRB VDD}
+        {mp40 1 0.13 1 SEL40 SEL40B VDD}
         {mtp10 0.5 0.13 1 VTAP SEL10B TAP10} {mtp20 0.5 0.13 1 VTAP SEL20B TAP20}
-        {mtp40 0.5 0.13 1 VTAP WIN1B TAP40}
+        {mtp40 0.5 0.13 1 VTAP SEL40B TAP40} {mtpap 0.5 0.13 1 VTAP APPRB TAPAPPR}
     }
     set gaten 0.0
-    set gatep 10.6
-    channel gates [expr {$gaten - 1.2}] {WIN1 WIN0 WIN1B WIN0B SEL10B SEL20B SEL10 SEL20} -0.6
-    channel mid 1.4 {VSS WIN1B WIN0B SEL10B mid10 SEL10 SEL20B mid20 SEL20 VTAP TAP10 TAP20 TAP40 WIN1 WIN0}
-    channel psd 13.4 {VDD WIN1B WIN0B SEL10B SEL10 SEL20B SEL20 VTAP TAP10 TAP20 TAP40}
+    set gatep 15.4
+    channel gates [expr {$gaten - 1.2}] {WIN1 WIN0 APPR WIN1B WIN0B APPRB SEL10B SEL20B SEL40B SEL10 SEL20 SEL40} -0.6
+    channel mid 1.4 {VSS WIN1B WIN0B APPRB SEL10B mid10 low10 SEL10 SEL20B mid20 low20 SEL20 SEL40B mid40 SEL40 VTAP TAP10 TAP20 TAP40 TAPAPPR WIN1 WIN0 APPR}
+    channel psd [expr {$gatep + 2.8}] {VDD VTAP WIN1B WIN0B APPRB SEL10B SEL10 SEL20B SEL20 SEL40B SEL40 TAP10 TAP20 TAP40 TAPAPPR}
 
     lassign [row sg13_lv_nmos $gaten 0.0 $nmos] nrow nend
     lassign [row sg13_lv_pmos $gatep 0.955 $pmos] prow pend
@@ -538,17 +548,17 @@ proc draw_tap_mux {} {
     ptap_strip -0.5 $end -0.6
     via via1 -0.3 -0.6 0.21 0.30
     drop mid VSS -0.3 -0.6
-    rect nwell -1.0 [expr {$gatep - 0.1}] [expr {$end + 0.5}] 13.0
-    ntap_strip -0.5 $end 12.4
-    via via1 -0.3 12.4 0.21 0.30
-    drop psd VDD -0.3 12.4
+    rect nwell -1.0 [expr {$gatep - 0.1}] [expr {$end + 0.5}] [expr {$gatep + 2.4}]
+    ntap_strip -0.5 $end [expr {$gatep + 1.8}]
+    via via1 -0.3 [expr {$gatep + 1.8}] 0.21 0.30
+    drop psd VDD -0.3 [expr {$gatep + 1.8}]
 
     # join the channels
-    set x [spines [expr {$end + 0.6}] {WIN1 WIN0 WIN1B WIN0B SEL10B SEL20B SEL10 SEL20 VTAP TAP10 TAP20 TAP40} {gates mid psd}]
+    set x [spines [expr {$end + 0.6}] {WIN1 WIN0 APPR WIN1B WIN0B APPRB SEL10B SEL20B SEL40B SEL10 SEL20 SEL40 VTAP TAP10 TAP20 TAP40 TAPAPPR} {gates mid psd}]
 
     # hold capacitor, top plate on VTAP, bottom plate on VSS
-    mim c1 $x 7.0 25.8 VTAP psd VSS mid
-    ports -1.5 {gates WIN1 gates WIN0 mid TAP10 mid TAP20 mid TAP40 psd VDD mid VSS psd VTAP}
+    mim c1 $x 10.0 25.8 VTAP psd VSS mid
+    ports -1.5 {gates WIN1 gates WIN0 gates APPR mid TAP10 mid TAP20 mid TAP40 mid TAPAPPR psd VDD mid VSS psd VTAP}
     draw_tracks
 }
 
@@ -745,19 +755,19 @@ proc put {inst name x y} {
 proc draw_window {} {
     global portxy
     set band {
-        {muxlo tap_mux {VDD VDD VSS VSS WIN1 WIN1 WIN0 WIN0 TAP10 T895 TAP20 T890 TAP40 T880 VTAP VLO}}
+        {muxlo tap_mux {VDD VDD VSS VSS WIN1 WIN1 WIN0 WIN0 APPR VSS TAP10 T895 TAP20 T890 TAP40 T880 TAPAPPR T840 VTAP VLO}}
         {prelo preamp {VDD VDD VSS VSS NBIAS NBIAS INP VLO INN VOUT OUTP PLOP OUTN PLON}}
         {cmplo strongarm {VDD VDD VSS VSS CLK CMPCLK INP PLOP INN PLON Q BELOW}}
         {bias bias {VDD VDD VSS VSS VREF VREF PD PD NBIAS NBIAS}}
         {cmphi strongarm {VDD VDD VSS VSS CLK CMPCLK INP PHIP INN PHIN Q ABOVE}}
         {prehi preamp {VDD VDD VSS VSS NBIAS NBIAS INP VOUT INN VHI OUTP PHIP OUTN PHIN}}
-        {muxhi tap_mux {VDD VDD VSS VSS WIN1 WIN1 WIN0 WIN0 TAP10 T905 TAP20 T910 TAP40 T920 VTAP VHI}}
+        {muxhi tap_mux {VDD VDD VSS VSS WIN1 WIN1 WIN0 WIN0 APPR APPR TAP10 T905 TAP20 T910 TAP40 T920 TAPAPPR T840 VTAP VHI}}
     }
     # Each preamp output bus runs between two quiet buses that span the
     # whole band, and only the block's ports run to its left edge, so the
     # two outputs of a preamp carry the same load and the clock stays away.
-    set buses {CMPCLK BELOW ABOVE PD WIN1 WIN0 VREF NBIAS PLOP PLON VSS PHIP PHIN VDD VOUT VLO VHI T840 T880 T890 T895 T905 T910 T920}
-    set outside {VDD VSS VREF PD WIN1 WIN0 VOUT}
+    set buses {CMPCLK BELOW ABOVE PD WIN1 WIN0 APPR VREF NBIAS PLOP PLON VSS PHIP PHIN VDD VOUT VLO VHI T840 T880 T890 T895 T905 T910 T920}
+    set outside {VDD VSS VREF PD WIN1 WIN0 APPR VOUT}
     # The clock and the decisions switch on every cycle or carry the
     # decision, so their buses end at the comparators and their ports sit
     # at the left end of that span instead of the block's edge.
