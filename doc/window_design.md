@@ -3,11 +3,13 @@
 ## Design
 
 The window block compares VOUT with the two edges of the regulation window. A ladder of 200
-identical rppd units (2 um by 3.6 um, about 500 Ohm each) runs from VREF to an NMOS switch at
+identical rppd units (2 um by 3.6 um, about 500 Ohm each) runs from a PMOS switch at VREF to
 VSS, so each unit drops 5 mV and the taps sit at 0.880, 0.890, 0.895, 0.905, 0.910 and
 0.920 V of a 1.0 V reference. Two tap_mux cells pick the lower and upper edge from WIN1 and
 WIN0 through transmission gates, whose PMOS carries the tap at 0.9 V where the NMOS is weak.
-A 1 pF cap_cmim holds each selected tap against coupling.
+A 1 pF cap_cmim holds each selected tap against coupling. A seventh tap at 0.840 V is the
+approach level of the wake-up, which the upper comparator watches while APPR is high
+(section Approach tap).
 
 Each edge has a preamp and a StrongARM. The preamp is an NMOS pair of 16 um by 2 um per
 device with 100 kOhm rppd loads and a tail mirrored from the bias block (7.2 uA at tt), so
@@ -26,7 +28,9 @@ latch regenerates, and the NOR latch never sees both inputs high.
 
 The bias block sets about 2 uA through five 50 kOhm rppd segments from VREF into a diode
 NMOS, mirrored 2.5 times into each preamp tail. In power-down the ladder and bias paths are
-opened and the tails are pulled off.
+opened and the tails are pulled off. The ladder's switch sits at its VREF end, so in
+power-down every tap rests at 0 V through the ladder, and after the release the taps rise
+from below (section Power-down release).
 
 | Pin | Direction | Function |
 |---|---|---|
@@ -36,6 +40,7 @@ opened and the tails are pulled off.
 | CMPCLK | input | High: evaluate |
 | PD | input | High: ladder, bias and tails off |
 | WIN1, WIN0 | input | Window select |
+| APPR | input | High: the upper comparator compares VOUT with the 0.840 V tap, whatever WIN1 and WIN0 select |
 | BELOW | output | High while VOUT is below the lower edge |
 | ABOVE | output | High while VOUT is above the upper edge |
 
@@ -43,6 +48,10 @@ opened and the tails are pulled off.
 
 | Cell | Device | Type | W | L | ng | Drain, gate, source |
 |---|---|---|---|---|---|---|
+| ladder | MSW | lv_pmos | 80 um | 0.13 um | 16 | TOP, PD, VREF |
+| tap_mux | MTN10 to MTNAP | lv_nmos | 0.5 um | 0.13 um | 1 | VTAP, select, tap |
+| tap_mux | MTP10 to MTPAP | lv_pmos | 0.5 um | 0.13 um | 1 | VTAP, select inverted, tap |
+| tap_mux | select logic | lv_nmos, lv_pmos | 0.5 and 1 um | 0.13 um | 1 | three inverters on WIN1, WIN0 and APPR, two NAND3 and a NAND2, each followed by an inverter |
 | preamp | MT | lv_nmos | 5 um | 2 um | 5 | TAIL, NBIAS, VSS |
 | preamp | M1 | lv_nmos | 16 um | 2 um | 2 | OUTN, INP, TAIL |
 | preamp | M2 | lv_nmos | 16 um | 2 um | 2 | OUTP, INN, TAIL |
@@ -206,3 +215,114 @@ puts every edge 6 to 9 mV high (crossing run at commit 19f1a4e, nominal devices)
 signoff/window.toml window --corner fast_hot_low`). Taps of 2 and 4 pF kept the schematic
 within 4.21 and 1.71 mV but moved the loop's figures, so the taps stay at 1 pF (failure note
 Window edges high at fast, hot and low supply).
+
+## Approach tap
+
+During the wake-up the upper comparator is idle, because VOUT is below the window. While
+APPR is high, its tap multiplexer passes the 0.840 V tap (T840, 168 of the 200 units above
+VSS) to VHI, so ABOVE tells whether VOUT has reached a level 50 mV under the lower edge.
+Each multiplexer gates its three window selections with APPR low (two NAND3 and a NAND2)
+and adds a fourth transmission gate on APPR. The lower multiplexer is the same cell with
+its APPR tied to VSS and its approach input on T840, so the two edges keep the same
+devices and loads. With APPR low the block selects exactly as before. APPR is a static
+logic level, so the select logic uses minimum devices, and two selections may overlap for
+a few gate delays when APPR switches.
+
+| Figure | tt | slow_cold |
+|---|---|---|
+| Approach crossing, VOUT rising, APPR high | 839.21 mV | 839.22 mV |
+| Against 0.840 × VREF | -0.79 mV | -0.78 mV |
+| Decision after the CMPCLK edge | 1.16 ns | 1.95 ns |
+| VHI within 1 mV of T910 after APPR falls | 105 ns | 125 ns |
+
+These come from the extracted block, by `signoff sim signoff/window.toml window_approach
+--corner C -j 1`. The bench releases PD with APPR high and VOUT at 834 mV, waits 500 ns,
+ramps VOUT up through the approach tap at 0.5 mV per cycle, and then drops APPR with VOUT
+at 846 mV, where ABOVE must clear. The crossing is taken as the window bench takes an edge,
+so it carries the ramp's 0.5 mV step. It lies within 0.2 mV of T840 as read at the
+comparator's sampling instants (839.19 mV at tt, 839.04 mV at slow_cold), so the approach
+path adds no offset of its own. No window row reads this bench, so the sign-off runs do
+not pay for it.
+
+## Power-down release
+
+The ladder's switch is an 80 um PMOS (16 fingers of 5 um) between VREF and the top of the
+ladder, with its gate on PD and its NWell on VDD. In power-down it is off with its gate
+0.1 to 0.3 V above its source, the ladder draws nothing, and every tap sits at 0 V through
+the ladder to VSS. The earlier switch at the VSS end let every tap float up to VREF, so
+after the release the taps came down from above and the first ABOVE came late.
+
+At the top of the ladder the switch's resistance divides every tap, so its width is set
+by the edge it moves. The figures below are the drop of each tap at an operating point of
+the block's schematic netlist (`build/spice/window.spice`, PD low, VREF through 100 Ohm),
+against the same netlist with the switch replaced by 1 mOhm, at each corner of
+`signoff/window.toml`.
+
+| Corner | T840 | T890 | T910 |
+|---|---|---|---|
+| tt | 0.29 mV | 0.31 mV | 0.31 mV |
+| slow_cold | 0.30 mV | 0.32 mV | 0.32 mV |
+| slow_hot | 0.32 mV | 0.34 mV | 0.35 mV |
+| fast_hot | 0.27 mV | 0.29 mV | 0.29 mV |
+| fast_hot_low | 0.25 mV | 0.27 mV | 0.27 mV |
+
+After the release the taps rise from 0 V. The time below is from PD crossing half the
+supply at the block's pin to the first comparator clock edge from which the level, read
+50 ps before that edge, stays within 1 mV of its settled level. The comparators kick the
+taps by about 1 mV at each clock edge, so a level is read where it is sampled, and the
+times fall on the 10 ns clock grid. With APPR high, VHI carries T840 and VLO carries T890,
+and T910 has no hold capacitor on it.
+
+| Node | tt | slow_cold |
+|---|---|---|
+| T840 | 255 ns | 345 ns |
+| T890 | 245 ns | 335 ns |
+| T910 | 235 ns | 325 ns |
+| VLO (T890 through the lower multiplexer) | 255 ns | 345 ns |
+| VHI (T840 through the upper multiplexer) | 265 ns | 355 ns |
+
+These come from the same runs as the approach crossing (extracted, `signoff sim
+signoff/window.toml window_approach --corner C -j 1`). The settling has one slow mode of
+about 40 ns at tt, in which the error fell by 3.3 to 3.6 times every 50 ns from 100 to
+250 ns after the release (waveforms of the same bench at tt). Both 1 pF hold capacitors,
+the preamp inputs and some 1.2 pF of tap buses charge through the upper part of the
+ladder. A tap that has not settled is low, so an early VHI sets ABOVE early and an early
+VLO clears BELOW early. The controller must mask the decisions for these times, which are
+far longer than the 20 ns that the picoregulator architecture assumes (section Wake-up at
+every load).
+
+With the switch's gate on PD, the ripple that the comparator clock's NOR gate puts on PD
+reaches VREF through the switch's gate capacitance. The taps hardly see it, because the
+comparators' kick dominates there. From 200 to 300 ns of the window bench at tt (extracted,
+`signoff sim signoff/window.toml window --corner tt`, before the change at commit aa12faf),
+peak to peak:
+
+| Node | Before the change | With the approach tap |
+|---|---|---|
+| PD | 32.6 mV | 23.0 mV |
+| VREF pin | 0.35 mV | 2.28 mV |
+| T890 | 1.38 mV | 1.23 mV |
+| VLO | 2.41 mV | 2.34 mV |
+| T910 | 1.26 mV | 1.23 mV |
+| VHI | 2.68 mV | 2.61 mV |
+
+## Edges with the approach tap
+
+Extracted block, APPR low, `signoff sim signoff/window.toml window --corner C -j 1`, one
+corner at a time:
+
+| Corner | Lower rising | Lower falling | Upper rising | Upper falling | Worst | Decision | VDD current |
+|---|---|---|---|---|---|---|---|
+| tt | -0.29 mV | -1.71 mV | -0.79 mV | -2.21 mV | 2.21 mV | 1.47 ns | 39.0 uA |
+| slow_cold | -0.28 mV | -1.72 mV | -0.78 mV | -2.22 mV | 2.22 mV | 2.40 ns | 32.7 uA |
+| slow_hot | -0.28 mV | -1.72 mV | -0.78 mV | -2.22 mV | 2.22 mV | 2.44 ns | 34.6 uA |
+| fast_hot | -0.29 mV | -1.71 mV | -0.79 mV | -2.21 mV | 2.21 mV | 1.14 ns | 47.0 uA |
+| fast_hot_low | +1.21 mV | +0.29 mV | +0.71 mV | -0.21 mV | 1.21 mV | 1.60 ns | 43.0 uA |
+
+The same run at tt before the change gave +0.21, -1.21, -0.79 and -1.71 mV. The switch
+lowers the taps by 0.3 mV, which moves two of the four crossings by one 0.5 mV step of the
+ramp. The schematic (`signoff sim signoff/window.toml window --corner tt --schematic`)
+gives an edge error of 0.71 mV, as before. The whole `signoff run signoff/window.toml -j 2`
+on the block with the approach tap gave the same edges at every corner (worst 2.22 mV at
+slow_hot), passed DRC, LVS, extraction and its four planted faults, and ended
+`SIGNOFF PASS` in 16.2 min.

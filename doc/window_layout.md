@@ -11,27 +11,30 @@ over each PolyRes body, as wide as the kit's own rppd cell draws it.
 ## Floorplan
 
 The ladder lies in one row of 204 rppd units along the bottom of the block, with the
-switch that PD opens and its driver at the left end. Above it, one band holds the leaf
+PMOS switch that PD opens at the left end, in its own NWell. Above it, one band holds the leaf
 cells from left to right: the lower tap multiplexer with its hold capacitor, the lower
 preamp, the lower StrongARM, the bias, and the upper StrongARM, preamp and multiplexer.
-The block measures 44632 um² (signoff's area figure in sign-off run 18).
-Above the band, metal5 buses carry every net between the cells, and the ten ports of the
-block are labelled on metal5 at the left end of their buses.
+The block measures 44823 um² (signoff's area figure, `signoff run signoff/window.toml
+--only lvs` on the block with the approach tap). Above the band, metal5 buses carry every
+net between the cells, and the eleven ports of the block are labelled on metal5 at the left
+end of their buses.
 
 | Cell | Contents |
 |---|---|
-| ladder | 200 units of 2 um by 3.6 um, two dummies at each end, PD switch and driver |
-| tap_mux | Window decode, three transmission gates, 25.8 um cap_cmim on VTAP |
+| ladder | 200 units of 2 um by 3.6 um, two dummies at each end, PD switch of 16 fingers of 5 um |
+| tap_mux | Window and approach decode, four transmission gates, 25.8 um cap_cmim on VTAP |
 | bias | 485 um reference resistor in 20 segments, diode, PD switch and driver |
 | preamp | Input pair (8 um by 2 um halves), tail, two 194 um loads in 8 segments each |
 | strongarm | Input pair, cross-coupled pairs, precharge, two inverters, NOR latch, output inverter |
 
 ## Matching
 
-The 24 ladder units between VREF and the 0.880 V tap hold every tap, and they sit at the
-centre of the row with 88 units on each side. A linear gradient along the row then moves
+The 32 ladder units between VREF and the 0.840 V tap hold every tap, and they sit at the
+centre of the row with 84 units on each side. A linear gradient along the row then moves
 the centroid of the tapped section and of the whole string together, so the tap ratios do
-not change. The string returns from the right end to the left group on one metal3 track.
+not change. The string returns from the right end to the left group on one metal3 track. The switch
+joins VREF to the first unit of the centre group on the TOP track, and the last unit of
+the left group ends on VSS.
 Two dummy units at each end are tied to VSS and dropped by LVS as shorted devices.
 
 Each input pair, in the preamps and in the StrongARMs, is drawn as four equal fingers in
@@ -64,12 +67,17 @@ and 0.6 fF between the preamp outputs (`signoff extract signoff/window.toml`).
 
 The buses of CMPCLK, BELOW and ABOVE end at the comparators, and their ports sit at the
 left end of those spans above the band, because the clock bus is charged on every cycle
-and the decision buses load the output inverters. The other seven ports lie at the left
+and the decision buses load the output inverters. The other eight ports lie at the left
 edge of the block. The extracted CMPCLK net carries 41.6 fF, and BELOW and ABOVE about
 10 fF each.
 
 Every NMOS row has a substrate tie strip just below its gate contacts, and every PMOS row an
 NWell tie strip above it, both on VSS and VDD.
+
+Both tap multiplexers are the same cell, with the same approach input and transmission
+gate. The lower one's APPR port rises to the VSS bus, and both TAPAPPR ports to the T840
+bus, so the two edges see the same devices and nearly the same wiring (VLO 79.8 fF, VHI
+81.5 fF, `signoff extract signoff/window.toml` on the block with the approach tap).
 
 ## Checks
 
