@@ -22,7 +22,7 @@ CYCLE_SETTLED_NS = 4000.0
 WINDOWS_MV = (10, 15, 20, 25, 30, 40)
 RIPPLE_CONDITIONS = ((4e-3, 1.1), (1e-3, 1.2))
 GAINS = (1, 4)
-TAP_LAG_NS = 8.0
+TAP_LAG_NS = 40.0
 CAPACITANCES = (0.05e-9, 0.1e-9, 0.2e-9, 0.5e-9, 1e-9, 2e-9, 5e-9, 10e-9)
 
 # undershoot against the drift phase
