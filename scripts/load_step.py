@@ -422,6 +422,17 @@ def main():
                 array_log = simulate("array_unit", root, folder, header, netlist, stdcells, corner)
             loop_log = loop.result()
 
+        # unit conductance from the array unit bench
+        # It is printed ahead of the loop's figures, so a run whose loop fails
+        # still shows the figure that the model reads from the block.
+        if with_model:
+            array = read_figures(array_log, ["supply_v", "clock_on_s", "clock_off_s", "clock_fall_s",
+                                             "coreclk_on_s", "coreclk_off_s", "cmpclk_s", "code_on_s",
+                                             "code_off_s", "unit_on_s", "unit_off_s"])
+            levels, current_off, current_on = read_sweep(array_log)
+            conductance = fit_conductance(levels, current_off, current_on, array["supply_v"])
+            print(f"model_unit_conductance_us = {conductance * 1e6:.5g}", flush=True)
+
         # transistor figures
         names = ["undershoot_mv", "prestep_mv"] + (["settled_error_mv"] if after > 1500 else [])
         transistors = read_figures(loop_log, names)
@@ -436,11 +447,6 @@ def main():
         ramp = read_figures(dynamics_log, ["ramp_start_s", "ramp_rate_v_per_s"])
         lag = preamp_lag(read_samples(dynamics_log), ramp["ramp_start_s"], ramp["ramp_rate_v_per_s"])
         edges = relay_edges(window, vref, window_mv, RAMP_STEP_MV, RAMP_RATE * lag * 1e3)
-        array = read_figures(array_log, ["supply_v", "clock_on_s", "clock_off_s", "clock_fall_s",
-                                         "coreclk_on_s", "coreclk_off_s", "cmpclk_s", "code_on_s",
-                                         "code_off_s", "unit_on_s", "unit_off_s"])
-        levels, current_off, current_on = read_sweep(array_log)
-        conductance = fit_conductance(levels, current_off, current_on, array["supply_v"])
         delays = array_delays(array)
         parameters = dict(edges, DECISION_NS=window["decision_ns"], INPUT_LAG_NS=lag * 1e9,
                           UNIT_CONDUCTANCE=conductance, **delays)
@@ -479,7 +485,6 @@ def main():
     print(f"model_hysteresis_high_mv = {(edges['HIGH_UP'] - edges['HIGH_DOWN']) * 1000:.4g}")
     print(f"model_decision_ns = {parameters['DECISION_NS']:.4g}")
     print(f"model_input_lag_ns = {parameters['INPUT_LAG_NS']:.4g}")
-    print(f"model_unit_conductance_us = {conductance * 1e6:.5g}")
     print(f"model_cmpclk_delay_ns = {parameters['CMPCLK_DELAY_NS']:.4g}")
     print(f"model_coreclk_delay_ns = {parameters['CORECLK_DELAY_NS']:.4g}")
     print(f"model_controller_delay_ns = {parameters['CONTROLLER_DELAY_NS']:.4g}")
