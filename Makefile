@@ -11,7 +11,7 @@ BUILD := build
 LEAVES := ladder tap_mux bias preamp strongarm power_slice
 
 .PHONY: all netlists controller logic layout rules sim test unit-tests signoff clean datasheet model-parameters records \
-	undershoot-parameters undershoot-phase comparator-noise wake-model
+	undershoot-parameters undershoot-phase comparator-noise wake-model wake-light-loads
 
 all: netlists controller layout
 
@@ -174,6 +174,21 @@ undershoot-phase: all
 comparator-noise: netlists
 	@mkdir -p doc/records
 	$(PYTHON) scripts/comparator_noise.py --folder $(BUILD)/comparator-noise --out doc/records/comparator_noise.csv
+
+# wake-up on transistors at fast_hot and light loads (outside CI)
+# The 4 mA row sets vdd = 1.1, so signoff sim also runs each load at 1.1 V,
+# and the record leaves those runs out. As in model-parameters, the record's
+# script judges the runs, not signoff's verdict.
+LIGHT_RUN := $(BUILD)/wake-light-loads
+LIGHT_LOADS := 0.00001,0.00005,0.0002
+LIGHT_SIM := signoff sim signoff/picoregulator.toml wakeup --corner fast_hot --at iload=$(LIGHT_LOADS) \
+	--at window_mv=20 --at gain=4 -j 3 --out $(LIGHT_RUN)
+wake-light-loads: all
+	rm -rf $(LIGHT_RUN)
+	@mkdir -p doc/records
+	-$(LIGHT_SIM) > $(LIGHT_RUN).log 2>&1
+	$(PYTHON) scripts/wake_light_loads.py --runs $(LIGHT_RUN)/spec/wakeup --loads $(LIGHT_LOADS) \
+	  --command "$(strip $(LIGHT_SIM))" --out doc/records/wake_light_loads.csv
 
 unit-tests:
 	$(PYTHON) tests/run_tests.py
