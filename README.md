@@ -171,6 +171,7 @@ make records # model records: limit-cycle mode and ripple against window width
 make undershoot-parameters  # load step bench at every corner for the model (about 5 min)
 make undershoot-phase       # undershoot over one drift period, model and transistors (about 4 min)
 make comparator-noise       # input-referred noise of both comparator paths from .noise
+make wake-light-loads       # wake-up at fast_hot at 10 uA, 50 uA and 0.2 mA on transistors (about 5 min)
 make datasheet RUN="sign-off run N"  # datasheet table and curves from the last sign-off run
 make test    # build, project tests, rule script, signoff run on every configuration in signoff/
 ```

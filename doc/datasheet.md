@@ -17,9 +17,12 @@ While VOUT is inside the window, the register's clock is gated and the code hold
 unit moves VOUT by more than the window (light load, high supply), VOUT drifts slowly
 between the two edges instead.
 
-After PD is released, the register loads a preset of 24 units and holds it while VOUT
-charges towards the window, for at most 96 cycles, and then the loop runs at the pin-set
-gain.
+After PD is released, the register loads 8 units, and while the wake-up lasts the upper
+comparator compares VOUT with an approach tap at 0.840 V in place of the upper edge. Below
+that tap the code climbs. At each upward crossing of the tap the register takes units back,
+16, 8, 4 and then 2, and above the tap the code creeps up one unit every second cycle, so
+VOUT approaches 0.9 V from below at every load. When VOUT enters the window, the loop takes
+over at the pin-set gain.
 
 ```
 VREF ──┬─ ladder (200 rppd units, PD switch) ── taps 0.880 0.890 0.895 | 0.905 0.910 0.920
@@ -114,9 +117,27 @@ every window crossing within one 0.5 mV step of the bench's ramp, and a quiescen
 The 6 mA case is outside the operating conditions. At 1.2 V it stays within 35 mV of 0.9 V
 at every corner (regulation bench, row vout_band_6ma of the same sign-off run).
 
-Noise is not characterised. ngspice has no periodic noise analysis and its devices are
-silent in transient, so the ripple above is the loop's own limit cycle and the comparators'
-kick, not noise.
+The wake-up is measured from the PD release with VOUT at 0 V and a resistive load, to the
+last exit from 0.9 V +/- 35 mV. The peak row is the highest VOUT after the release in any
+wake-up run of the sign-off run. The least load row comes from the light-load record
+(`make wake-light-loads`, outside the sign-off run), which runs the wake-up at fast_hot, where
+the units are strongest and the supply highest, at 10 uA, 50 uA and 0.2 mA. Because the
+array can only source current, VOUT above the band after a wake-up would drain through the
+load alone, so a load smaller than that row's figure is not covered.
+
+The undershoot depends on the point of the loop's drift between the window edges at which the
+load steps. The undershoot row and the model rows under it step the load at an instant at
+which the model and the transistors stand at the same point of that drift, so that the two
+can be compared. The rows on the worst instant come from the record of the document Loop
+model, section Undershoot against the drift phase. It moves the step over one whole drift
+period in the model at every corner, and runs the transistors at the model's worst instant
+at the corners that the source column names.
+
+The comparator noise row is an estimate from ngspice's `.noise` on the window block at a fixed
+operating point (document Window comparator, section Noise). ngspice has no periodic noise
+analysis, so the noise of the StrongARM while it samples and regenerates is not analysed, and
+its devices are silent in transient. The ripple above is therefore the loop's own limit cycle
+and the comparators' kick, not noise.
 
 ## Curves
 
@@ -137,8 +158,8 @@ in the model (dotted) at each corner.
 
 ![Wake-up](datasheet/wakeup.png)
 
-VOUT after PD is released at 50 ns with VOUT at 0 V and 1 mA of resistive load, at each
-corner.
+VOUT after PD is released at 50 ns with VOUT at 0 V, at each corner, with a resistive load of
+0.2 mA, 1 mA, and 4 mA at 1.1 V. The dashed lines are the 35 mV band.
 
 ![Window edges](datasheet/window_edges.png)
 
