@@ -55,6 +55,8 @@ module controller (
     logic [Groups-1:0] down_moves;
     logic [Groups-1:0] group_enable;
     logic [Groups-1:0] group_clock;
+    logic        master_enable;
+    logic        master_clock;
 
     // decision pins
     assign BELOW_PIN = TM & BELOW;
@@ -71,7 +73,7 @@ module controller (
 
     sg13g2_lgcp_1 sequence_gate (
         .GCLK(sequence_clock),
-        .CLK (CLK),
+        .CLK (master_clock),
         .GATE(sequence_enable)
     );
 
@@ -110,14 +112,28 @@ module controller (
 
     sg13g2_lgcp_1 register_gate (
         .GCLK(REGCLK),
-        .CLK (CLK),
+        .CLK (master_clock),
         .GATE(register_enable)
     );
 
     sg13g2_lgcp_1 flag_gate (
         .GCLK(flag_clock),
-        .CLK (CLK),
+        .CLK (master_clock),
         .GATE(flag_enable)
+    );
+
+    // master clock gate
+    // Every other gate and flop is clocked through this one, so that the
+    // free-running clock drives a single latch while the loop rests. Its
+    // enable is the OR of the inner enables, so each inner gate opens in the
+    // same cycles as with CLK. A term added to an inner enable must be ORed
+    // in here too, or that gate sees no edge in the cycles it adds.
+    assign master_enable = sequence_enable | register_enable | flag_enable | (|group_enable);
+
+    sg13g2_lgcp_1 master_gate (
+        .GCLK(master_clock),
+        .CLK (CLK),
+        .GATE(master_enable)
     );
 
     // decode test code
@@ -178,7 +194,7 @@ module controller (
 
         sg13g2_lgcp_1 group_gate (
             .GCLK(group_clock[group]),
-            .CLK (CLK),
+            .CLK (master_clock),
             .GATE(group_enable[group])
         );
 
