@@ -19,8 +19,14 @@ export CONTROLLER_SDC = $(CONTROLLER_DIR)/constraint.sdc
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
-export SETUP_SLACK_MARGIN = 0.4
+export SETUP_SLACK_MARGIN = 0.15
 export HOLD_SLACK_MARGIN = 0.1
+
+# no high-drive buffers or inverters
+# The select nets of the boost and the shifters fan out to every unit, and
+# repair built their trees of sg13g2_buf_8 and _16, which charge with every
+# decision. The smaller cells still close both corners.
+export DONT_USE_CELLS += sg13g2_buf_8 sg13g2_buf_16 sg13g2_inv_8 sg13g2_inv_16
 
 # synthesis for area
 # The area script leaves fewer cells to route, and repair still closes both
@@ -43,13 +49,15 @@ export FASTROUTE_TCL = $(CONTROLLER_DIR)/fastroute.tcl
 # clock tree within the Liberty fanout limit of 8
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
+export CTS_BUF_CELL = sg13g2_buf_2
 
 # REGCLK's gate drives only its output pin, so latency balancing put a chain
 # of delay buffers ahead of it and hold repair then delayed the decision
 # paths. The gated branches are alike, so the tree is built unbalanced.
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets \
   -distance_between_buffers $(CTS_BUF_DISTANCE) -sink_clustering_size $(CTS_CLUSTER_SIZE) \
-  -no_insertion_delay
+  -no_insertion_delay -buf_list $(CTS_BUF_CELL) -root_buf $(CTS_BUF_CELL) \
+  -sink_clustering_buffer $(CTS_BUF_CELL) -dont_use_dummy_load
 
 # Timing repair after CTS runs in the post-CTS script, after the SDC is read
 # again with the built tree, in place of the stock step.
