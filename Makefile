@@ -110,6 +110,21 @@ flow:
 $(FLOW_RESULTS)/6_final.gds: rtl/controller.sv scripts/flow.py $(wildcard flow/controller/*)
 	$(PYTHON) scripts/flow.py
 
+# routed controller with its wire capacitance, for the quiescent replay (committed)
+# The flow takes about 4 min of one core, so the quiescent bench reads the
+# committed netlist, and a unit test fails when its sources have changed since.
+ROUTED := cells/controller_routed.spice
+.PHONY: routed routed-power
+routed: $(FLOW_RESULTS)/6_final.gds scripts/routed_to_spice.py scripts/gates_to_spice.py
+	$(PYTHON) scripts/routed_to_spice.py $(FLOW_RESULTS)/6_final.v $(FLOW_RESULTS)/6_final.spef \
+	  $(CELL_SPICE) $(ROUTED)
+
+# OpenROAD's power report of the routed controller under the activity of a
+# quiescent run, for example make routed-power RUN=build/quiescent/spec/quiescent/tt_iload_0.001
+routed-power: $(FLOW_RESULTS)/6_final.gds
+	@test -n "$(RUN)" || { echo "error: name the quiescent run folder, RUN=..."; exit 1; }
+	$(PYTHON) scripts/routed_power.py $(RUN)
+
 # picture of the routed controller for its document (committed)
 doc/controller_layout.png: $(FLOW_RESULTS)/6_final.gds layout/render.py
 	klayout -zz -rd gds=$< -rd out=$@ -rd cell=controller -rd width=600 -rd height=600 -r layout/render.py
