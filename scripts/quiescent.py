@@ -3,11 +3,13 @@
 
 The loop runs first with the d_cosim controller. Its supply, reference and
 VOUT pin currents are recorded with the comparator decisions and the code.
-The synthesized controller then runs on transistors, loaded by the power
-array, under the same clock and the recorded decisions of the first whole
-drift periods of the settled part. It starts from the register code that the
-loop had there, loaded in TM. The loop is averaged over every whole drift
-period of its settled part, the replay over the periods that it replays.
+The routed controller, with the wire capacitance of its layout, then runs on
+transistors, loaded by the power array, under the same clock and the
+recorded decisions of the first whole drift periods of the settled part.
+CORECLK comes from the macro's own gate on a measured rail. The replay
+starts from the register code that the loop had there, loaded in TM. The
+loop is averaged over every whole drift period of its settled part, the
+replay over the periods that it replays.
 """
 
 import concurrent.futures
@@ -18,6 +20,7 @@ import sys
 import numpy
 
 from loop_start import start_code
+from routed_to_spice import ConvertError, recorded_digest, source_digest
 
 CLOCK_PERIOD = 10e-9
 CLOCK_DELAY = 5e-9
@@ -28,12 +31,12 @@ BOOST = 8
 UNITS = 64
 REPLAY_PERIODS = 1
 REPLAY_HELD_CYCLES = 10
-REPLAY_LEAD = CLOCK_PERIOD
 REPLAY_TM = 10e-9
 REPLAY_MARGIN = 2
 REPLAY_STEP = 0.5e-9
 REPLAY_MAX_STEP = 2e-9
 EDGE_TOLERANCE = 0.02
+ROUTED_NETLIST = "cells/controller_routed.spice"
 
 
 class MeasureError(Exception):
@@ -144,6 +147,15 @@ def averaging_interval(starts, settle_start, stop):
     if len(inside) >= 2:
         return inside[0], inside[-1], len(inside) - 1
     return settle_start, stop, 0
+
+
+def drift_record(loop, vdd):
+    """Drift starts at the register edges of a loop record, and its averaging interval."""
+    edges = numpy.arange(CLOCK_DELAY + CLOCK_PERIOD, STOP, CLOCK_PERIOD)
+    below = sample(loop["time"], loop["v(xdut.dbelow)"], edges) > vdd / 2
+    above = sample(loop["time"], loop["v(xdut.dabove)"], edges) > vdd / 2
+    starts = drift_starts(edges, below, above)
+    return starts, averaging_interval(starts, SETTLE_START, STOP)
 
 
 def replay_window(starts, interval, periods):
@@ -323,13 +335,15 @@ def replay_deck(root, header, netlist, stdcells, below, above, vout, code, stop,
 .include {header}
 .include {netlist}
 .include {stdcells}
-.include {root}/build/spice/controller_gates.spice
+.include {root}/{ROUTED_NETLIST}
 Vcontroller VDDC 0 {{vdd}}
+Vcoreclk VDDK 0 {{vdd}}
 Vother VDDO 0 {{vdd}}
 Vclock CLKS 0 PULSE(0 {{vdd}} {CLOCK_DELAY} 100p 100p 4.9n {CLOCK_PERIOD})
 Rclock CLKS CLK 50
 Vpd PD 0 PWL(0 {{vdd}} 1n {{vdd}} 1.2n 0)
-Xcoreclk CORECLK PD CLK VDDO 0 sg13g2_nor2b_1
+* the macro's CORECLK gate, on a rail of its own so that its load is measured
+Xcoreclk CORECLK PD CLK VDDK 0 sg13g2_nor2b_1
 Vbelow BELOW 0 PWL({pwl(below)})
 Vabove ABOVE 0 PWL({pwl(above)})
 Vtm TM 0 PWL(0 {{vdd}} {REPLAY_TM} {{vdd}} {REPLAY_TM + 200e-12} 0)
@@ -348,10 +362,10 @@ Vout VOUT 0 {vout:.6g}
 .control
 set wr_singlescale
 set wr_vecnames
-save i(Vcontroller)
+save i(Vcontroller) i(Vcoreclk)
 tran {REPLAY_STEP:.6g} {stop:.6g} 0 {REPLAY_MAX_STEP:.6g}
 rusage all
-wrdata {data} i(Vcontroller)
+wrdata {data} i(Vcontroller) i(Vcoreclk)
 .endc
 .end
 """
@@ -374,9 +388,9 @@ def replay_controller(root, header, netlist, stdcells, folder, loop, vdd, starts
     Each run of consecutive replayed cycles is a replay of its own, which
     starts from the register code that the loop had there, loaded in TM.
     The left-out cycles between them hold the code, so the replays run at
-    once, each in its own ngspice. Returns the mean controller current over
-    the replayed periods (ngspice's sign, negative), the loop span replayed
-    and the replayed cycles.
+    once, each in its own ngspice. Returns the mean currents of the
+    controller and of its clock gate over the replayed periods (ngspice's
+    sign, negative), the loop span replayed and the replayed cycles.
     """
     time = loop["time"]
     replay_start, replay_stop = replay_window(starts, interval, REPLAY_PERIODS)
@@ -397,9 +411,12 @@ def replay_controller(root, header, netlist, stdcells, folder, loop, vdd, starts
     for number, cluster in enumerate(clusters):
         first = replay_start + cluster[0] * CLOCK_PERIOD
         last = replay_start + (cluster[-1] + 1) * CLOCK_PERIOD
-        # Start at a falling edge, half a cycle before a register edge, so
-        # that no replayed decision changes on a register edge.
-        replay_from = first - REPLAY_LEAD - CLOCK_DELAY
+        # Start at the falling edge half a cycle before the first register
+        # edge, so that no replayed decision changes on a register edge. The
+        # TM load ends on the same edge. A decision that already stands there
+        # starts at the TM release, and its onset is counted where the loop
+        # made it, in the last cycle of the previous drift period.
+        replay_from = first - CLOCK_DELAY
         before = replay_from - 1e-9
         code_on = int(sum(sample(time, loop[node], before) > vdd / 2 for node in code_nodes()))
         code = register_code(code_on,
@@ -426,16 +443,33 @@ def replay_controller(root, header, netlist, stdcells, folder, loop, vdd, starts
         jobs.append((path, os.path.join(folder, f"replay{number}.log"), data, begins))
 
     # run the replays side by side, one thread each
-    print("quiescent: replay with the synthesized controller on transistors", flush=True)
+    print("quiescent: replay with the routed controller on transistors", flush=True)
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(jobs)) as pool:
         for result in [pool.submit(run_ngspice, path, log) for path, log, _, _ in jobs]:
             result.result()
-    charges = []
+    core_charges = []
+    clock_charges = []
     for _, _, data, begins in jobs:
-        replay = read_table(data, ["time", "i(vcontroller)"])
-        charges += cycle_charges(replay["time"], replay["i(vcontroller)"], begins)
-    controller = mean_over_cycles(charges, [kept.index(index) for index in idle_cycles], count)
-    return controller, replay_start, replay_stop, kept
+        replay = read_table(data, ["time", "i(vcontroller)", "i(vcoreclk)"])
+        core_charges += cycle_charges(replay["time"], replay["i(vcontroller)"], begins)
+        clock_charges += cycle_charges(replay["time"], replay["i(vcoreclk)"], begins)
+    reference = [kept.index(index) for index in idle_cycles]
+    core = mean_over_cycles(core_charges, reference, count)
+    clock = mean_over_cycles(clock_charges, reference, count)
+    return core + clock, clock, replay_start, replay_stop, kept
+
+
+def check_routed_netlist(root):
+    """The routed netlist must come from the present RTL and flow settings."""
+    path = os.path.join(root, ROUTED_NETLIST)
+    if not os.path.isfile(path):
+        raise MeasureError(f"no routed netlist {ROUTED_NETLIST}, run make routed")
+    try:
+        recorded = recorded_digest(open(path).read())
+    except ConvertError as error:
+        raise MeasureError(f"{ROUTED_NETLIST}: {error}")
+    if recorded != source_digest(root):
+        raise MeasureError(f"{ROUTED_NETLIST} is older than its sources, run make routed")
 
 
 def run_ngspice(deck_path, log_path):
@@ -462,6 +496,8 @@ def main():
     stdcells = os.path.join(kit, "libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
 
     try:
+        check_routed_netlist(root)
+
         # run the loop
         print("quiescent: loop run with the d_cosim controller", flush=True)
         loop_data = os.path.join(folder, "loop.txt")
@@ -475,11 +511,7 @@ def main():
         time = loop["time"]
 
         # find whole drift periods
-        edges = numpy.arange(CLOCK_DELAY + CLOCK_PERIOD, STOP, CLOCK_PERIOD)
-        below = sample(time, loop["v(xdut.dbelow)"], edges) > vdd / 2
-        above = sample(time, loop["v(xdut.dabove)"], edges) > vdd / 2
-        starts = drift_starts(edges, below, above)
-        interval = averaging_interval(starts, SETTLE_START, STOP)
+        starts, interval = drift_record(loop, vdd)
         start, stop, periods = interval
         print(f"quiescent: averaging the loop from {start * 1e9:.1f} ns to {stop * 1e9:.1f} ns "
               f"over {periods} drift periods", flush=True)
@@ -490,7 +522,7 @@ def main():
         vout = average(time, loop["v(vout)"], start, stop)
         rate = clock_rate(time, loop["v(xdut.regclk)"], vdd, start, stop, TM_RELEASE)
 
-        controller, replay_start, replay_stop, kept = replay_controller(
+        controller, coreclk, replay_start, replay_stop, kept = replay_controller(
             root, header, netlist, stdcells, folder, loop, vdd, starts, interval, vout)
     except MeasureError as error:
         print(f"error: {error}")
@@ -500,6 +532,7 @@ def main():
     print(f"iq_ua = {total * 1e6:.4g}")
     print(f"iq_analog_ua = {(total + controller) * 1e6:.4g}")
     print(f"iq_controller_ua = {-controller * 1e6:.4g}")
+    print(f"iq_coreclk_ua = {-coreclk * 1e6:.4g}")
     print(f"vout_mean_mv = {vout * 1e3:.4g}")
     print(f"clock_rate_per_us = {rate:.4g}")
     print(f"drift_periods = {periods}")

@@ -284,6 +284,43 @@ class ReplaySpan(unittest.TestCase):
             quiescent.clock_shift(20e-9, 30e-9)
 
 
+class RoutedNetlist(unittest.TestCase):
+    def fake_root(self, folder, digest=None):
+        for path in ["rtl/controller.sv", "scripts/flow.py", "scripts/routed_to_spice.py",
+                     "flow/controller/config.mk"]:
+            os.makedirs(os.path.join(folder, os.path.dirname(path)), exist_ok=True)
+            with open(os.path.join(folder, path), "w") as handle:
+                handle.write(f"{path}\n")
+        if digest is not None:
+            os.makedirs(os.path.join(folder, "cells"))
+            with open(os.path.join(folder, quiescent.ROUTED_NETLIST), "w") as handle:
+                handle.write(f"* controller\n* sources sha256 {digest}\n.subckt controller\n.ends\n")
+
+    def test_current_netlist_passes(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.fake_root(folder)
+            self.fake_root(folder, quiescent.source_digest(folder))
+            quiescent.check_routed_netlist(folder)
+
+    def test_stale_netlist_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.fake_root(folder, "0" * 64)
+            with self.assertRaises(quiescent.MeasureError):
+                quiescent.check_routed_netlist(folder)
+
+    def test_missing_netlist_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.fake_root(folder)
+            with self.assertRaises(quiescent.MeasureError):
+                quiescent.check_routed_netlist(folder)
+
+    def test_netlist_without_digest_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.fake_root(folder, "not a digest")
+            with self.assertRaises(quiescent.MeasureError):
+                quiescent.check_routed_netlist(folder)
+
+
 class WholeBench(unittest.TestCase):
     # Known loop record: 1.1 mA from the supply, 12 uA from VREF, 1 mA out of
     # VOUT, 6 units on. DBELOW pulses at 400, 700 and 1000 ns, so the
@@ -291,7 +328,7 @@ class WholeBench(unittest.TestCase):
     # to the one at 1005 ns. VOUT sits at 880 mV before and swings around
     # 900 mV inside. REGCLK pulses five times in TM and twice at each
     # decision, so four rising edges fall in (405, 1005] ns. The replay
-    # gives a controller current of 20 uA.
+    # gives 17 uA on the controller's rail and 3 uA on its clock gate's.
     GRID = 0.25e-9
 
     def loop_record(self, path, drop=None):
@@ -329,8 +366,11 @@ class WholeBench(unittest.TestCase):
         with open(deck) as handle:
             stop = float(re.search(r"^tran \S+ (\S+)", handle.read(), re.M).group(1))
         time = numpy.linspace(0.0, stop, 2001)
-        numpy.savetxt(path, numpy.column_stack([time, numpy.full_like(time, -20e-6)]),
-                      header="time i(vcontroller)", comments="", fmt="%.9g")
+        columns = {"time": time, "i(vcontroller)": numpy.full_like(time, -17e-6),
+                   "i(vcoreclk)": numpy.full_like(time, -3e-6)}
+        columns.pop(getattr(self, "replay_drop", None), None)
+        numpy.savetxt(path, numpy.column_stack(list(columns.values())), header=" ".join(columns),
+                      comments="", fmt="%.9g")
 
     def measure(self, drop=None):
         def fake_ngspice(deck, log):
@@ -367,10 +407,18 @@ class WholeBench(unittest.TestCase):
         self.assertEqual(code, 0)
         self.assertAlmostEqual(figures["iq_ua"], 132.0, delta=0.05)
         self.assertAlmostEqual(figures["iq_controller_ua"], 20.0, delta=0.05)
+        self.assertAlmostEqual(figures["iq_coreclk_ua"], 3.0, delta=0.05)
         self.assertAlmostEqual(figures["iq_analog_ua"], 112.0, delta=0.05)
         self.assertAlmostEqual(figures["vout_mean_mv"], 900.0, delta=0.05)
         self.assertAlmostEqual(figures["clock_rate_per_us"], 4 / 0.6, delta=0.01)
         self.assertEqual(figures["drift_periods"], 2)
+
+    def test_missing_clock_gate_current_gives_no_figure(self):
+        self.replay_drop = "i(vcoreclk)"
+        code, figures, text = self.measure()
+        self.assertEqual(code, 1)
+        self.assertNotIn("iq_ua", figures)
+        self.assertIn("no column i(vcoreclk)", text)
 
     def test_missing_clock_column_gives_no_figure(self):
         code, figures, text = self.measure(drop="v(xdut.regclk)")
