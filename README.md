@@ -45,7 +45,10 @@ step of one unit. Both damp the loop, which the register and the 1 nF would othe
 a double integrator (failure notes Lasting oscillation at gain 4, Take-back that defeats the
 dead zone and Limit cycle after a 1 to 4 mA step at fast_hot). The register is clocked in eight groups
 of eight units, each behind its own clock gate, and only where the thermometer boundary can
-move. In power-down a PMOS header takes the controller off VDD.
+move. One master gate ahead of every other gate opens only on a decision, in TM, during the
+wake-up and on the re-entry that clears the step flags, so while VOUT rests inside the
+window the free-running clock drives a single latch. In power-down a PMOS header takes the
+controller off VDD.
 
 ## Results
 
@@ -82,7 +85,13 @@ and greatest figures of the same run.
 | flow_violations, flow_derate, flow_period | routed controller | 0 violations, 5 %, 10 ns | 0, 5 %, 10 ns | routed controller | met |
 
 The quiescent figure is 1.6 uA above that of run 18 at reltol 1e-4 (113.4 uA), all of it in
-the controller replay. At fast_hot, 6 mA and 1.2 V the loop rested near one code at 1e-4
+the controller replay. Since run 21 the controller has a master clock gate, and the quiescent
+bench replays the routed controller with its wire capacitance and its clock net charged from
+the measured rail. A design run of that bench gave 116.8 uA (controller 55.36 uA, rest
+61.44 uA), against the 90 uA aimed at for the second array (document Controller, section
+Quiescent results). That run took 11.1 min with its three replays two at a time, and about
+8 min is expected with the three side by side, against 6.6 min in run 20. No sign-off run
+has been made on it yet. At fast_hot, 6 mA and 1.2 V the loop rested near one code at 1e-4
 (10.79 mV from 0.9 V) and drifts across the window at 1e-3 (19.32 mV). Both are printed by
 the stretch row, which gates nothing (document Sign-off runs, section Solver tolerance).
 
@@ -166,6 +175,8 @@ make layout  # draw the window block (build/layout/window.gds)
 make rules   # LU.b and wide-line spacing of the drawn window
 make logic   # controller testbench and reset test in Icarus
 make flow    # controller through the OpenROAD flow, timed at slow and fast
+make routed  # the flow, then the routed controller with its wire capacitance (committed)
+make routed-power RUN=DIR  # OpenROAD's power report under a quiescent run's activity
 make records # model records: limit-cycle mode and ripple against window width
 make datasheet RUN="sign-off run N"  # datasheet table and curves from the last sign-off run
 make test    # build, project tests, rule script, signoff run on every configuration in signoff/
@@ -178,13 +189,13 @@ make test    # build, project tests, rule script, signoff run on every configura
 | Path | Contents |
 |---|---|
 | `xschem/` | Leaf schematics and symbols: ladder, tap_mux, bias, preamp, strongarm, power_slice |
-| `cells/` | Hand-written levels (window, picoregulator) and the generated power array |
+| `cells/` | Hand-written levels (window, picoregulator), the generated power array and the generated routed controller |
 | `rtl/` | Controller in SystemVerilog, and its co-simulation top |
 | `model/` | Real-number SystemVerilog model of the loop, and its records |
 | `flow/` | OpenROAD flow settings and constraints of the controller |
 | `cosim/` | d_cosim view of the controller |
 | `benches/` | ngspice decks of the benches, and the controller's testbenches in `benches/logic/` |
-| `scripts/` | Array generator, gate-netlist writer, synthesis script, the command benches (quiescent, load step with the model, logic, flow) and the datasheet's figures |
+| `scripts/` | Array generator, gate-netlist writers (synthesized and routed), synthesis script, the command benches (quiescent, load step with the model, logic, flow), the routed controller's power report and the datasheet's figures |
 | `layout/` | Magic script of the window block, its EXTBlock pass, its rule script and its picture |
 | `signoff/` | Sign-off configurations (the macro, the drawn window block), the locked limits and the pending list |
 | `crossings/` | Configuration and script of the crossing runs, outside CI |

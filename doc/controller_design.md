@@ -8,7 +8,14 @@ gate (sg13g2_lgcp_1). A ninth gate gives REGCLK, which opens in every cycle in w
 register moves and leaves the controller as an output that the benches count. A tenth gate
 clocks the step flags (the direction of the last whole step and the count of steps of the
 excursion). It opens with REGCLK and also on the re-entry after a single step, to clear the
-flags while the register holds. Nothing is clocked while VOUT stays inside the window.
+flags while the register holds. An eleventh gate clocks the wake sequencer.
+
+A master gate ahead of these eleven takes CLK and clocks every other gate and flop. Its
+enable is the OR of their enables, so each inner gate opens in exactly the cycles it did
+with CLK, and the master gate opens only on a decision, in TM, during the wake sequence
+and on the re-entry that clears the flags. While VOUT stays inside the window the
+free-running clock drives the master gate's latch alone, and nothing behind it sees an
+edge. A term added to any inner enable must be ORed into the master enable as well.
 
 | Event | Register action |
 |---|---|
@@ -99,13 +106,25 @@ which closes once the hold is over.
 | View | Built by | Used in |
 |---|---|---|
 | `build/cosim/controller.vvp` | Icarus, from `rtl/controller_cosim.sv` and the kit's cell models | d_cosim view `cosim/controller_cosim.spice`, in the loop benches |
-| `build/spice/controller_gates.spice` | Yosys (`scripts/synth_controller.tcl`) and `scripts/gates_to_spice.py` | quiescent replay and power_down, on the kit's cell netlists |
+| `build/spice/controller_gates.spice` | Yosys (`scripts/synth_controller.tcl`) and `scripts/gates_to_spice.py` | power_down, on the kit's cell netlists |
+| `cells/controller_routed.spice` (committed, generated) | `make routed`: the OpenROAD flow (document Controller flow) and `scripts/routed_to_spice.py` | quiescent replay, on the kit's cell netlists |
 
-Both views have the same subcircuit and ports, with the output REGCLK after ABOVE_PIN. In the
-synthesis report that `make controller` writes (`build/synth/controller.stat`, typical
-Liberty), Yosys maps the design to 957 kit cells (15626 um²). Of these, 78 are flip-flops
-and 11 are clock gates (the sequencer's, REGCLK's, the step flags' and those of the eight
-groups). The d_cosim bridges add about 150 ps from CLK to CODE with 50 ps edges.
+The three views have the same subcircuit and ports, with the output REGCLK after ABOVE_PIN.
+In the synthesis report that `make controller` writes (`build/synth/controller.stat`,
+typical Liberty), Yosys maps the design to 946 kit cells (15672 um²). Of these, 78 are
+flip-flops and 12 are clock gates (the master gate, the sequencer's, REGCLK's, the step
+flags' and those of the eight groups). The d_cosim bridges add about 150 ps from CLK to
+CODE with 50 ps edges.
+
+The routed view is the flow's final netlist (`6_final.v`) with its clock and repair
+buffers, and one capacitor to ground on each net, the total capacitance of that net in the
+OpenRCX parasitics of the same run (`6_final.spef`, coupling counted as to ground). Fill
+cells hold no devices and are left out. The netlist is committed because the flow takes
+about 4 min of one core. Its header records a SHA-256 digest of its sources (the RTL,
+`scripts/flow.py`, the converter and every file in `flow/controller/`). The unit test
+`test_committed_netlist_is_current` fails, and the quiescent bench stops with an error,
+when that digest no longer matches, so after any change to them you must run `make routed`
+and commit the new netlist.
 
 ## Logic bench
 
@@ -187,6 +206,103 @@ With it, the controller loads no TCODE while VOUT is inside the window, though R
 pulses. `signoff run signoff/picoregulator.toml --only faults` applied it, rebuilt the
 controller and ran the logic_bench row, which failed with 1378 failed checks, the first in
 test_mode_inside at cycle 168 (CODE 10 where TCODE 0 was due). That run took 9.7 s.
+
+With the master clock gate, `signoff sim signoff/picoregulator.toml logic` on commit
+bc9d531 gave the same counts, and the fault's
+patch, applied by `signoff run signoff/picoregulator.toml --only faults` on the same commit,
+again failed the logic_bench row with 1378 failed checks.
+
+## Quiescent replay
+
+The quiescent bench (`scripts/quiescent.py`, the command bench `quiescent` of the macro's
+sign-off) first runs the loop at 1 mA with the d_cosim controller and records the supply,
+reference and VOUT pin currents, the decisions and CODE. It averages them over the whole
+drift periods of the settled part, from 300 ns on. It then replays the recorded decisions
+of the first drift period into the routed controller (`cells/controller_routed.spice`) on
+transistors, loaded by the power array. CORECLK comes from the macro's own sg13g2_nor2b_1,
+as in `cells/picoregulator.spice`, on a rail of its own, so the charge of the clock net
+inside the controller is counted. Each run of consecutive cycles within two cycles of a
+decision or a register clock is one replay, which loads the loop's register code in one TM
+cycle and starts half a cycle before its first register edge. The replays run side by side,
+one ngspice each. Every cycle left out is given the mean charge of the replayed cycles at
+least two cycles from any activity.
+
+| Figure | Meaning |
+|---|---|
+| `iq_ua` | Supply and reference current less the VOUT pin current, with the controller's replay in place of the d_cosim controller. The quiescent row judges it |
+| `iq_analog_ua` | The same without the controller (window, bias, ladder, array drivers and the clock gates at the macro input) |
+| `iq_controller_ua` | The routed controller's rail and its CORECLK gate's rail, over the replayed drift period |
+| `iq_coreclk_ua` | The CORECLK gate's rail alone, which charges the CLK net up to the master gate. The gate's own internal charge is in `iq_analog_ua` as well, so it is counted twice |
+| `vout_mean_mv`, `clock_rate_per_us` | Mean VOUT and REGCLK pulses per microsecond over the averaged part of the loop |
+| `drift_periods`, `replay_ns`, `replayed_cycles` | Drift periods averaged, span replayed and cycles replayed on transistors |
+
+The bench stops with an error, and prints no figure, when the routed netlist is older than
+its sources (section Views), when a record is missing, short or garbled, or when REGCLK
+does not swing.
+
+### Power report of the routed controller
+
+`make routed-power RUN=DIR` (`scripts/routed_power.py`) gives OpenROAD's figure for the
+same activity. It plays the decisions of the loop record in DIR into the flow's routed
+netlist in Icarus, from the same PD release and TM load, and checks CODE against the loop's
+in the middle of every cycle of the averaged part. A VCD file of that part sets the activity
+of every pin, and OpenROAD's `report_power` then gives the power of the routed design with
+its OpenRCX parasitics, on the typical Liberty (1.2 V, 25 C). The script stops with an error
+when CODE differs from the loop's in any cycle, when the VCD annotates no pin, or when the
+report is incomplete or its total is not the sum of its parts. Its figure leaves out the
+CORECLK gate and the CLK net, which OpenSTA does not charge to the design, so it compares
+with `iq_controller_ua` less `iq_coreclk_ua`.
+
+### Quiescent results
+
+The replay below comes from the design run `signoff sim signoff/picoregulator.toml quiescent
+--corner tt` on commit 196c8d6, with its replays two at a time (run B below), and the power
+report from `make routed-power` on that run's folder (`spec/quiescent/tt_iload_0.001`).
+Both use the routed netlist of commit 6145616, from the flow run of document Controller
+flow, section Results.
+
+| Figure | Value |
+|---|---|
+| Quiescent current, tt, 1 mA (`iq_ua`) | 116.8 uA, against 120 uA |
+| Rest of the macro (`iq_analog_ua`) | 61.44 uA |
+| Routed controller with its CORECLK gate (`iq_controller_ua`) | 55.36 uA |
+| CORECLK gate alone (`iq_coreclk_ua`) | 4.54 uA |
+| Routed controller without the CORECLK gate, replay | 50.82 uA |
+| Routed controller, OpenROAD's report under the same activity | 50.72 uA (60.87 uW at 1.2 V: sequential 6.63, combinational 44.62, clock 9.62 uW) |
+| Mean VOUT, register clock rate | 896.5 mV, 4.35 per us |
+| Averaged and replayed | one drift period of 460 ns (535 to 995 ns), 12 of its 46 cycles in 3 replays |
+
+While the loop rests the master gate holds the controller almost still. A cycle without a
+decision costs 1.7 to 1.9 uA on the controller's rail and 4.5 uA on the CORECLK gate's, so the free-running clock tree, about
+43 uA by OpenROAD's report on the routed controller before the master gate (plan review,
+finding S3), now takes almost nothing while the loop rests. The figure is instead set by
+the four cycles of each drift period in which a decision stands or the register moves,
+which cost 210 to 920 uA each over 10 ns (2 to 9 pC), and by the two re-entry cycles that
+clear the flags, about 68 uA each. The boost and the shifters are selected by a few nets
+that fan out to all 64 units through buffer trees, and with 9.9 pF of routed wire in all
+each of those trees is a few hundred fF. Over the drift period of 46 cycles these six
+cycles give 49 uA.
+
+The replay and OpenROAD's report agree within 0.2 % here. On the netlist of an earlier flow
+run with a setup margin of 0.4 ns and repair buffers up to sg13g2_buf_16 (run A below, the
+same bench with a lead cycle ahead of each replay, and the same loop record) they gave 55.6
+and 58.6 uA, and the quiescent figure was 120.9 uA.
+
+The aim of 90 uA for the whole macro is not reached. Flow settings took the controller from
+58.6 to 50.7 uA in OpenROAD's report (document Controller flow, section Flow settings). A
+core utilization of 45 % in place of 30 % changed it by less than 1 %. Getting to 90 uA needs the decision logic to
+charge less per decision: the boost and the next code computed only from the few units
+around the thermometer boundary, or selects that reach only the groups whose clock gate
+opens. That is a change to the register's logic, not to its clocking.
+
+| Run | Netlist and bench | Wall time | CPU |
+|---|---|---|---|
+| A | flow with setup margin 0.4 ns and no cells left out, replays with a lead cycle (56, 96 and 56 ns) | 11.3 min | 17.3 core-min |
+| B | the committed netlist, replays without a lead cycle (46, 86 and 46 ns) | 11.1 min | 17.4 core-min |
+
+In run B the loop took 1.9 min, and the three replays 5.0, 6.0 and 3.5 min, two at a time
+with other designers' runs on the machine. With the three side by side, as in sign-off, the
+bench should take about 8 min, the loop and the longest replay, but that was not run.
 
 ## Results
 

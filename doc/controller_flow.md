@@ -28,7 +28,7 @@ the timing run reads them again on the routed result.
 | Derate | 0.95 early, 1.05 late, cell and net delays, data and clock paths | On-chip variation of 5 % |
 | BELOW, ABOVE input delay | 1.1 ns (min) and 2.8 ns (max) after the CLK falling edge | The comparators' SR latches change in this range at every corner (window bench decision times of sign-off run 10, extracted window) and hold through the next rising edge |
 | CODE, BELOW_PIN, ABOVE_PIN output delay | 0 ns to the CLK rising edge, 10 fF load | The boost path from the decisions to CODE must settle within the half period before the next rising edge |
-| Clock gate enables | Liberty setup and hold of sg13g2_lgcp_1 | Checked against the CLK pin of each of the eleven gates |
+| Clock gate enables | Liberty setup and hold of sg13g2_lgcp_1 | Checked against the CLK pin of each of the twelve gates, the master gate's at CLK itself |
 | PD | false path | Asynchronous clear. Its release passes a two-flop synchronizer and the group clocks stay gated until the wake load two cycles later |
 | TM, TCODE, GAIN | false path | Static pins |
 | REGCLK | no check | The step clock that the benches count. It drives no register in the macro |
@@ -45,16 +45,32 @@ defaults are listed below.
 | Setting | Value | Reason |
 |---|---|---|
 | CORNERS, SLOW_LIB_FILES, FAST_LIB_FILES | slow (1.08 V, 125 C) and fast (1.32 V, -40 C) | Repair at both corners, not only at the typical one |
-| SETUP_SLACK_MARGIN, HOLD_SLACK_MARGIN | 0.4 ns, 0.1 ns | Margin against the change from estimated to extracted parasitics |
+| SETUP_SLACK_MARGIN, HOLD_SLACK_MARGIN | 0.15 ns, 0.1 ns | Margin against the change from estimated to extracted parasitics. At 0.4 ns repair upsized the buffers on the decision paths, which charge with every decision: OpenROAD's power report under the loop's activity gave 56.7 uA at 0.4 ns and 50.7 uA at 0.15 ns, with the extracted setup slack at 0.355 and 0.420 ns |
 | ABC_AREA | 1 | Fewer cells to route. Repair still closes both corners |
+| DONT_USE_CELLS | adds sg13g2_buf_8, _buf_16, _inv_8 and _inv_16 | The select nets of the boost and the shifters fan out to all 64 units, and their buffer trees charge with every decision. With these cells repair built the trees of sg13g2_buf_8 and _16. Without them OpenROAD's power report under the loop's activity fell from 58.6 to 56.7 uA at a setup margin of 0.4 ns, and the smaller cells close both corners as well |
 | CORE_UTILIZATION, PLACE_DENSITY | 30 %, 0.40 (raised by the placer to 0.46) | Fewer conflicts for the detailed router (failure note Slow detailed routing of the controller) |
 | CELL_PAD_IN_SITES_GLOBAL_PLACEMENT, _DETAIL_PLACEMENT | 1, 1 | Same reason |
 | MAKE_TRACKS | 0.48 um in x and 0.42 um in y on Metal1 to Metal5 | The platform's tracks miss the cells' grid |
 | FASTROUTE_TCL | layer adjustment 0.3 on Metal2 to Metal5 | Shorter routing on this platform (not measured here) |
 | CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE | 8, 100 um | The Liberty fanout limit of 8 binds the clock tree too |
-| CTS_ARGS | the two settings above and `-no_insertion_delay` | Latency balancing delayed REGCLK's gate and drew hold repair into the decision paths (failure note Hold repair on the decision paths) |
+| CTS_BUF_CELL | sg13g2_buf_2 | Root, tree and sink buffers. The gated trees drive at most 11 clock pins each, and the sg13g2_buf_8 and _16 that clock tree synthesis chose by itself charge far more on each opening |
+| CTS_ARGS | the settings above, `-no_insertion_delay` and `-dont_use_dummy_load` | Latency balancing delayed REGCLK's gate and drew hold repair into the decision paths (failure note Hold repair on the decision paths). Dummy loads would only add charge on the gated trees |
 | SKIP_CTS_REPAIR_TIMING, POST_CTS_TCL | 1, `post_cts.tcl` | Repair runs after the constraints are read again with the built tree and propagated clocks |
 | FILL_CELLS, PRE_DETAIL_ROUTE_TCL | sg13g2_fill_1 and sg13g2_fill_2, `pre_route.tcl` | No decaps. Fill is placed before detailed routing, so the router sees it |
+
+The power figures in the table come from `make routed-power` on the loop record of run A
+(document Controller, section Quiescent results), each on the routed result of its own flow
+run.
+
+## Clock tree
+
+CLK has one sink, the master clock gate, so clock tree synthesis leaves it as it is (CTS-0041,
+"has 1 sinks. Skipping") and the free-running side is a single net from the CLK pin to the
+gate, with no buffer. Behind the master gate it builds one tree for each gated clock, a root
+and two sink buffers of sg13g2_buf_2: on the master clock, which reaches the eleven inner
+gates, and on the clocks of the sequencer, the step flags and the eight groups. REGCLK's
+gate drives only its output pin and gets no tree. The quiescent replay runs this netlist on
+transistors (document Controller, section Quiescent replay).
 
 ## Timing run
 
@@ -85,35 +101,35 @@ detailed router and the antenna checker see.
 
 ## Results
 
-These figures come from `signoff sim signoff/picoregulator.toml flow --out
-/work/runs/flow/sim` on the extracted layout (OpenRCX parasitics of the routed
-controller). A second run of `scripts/flow.py`, through `make doc/controller_layout.png`,
-gave the same figures, and so did the flow bench of sign-off run 14 (0.359 ns setup, 0.123 ns
-hold, no violation, 3.9 min). The flow ran on one thread.
+These figures come from `signoff sim signoff/picoregulator.toml flow` on commit 6145616,
+with the master clock gate and the settings above, on the extracted layout (OpenRCX parasitics of the routed controller). The
+flow ran on one thread. A run of `scripts/flow.py` before it gave the same figures, and the
+routed netlist of both is the same to the byte.
 
 | Figure | Slow corner | Fast corner |
 |---|---|---|
-| Setup slack, worst (ABOVE to CODE[36]) | 0.359 ns | 1.420 ns |
-| Setup slack into the register D pins | 0.552 ns | 1.523 ns |
-| Setup slack into the clock gate enables | 0.583 ns | 1.527 ns |
-| Hold slack, worst (release_sync[0] to release_sync[1]) | 0.291 ns | 0.123 ns |
-| Hold slack from CORECLK into the register (release_sync[1] to count[19]) | 0.641 ns | 0.264 ns |
-| Hold slack into the clock gate enables (count[40] to group 5) | 0.923 ns | 0.386 ns |
+| Setup slack, worst (ABOVE to CODE[38]) | 0.420 ns | 1.456 ns |
+| Setup slack into the register D pins | 0.618 ns | 1.546 ns |
+| Setup slack into the clock gate enables (the master gate's) | 0.699 ns | 1.578 ns |
+| Hold slack, worst (release_sync[0] to release_sync[1]) | 0.300 ns | 0.126 ns |
+| Hold slack into the register (count[34] to count[33]) | 0.696 ns | 0.288 ns |
+| Hold slack into the clock gate enables (last_up to the flag gate) | 0.952 ns | 0.396 ns |
 
 | Result | Value |
 |---|---|
 | Violations (route DRC, antenna, slew, capacitance, fanout) | 0 |
 | Derate | 5 % |
 | Clock period | 10 ns |
-| Cells after synthesis | 1400 (15175 um²) |
-| Cells after routing, without fill | 1726 (19576 um²), of which 385 repair buffers and 34 clock buffers |
-| Die and core | 67553 um² (260 um square), core 50099 um² |
-| Utilization | 39 % |
-| Wall time | 182 s (synthesis 5 s, floorplan 12 s, placement 13 s, clock tree 9 s, routing 131 s, finish 10 s, the two timing sessions about 2 s) |
+| Cells after synthesis | 1472 (15282 um²) |
+| Cells after routing, without fill | 1789 (18476 um²), of which 353 repair buffers, 80 port buffers and 33 clock buffers (all sg13g2_buf_2) |
+| Wire capacitance | 9.92 pF in all, the sum of the OpenRCX net totals |
+| Die and core | 67967 um² (261 um square), core 50206 um² |
+| Utilization | 37 % |
+| Wall time | 264 s (synthesis 5 s, floorplan 19 s, placement 16 s, clock tree 15 s, routing 191 s, finish 15 s, the two timing sessions about 2 s) |
 
-The synthesis here uses ORFS's own script, so its cell count differs from the 957 cells of
-`scripts/synth_controller.tcl`, whose netlist the transistor benches simulate. The routed
-netlist is not simulated on transistors.
+The synthesis here uses ORFS's own script, so its cell count differs from the 946 cells of
+`scripts/synth_controller.tcl`, whose netlist the power-down bench simulates. The quiescent
+replay simulates the routed netlist (document Controller, section Quiescent replay).
 
 ![Routed controller](controller_layout.png)
 
