@@ -32,11 +32,25 @@ module controller (
     logic        waking;
     logic        settled;
     logic        approach_last;
-    logic        approach_rise;
     logic        climbing;
     logic [2:0]  cut_count;
     logic        cutting;
-    logic [4:0]  wake_move;
+    logic        cut_ready;
+    logic [63:0] wake_up_one;
+    logic [63:0] wake_up_two;
+    logic [63:0] wake_cut_code;
+    logic [63:0] wake_above_code;
+    logic [63:0] wake_below_code;
+    logic [63:0] inside_code;
+    logic [63:0] below_code;
+    logic [63:0] above_code;
+    logic [63:0] both_code;
+    logic [63:0] back_code;
+    logic [63:0] boost_up_code;
+    logic [63:0] boost_down_code;
+    logic [63:0] approach_code;
+    logic [2:0]  up_move;
+    logic [2:0]  down_move;
     logic        wake_end;
     logic        loop_step;
     logic        sequence_enable;
@@ -44,7 +58,6 @@ module controller (
     logic        register_enable;
     logic        flag_enable;
     logic        flag_clock;
-    logic [4:0]  move;
     logic [63:0] test_code;
     logic [63:0] up_code;
     logic [63:0] down_code;
@@ -82,8 +95,7 @@ module controller (
     assign wake_load = release_sync[1] & ~preset_done;
     assign waking = preset_done & ~wake_done;
     assign settled = wake_count >= MaskCycles;
-    assign approach_rise = waking & settled & ABOVE & ~approach_last;
-    assign cutting = approach_rise & (cut_count != Cuts);
+    assign cutting = waking & ABOVE & cut_ready;
     assign wake_end = waking & settled & (~BELOW | (wake_count >= WakeLimit));
     assign APPR = ~wake_done & ~TM;
 
@@ -93,20 +105,34 @@ module controller (
     // light load, which crosses early and fast, enters the window with few
     // units, and a heavy load climbs back. Above the approach tap the code
     // climbs one unit every second cycle, under it after a cut one a cycle.
+    // Every candidate code comes from the registers alone, and the approach
+    // decision, which arrives late in the cycle, only picks one of them.
+    assign cut_ready = settled & ~approach_last & (cut_count != Cuts);
+    assign wake_up_one = ~(~count << 1);
+    assign wake_up_two = ~(~count << 2);
+
     always_comb begin
-        wake_move = 5'd0;
-        if (!settled)
-            wake_move = 5'd0;
-        else if (cutting)
-            wake_move = 5'd16 >> cut_count;
-        else if (ABOVE)
-            wake_move = {4'd0, wake_count[0]};
-        else if (climbing)
-            wake_move = 5'd1;
-        else if (wake_count >= FastCycles)
-            wake_move = 5'd2;
-        else
-            wake_move = {4'd0, wake_count[0]};
+        case (cut_count)
+            3'd0:    wake_cut_code = count >> 16;
+            3'd1:    wake_cut_code = count >> 8;
+            3'd2:    wake_cut_code = count >> 4;
+            default: wake_cut_code = count >> 2;
+        endcase
+    end
+
+    always_comb begin
+        if (!settled) begin
+            wake_above_code = count;
+            wake_below_code = count;
+        end else begin
+            wake_above_code = cut_ready ? wake_cut_code : wake_count[0] ? wake_up_one : count;
+            if (climbing)
+                wake_below_code = wake_up_one;
+            else if (wake_count >= FastCycles)
+                wake_below_code = wake_up_two;
+            else
+                wake_below_code = wake_count[0] ? wake_up_one : count;
+        end
     end
 
     // Stop the sequencer clock once the wake-up is over, because these flops
@@ -204,31 +230,56 @@ module controller (
     // Three steps or more follow a load change, and only the last one comes
     // back, less one unit.
     assign back = (run == 2'd2) ? {1'b0, GAIN} + 3'd1 : {1'b0, GAIN};
-    assign move = waking ? wake_move
-                  : take_back ? {2'd0, back} : continuing ? {2'd0, {1'b0, GAIN} + 3'd1} : 5'd1;
-    assign up_code = ~(~count << move);
-    assign down_code = count >> move;
+    assign up_move = last_up ? {1'b0, GAIN} + 3'd1 : 3'd1;
+    assign down_move = last_down ? {1'b0, GAIN} + 3'd1 : 3'd1;
+    assign up_code = ~(~count << up_move);
+    assign down_code = count >> down_move;
+    assign back_code = last_down ? ~(~count << back) : count >> back;
 
     // A step is whole when the register does not saturate on it, and only
     // a whole step is taken back.
-    assign up_whole = ~count[7'd64 - 7'(move)];
-    assign down_whole = count[move - 5'd1];
+    assign up_whole = ~count[7'd64 - 7'(up_move)];
+    assign down_whole = count[down_move - 3'd1];
 
     // select next code
     // Groups that do not open keep their units, so the hold case needs no
-    // term here.
-    assign going_up = (loop_step & BELOW) | (take_back & last_down) | (waking & ~cutting);
-    assign going_down = (loop_step & ABOVE) | (take_back & last_up) | cutting;
+    // term here. Each candidate comes from the registers and the static
+    // pins, and the decisions, which arrive late in the cycle, pick one in
+    // the last stage.
+    assign going_up = (loop_step & BELOW) | (take_back & last_down);
+    assign going_down = (loop_step & ABOVE) | (take_back & last_up);
 
     always_comb begin
-        if (TM)
-            next_code = test_code;
-        else if (wake_load)
-            next_code = PresetCode;
-        else if (going_up)
-            next_code = up_code;
-        else
-            next_code = down_code;
+        if (TM) begin
+            inside_code = test_code;
+            below_code = test_code;
+            above_code = test_code;
+            both_code = test_code;
+        end else if (wake_load) begin
+            inside_code = PresetCode;
+            below_code = PresetCode;
+            above_code = PresetCode;
+            both_code = PresetCode;
+        end else if (waking) begin
+            inside_code = wake_below_code;
+            below_code = wake_below_code;
+            above_code = wake_above_code;
+            both_code = wake_above_code;
+        end else begin
+            inside_code = back_code;
+            below_code = up_code;
+            above_code = down_code;
+            both_code = count;
+        end
+    end
+
+    always_comb begin
+        case ({BELOW, ABOVE})
+            2'b10:   next_code = below_code;
+            2'b01:   next_code = above_code;
+            2'b11:   next_code = both_code;
+            default: next_code = inside_code;
+        endcase
     end
 
     // clock the register in groups of eight units
@@ -288,14 +339,26 @@ module controller (
     // Boost units follow the comparators within half a cycle, ahead of the
     // register, and give the loop its proportional part. A cut of the
     // wake-up takes effect in the same way, ahead of the register.
+    // During the wake-up ABOVE is the approach decision, which stands with
+    // BELOW between the approach tap and the lower edge.
     always_comb begin
-        CODE = count;
-        if (cutting)
-            CODE = count >> (5'd16 >> cut_count);
-        else if (running && BELOW && !ABOVE)
-            CODE = ~(~count << Boost);
-        else if (running && ABOVE && !BELOW)
-            CODE = count >> Boost;
+        boost_up_code = running ? ~(~count << Boost) : count;
+        if (waking && cut_ready)
+            boost_down_code = wake_cut_code;
+        else if (running)
+            boost_down_code = count >> Boost;
+        else
+            boost_down_code = count;
+        approach_code = (waking && cut_ready) ? wake_cut_code : count;
+    end
+
+    always_comb begin
+        case ({BELOW, ABOVE})
+            2'b10:   CODE = boost_up_code;
+            2'b01:   CODE = boost_down_code;
+            2'b11:   CODE = approach_code;
+            default: CODE = count;
+        endcase
     end
 
 endmodule

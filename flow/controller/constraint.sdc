@@ -2,7 +2,7 @@
 
 set decision_pins [get_ports {BELOW ABOVE}]
 set static_pins [get_ports {TM TCODE[*] GAIN[*]}]
-set code_pins [get_ports {CODE[*] BELOW_PIN ABOVE_PIN}]
+set code_pins [get_ports {CODE[*] BELOW_PIN ABOVE_PIN APPR}]
 
 # clock
 create_clock -name coreclk -period 10.0 [get_ports CLK]
@@ -26,8 +26,9 @@ set_load 0.01 [all_outputs]
 set_input_delay -clock coreclk -clock_fall -max 2.8 $decision_pins
 set_input_delay -clock coreclk -clock_fall -min 1.1 $decision_pins
 
-# power array inputs
-# CODE and the decision pins must settle before the next rising edge.
+# power array and window inputs
+# CODE, the decision pins and APPR must settle before the next rising edge.
+# APPR moves the upper tap, which takes some 100 ns to settle in any case.
 set_output_delay -clock coreclk -max 0.0 $code_pins
 set_output_delay -clock coreclk -min 0.0 $code_pins
 

@@ -30,8 +30,12 @@ edge. A term added to any inner enable must be ORed into the master enable as we
 
 CODE is the register plus 8 boost units while BELOW alone is asserted, and the register less
 8 units while ABOVE alone is asserted. The boost follows the comparator latch, so it acts
-half a cycle before the register. It is off in TM and until the wake sequence has loaded
-the preset.
+half a cycle before the register. It is off in TM and during the wake sequence.
+
+Every candidate of the register's next code and of CODE is made from the registers and the
+static pins alone, and the two decisions pick one of them in the last stage of logic. The
+decisions arrive up to 2.8 ns after the CLK falling edge, so this leaves them the least
+depth to the register and to CODE (failure note Controller timing after the wake-up).
 
 ### Damping
 
@@ -95,11 +99,38 @@ The controller's port PD is driven by CLEAR.
 
 ## Wake sequence
 
-PD clears the register and the sequencer. Its release passes a two-flop synchronizer, and
-the next cycle loads a preset of 24 units. The preset is held while BELOW stays asserted,
-for at most 96 cycles, and then the loop runs at the pin-set gain. A cycle of TM completes
-the sequence, so the loop runs as soon as TM falls. The sequencer has its own clock gate,
-which closes once the hold is over.
+PD clears the register and the sequencer, and APPR, an output to the window block, is high
+from the release until the wake sequence ends. While APPR is high the upper comparator
+compares VOUT with the approach tap at 0.840 V, so during the wake-up ABOVE means VOUT above
+the approach level and not above the window. The release passes a two-flop synchronizer,
+and the next cycle loads a preset of 8 units. The wake-up then counts its cycles from the
+preset and acts on each clock edge as the table gives.
+
+| Condition | Register action |
+|---|---|
+| First 3 cycles (taps and preamps still rising from 0 V) | Hold, decisions ignored |
+| ABOVE rises for the first to fourth time | Take back 16, 8, 4 and then 2 units, in CODE at once and in the register at the edge |
+| ABOVE stands, or rises after the fourth cut | One unit every second cycle |
+| ABOVE low, after a cut | One unit a cycle |
+| ABOVE low, no cut yet, up to cycle 38 | One unit every second cycle |
+| ABOVE low, no cut yet, from cycle 38 | Two units a cycle |
+| BELOW low, or 100 cycles | End of the wake-up: APPR falls and the loop runs at the pin-set gain |
+
+A light load crosses the approach tap early and fast, with more units than it needs, and
+the cuts leave it a few units, so VOUT enters the window from below at a low rate. A heavy
+load falls back under the approach tap after a cut and climbs again at one unit a cycle.
+Above the approach tap the code creeps up, without the boost, until VOUT reaches the lower
+edge. The taps rise from 0 V after the release and settle within 1 mV only after 255 ns at
+tt and 345 ns at slow_cold (document on the window block, section Approach tap). A tap
+that is still low makes ABOVE come early, which cuts early and climbs slowly, the safe side.
+After APPR falls, the upper input takes about 100 ns to come back to the upper edge, and
+until then ABOVE comes early, which steps the code down at the entry into the window.
+No decision is masked there. A cycle of TM completes the sequence, so the loop runs as
+soon as TM falls. The sequencer has its own clock gate, which closes once the wake-up is
+over.
+
+The sequence was proven first in the loop model (document Loop model, section Wake-up),
+from 10 uA to 4 mA at both supply ends and every corner.
 
 ## Views
 
@@ -149,23 +180,29 @@ register bits, and gives the expected CODE with its boost. Every cycle it checks
   checked with the old and with the new decisions,
 - BELOW_PIN and ABOVE_PIN at the same instants, which must follow the decisions in TM and
   stay low otherwise,
-- REGCLK after the edge, which must pulse when the register moves, in TM and on the wake
-  load, and stay low inside the window without a take-back and with both decisions
-  asserted.
+- REGCLK after the edge, which must pulse when the register moves, in TM and in every
+  cycle of the wake sequence, and stay low inside the window without a take-back and with
+  both decisions asserted,
+- APPR at the same instants, which must be high from the release until the wake sequence
+  ends and low in TM.
 
 Each case must also produce the events that it is there for (for example a take-back after
-two steps down, or a hold ended by its 96-cycle limit). A missing event counts as a failed
+two steps down, or a wake-up ended by its 100-cycle limit). A missing event counts as a failed
 check. A failed check prints one line with the case, the cycle, the signal, and the
 expected and seen values.
 
 Where a case needs a decision that the loop would not make by itself, the bench forces VOUT
-at the relay input to 0.850 V (below), 0.900 V (inside) or 0.950 V (above). Both decisions
+at the relay input to 0.800 V (under the approach tap), 0.850 V (below the window, above
+the approach tap), 0.900 V (inside) or 0.950 V (above). The relay's upper edge moves to the
+approach tap at 0.840 V while APPR is high. Both decisions
 come from a second relay with a collapsed window (lower edge 0.905 V, upper edge 0.895 V).
 
 | Case | Conditions | What is checked |
 |---|---|---|
 | power_up | PD high from time zero, no load | CODE 0 and REGCLK low in power-down |
-| wake_early | PD released with CLK low, 1 mA, 1.2 V, gain 4, VOUT from 0 V | Two synchronizer cycles, the preset of 24 units with its boost, the hold ended by BELOW clearing, then the loop |
+| wake_early | PD released with CLK low, 1 mA, 1.2 V, gain 4, VOUT from 0 V | Two synchronizer cycles, the preset of 8 units, the ramp, cuts at the approach crossings, the end in the window, then the loop |
+| wake_sequence | PD released with VOUT forced: above the approach tap in the first cycles, under it for 45 cycles, then across it five times, then inside | Decisions ignored in the mask, the ramp of one unit every second cycle and of two a cycle, the four cuts of 16, 8, 4 and 2 units in CODE and in the register, one unit a cycle under the tap after a cut, a crossing after the last cut that cuts nothing, the creep above the tap, the end in the window, APPR |
+| wake_test_mode | TM raised 10 cycles into the wake-up | TM ends the wake-up, APPR low |
 | test_mode_inside | TM, VOUT forced inside, TCODE 0, 1, 7, 8, 9, 24, 33, 63, 64, 65, 100, 127, 40, 0 | TCODE loaded in every cycle with both decisions low (design review R8), 64 and above saturating, no boost |
 | test_mode_pins | TM, VOUT forced below, above, and both decisions | BELOW_PIN and ABOVE_PIN follow the decisions, TCODE still loads |
 | steps_gain_1 to 4 | Code 32, VOUT forced below for 5 cycles, then above for 5 | First step one unit, later steps GAIN+1, take-back after three steps or more |
@@ -175,7 +212,8 @@ come from a second relay with a collapsed window (lower edge 0.905 V, upper edge
 | saturation_bottom | Codes 5, 3 and 0, VOUT forced above | Whole step onto 0 taken back, saturated step kept, boost limited to 0 |
 | closed_loop | Code 10 loaded in TM, loop closed, 1, 4, 0.2 and 1 mA | Every step, boost and take-back that the loop makes |
 | power_down | PD asserted 1.3 ns after a rising edge | CODE 0 within 50 ps, then held in power-down |
-| wake_limit | PD released with CLK high, 4 mA, 1.1 V | The hold ended by its limit of 96 cycles, then steps at gain 4 |
+| wake_heavy | PD released with CLK high, 4 mA, 1.1 V | The wake-up at full load, then the loop |
+| wake_limit | PD released with VOUT forced under the approach tap | The wake-up ended by its limit of 100 cycles, then steps at gain 4 |
 | coverage | End of the run | Every event above was made |
 
 PD released while CLK is high gives CORECLK an edge at the release, because the gate at the
@@ -187,7 +225,7 @@ expects this.
 
 `benches/logic/reset_bench.sv` holds PD high from time zero with CLK running into the
 controller itself and every other input known (GAIN 3, TM and both decisions low). It checks
-every bit of CODE, BELOW_PIN, ABOVE_PIN and REGCLK, 1 ns after the rising edge and 1 ns
+every bit of CODE, BELOW_PIN, ABOVE_PIN, REGCLK and APPR, 1 ns after the rising edge and 1 ns
 after the falling edge, in three cycles of power-down and in the six cycles after PD is
 released with CLK low, which cover the synchronizer and the preset. Any bit that is x or z
 prints one line and counts as an unknown output.

@@ -18,6 +18,9 @@ bench makes before it runs the model.
 | Register: GAIN+1 units per cycle after a first step of one unit, take-back on re-entry, boost of 8 units while a decision stands, held between CORECLK edges | `controller` | `rtl/controller.sv` |
 | CODE reaches the array CONTROLLER_DELAY after its cause, and each unit's current DRIVER_DELAY after that | `regulator_model`, `triode_plant` | both files |
 | I = n G (VDD_array - VOUT), VDD_array = VDD - R_supply I | `triode_plant` | `model/triode_plant.sv` |
+| With SATURATION_V set: G = G_0.895 (1 + d_0 / V_s) / (1 + d / V_s), d = VDD - VOUT, d_0 = VDD - 0.895 V | `triode_plant` | `model/triode_plant.sv` |
+| While APPR is high the upper edge is APPROACH. With TAP_LAG_NS set, the taps sit at 0 V in PD and both edges follow their taps with that time constant | `window_relay` | `model/window_relay.sv` |
+| With RESISTIVE_LOAD set: I_load = LOAD_LOW VOUT / 0.9 V | `regulator_model` | `model/regulator_model.sv` |
 | C dVOUT/dt = I - I_load - VOUT / R_shunt | `triode_plant` | `model/triode_plant.sv` |
 
 The plant solves each fixed step of 10 ps exactly, because n, VDD and the load hold over a
@@ -265,3 +268,23 @@ transistors to within 6.65 % at every corner. For the datasheet:
 > at the row's own step on transistors. A transistor simulation with the step at the model's
 > worst instant gave 36.0 mV at tt and 35.7 mV at fast_hot. Every figure lies below the
 > 120 mV limit.
+
+### Wake-up at every load
+
+`make wake-model` runs the model from power-down with VOUT at 0 V, at every corner, at 1.1
+and 1.3 V, and at 10 uA and 0.2, 0.5, 1, 2, 3 and 4 mA with a resistive load, 20 mV window
+and gain 4. The wake-up needs the units' current far from 0.9 V, where the loop's fitted
+conductance does not hold, so the plant saturates: a DC sweep of one power slice at each
+corner and supply (`benches/unit_iv.sp`, schematic) gives G at 0.895 V and the saturation
+voltage V_s from the current at 0 V (for example 663 uS and 0.469 V at fast_hot and 1.3 V).
+The window takes the tt parameters at 1.1 V of the load-step runs, the approach tap at
+0.840 V, and a tap lag of 40 ns, the slow part of the taps' rise after the release on the
+extracted window. The run writes `doc/records/wake.csv` and `doc/records/wake.png`.
+
+The committed record (controller of the wake-up by the approach tap, 56 runs in 35 s) puts
+every load back inside 0.9 V +/- 35 mV within 766 ns of the release (fast_hot, 1.3 V,
+4 mA), with a peak VOUT of at most 944 mV (fast_hot, 1.3 V, 2 mA). The peak exceeds the
+aim of 935 mV there, where the loop at gain 4 rings for a few hundred ns after the entry.
+The transistors at the same condition gave 925.8 mV (wake bench, extracted window, a design
+run), and every other load and corner stays below 935 mV in the model.
+
