@@ -18,7 +18,7 @@ KIT = {
     "sg13g2_fill_1": ["VDD", "VSS"],
 }
 
-HEADER = """module controller (CLK, PD, BELOW, ABOVE, GAIN, TM, TCODE, CODE, BELOW_PIN, ABOVE_PIN, REGCLK);
+HEADER = """module controller (CLK, PD, BELOW, ABOVE, GAIN, TM, TCODE, CODE, BELOW_PIN, ABOVE_PIN, REGCLK, APPR);
  input CLK;
  input PD;
  input BELOW;
@@ -30,6 +30,7 @@ HEADER = """module controller (CLK, PD, BELOW, ABOVE, GAIN, TM, TCODE, CODE, BEL
  output BELOW_PIN;
  output ABOVE_PIN;
  output REGCLK;
+ output APPR;
 
  wire \\gated[1] ;
  wire net7;
