@@ -10,7 +10,8 @@ every corner and the mismatch samples. R11 to R15 come from the review of the fi
 loop, and R16 to R20 from drawing the window and from the crossing runs. R21 to R25 come
 from the logic bench, the model, the flow and the planted faults that came with the last
 parts, and R26 from repeating the crossing runs on the finished window. R27 comes from the
-review of the finished specification (its case S7).
+review of the finished specification (its case S7), and R28 to R36 from its cases S1 to S6
+and from the review of the plan after the specification (P1, P4 and P5).
 
 .. list-table::
    :header-rows: 1
@@ -288,3 +289,101 @@ review of the finished specification (its case S7).
        at 1e-3. The new rows that the wake-up, second array and adaptive gain bring are
        not built yet and must fit the same time.
      - CI wall time and each bench's core-minutes in the README, from sign-off run 20.
+   * - R28
+     - S1. PD release with VOUT at 0 V, 4 mA resistive, 1.1 V, gain 4: the 24 preset units
+       and 8 boost units carried less than the load below the lower edge, VOUT stalled
+       near 0.82 V while the hold kept the register still for up to 96 cycles, and the
+       last exit from the band was at 1027 ns at tt and 1074 ns at slow_hot.
+     - breaks the wake-up promise at full load
+     - The wake-up climbs below an approach tap at 0.840 V and climbs again after each cut
+       (R30). A design run of the first version of the sequence at slow_hot, 1.1 V, 4 mA
+       (extracted window) was in the band from 585.5 ns. Failure note Wake-up at the ends
+       of the load range.
+     - wake_heavy row (4 mA, 1.1 V, every corner, extracted window); logic bench cases
+       wake_heavy and wake_limit.
+   * - R29
+     - S2. fast_hot, PD release: VOUT peaked at 1090 mV at 0.2 mA and at 1065 mV at 10 uA,
+       where it stayed out of the band, because the preset charged 1 nF at about 5 mV/ns
+       and the array cannot sink. The taps started at VREF after the release.
+     - VOUT out of the band for microseconds at light load, for good at no load
+     - The PD switch of the ladder sits at its VREF end, so the taps rise from 0 V. Each
+       of the first two upward crossings of the approach tap takes back 16 and then 8 units, shown in
+       CODE at once, and the code creeps up without the boost above the tap. Runs at
+       fast_hot, 1.3 V, at 10 uA, 50 uA and 0.2 mA (extracted window) are the record of
+       ``make wake-light-loads``.
+     - wake_light row (0.2 mA, every corner); wake_peak_mv printed by the wake bench and
+       given in the datasheet with the least load that returns to the band; the model's
+       wake-up record (``make wake-model``).
+   * - R30
+     - P1. Below the window BELOW alone cannot tell a 0.2 mA load, which needs about five
+       units at fast_hot for a 935 mV peak, from a 4 mA load, which needs some 48 units at
+       slow_hot to hold 890 mV, and taps started from 0 V leave the preamps without common
+       mode for their first cycles.
+     - a wake-up that serves one end of the load range fails the other
+     - APPR puts the approach tap (0.840 V) on the upper comparator during the wake-up.
+       Decisions of the first 3 cycles after the preset are ignored, and a tap still low
+       after that only makes ABOVE come early, the safe side. The sequence was proven in
+       the loop model from 10 uA to 4 mA, at 1.1 and 1.3 V and every corner, before the
+       transistors ran it: every load back in the band within 753 ns, peak 946 mV at worst
+       (fast_hot, 1.3 V, 3 mA, where the loop at gain 4 rings after the entry; the aim of
+       935 mV is missed there in the model).
+     - wake_light and wake_heavy rows; the model's wake-up record; logic bench case
+       wake_sequence, cycle by cycle.
+   * - R31
+     - S3. The quiescent replay ran the synthesized netlist without wires, clock tree or
+       repair buffers and drove CORECLK from an unmeasured rail. OpenROAD put about 43 uA
+       in the free-running clock tree alone.
+     - the binding quiescent row was probably missed
+     - The replay runs the routed controller (``cells/controller_routed.spice``, generated
+       by ``make routed`` with one capacitor per net from the flow's parasitics, and
+       refused by the bench when stale) with CORECLK from the macro's own gate on the
+       measured rail. OpenROAD's power report under the loop's own activity agreed within
+       0.2 % on the routed controller before the wake-up was added (document on the
+       controller, section Power report of the routed controller).
+     - quiescent row.
+   * - R32
+     - P4. Most of the controller's current was the free-running clock into eleven clock
+       gates through three sg13g2_buf_8.
+     - rest alone could not bring the quiescent current down
+     - One master gate takes CLK and clocks every other gate, opened by the OR of their
+       enables, and clock tree synthesis leaves CLK a single net to it. An idle cycle then
+       costs about 2 uA in the controller. The aim of 90 uA is not met: the decision
+       cycles, whose boost and step selects fan out to 64 units, set the figure.
+     - quiescent row; flow rows (slack with the master gate).
+   * - R33
+     - S4. The undershoot was taken at one point of the drift between the edges, and
+       moving the start changed the tt figure from 37.3 to 17.1 mV.
+     - figure and datasheet misleading
+     - ``make undershoot-phase`` sweeps the step over one drift period in the model at
+       every corner and runs the transistors at the model's worst instant at tt and
+       fast_hot: worst 53.44 mV in the model (tt, 567.5 ns), 35.96 and 35.74 mV on
+       transistors. The row keeps the instant matched for the model's agreement, and the
+       datasheet says so.
+     - undershoot phase record (``doc/records/undershoot_phase.csv``); datasheet.
+   * - R34
+     - S5. The fault said to move a model figure ran in a configuration where no model
+       runs.
+     - a claim without a run
+     - Planted fault unit_length_slip in the macro's configuration: the power unit drawn
+       at L = 1.3 um carries 20 uA against 159 uA at tt and 0.9 V, the load-step bench
+       prints the unit conductance that the model reads ahead of the loop's figures, and
+       the loop cannot carry the 2 mA of the step (design run at tt: VOUT at 712.6 mV and
+       still falling at the end, no undershoot figure).
+     - undershoot row, through the fault.
+   * - R35
+     - S6. The loop rows start near the settled code, so only the 1 mA wake row started
+       the loop as a user does, which hid S1 and S2.
+     - failures at the specification's own loads unseen
+     - Own wake rows at 0.2 mA and at 4 mA with 1.1 V, at every corner, beside the 1 mA
+       row; design runs at 10 uA to 4 mA at fast_hot, both supply ends.
+     - wake_light and wake_heavy rows.
+   * - R36
+     - P5. The new rows would about double CI, and two comparisons are decided by the
+       drift phase.
+     - new rows cannot be added within 30 min
+     - The runs of each bench are tabled with their core-minutes in the README. The
+       comparisons over loads, corners and phases run in the model as make targets
+       (``make wake-model``, ``make undershoot-phase``), and the transistors run at a
+       matched start.
+     - CI wall time and each bench's core-minutes in the README.
+

@@ -20,7 +20,7 @@ module controller (
     localparam logic [6:0] MaskCycles = 7'd3;
     localparam logic [6:0] FastCycles = 7'd38;
     localparam logic [6:0] WakeLimit = 7'd100;
-    localparam logic [2:0] Cuts = 3'd4;
+    localparam logic [2:0] Cuts = 3'd2;
     localparam int Boost = 8;
     localparam int Groups = 8;
 
@@ -39,18 +39,13 @@ module controller (
     logic [63:0] wake_up_one;
     logic [63:0] wake_up_two;
     logic [63:0] wake_cut_code;
-    logic [63:0] wake_above_code;
-    logic [63:0] wake_below_code;
-    logic [63:0] inside_code;
-    logic [63:0] below_code;
-    logic [63:0] above_code;
-    logic [63:0] both_code;
-    logic [63:0] back_code;
+    logic [63:0] wake_code;
+    logic        cut_pending;
+    logic        cut_shown;
+    logic [2:0]  move;
     logic [63:0] boost_up_code;
     logic [63:0] boost_down_code;
-    logic [63:0] approach_code;
-    logic [2:0]  up_move;
-    logic [2:0]  down_move;
+    logic        cut_now;
     logic        wake_end;
     logic        loop_step;
     logic        sequence_enable;
@@ -96,43 +91,37 @@ module controller (
     assign waking = preset_done & ~wake_done;
     assign settled = wake_count >= MaskCycles;
     assign cutting = waking & ABOVE & cut_ready;
+    assign cut_shown = waking & cut_pending;
     assign wake_end = waking & settled & (~BELOW | (wake_count >= WakeLimit));
     assign APPR = ~wake_done & ~TM;
 
     // Below the approach tap the code climbs one unit every second cycle,
     // then two a cycle once FastCycles have passed, until the first crossing.
-    // Each upward crossing takes back 16, 8, 4 and then 2 units at once, so a
+    // The first two upward crossings take back 16 and then 8 units, so a
     // light load, which crosses early and fast, enters the window with few
     // units, and a heavy load climbs back. Above the approach tap the code
     // climbs one unit every second cycle, under it after a cut one a cycle.
-    // Every candidate code comes from the registers alone, and the approach
-    // decision, which arrives late in the cycle, only picks one of them.
-    assign cut_ready = settled & ~approach_last & (cut_count != Cuts);
+    // A crossing shows in CODE at once and reaches the register one edge
+    // later, so the register's wake-up code comes from the registers alone.
+    assign cut_ready = settled & ~approach_last & ~cut_pending & (cut_count != Cuts);
     assign wake_up_one = ~(~count << 1);
     assign wake_up_two = ~(~count << 2);
 
-    always_comb begin
-        case (cut_count)
-            3'd0:    wake_cut_code = count >> 16;
-            3'd1:    wake_cut_code = count >> 8;
-            3'd2:    wake_cut_code = count >> 4;
-            default: wake_cut_code = count >> 2;
-        endcase
-    end
+    assign wake_cut_code = (cut_count == 3'd0) ? count >> 16 : count >> 8;
 
     always_comb begin
-        if (!settled) begin
-            wake_above_code = count;
-            wake_below_code = count;
-        end else begin
-            wake_above_code = cut_ready ? wake_cut_code : wake_count[0] ? wake_up_one : count;
-            if (climbing)
-                wake_below_code = wake_up_one;
-            else if (wake_count >= FastCycles)
-                wake_below_code = wake_up_two;
-            else
-                wake_below_code = wake_count[0] ? wake_up_one : count;
-        end
+        if (!settled)
+            wake_code = count;
+        else if (cut_pending)
+            wake_code = wake_cut_code;
+        else if (approach_last)
+            wake_code = wake_count[0] ? wake_up_one : count;
+        else if (climbing)
+            wake_code = wake_up_one;
+        else if (wake_count >= FastCycles)
+            wake_code = wake_up_two;
+        else
+            wake_code = wake_count[0] ? wake_up_one : count;
     end
 
     // Stop the sequencer clock once the wake-up is over, because these flops
@@ -154,6 +143,7 @@ module controller (
             wake_done     <= 1'b0;
             wake_count    <= 7'd0;
             approach_last <= 1'b0;
+            cut_pending   <= 1'b0;
             climbing      <= 1'b0;
             cut_count     <= 3'd0;
         end else begin
@@ -167,7 +157,8 @@ module controller (
                 if (wake_count != 7'h7f)
                     wake_count <= wake_count + 7'd1;
                 approach_last <= settled & ABOVE;
-                if (cutting) begin
+                cut_pending   <= cutting;
+                if (cut_pending) begin
                     cut_count <= cut_count + 3'd1;
                     climbing  <= 1'b1;
                 end
@@ -230,56 +221,33 @@ module controller (
     // Three steps or more follow a load change, and only the last one comes
     // back, less one unit.
     assign back = (run == 2'd2) ? {1'b0, GAIN} + 3'd1 : {1'b0, GAIN};
-    assign up_move = last_up ? {1'b0, GAIN} + 3'd1 : 3'd1;
-    assign down_move = last_down ? {1'b0, GAIN} + 3'd1 : 3'd1;
-    assign up_code = ~(~count << up_move);
-    assign down_code = count >> down_move;
-    assign back_code = last_down ? ~(~count << back) : count >> back;
+    assign move = take_back ? back : continuing ? {1'b0, GAIN} + 3'd1 : 3'd1;
+    assign up_code = ~(~count << move);
+    assign down_code = count >> move;
 
     // A step is whole when the register does not saturate on it, and only
     // a whole step is taken back.
-    assign up_whole = ~count[7'd64 - 7'(up_move)];
-    assign down_whole = count[down_move - 3'd1];
+    assign up_whole = ~count[7'd64 - 7'(move)];
+    assign down_whole = count[move - 3'd1];
 
     // select next code
     // Groups that do not open keep their units, so the hold case needs no
-    // term here. Each candidate comes from the registers and the static
-    // pins, and the decisions, which arrive late in the cycle, pick one in
-    // the last stage.
+    // term here. The wake-up's code comes from the registers alone, so the
+    // decisions, which arrive late in the cycle, reach only the loop's step.
     assign going_up = (loop_step & BELOW) | (take_back & last_down);
     assign going_down = (loop_step & ABOVE) | (take_back & last_up);
 
     always_comb begin
-        if (TM) begin
-            inside_code = test_code;
-            below_code = test_code;
-            above_code = test_code;
-            both_code = test_code;
-        end else if (wake_load) begin
-            inside_code = PresetCode;
-            below_code = PresetCode;
-            above_code = PresetCode;
-            both_code = PresetCode;
-        end else if (waking) begin
-            inside_code = wake_below_code;
-            below_code = wake_below_code;
-            above_code = wake_above_code;
-            both_code = wake_above_code;
-        end else begin
-            inside_code = back_code;
-            below_code = up_code;
-            above_code = down_code;
-            both_code = count;
-        end
-    end
-
-    always_comb begin
-        case ({BELOW, ABOVE})
-            2'b10:   next_code = below_code;
-            2'b01:   next_code = above_code;
-            2'b11:   next_code = both_code;
-            default: next_code = inside_code;
-        endcase
+        if (TM)
+            next_code = test_code;
+        else if (wake_load)
+            next_code = PresetCode;
+        else if (waking)
+            next_code = wake_code;
+        else if (going_up)
+            next_code = up_code;
+        else
+            next_code = down_code;
     end
 
     // clock the register in groups of eight units
@@ -340,24 +308,19 @@ module controller (
     // register, and give the loop its proportional part. A cut of the
     // wake-up takes effect in the same way, ahead of the register.
     // During the wake-up ABOVE is the approach decision, which stands with
-    // BELOW between the approach tap and the lower edge.
-    always_comb begin
-        boost_up_code = running ? ~(~count << Boost) : count;
-        if (waking && cut_ready)
-            boost_down_code = wake_cut_code;
-        else if (running)
-            boost_down_code = count >> Boost;
-        else
-            boost_down_code = count;
-        approach_code = (waking && cut_ready) ? wake_cut_code : count;
-    end
+    // BELOW between the approach tap and the lower edge. A cut shows from
+    // the crossing until the register has taken it. Each candidate comes
+    // from the registers, and the decisions pick one in the last stage.
+    assign cut_now = cut_shown | (waking & cut_ready);
+    assign boost_up_code = running ? ~(~count << Boost) : count;
+    assign boost_down_code = running ? count >> Boost : count;
 
     always_comb begin
         case ({BELOW, ABOVE})
-            2'b10:   CODE = boost_up_code;
-            2'b01:   CODE = boost_down_code;
-            2'b11:   CODE = approach_code;
-            default: CODE = count;
+            2'b10:   CODE = cut_shown ? wake_cut_code : boost_up_code;
+            2'b01:   CODE = cut_now ? wake_cut_code : boost_down_code;
+            2'b11:   CODE = cut_now ? wake_cut_code : count;
+            default: CODE = cut_shown ? wake_cut_code : count;
         endcase
     end
 

@@ -8,7 +8,7 @@ module controller_bench;
     localparam int MaskCycles = 3;
     localparam int FastCycles = 38;
     localparam int WakeLimit = 100;
-    localparam int Cuts = 4;
+    localparam int Cuts = 2;
     localparam int Boost = 8;
     localparam real Deep = 0.800;
     localparam real Below = 0.850;
@@ -103,6 +103,7 @@ module controller_bench;
     bit wake_done;
     int wake_count;
     bit approach_last;
+    bit cut_pending;
     bit climbing;
     int cut_count;
     int run_direction;
@@ -244,6 +245,7 @@ module controller_bench;
         wake_done = 0;
         wake_count = 0;
         approach_last = 0;
+        cut_pending = 0;
         climbing = 0;
         cut_count = 0;
         run_direction = 0;
@@ -253,36 +255,41 @@ module controller_bench;
     always @(posedge pd)
         clear_reference();
 
-    // cut of the wake-up while the approach decision has just risen
+    // cut of the wake-up in CODE, from the crossing of the approach tap
+    // until the register has taken it one edge later
     function automatic int wake_cut();
-        if (preset_loaded && !wake_done && wake_count >= MaskCycles && above && !approach_last
-            && cut_count < Cuts)
+        if (!preset_loaded || wake_done)
+            return 0;
+        if (cut_pending)
+            return 16 >> cut_count;
+        if (wake_count >= MaskCycles && above && !approach_last && cut_count < Cuts)
             return 16 >> cut_count;
         return 0;
     endfunction
 
     // step the wake-up at a register clock edge
-    // ABOVE is the approach decision here. The register is clocked on every
-    // edge of the wake-up, also where it does not move.
+    // ABOVE is the approach decision here. The register acts on the
+    // decisions of the edge before, and is clocked on every edge of the
+    // wake-up, also where it does not move.
     task automatic wake_edge();
         bit settled;
-        int cut;
+        bit crossing;
+        bit cutting;
         int move;
 
         settled = wake_count >= MaskCycles;
-        cut = wake_cut();
+        crossing = settled && above && !approach_last;
+        cutting = crossing && !cut_pending && cut_count < Cuts;
         if (!settled) begin
             move = 0;
             if (above)
                 events[WakeMasked]++;
-        end else if (cut > 0) begin
-            move = -cut;
+        end else if (cut_pending) begin
+            move = -(16 >> cut_count);
             events[WakeCut]++;
-        end else if (above) begin
+        end else if (approach_last) begin
             move = wake_count % 2;
             events[WakeCreep]++;
-            if (!approach_last)
-                events[WakeCutsSpent]++;
         end else if (climbing) begin
             move = 1;
             events[WakeClimbAfterCut]++;
@@ -294,11 +301,14 @@ module controller_bench;
             events[WakeRamp]++;
         end
         expected_register = limit(expected_register + move);
+        if (crossing && cut_count == Cuts && !cut_pending)
+            events[WakeCutsSpent]++;
 
-        if (cut > 0) begin
+        if (cut_pending) begin
             cut_count++;
             climbing = 1;
         end
+        cut_pending = cutting;
         approach_last = settled && above;
         if (settled && (!below || wake_count >= WakeLimit)) begin
             wake_done = 1;
@@ -569,7 +579,7 @@ module controller_bench;
         next_cycles(160);
 
         // wake-up step by step with VOUT forced: an approach decision in the
-        // mask, the ramp and its faster part, four cuts with a climb under the
+        // mask, the ramp and its faster part, two cuts with a climb under the
         // approach tap after each, a crossing after the last cut, and the end
         // in the window
         start_case("wake_sequence");

@@ -28,6 +28,12 @@ export HOLD_SLACK_MARGIN = 0.1
 # decision. The smaller cells still close both corners.
 export DONT_USE_CELLS += sg13g2_buf_8 sg13g2_buf_16 sg13g2_inv_8 sg13g2_inv_16
 
+# no delay cells as port buffers
+# The port buffering took sg13g2_dlygate4sd3_1 for the decision inputs and the
+# CODE outputs, 0.7 ns each, on the half cycle from a decision to CODE. Repair
+# finds no hold violation to mend with them.
+export DONT_USE_CELLS += sg13g2_dlygate4sd1_1 sg13g2_dlygate4sd2_1 sg13g2_dlygate4sd3_1
+
 # synthesis for area
 # The area script leaves fewer cells to route, and repair still closes both
 # corners.
@@ -37,8 +43,8 @@ export ABC_AREA = 1
 # A sparse core with a site of padding beside each cell leaves the detailed
 # router fewer conflicts to mend, and those set the run time. The global
 # placer raises the density to the uniform one that the padded cells fill.
-export CORE_UTILIZATION = 30
-export PLACE_DENSITY = 0.40
+export CORE_UTILIZATION = 45
+export PLACE_DENSITY = 0.55
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 

@@ -13,14 +13,14 @@ code holds.
 ## Block diagram
 
 ```
-VREF ──┬─ ladder (200 rppd units, PD switch) ── taps 0.880 0.890 0.895 | 0.905 0.910 0.920
-       │    tap_mux lo (WIN) ─ VLO ─► preamp ─► strongarm ─► BELOW ─┐
-       │    tap_mux hi (WIN) ─ VHI ─► preamp ─► strongarm ─► ABOVE ─┤
+VREF ──┬─ PD switch ─ ladder (200 rppd units) ── taps 0.840 | 0.880 0.890 0.895 | 0.905 0.910 0.920
+       │    tap_mux lo (WIN) ─────── VLO ─► preamp ─► strongarm ─► BELOW ─┐
+       │    tap_mux hi (WIN, APPR) ─ VHI ─► preamp ─► strongarm ─► ABOVE ─┤
        └─ bias (rppd into a diode NMOS, off in PD) ─► preamp tails    │
 VOUT ─────────────────────────────────► other input of both preamps  │
 CLK ─┬─ NOR(CLK, PD) = CMPCLK: comparators evaluate while CLK is low   ▼
-     └─ CLK and not PD = CORECLK ─► controller: clock gate, thermometer register,
-                                    gain 1 to 4, boost, wake preset, TM ─► CODE[63:0]
+     └─ CLK and not PD = CORECLK ─► controller: clock gates, thermometer register,
+                                    gain 1 to 4, boost, wake-up, TM ─► CODE[63:0], APPR
 CODE[63:0] ─► 64 × power_slice (NAND of CODE and PDB ─► sg13_lv PMOS unit, VDD to VOUT)
 ```
 
@@ -49,6 +49,15 @@ move. One master gate ahead of every other gate opens only on a decision, in TM,
 wake-up and on the re-entry that clears the step flags, so while VOUT rests inside the
 window the free-running clock drives a single latch. In power-down a PMOS header takes the
 controller off VDD.
+
+After the PD release the taps rise from 0 V, because the ladder's PD switch sits at its VREF
+end. The controller loads 8 units and raises APPR, so the upper comparator, idle below the
+window, watches an approach tap at 0.840 V. The code climbs while VOUT is under that tap,
+loses 16 and then 8 units at its first two upward crossings, and creeps up without the
+boost above it, so VOUT enters the window from below with a code near the load's at every
+load from 10 uA to 4 mA. When VOUT reaches the lower edge, APPR falls and the loop runs
+(document on the controller, section Wake sequence, and failure note Wake-up at the ends of
+the load range).
 
 ## Results
 
@@ -125,6 +134,7 @@ check named must then fail.
 | swapped_mux_taps | The window netlist feeds the lower multiplexer's 0.880 V and 0.890 V taps in each other's places | window block | LVS |
 | lower_mux_tap_slip | The lower multiplexer takes the 0.910 V tap for its 20 mV input in the netlist and the layout alike, so the lower edge moves 20 mV up, and with it the model's edge | window block | edge row |
 | test_mode_group_gates | The register's group clock gates lose their TM term, so TCODE is not loaded with VOUT inside the window | macro | logic_bench row |
+| unit_length_slip | The power unit is drawn at L = 1.3 um in place of 0.13 um, so each unit carries about an eighth of its current and the unit conductance that the model reads from the array unit bench falls with it | macro | undershoot row, with the moved model_unit_conductance_us printed |
 
 Every part of the specification is built and every row is met, so `signoff/pending`, which
 `make test` prints, holds no item. The notes in `doc/failures/` give the cause of each design failure, its fix and the

@@ -32,10 +32,9 @@ CODE is the register plus 8 boost units while BELOW alone is asserted, and the r
 8 units while ABOVE alone is asserted. The boost follows the comparator latch, so it acts
 half a cycle before the register. It is off in TM and during the wake sequence.
 
-Every candidate of the register's next code and of CODE is made from the registers and the
-static pins alone, and the two decisions pick one of them in the last stage of logic. The
-decisions arrive up to 2.8 ns after the CLK falling edge, so this leaves them the least
-depth to the register and to CODE (failure note Controller timing after the wake-up).
+The decisions arrive up to 2.8 ns after the CLK falling edge, so they reach only the loop's
+step and the choice of CODE, whose candidates come from the registers and the static pins
+(failure note Controller timing after the wake-up).
 
 ### Damping
 
@@ -104,13 +103,15 @@ from the release until the wake sequence ends. While APPR is high the upper comp
 compares VOUT with the approach tap at 0.840 V, so during the wake-up ABOVE means VOUT above
 the approach level and not above the window. The release passes a two-flop synchronizer,
 and the next cycle loads a preset of 8 units. The wake-up then counts its cycles from the
-preset and acts on each clock edge as the table gives.
+preset and acts on each clock edge as the table gives. The register acts on the approach
+decision of the edge before, so its wake-up code comes from the registers alone, and a cut
+shows in CODE from the crossing until the register takes it at the next edge.
 
 | Condition | Register action |
 |---|---|
 | First 3 cycles (taps and preamps still rising from 0 V) | Hold, decisions ignored |
-| ABOVE rises for the first to fourth time | Take back 16, 8, 4 and then 2 units, in CODE at once and in the register at the edge |
-| ABOVE stands, or rises after the fourth cut | One unit every second cycle |
+| ABOVE rises for the first or second time | Take back 16 and then 8 units, in CODE at once and in the register one edge later |
+| ABOVE stands, or rises after the second cut | One unit every second cycle |
 | ABOVE low, after a cut | One unit a cycle |
 | ABOVE low, no cut yet, up to cycle 38 | One unit every second cycle |
 | ABOVE low, no cut yet, from cycle 38 | Two units a cycle |
@@ -201,7 +202,7 @@ come from a second relay with a collapsed window (lower edge 0.905 V, upper edge
 |---|---|---|
 | power_up | PD high from time zero, no load | CODE 0 and REGCLK low in power-down |
 | wake_early | PD released with CLK low, 1 mA, 1.2 V, gain 4, VOUT from 0 V | Two synchronizer cycles, the preset of 8 units, the ramp, cuts at the approach crossings, the end in the window, then the loop |
-| wake_sequence | PD released with VOUT forced: above the approach tap in the first cycles, under it for 45 cycles, then across it five times, then inside | Decisions ignored in the mask, the ramp of one unit every second cycle and of two a cycle, the four cuts of 16, 8, 4 and 2 units in CODE and in the register, one unit a cycle under the tap after a cut, a crossing after the last cut that cuts nothing, the creep above the tap, the end in the window, APPR |
+| wake_sequence | PD released with VOUT forced: above the approach tap in the first cycles, under it for 45 cycles, then across it three times, then inside | Decisions ignored in the mask, the ramp of one unit every second cycle and of two a cycle, the two cuts of 16 and 8 units in CODE at once and in the register an edge later, one unit a cycle under the tap after a cut, a crossing after the last cut that cuts nothing, the creep above the tap, the end in the window, APPR |
 | wake_test_mode | TM raised 10 cycles into the wake-up | TM ends the wake-up, APPR low |
 | test_mode_inside | TM, VOUT forced inside, TCODE 0, 1, 7, 8, 9, 24, 33, 63, 64, 65, 100, 127, 40, 0 | TCODE loaded in every cycle with both decisions low (design review R8), 64 and above saturating, no boost |
 | test_mode_pins | TM, VOUT forced below, above, and both decisions | BELOW_PIN and ABOVE_PIN follow the decisions, TCODE still loads |

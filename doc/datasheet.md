@@ -19,8 +19,8 @@ between the two edges instead.
 
 After PD is released, the register loads 8 units, and while the wake-up lasts the upper
 comparator compares VOUT with an approach tap at 0.840 V in place of the upper edge. Below
-that tap the code climbs. At each upward crossing of the tap the register takes units back,
-16, 8, 4 and then 2, and above the tap the code creeps up one unit every second cycle, so
+that tap the code climbs. At the first two upward crossings of the tap the register takes units back,
+16 and then 8, and above the tap the code creeps up one unit every second cycle, so
 VOUT approaches 0.9 V from below at every load. When VOUT enters the window, the loop takes
 over at the pin-set gain.
 

@@ -282,9 +282,8 @@ The window takes the tt parameters at 1.1 V of the load-step runs, the approach 
 extracted window. The run writes `doc/records/wake.csv` and `doc/records/wake.png`.
 
 The committed record (controller of the wake-up by the approach tap, 56 runs in 35 s) puts
-every load back inside 0.9 V +/- 35 mV within 766 ns of the release (fast_hot, 1.3 V,
-4 mA), with a peak VOUT of at most 944 mV (fast_hot, 1.3 V, 2 mA). The peak exceeds the
+every load back inside 0.9 V +/- 35 mV within 753 ns of the release (slow_hot, 1.3 V,
+3 mA), with a peak VOUT of at most 946 mV (fast_hot, 1.3 V, 3 mA). The peak exceeds the
 aim of 935 mV there, where the loop at gain 4 rings for a few hundred ns after the entry.
-The transistors at the same condition gave 925.8 mV (wake bench, extracted window, a design
-run), and every other load and corner stays below 935 mV in the model.
+Every other load and corner stays below 935 mV in the model.
 

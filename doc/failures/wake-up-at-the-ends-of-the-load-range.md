@@ -29,8 +29,8 @@ after the release, so the first ABOVE came late.
 The upper comparator, idle below the window, watches an approach tap at 0.840 V while the
 new APPR signal is high (document on the window block, section Approach tap), and the PD
 switch sits at the VREF end, so the taps rise from 0 V. The controller loads 8 units,
-climbs below the approach tap, takes units back at each upward crossing of it (16, 8, 4,
-then 2), in CODE at once and in the register at the next edge, and creeps up above it
+climbs below the approach tap, takes units back at the first two upward crossings of it
+(16, then 8), in CODE at once and in the register at the next edge, and creeps up above it
 without the boost (document on the controller, section Wake sequence).
 
 ## Attempts
@@ -45,10 +45,13 @@ of one slice at each corner, preamp lag 6.5 ns, taps rising from 0 V), over 10 u
 | Ramp of 1 to 3 units a cycle, halve the code at the approach crossing | 989 to 1048 mV | past 1250 ns | A light load crosses at 5 to 7 mV/ns with 20 or more units, and half of them still overshoot |
 | Preset 4 or 8, one unit every 1 or 2 cycles, one cut of 8 to 24 units at the first crossing | 925 to 1086 mV | 1140 ns to past 1250 ns | A cut that suits a light load leaves a heavy load far too low, and one that suits a heavy load overshoots a light one |
 | The same with a faster ramp after 35 cycles, 3 cycles of decisions ignored after APPR falls | 942 to 948 mV | 674 to 1200 ns | The ignored cycles let VOUT cross the window at 1.3 mV/ns unchecked |
-| Cuts of 16, 8, 4 and 2 at each upward crossing, no decisions ignored at the entry (kept) | 932 mV (Python model), 944 mV (loop model, fast_hot, 1.3 V, 2 mA) | 723 ns, 766 ns | Kept. The early ABOVE after APPR falls steps the code down at the entry, the safe side |
+| Cuts of 16, 8, 4 and 2 at each upward crossing, no decisions ignored at the entry | 932 mV (Python model), 944 mV (loop model, fast_hot, 1.3 V, 2 mA) | 723 ns, 766 ns | Kept at first. The early ABOVE after APPR falls steps the code down at the entry, the safe side |
+| The same with cuts of 16 and 8 only, the register taking each cut one edge after CODE shows it (kept) | 946 mV (loop model, fast_hot, 1.3 V, 3 mA) | 753 ns | Kept, because it keeps the controller small enough to meet timing (failure note Controller timing after the wake-up). The cuts of 4 and 2 changed no figure of the model |
 | The kept sequence with one unit every 3 or 4 cycles above the tap, or 1 to 3 units taken back at the entry | 937 to 945 mV | 1053 to 1195 ns | Slower, and the heavy loads then ring at the entry |
 
 On transistors (wake bench, extracted window, design runs with `signoff sim`, one corner
-each), the kept sequence gave at fast_hot and 1.3 V: 222.7 ns and 910.9 mV at 10 uA,
+each), the first kept sequence, with four cuts taken by the register at the crossing's own
+edge, gave at fast_hot and 1.3 V: 222.7 ns and 910.9 mV at 10 uA,
 230.3 ns and 912.4 mV at 0.2 mA, 495.7 ns and 925.8 mV at 2 mA, 689.5 ns and 932.4 mV at
 3 mA, 565.4 ns and 925.3 mV at 4 mA, and at slow_hot, 1.1 V and 4 mA 585.5 ns and 893.4 mV.
+The sequence as built runs in the wake rows of the sign-off run (document Sign-off runs).
