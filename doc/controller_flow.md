@@ -48,7 +48,8 @@ defaults are listed below.
 | SETUP_SLACK_MARGIN, HOLD_SLACK_MARGIN | 0.15 ns, 0.1 ns | Margin against the change from estimated to extracted parasitics. At 0.4 ns repair upsized the buffers on the decision paths, which charge with every decision: OpenROAD's power report under the loop's activity gave 56.7 uA at 0.4 ns and 50.7 uA at 0.15 ns, with the extracted setup slack at 0.355 and 0.420 ns |
 | ABC_AREA | 1 | Fewer cells to route. Repair still closes both corners |
 | DONT_USE_CELLS | adds sg13g2_buf_8, _buf_16, _inv_8 and _inv_16 | The select nets of the boost and the shifters fan out to all 64 units, and their buffer trees charge with every decision. With these cells repair built the trees of sg13g2_buf_8 and _16. Without them OpenROAD's power report under the loop's activity fell from 58.6 to 56.7 uA at a setup margin of 0.4 ns, and the smaller cells close both corners as well |
-| CORE_UTILIZATION, PLACE_DENSITY | 30 %, 0.40 (raised by the placer to 0.46) | Fewer conflicts for the detailed router (failure note Slow detailed routing of the controller) |
+| DONT_USE_CELLS | adds sg13g2_dlygate4sd1_1, _sd2_1 and _sd3_1 | Port buffering took sg13g2_dlygate4sd3_1 for the decision inputs and the CODE outputs, 0.7 ns each on the half cycle from a decision to CODE, and the setup slack after clock tree synthesis was -0.84 ns. Repair finds no hold violation to mend with delay cells |
+| CORE_UTILIZATION, PLACE_DENSITY | 45 %, 0.55 | With the wake-up the controller grew to some 3300 cells, and at 30 % the paths from the decisions to the CODE pins on the far side of the core carried chains of repeaters (failure note Controller timing after the wake-up). The padded cells still leave the detailed router few conflicts |
 | CELL_PAD_IN_SITES_GLOBAL_PLACEMENT, _DETAIL_PLACEMENT | 1, 1 | Same reason |
 | MAKE_TRACKS | 0.48 um in x and 0.42 um in y on Metal1 to Metal5 | The platform's tracks miss the cells' grid |
 | FASTROUTE_TCL | layer adjustment 0.3 on Metal2 to Metal5 | Shorter routing on this platform (not measured here) |
@@ -101,37 +102,22 @@ detailed router and the antenna checker see.
 
 ## Results
 
-These figures come from `signoff sim signoff/picoregulator.toml flow` on commit 6145616,
-with the master clock gate and the settings above, on the extracted layout (OpenRCX parasitics of the routed controller). The
-flow ran on one thread. A run of `scripts/flow.py` before it gave the same figures, and the
-routed netlist of both is the same to the byte.
+These figures come from `make routed` on commit e1c7ddf (the controller with the wake-up by
+the approach tap, the settings above), timed on the extracted layout (OpenRCX parasitics of
+the routed controller) by `scripts/flow.py`. The flow ran on one thread in 579 s. The flow
+rows of the sign-off run judge the flow bench's own run of the same script (document
+Sign-off runs).
 
 | Figure | Slow corner | Fast corner |
 |---|---|---|
-| Setup slack, worst (ABOVE to CODE[38]) | 0.420 ns | 1.456 ns |
-| Setup slack into the register D pins | 0.618 ns | 1.546 ns |
-| Setup slack into the clock gate enables (the master gate's) | 0.699 ns | 1.578 ns |
-| Hold slack, worst (release_sync[0] to release_sync[1]) | 0.300 ns | 0.126 ns |
-| Hold slack into the register (count[34] to count[33]) | 0.696 ns | 0.288 ns |
-| Hold slack into the clock gate enables (last_up to the flag gate) | 0.952 ns | 0.396 ns |
+| Setup slack, worst | 0.221 ns (BELOW to CODE[36]) | 1.386 ns (BELOW to CODE[40]) |
+| Hold slack, worst | 0.276 ns | 0.117 ns |
 
 | Result | Value |
 |---|---|
-| Violations (route DRC, antenna, slew, capacitance, fanout) | 0 |
-| Derate | 5 % |
-| Clock period | 10 ns |
-| Cells after synthesis | 1472 (15282 um²) |
-| Cells after routing, without fill | 1789 (18476 um²), of which 353 repair buffers, 80 port buffers and 33 clock buffers (all sg13g2_buf_2) |
-| Wire capacitance | 9.92 pF in all, the sum of the OpenRCX net totals |
-| Die and core | 67967 um² (261 um square), core 50206 um² |
-| Utilization | 37 % |
-| Wall time | 264 s (synthesis 5 s, floorplan 19 s, placement 16 s, clock tree 15 s, routing 191 s, finish 15 s, the two timing sessions about 2 s) |
+| Route DRC violations after the last pass | 0 |
+| Cells after routing, without fill | 3289, of which 673 buffers |
+| Wire capacitance | 19.0 pF in all, the sum of the OpenRCX net totals |
 
-The synthesis here uses ORFS's own script, so its cell count differs from the 946 cells of
-`scripts/synth_controller.tcl`, whose netlist the power-down bench simulates. The quiescent
-replay simulates the routed netlist (document Controller, section Quiescent replay).
-
-![Routed controller](controller_layout.png)
-
-The picture is the final GDS of the same run, rendered by `layout/render.py` with
-the kit's layer colours.
+Before the wake-up by the approach tap the routed controller had 1789 cells and 9.92 pF of
+wire, with a setup slack of 0.420 ns (run on commit 6145616).
