@@ -138,8 +138,9 @@ check named must then fail.
 | test_mode_group_gates | The register's group clock gates lose their TM term, so TCODE is not loaded with VOUT inside the window | macro | logic_bench row |
 | unit_length_slip | The power unit is drawn at L = 0.31 um in place of 0.13 um, so each unit carries 73 uA against 159 uA at tt and 0.9 V and the unit conductance that the model reads from the array unit bench falls with it (243.7 uS printed at tt in a design run) | macro | model_agreement row (106.9 % at tt in a design run). In sign-off run 22 the fault was drawn at L = 1.3 um and aimed at the undershoot row, whose runs then gave no value, so it was not caught |
 
-Every part of the specification is built and every row is met, so `signoff/pending`, which
-`make test` prints, holds no item. The notes in `doc/failures/` give the cause of each design failure, its fix and the
+Every part of the specification is built. `signoff/pending`, which `make test` prints, holds
+the rows that sign-off run 22 missed (the three wake rows at slow_cold and model_agreement at
+fast_hot) and the CI time, each with its reason. The notes in `doc/failures/` give the cause of each design failure, its fix and the
 attempts made.
 
 ## CI time
