@@ -153,12 +153,14 @@ wake-model: netlists controller
 	@mkdir -p $(BUILD)/records doc/records
 	$(PYTHON) model/records.py wake --folder $(BUILD)/records/wake
 # undershoot of the 0.5 to 2 mA step over one drift period (outside CI)
-# undershoot-parameters runs the load step bench once at each corner for the
-# model's parameters and the transistor figure at the row's own step. The
-# window_mv and t_step_ns settings make the undershoot and step_band rows ask
-# for one and the same run. undershoot-phase sweeps the step over the drift in
-# the model, then runs the transistors with the step at the model's worst phase.
-# As in model-parameters, the table steps judge the runs, not signoff's verdict.
+# undershoot-parameters runs the load step bench once at each corner with the
+# step at 400 ns, the record's reference instant, for the model's parameters and
+# the transistor figure there. The window_mv setting makes the undershoot and
+# step_band rows ask for one and the same run. undershoot-phase sweeps the step
+# over the drift in the model, then runs the transistors with the step at the
+# model's worst phase. The rows' own step lands on the matched phase that the
+# load step bench picks. As in model-parameters, the table steps judge the runs,
+# not signoff's verdict.
 PHASE_RUN := $(BUILD)/undershoot-phase
 PHASE_CORNERS := tt fast_hot slow_cold slow_hot
 PHASE_CHECKED := tt fast_hot

@@ -70,15 +70,9 @@ else
 if (vbefore_max > 0.935) | (vbefore_min < 0.865)
   echo "error: VOUT left the 35 mV band in the 100 ns before the step, so the loop had not settled"
 else
-if vtail < vlow + 0.1m
-  echo "error: VOUT was still at its minimum in the last 100 ns, so the undershoot had not turned"
-else
-
 * figures
-  let undershoot = 1000*(vstep - vlow)
-  let prestep = 1000*vstep
-  echo "undershoot_mv = $&undershoot"
-  echo "prestep_mv = $&prestep"
+* A long step is judged by its settled error even where VOUT never came back
+* and was still falling at the end. The undershoot needs a turn.
   if tstop > tload + 1.5u
     let high = vmax - 0.9
     let low = 0.9 - vmin
@@ -88,7 +82,14 @@ else
     end
     echo "settled_error_mv = $&settled"
   end
-end
+  if vtail < vlow + 0.1m
+    echo "error: VOUT was still at its minimum in the last 100 ns, so the undershoot had not turned"
+  else
+    let undershoot = 1000*(vstep - vlow)
+    let prestep = 1000*vstep
+    echo "undershoot_mv = $&undershoot"
+    echo "prestep_mv = $&prestep"
+  end
 end
 end
 end

@@ -18,9 +18,14 @@ Rload VOUT 0 {0.9/iload}
 * prints about 1200 ns, so it misses the row.
 .csparam tstop = 1.25u
 
+* At the PD release both StrongARMs evaluate with VOUT and every tap at 0 V, so each
+* latch resolves from an exact balance. At slow_cold the default step limit of 0.2 ns
+* let the solver step into it and stop ("Timestep too small"); 0.1 ns passes it. Design runs
+* at fast_hot took 135 to 144 s with it, against 122 to 146 s in sign-off run 22 without
+* (failure note Wake runs stop at slow_cold).
 .control
 save v(VOUT)
-tran 0.2n $&tstop
+tran 0.2n $&tstop 0 0.1n
 wrdata vout_wave.txt v(VOUT)
 * last sample outside 0.9 V +/- 35 mV, counted from the middle of the PD edge
 let tend = time[length(time) - 1]

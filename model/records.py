@@ -27,6 +27,9 @@ CAPACITANCES = (0.05e-9, 0.1e-9, 0.2e-9, 0.5e-9, 1e-9, 2e-9, 5e-9, 10e-9)
 
 # undershoot against the drift phase
 PHASE_CORNERS = ("tt", "fast_hot", "slow_cold", "slow_hot")
+# The phase record sweeps from the step instant of its parameter runs
+# (undershoot-parameters, t_step_ns = 400), not from the rows' matched phase.
+RECORD_STEP_NS = 400.0
 PHASES_PER_CYCLE = 4
 DRIFT_CYCLES = 600
 DRIFT_TAIL_CYCLES = 300
@@ -346,7 +349,7 @@ def settled_start(vout, period, tolerance=DRIFT_REPEAT_V):
     return 0 if outside.size == 0 else int(outside[-1]) + 1
 
 
-def phase_instants(period_cycles, first_ns=load_step.T_STEP_NS, per_cycle=PHASES_PER_CYCLE):
+def phase_instants(period_cycles, first_ns=RECORD_STEP_NS, per_cycle=PHASES_PER_CYCLE):
     """Step instants in ns over one drift period, per_cycle to a clock period."""
     if period_cycles < 1 or per_cycle < 1:
         raise load_step.MeasureError("a drift period and a phase grid need whole cycles")
@@ -410,13 +413,13 @@ def model_sweep(table, folder, out):
 
         # drift period of the loop without a step, and its settled start
         flat = dict(parameters, LOAD_HIGH=STEP_LOW, SAMPLE_NS=0.5,
-                    STOP_NS=load_step.T_STEP_NS + DRIFT_CYCLES * PERIOD_NS)
+                    STOP_NS=RECORD_STEP_NS + DRIFT_CYCLES * PERIOD_NS)
         print(f"records: undershoot phase, {corner}, drift without a step", flush=True)
         data = run(folder, f"{corner}_drift", flat)
-        states, levels = cycle_states(data, load_step.T_STEP_NS, PERIOD_NS)
+        states, levels = cycle_states(data, RECORD_STEP_NS, PERIOD_NS)
         period = drift_period(states[-DRIFT_TAIL_CYCLES:])
         first = settled_start(levels, period)
-        instants = phase_instants(period, load_step.T_STEP_NS + first * PERIOD_NS)
+        instants = phase_instants(period, RECORD_STEP_NS + first * PERIOD_NS)
         print(f"records: {corner} drifts over {period} cycles, settled {first} cycles after the row's step, "
               f"{len(instants)} phases", flush=True)
 
@@ -507,12 +510,12 @@ def phase_record(sweep_path, table, folders, out, source):
         if len(first) != 1:
             raise load_step.MeasureError(f"no model phase 0 at {corner}")
         period, start = first[0][2], first[0][5]
-        index = round((load_step.T_STEP_NS - start) * PHASES_PER_CYCLE / PERIOD_NS)
+        index = round((RECORD_STEP_NS - start) * PHASES_PER_CYCLE / PERIOD_NS)
         phase = index / (period * PHASES_PER_CYCLE)
         figures = table[corner]
-        rows.append((corner, "transistors", period, index, phase, load_step.T_STEP_NS, figures["undershoot_mv"],
+        rows.append((corner, "transistors", period, index, phase, RECORD_STEP_NS, figures["undershoot_mv"],
                      figures["prestep_mv"], 1))
-        rows.append((corner, "bench_model", period, index, phase, load_step.T_STEP_NS,
+        rows.append((corner, "bench_model", period, index, phase, RECORD_STEP_NS,
                      figures["model_undershoot_mv"], figures["model_prestep_mv"], 1))
     for corner, folder in folders.items():
         worst = worst_of_corner(rows, corner)
@@ -753,14 +756,14 @@ def plot_phase(rows, path):
     figure, axes = pyplot.subplots(figsize=(6.4, 4.6), dpi=100)
     for corner, colour in zip(PHASE_CORNERS, ("tab:blue", "tab:red", "tab:green", "tab:orange")):
         model = [row for row in rows if row[0] == corner and row[1] == "model"]
-        axes.plot([(row[5] - load_step.T_STEP_NS) / PERIOD_NS for row in model], [row[6] for row in model],
+        axes.plot([(row[5] - RECORD_STEP_NS) / PERIOD_NS for row in model], [row[6] for row in model],
                   ".-", color=colour, linewidth=1, markersize=3,
                   label=f"{corner}, model, drift of {model[0][2]} cycles")
         swinging = [row for row in model if not row[8]]
-        axes.plot([(row[5] - load_step.T_STEP_NS) / PERIOD_NS for row in swinging], [row[6] for row in swinging],
+        axes.plot([(row[5] - RECORD_STEP_NS) / PERIOD_NS for row in swinging], [row[6] for row in swinging],
                   "x", color=colour, markersize=4)
         points = [row for row in rows if row[0] == corner and row[1] == "transistors"]
-        axes.plot([(row[5] - load_step.T_STEP_NS) / PERIOD_NS for row in points], [row[6] for row in points], "o",
+        axes.plot([(row[5] - RECORD_STEP_NS) / PERIOD_NS for row in points], [row[6] for row in points], "o",
                   color=colour, markeredgecolor="black")
     axes.plot([], [], "o", color="white", markeredgecolor="black", label="transistors")
     axes.plot([], [], "x", color="black", label="model, still swinging 400 ns after the step")

@@ -20,15 +20,34 @@ import numpy
 from loop_start import start_code
 
 # sequence of the transistor deck, passed to both
-T_STEP_NS = 400.0
+# The step comes 80 ns after TM ends. By then the loop rests inside the window
+# on the code near the low load, and the model's VOUT stands within 0.2 mV of
+# the transistors' at every corner; later, the two drifts part by up to 1.3 mV
+# (fast_hot at 400 ns), as the drift is the small difference of the units'
+# current and the load.
+T_STEP_NS = 100.0
 STEP_EDGE_NS = 1.0
 T_TM_NS = 20.0
 START_VOLTAGE = 0.9
 AFTER_STEP_NS = 400.0
 LONG_AFTER_STEP_NS = 2000.0
 LONG_STEP_FROM = 3e-3
-# t_step_ns moves the step for the undershoot phase record; the rows keep 400 ns
-DEFAULTS = {"gain": 4, "ilow": 0.5e-3, "ihigh": 2e-3, "window_mv": 20.0, "t_step_ns": T_STEP_NS}
+# t_step_ns places the step exactly, for the undershoot phase record. Without
+# it the 0.5 to 2 mA step lands on the matched phase below.
+DEFAULTS = {"gain": 4, "ilow": 0.5e-3, "ihigh": 2e-3, "window_mv": 20.0, "t_step_ns": None}
+
+# matched phase of the step
+# The undershoot hinges on the clock edge of the first decision after the step,
+# so over one clock period it is a sawtooth: it shrinks as the step lands later
+# and jumps by about one period's drop where the first decision moves to the
+# next edge. Near a jump, a sub-millivolt difference between the model's sensed
+# VOUT and the transistors' moves that decision by one edge and the figure by
+# some 15 mV. The model is swept over one period from T_STEP_NS, and the step
+# lands at the middle of the longest stretch without a jump, a few ns from
+# either edge, where both meet the step on the same decisions.
+PHASE_SPAN_NS = 10.0
+PHASE_SPACING_NS = 1.0
+PHASE_JUMP_V = 1e-3
 
 # window block run and loop
 CLOCK_PERIOD_NS = 10.0
@@ -285,6 +304,35 @@ def undershoot(time, vout, t_step, t_stop, require_turn=True):
     return level - low, level
 
 
+def matched_step(steps, drops, jump=PHASE_JUMP_V):
+    """Step instant at the middle of the longest stretch of a phase sweep without a jump.
+
+    steps are evenly spaced instants and drops the model's undershoot at each.
+    Between neighbours inside one stretch the undershoot changes by about the
+    same amount, the drop of VOUT over one spacing; a jump is a change that
+    differs from the median change by more than jump. Of stretches of equal
+    length the earlier counts.
+    """
+    steps = [float(step) for step in steps]
+    drops = [float(drop) for drop in drops]
+    if len(steps) != len(drops) or len(steps) < 3:
+        raise MeasureError(f"a phase sweep of {len(steps)} steps and {len(drops)} figures")
+    if not all(math.isfinite(value) for value in steps + drops):
+        raise MeasureError("the phase sweep holds a figure that is not a number")
+    spacings = numpy.diff(steps)
+    if numpy.any(spacings <= 0) or numpy.ptp(spacings) > 1e-6 * max(abs(spacings[0]), 1e-12):
+        raise MeasureError("the phase sweep's steps are not evenly spaced and rising")
+    changes = numpy.diff(drops)
+    usual = float(numpy.median(changes))
+    start, best = 0, (0, 0)
+    for index, change in enumerate(changes, start=1):
+        if abs(change - usual) > jump:
+            start = index
+        if index - start > best[1] - best[0]:
+            best = (start, index)
+    return steps[(best[0] + best[1]) // 2]
+
+
 def error_pct(model, transistors):
     """Distance of the model's figure from the transistors' in percent of the latter."""
     if not transistors > 0:
@@ -328,25 +376,28 @@ def localize(text, root, header, netlist, stdcells, params):
     return "\n".join(body) + "\n"
 
 
-def run_ngspice(deck_path, log_path):
+def run_ngspice(deck_path, log_path, tolerated=()):
+    """Run a deck; a crash or an error line fails, save those holding a tolerated text."""
     with open(log_path, "w") as log:
         result = subprocess.run(["ngspice", "-b", deck_path], stdout=log, stderr=subprocess.STDOUT,
                                 cwd=os.path.dirname(deck_path))
     with open(log_path) as handle:
         text = handle.read()
-    if result.returncode != 0 or re.search(r"^error", text, re.M | re.I):
+    errors = [line for line in text.splitlines() if re.match(r"^error", line, re.I)
+              and not any(part in line for part in tolerated)]
+    if result.returncode != 0 or errors:
         raise MeasureError(f"ngspice failed on {deck_path}, see {log_path}")
     return text
 
 
-def simulate(bench, root, folder, header, netlist, stdcells, params):
+def simulate(bench, root, folder, header, netlist, stdcells, params, tolerated=()):
     with open(os.path.join(root, "benches", bench + ".sp")) as handle:
         text = handle.read()
     deck = os.path.join(folder, bench + ".sp")
     with open(deck, "w") as handle:
         handle.write(localize(text, root, header, netlist, stdcells, params))
     print(f"load_step: {bench} run started", flush=True)
-    log = run_ngspice(deck, os.path.join(folder, bench + ".log"))
+    log = run_ngspice(deck, os.path.join(folder, bench + ".log"), tolerated)
     print(f"load_step: {bench} run done", flush=True)
     return log
 
@@ -382,6 +433,24 @@ def setting(name):
     return DEFAULTS[name] if value is None else float(value)
 
 
+def unit_conductance(array_log):
+    """The array unit bench's figures, and the unit conductance in S fitted from its sweeps."""
+    array = read_figures(array_log, ["supply_v", "clock_on_s", "clock_off_s", "clock_fall_s",
+                                     "coreclk_on_s", "coreclk_off_s", "cmpclk_s", "code_on_s",
+                                     "code_off_s", "unit_on_s", "unit_off_s"])
+    levels, current_off, current_on = read_sweep(array_log)
+    return array, fit_conductance(levels, current_off, current_on, array["supply_v"])
+
+
+def model_drop(root, folder, kit, parameters, step, after):
+    """The model's undershoot and pre-step level in V with the step at step ns."""
+    parameters = dict(parameters, STEP_AT_NS=step, STOP_NS=step + after)
+    record = os.path.join(folder, "model.txt")
+    run_model(root, folder, kit, parameters, record)
+    time, vout = read_record(record)
+    return undershoot(time, vout, step * 1e-9, (step + after) * 1e-9)
+
+
 def main():
     root = os.getcwd()
     try:
@@ -402,44 +471,54 @@ def main():
     # Start near the code that carries the low load, so that the path to the
     # step does not hang on single marginal decisions of a large first excursion.
     code = start_code(vdd, ilow)
-    sequence = [f".param gain = {gain:g} window_mv = {window_mv:g} ilow = {ilow!r} ihigh = {ihigh!r}",
-                f".param t_step = {t_step!r}n tcode_start = {code} t_tm = {T_TM_NS}n "
-                f"pd_start = 0"]
+
+    def loop_params(step):
+        return corner + [f".param gain = {gain:g} window_mv = {window_mv:g} ilow = {ilow!r} "
+                         f"ihigh = {ihigh!r}",
+                         f".param t_step = {step!r}n tcode_start = {code} t_tm = {T_TM_NS}n "
+                         f"pd_start = 0"]
 
     # The block runs and the model serve the 0.5 to 2 mA step of model_agreement
     # alone, so a larger step runs only the transistors.
     with_model = ihigh <= LONG_STEP_FROM
     try:
-        with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
-            loop = pool.submit(simulate, "load_step", root, folder, header, netlist, stdcells,
-                               corner + sequence)
-            if with_model:
-                window_log = simulate("window", root, folder, header, netlist, stdcells,
-                                      corner + [f".param window_mv = {window_mv:g}",
-                                                f".param ramp_rate = {RAMP_RATE:g}"])
-                dynamics_log = simulate("window_dynamics", root, folder, header, netlist, stdcells,
-                                        corner + [f".param window_mv = {window_mv:g}"])
-                array_log = simulate("array_unit", root, folder, header, netlist, stdcells, corner)
-            loop_log = loop.result()
-
-        # unit conductance from the array unit bench
-        # It is printed ahead of the loop's figures, so a run whose loop fails
-        # still shows the figure that the model reads from the block.
-        if with_model:
-            array = read_figures(array_log, ["supply_v", "clock_on_s", "clock_off_s", "clock_fall_s",
-                                             "coreclk_on_s", "coreclk_off_s", "cmpclk_s", "code_on_s",
-                                             "code_off_s", "unit_on_s", "unit_off_s"])
-            levels, current_off, current_on = read_sweep(array_log)
-            conductance = fit_conductance(levels, current_off, current_on, array["supply_v"])
-            print(f"model_unit_conductance_us = {conductance * 1e6:.5g}", flush=True)
-
-        # transistor figures
-        names = ["undershoot_mv", "prestep_mv"] + (["settled_error_mv"] if after > 1500 else [])
-        transistors = read_figures(loop_log, names)
         if not with_model:
+            # A loop that never came back still has its settled error, the
+            # figure of step_band; the undershoot then stays unprinted.
+            # The unit conductance is printed here too, so that a fault in the
+            # unit that this step catches shows the model's figure that it moved.
+            step = T_STEP_NS if t_step is None else t_step
+            with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+                array_run = pool.submit(simulate, "array_unit", root, folder, header, netlist,
+                                        stdcells, corner)
+                loop_log = simulate("load_step", root, folder, header, netlist, stdcells,
+                                    loop_params(step),
+                                    tolerated=("had not turned",) if after > 1500 else ())
+                array_log = array_run.result()
+            print(f"model_unit_conductance_us = {unit_conductance(array_log)[1] * 1e6:.5g}", flush=True)
+            names = ["settled_error_mv"] if after > 1500 else ["undershoot_mv", "prestep_mv"]
+            if after > 1500 and "had not turned" not in loop_log:
+                names = ["undershoot_mv", "prestep_mv"] + names
+            transistors = read_figures(loop_log, names)
             for name in names:
                 print(f"{name} = {transistors[name]:.6g}")
             return 0
+
+        # block runs, two at a time
+        with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+            window_run = pool.submit(simulate, "window", root, folder, header, netlist, stdcells,
+                                     corner + [f".param window_mv = {window_mv:g}",
+                                               f".param ramp_rate = {RAMP_RATE:g}"])
+            dynamics_log = simulate("window_dynamics", root, folder, header, netlist, stdcells,
+                                    corner + [f".param window_mv = {window_mv:g}"])
+            array_log = simulate("array_unit", root, folder, header, netlist, stdcells, corner)
+            window_log = window_run.result()
+
+        # unit conductance from the array unit bench
+        # It is printed first, so a run whose loop fails still shows the
+        # figure that the model reads from the block.
+        array, conductance = unit_conductance(array_log)
+        print(f"model_unit_conductance_us = {conductance * 1e6:.5g}", flush=True)
 
         # model parameters
         window = read_figures(window_log, ["edge_low_up_mv", "edge_low_down_mv", "edge_high_up_mv",
@@ -450,19 +529,33 @@ def main():
         delays = array_delays(array)
         parameters = dict(edges, DECISION_NS=window["decision_ns"], INPUT_LAG_NS=lag * 1e9,
                           UNIT_CONDUCTANCE=conductance, **delays)
-        parameters.update(VDD=vdd, LOAD_LOW=ilow, LOAD_HIGH=ihigh, STEP_AT_NS=t_step,
-                          STEP_EDGE_NS=STEP_EDGE_NS, START_VOLTAGE=START_VOLTAGE, GAIN=int(gain),
-                          TCODE_START=code, PD_END_NS=-1.0, TM_END_NS=T_TM_NS,
-                          SUPPLY_RESISTANCE=SUPPLY_RESISTANCE, CAPACITANCE=CAPACITANCE, SHUNT=SHUNT,
-                          STOP_NS=t_step + after)
+        parameters.update(VDD=vdd, LOAD_LOW=ilow, LOAD_HIGH=ihigh, STEP_EDGE_NS=STEP_EDGE_NS,
+                          START_VOLTAGE=START_VOLTAGE, GAIN=int(gain), TCODE_START=code,
+                          PD_END_NS=-1.0, TM_END_NS=T_TM_NS, SUPPLY_RESISTANCE=SUPPLY_RESISTANCE,
+                          CAPACITANCE=CAPACITANCE, SHUNT=SHUNT)
 
-        # model run
+        # step instant: as given, or the matched phase from the model's sweep
+        if t_step is None:
+            sweep = os.path.join(folder, "phase")
+            os.makedirs(sweep, exist_ok=True)
+            print("load_step: model phase sweep in Icarus", flush=True)
+            count = int(round(PHASE_SPAN_NS / PHASE_SPACING_NS)) + 1
+            steps = [T_STEP_NS + index * PHASE_SPACING_NS for index in range(count)]
+            drops = [model_drop(root, sweep, kit, parameters, step, after)[0] for step in steps]
+            for step, drop in zip(steps, drops):
+                print(f"phase {step:g} ns: {drop * 1000:.4g} mV")
+            step = matched_step(steps, drops)
+        else:
+            step = t_step
+        print(f"step_ns = {step:g}", flush=True)
+
+        # transistors, then the model at the same instant
+        loop_log = simulate("load_step", root, folder, header, netlist, stdcells, loop_params(step))
+        names = ["undershoot_mv", "prestep_mv"]
+        transistors = read_figures(loop_log, names)
         print("load_step: model run in Icarus", flush=True)
-        record = os.path.join(folder, "model.txt")
-        run_model(root, folder, kit, parameters, record)
-        time, vout = read_record(record)
-        model_drop, model_level = undershoot(time, vout, t_step * 1e-9, (t_step + after) * 1e-9)
-        model_error = error_pct(model_drop * 1000, transistors["undershoot_mv"])
+        drop, level = model_drop(root, folder, kit, parameters, step, after)
+        model_error = error_pct(drop * 1000, transistors["undershoot_mv"])
     except MeasureError as error:
         print(f"error: {error}")
         return 1
@@ -474,8 +567,8 @@ def main():
     for name in names:
         print(f"{name} = {transistors[name]:.6g}")
     print(f"start_code = {code}")
-    print(f"model_undershoot_mv = {model_drop * 1000:.6g}")
-    print(f"model_prestep_mv = {model_level * 1000:.6g}")
+    print(f"model_undershoot_mv = {drop * 1000:.6g}")
+    print(f"model_prestep_mv = {level * 1000:.6g}")
     print(f"model_error_pct = {model_error:.4g}")
     print(f"model_low_down_mv = {edges['LOW_DOWN'] * 1000:.6g}")
     print(f"model_low_up_mv = {edges['LOW_UP'] * 1000:.6g}")

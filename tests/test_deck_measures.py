@@ -76,6 +76,12 @@ class LoadStep(unittest.TestCase):
         figures, _ = run("load_step", "load_step_ring_low", stop="3.2u")
         self.assertAlmostEqual(figures["settled_error_mv"], 30.0, delta=0.2)
 
+    def test_long_step_that_never_turns_gives_its_settled_error_alone(self):
+        figures, errors = run("load_step", "load_step_sag", stop="3.2u")
+        self.assertAlmostEqual(figures["settled_error_mv"], 250.0, delta=0.5)
+        self.assertNotIn("undershoot_mv", figures)
+        self.assertTrue(any("had not turned" in error for error in errors))
+
     def test_short_run_prints_no_settled_error(self):
         figures, _ = run("load_step", "load_step_dip")
         self.assertIn("undershoot_mv", figures)

@@ -177,6 +177,16 @@ class Conductance(unittest.TestCase):
         with self.assertRaises(load_step.MeasureError):
             load_step.read_sweep(case("model_array_garbled.log"))
 
+    def test_unit_conductance_of_the_array_log(self):
+        # the case prints its supply as 1.2 V, as in test_unit_conductance_from_both_sweeps
+        array, conductance = load_step.unit_conductance(case("model_array.log"))
+        self.assertAlmostEqual(array["supply_v"], 1.2)
+        self.assertAlmostEqual(conductance * 1e6, 500.0, places=3)
+
+    def test_unit_conductance_of_a_garbled_log_fails(self):
+        with self.assertRaises(load_step.MeasureError):
+            load_step.unit_conductance(case("model_array_garbled.log"))
+
 
 class PreampLag(unittest.TestCase):
     def samples(self):
@@ -340,6 +350,73 @@ class Agreement(unittest.TestCase):
     def test_no_transistor_figure_fails(self):
         with self.assertRaises(load_step.MeasureError):
             load_step.error_pct(30.0, 0.0)
+
+
+class MatchedStep(unittest.TestCase):
+    # a sawtooth of the fast_hot sweep's shape: 0.72 mV less per ns, jumps after 103 and 105 ns
+    STEPS = [100.0 + k for k in range(11)]
+    FAST_HOT = [30.3, 28.9, 27.4, 26.0, 41.2, 40.5, 36.0, 34.6, 33.2, 31.7, 30.3]
+
+    def test_middle_of_the_longest_stretch(self):
+        drops = [value * 1e-3 for value in self.FAST_HOT]
+        self.assertEqual(load_step.matched_step(self.STEPS, drops), 108.0)
+
+    def test_sweep_without_a_jump_takes_its_middle(self):
+        drops = [(32.1 - 0.72 * k) * 1e-3 for k in range(11)]
+        self.assertEqual(load_step.matched_step(self.STEPS, drops), 105.0)
+
+    def test_longer_stretch_wins_in_either_order(self):
+        # jump after 102 ns: the later stretch is longer
+        early = [(20.0 - 0.7 * k + (15.0 if k >= 3 else 0.0)) * 1e-3 for k in range(11)]
+        self.assertEqual(load_step.matched_step(self.STEPS, early), 106.0)
+        # jump after 107 ns: the earlier stretch is longer
+        late = [(20.0 - 0.7 * k + (15.0 if k >= 8 else 0.0)) * 1e-3 for k in range(11)]
+        self.assertEqual(load_step.matched_step(self.STEPS, late), 103.0)
+
+    def test_a_drop_of_a_jump_counts_too(self):
+        drops = [(30.0 - 0.7 * k - (8.0 if k >= 8 else 0.0)) * 1e-3 for k in range(11)]
+        self.assertEqual(load_step.matched_step(self.STEPS, drops), 103.0)
+
+    def test_missing_figure_fails(self):
+        with self.assertRaises(load_step.MeasureError):
+            load_step.matched_step(self.STEPS, [30e-3] * 10)
+
+    def test_garbled_figure_fails(self):
+        drops = [value * 1e-3 for value in self.FAST_HOT]
+        drops[4] = float("nan")
+        with self.assertRaises(load_step.MeasureError):
+            load_step.matched_step(self.STEPS, drops)
+
+    def test_uneven_steps_fail(self):
+        steps = list(self.STEPS)
+        steps[5] = 105.5
+        with self.assertRaises(load_step.MeasureError):
+            load_step.matched_step(steps, [value * 1e-3 for value in self.FAST_HOT])
+
+
+class NgspiceErrors(unittest.TestCase):
+    DECK = ("error line test\nV1 a 0 1\nR1 a 0 1\n.control\nop\n{lines}.endc\n.end\n")
+    UNTURNED = 'echo "error: VOUT was still at its minimum, so the undershoot had not turned"\n'
+
+    def run_deck(self, lines, tolerated):
+        with tempfile.TemporaryDirectory() as folder:
+            deck = os.path.join(folder, "deck.sp")
+            with open(deck, "w") as handle:
+                handle.write(self.DECK.format(lines=lines))
+            return load_step.run_ngspice(deck, os.path.join(folder, "deck.log"), tolerated)
+
+    def test_tolerated_error_passes(self):
+        text = self.run_deck(self.UNTURNED + 'echo "settled_error_mv = 250"\n', ("had not turned",))
+        self.assertEqual(load_step.read_figures(text, ["settled_error_mv"])["settled_error_mv"], 250.0)
+
+    def test_error_fails_where_not_tolerated(self):
+        with self.assertRaises(load_step.MeasureError):
+            self.run_deck(self.UNTURNED, ())
+
+    def test_other_error_fails_beside_a_tolerated_one(self):
+        with self.assertRaises(load_step.MeasureError):
+            self.run_deck(self.UNTURNED + 'echo "error: the transient stopped at 1e-6 s"\n',
+                          ("had not turned",))
 
 
 class Deck(unittest.TestCase):

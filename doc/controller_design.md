@@ -294,25 +294,31 @@ with `iq_controller_ua` less `iq_coreclk_ua`.
 
 ### Quiescent results
 
-The replay below comes from the design run `signoff sim signoff/picoregulator.toml quiescent
---corner tt` on commit 196c8d6, with its replays two at a time (run B below), and the power
-report from `make routed-power` on that run's folder (`spec/quiescent/tt_iload_0.001`).
-Both use the routed netlist of commit 6145616, from the flow run of document Controller
-flow, section Results.
+The replay below comes from sign-off run 22 (`.ci/run` on a fresh clone of 3e24e0b, document
+Sign-off runs), whose quiescent run replayed the committed routed netlist of e1c7ddf, the
+controller with the wake-up by the approach tap (3289 cells, 19.0 pF of routed wire). The
+power report comes from `make routed-power` on that run's folder
+(`spec/quiescent/tt_iload_0.001`) with the flow run behind the same netlist.
 
 | Figure | Value |
 |---|---|
 | Quiescent current, tt, 1 mA (`iq_ua`) | 116.8 uA, against 120 uA |
-| Rest of the macro (`iq_analog_ua`) | 61.44 uA |
-| Routed controller with its CORECLK gate (`iq_controller_ua`) | 55.36 uA |
-| CORECLK gate alone (`iq_coreclk_ua`) | 4.54 uA |
-| Routed controller without the CORECLK gate, replay | 50.82 uA |
-| Routed controller, OpenROAD's report under the same activity | 50.72 uA (60.87 uW at 1.2 V: sequential 6.63, combinational 44.62, clock 9.62 uW) |
-| Mean VOUT, register clock rate | 896.5 mV, 4.35 per us |
-| Averaged and replayed | one drift period of 460 ns (535 to 995 ns), 12 of its 46 cycles in 3 replays |
+| Rest of the macro (`iq_analog_ua`) | 61.43 uA |
+| Routed controller with its CORECLK gate (`iq_controller_ua`) | 55.34 uA |
+| CORECLK gate alone (`iq_coreclk_ua`) | 5.433 uA |
+| Routed controller without the CORECLK gate, replay | 49.91 uA |
+| Routed controller, OpenROAD's report under the same activity | 51.8 uA (62.17 uW at 1.2 V: sequential 6.685, combinational 46.12, clock 9.358 uW) |
+| Mean VOUT, register clock rate | 895.6 mV, 4.348 per us |
+| Averaged and replayed | one drift period of 460 ns (515 to 975 ns), 12 of its 46 cycles in 3 replays |
 
-While the loop rests the master gate holds the controller almost still. A cycle without a
-decision costs 1.7 to 1.9 uA on the controller's rail and 4.5 uA on the CORECLK gate's, so the free-running clock tree, about
+The replay and OpenROAD's report differ by 3.8 % on this netlist. Before the wake-up by
+the approach tap (the routed netlist of 6145616, 1789 cells and 9.92 pF, design run
+`signoff sim signoff/picoregulator.toml quiescent --corner tt` on 196c8d6) they gave 50.82
+and 50.72 uA, and the quiescent figure was also 116.8 uA.
+
+The paragraphs below read the per-cycle charges of the design run on 196c8d6, before the
+wake-up; they were not read again on run 22's replays. While the loop rests the master gate
+holds the controller almost still. A cycle without a decision costs 1.7 to 1.9 uA on the controller's rail and 4.5 uA on the CORECLK gate's, so the free-running clock tree, about
 43 uA by OpenROAD's report on the routed controller before the master gate (plan review,
 finding S3), now takes almost nothing while the loop rests. The figure is instead set by
 the four cycles of each drift period in which a decision stands or the register moves,
@@ -322,7 +328,7 @@ that fan out to all 64 units through buffer trees, and with 9.9 pF of routed wir
 each of those trees is a few hundred fF. Over the drift period of 46 cycles these six
 cycles give 49 uA.
 
-The replay and OpenROAD's report agree within 0.2 % here. On the netlist of an earlier flow
+On that netlist the replay and OpenROAD's report agreed within 0.2 %. On the netlist of an earlier flow
 run with a setup margin of 0.4 ns and repair buffers up to sg13g2_buf_16 (run A below, the
 same bench with a lead cycle ahead of each replay, and the same loop record) they gave 55.6
 and 58.6 uA, and the quiescent figure was 120.9 uA.
@@ -338,6 +344,7 @@ opens. That is a change to the register's logic, not to its clocking.
 |---|---|---|---|
 | A | flow with setup margin 0.4 ns and no cells left out, replays with a lead cycle (56, 96 and 56 ns) | 11.3 min | 17.3 core-min |
 | B | the committed netlist, replays without a lead cycle (46, 86 and 46 ns) | 11.1 min | 17.4 core-min |
+| run 22 | the routed netlist with the wake-up (3289 cells), replays of 46, 86 and 46 ns, inside the sign-off run beside its other jobs | 16.1 min (the loop 2.1 min, replays 8.9 to 14.0 min) | about 36 core-min |
 
 In run B the loop took 1.9 min, and the three replays 5.0, 6.0 and 3.5 min, two at a time
 with other designers' runs on the machine. With the three side by side, as in sign-off, the

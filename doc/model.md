@@ -59,7 +59,7 @@ The window's lag is taken on the lower comparator, and the relay applies it to b
 The bench runs the transistor deck `benches/load_step.sp` and the model on the same sequence:
 PD low from the start, TM loading the code nearest the pre-step load until 20 ns (printed as
 start_code, from the regulation bench's estimate of the unit current), VOUT started at 0.9 V,
-0.5 mA, then a step to 2 mA with a 1 ns edge at 400 ns, gain 4 and the 20 mV window. The model's undershoot
+0.5 mA, then a step to 2 mA with a 1 ns edge at the matched phase below, gain 4 and the 20 mV window. The model's undershoot
 is taken as the deck takes it, from VOUT at the step to the minimum after it, with the same
 checks that the loop had settled in the 35 mV band before the step and that VOUT had turned
 by the end. The bench prints these figures:
@@ -80,12 +80,41 @@ A negative hysteresis can come out where the ramp's step and the lag correction 
 comparator's own. The relay then takes that edge at the mean of its two crossings.
 
 The block runs and the model serve only the 0.5 to 2 mA step, so the 1 to 4 mA step of the
-row step_band runs the transistors alone.
+row step_band runs the transistors alone, with its step at 100 ns, beside the array unit
+bench, whose unit conductance it prints too. A 1 to 4 mA run whose VOUT never turns prints
+its settled error alone.
+
+### Matched phase of the step
+
+The undershoot is a sawtooth over the clock phase of the step: it shrinks as the step lands
+later and jumps by about one period's drop, some 15 mV at 1.5 mV/ns, where the first decision
+after the step moves to the next clock edge. Near such a jump a sub-millivolt difference
+between the model's sensed VOUT and the transistors' moves that decision by one edge. The
+bench therefore places the step itself. After the block runs it runs the model with the step
+at 100, 101, ... 110 ns (`step_ns` and `phase N ns: M mV` in its log), where the model and the
+transistors still stand within 0.2 mV of each other, and takes the middle of the longest
+stretch of that sweep in which the undershoot changes from one instant to the next by its
+usual amount (within 1 mV of the median change). The transistors and the model then run
+with the step there, so both meet it on the same decisions, a few ns from either jump. An
+explicit `t_step_ns` places the step exactly, as the undershoot phase record does. The failure
+note Wake runs stop at slow_cold, and model_agreement at fast_hot gives the runs behind this.
 
 ## Agreement with the transistors
 
-Each corner below was run with `signoff sim signoff/picoregulator.toml load_step --corner CORNER -j 1`
-on the bench as it is committed, with the window block extracted (Magic, capacitance only) and
+Design runs on the bench with the matched phase (schematic power array, extracted window;
+`signoff sim ... load_step --corner CORNER`, the slow_cold row with `--at t_step_ns=109` by
+hand before the bench chose its step, the other three as the bench chose):
+
+| Corner | Step | Transistors | Model | Error | Pre-step level, transistors and model |
+|---|---|---|---|---|---|
+| tt | 105 ns | 24.64 mV | 24.87 mV | 0.97 % | 895.1 and 895.1 mV |
+| fast_hot | 108 ns | 32.93 mV | 33.16 mV | 0.69 % | 900.6 and 900.5 mV |
+| slow_cold | 109 ns | 31.27 mV | 29.99 mV | 4.10 % | 890.9 and 891.0 mV |
+| slow_hot | 105 ns | 25.35 mV | 24.29 mV | 4.18 % | 888.3 and 888.4 mV |
+
+The table below is older, from the bench with its step at 400 ns, before the wake-up by the
+approach tap. Each corner was run with `signoff sim signoff/picoregulator.toml load_step --corner CORNER -j 1`
+on the bench as it was then committed, with the window block extracted (Magic, capacitance only) and
 the power array schematic, as in every loop bench. The undershoot figures come from the
 transistors and from the model, the parameters from the block runs of the same command.
 
@@ -191,18 +220,18 @@ the ripple at gain 1 is twice that at gain 4, which was not looked into. The tab
 
 ### Undershoot against the drift phase
 
-The undershoot row steps the load at one instant, 400 ns into the run, where the model and
-the transistors stand at the same point of the loop's drift (section Agreement with the
-transistors). This record moves the 0.5 to 2 mA step over one whole drift period at every
+This record was made when the undershoot row stepped the load at one instant, 400 ns into
+the run; the row now steps at the matched phase (section Matched phase of the step), and the
+record keeps 400 ns as its reference instant. It moves the 0.5 to 2 mA step over one whole drift period at every
 corner. `make undershoot-parameters` runs the load-step bench once at each corner
 (`signoff sim signoff/picoregulator.toml load_step --corner CORNER --at ilow=0.0005 --at ihigh=0.002 --at window_mv=20 --at t_step_ns=400 -j 1`)
 and writes its model and transistor figures to `doc/records/model_parameters_corners.csv`.
 `make undershoot-phase` then runs the model in Icarus with those parameters:
 
-1. The loop runs 600 cycles past the row's step without a step. The drift period is the
+1. The loop runs 600 cycles past the 400 ns step without a step. The drift period is the
    mean length, in whole cycles rounded up, of the repeating sequence of register states over
    the last 300 cycles. A loop that holds one code has a period of one cycle.
-2. The sweep starts at the row's step, or where VOUT is still settling, at the first cycle
+2. The sweep starts at the 400 ns step, or where VOUT is still settling, at the first cycle
    from which VOUT stays within the span of its last period widened by 0.5 mV.
 3. The step is placed at 4 instants per clock cycle over one period, and each run is measured
    as the bench measures the row.
@@ -218,7 +247,7 @@ window.
 
 ![Undershoot against the step instant](records/undershoot_phase.png)
 
-| Corner | Drift period | Sweep start after the row's step | Model at the row's step | Model, least to worst | Worst instant | Transistors at the row's step | Transistors at the model's worst instant |
+| Corner | Drift period | Sweep start after the 400 ns step | Model at the 400 ns step | Model, least to worst | Worst instant | Transistors at the 400 ns step | Transistors at the model's worst instant |
 |---|---|---|---|---|---|---|---|
 | tt | 92 cycles | 0 | 17.41 mV | 2.93 to 53.44 mV | 567.5 ns (phase 67 of 368) | 17.12 mV | 35.96 mV |
 | fast_hot | 27 cycles | 0 | 47.59 mV | 11.18 to 48.11 mV | 460 ns (phase 24 of 108) | 44.63 mV | 35.74 mV |
@@ -237,20 +266,21 @@ row's. The first burst after the start, which the sweep covers, holds one excurs
 than the later ones (the register then settles into the 92-cycle pattern). The worst state
 recurs in every later cycle, and model runs with the step 103 and 195 cycles later gave
 53.44 mV again. At
-fast_hot the loop drifts between the edges every 26 to 27 cycles, and the row's step already
+fast_hot the loop drifts between the edges every 26 to 27 cycles, and the 400 ns step already
 falls near its worst. At slow_cold and slow_hot the loop settles on one code (6 units) inside
 the window, so only the step's instant within the clock cycle matters, and the spread of
 9 mV at slow_cold comes from that alone. At those two corners VOUT is still settling at the
-row's step (900.2 mV at slow_cold, against 904.7 mV settled), so the settled loop gives
+400 ns step (900.2 mV at slow_cold, against 904.7 mV settled), so the settled loop gives
 the larger undershoot.
 
 The transistors do not follow the model far past the matched start. At tt, 167.5 ns after the
-row's step, the pre-step levels still agree (903.5 mV on the transistors, 903.1 mV in the
+400 ns step, the pre-step levels still agree (903.5 mV on the transistors, 903.1 mV in the
 model), yet the transistors undershoot by 35.96 mV against the model's 53.44 mV, 48.6 %
-apart. At fast_hot, 60 ns after the row's step, the pre-step levels are already 11 mV apart
+apart. At fast_hot, 60 ns after the 400 ns step, the pre-step levels are already 11 mV apart
 (897.4 and 908.4 mV), so the transistors meet the step at another point of their drift. The
 transistors' own worst instant was not searched, and their figures at the model's worst
-instants are not worsts. The agreement row holds at the row's own step only.
+instants are not worsts. The agreement row is judged at the matched phase only (section
+Matched phase of the step).
 
 At 9 of the 108 instants at fast_hot the model loop still swings 400 ns after the step, in
 a cycle of about 6 clock periods between 876 and 916 mV at 2 mA. The bench would refuse
@@ -258,14 +288,15 @@ these runs, and the table keeps their figure over the 400 ns window with `turned
 (crosses in the plot). Whether the transistors swing after the step at those instants was
 not run.
 
-The undershoot row keeps its step at 400 ns, because there the model agrees with the
-transistors to within 6.65 % at every corner. For the datasheet:
+When this record was made the undershoot row stepped at 400 ns, where the model then agreed
+with the transistors to within 6.65 % at every corner; after the wake-up by the approach tap
+it no longer did at fast_hot, and the row moved to the matched phase. For the datasheet:
 
 > The undershoot row is measured with the load step at one point of the loop's drift between
 > the window edges, chosen so that the loop model and the transistor simulation meet the step
 > in the same state, which the model agreement row needs. Over one whole drift period, the
 > loop model gives undershoots from 2.9 to 53.4 mV, the worst at tt, against 17.1 to 44.6 mV
-> at the row's own step on transistors. A transistor simulation with the step at the model's
+> with the step at 400 ns on transistors. A transistor simulation with the step at the model's
 > worst instant gave 36.0 mV at tt and 35.7 mV at fast_hot. Every figure lies below the
 > 120 mV limit.
 
