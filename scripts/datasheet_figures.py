@@ -508,16 +508,20 @@ def plot_curves(spec, folder):
 
     # draw the load step of transistors and model
     figure, axes = pyplot.subplots(figsize=(5, 3.2), dpi=100)
-    for corner, conditions, _, run in bench_runs(spec, "load_step"):
+    # Each corner steps at its own matched phase, so time runs from the step.
+    for corner, conditions, figures, run in bench_runs(spec, "load_step"):
         if "ihigh" in conditions:
             continue
+        if "step_ns" not in figures:
+            raise FigureError(f"load-step run at {corner} printed no step_ns")
         for name, style, header, scale in (("vout_wave.txt", "-", False, 1.0),
                                            ("model.txt", ":", True, 1e-9)):
             time, value = read_wave(os.path.join(run, name), header, scale)
-            axes.plot([t * 1e9 for t in time], [v * 1e3 for v in value], style, color=colours[corner],
-                      linewidth=0.8, label=f"{corner}, {'model' if 'model' in name else 'transistors'}")
-    axes.set_xlim(350, 600)
-    axes.set_xlabel("time (ns), 0.5 to 2 mA at 400 ns")
+            axes.plot([t * 1e9 - figures["step_ns"] for t in time], [v * 1e3 for v in value], style,
+                      color=colours[corner], linewidth=0.8,
+                      label=f"{corner}, {'model' if 'model' in name else 'transistors'}")
+    axes.set_xlim(-50, 200)
+    axes.set_xlabel("time from the 0.5 to 2 mA step (ns)")
     axes.set_ylabel("VOUT (mV)")
     axes.legend(fontsize=6, ncol=2)
     figure.tight_layout()

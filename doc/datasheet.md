@@ -126,9 +126,11 @@ array can only source current, VOUT above the band after a wake-up would drain t
 load alone, so a load smaller than that row's figure is not covered.
 
 The undershoot depends on the point of the loop's drift between the window edges at which the
-load steps. The undershoot row and the model rows under it step the load at an instant at
-which the model and the transistors stand at the same point of that drift, so that the two
-can be compared. The rows on the worst instant come from the record of the document Loop
+load steps. The undershoot row and the model rows under it step the load at a phase matched
+for the model's agreement: 100 to 110 ns into the run, where the model and the transistors
+stand at the same point of that drift, and at the instant within one clock period where the
+first decision after the step does not hang on a single sample (document Loop model, section
+Matched phase of the step), so that the two can be compared. The rows on the worst instant come from the record of the document Loop
 model, section Undershoot against the drift phase. It moves the step over one whole drift
 period in the model at every corner, and runs the transistors at the model's worst instant
 at the corners that the source column names.
@@ -153,8 +155,9 @@ band.
 
 ![Load step](datasheet/load_step.png)
 
-VOUT for a 0.5 to 2 mA step with a 1 ns edge at 400 ns, gain 4, on transistors (solid) and
-in the model (dotted) at each corner.
+VOUT for a 0.5 to 2 mA step with a 1 ns edge, gain 4, on transistors (solid) and in the
+model (dotted) at each corner, against the time from the step, which lands at each corner's
+matched phase, 100 to 110 ns into the run.
 
 ![Wake-up](datasheet/wakeup.png)
 
