@@ -357,19 +357,25 @@ and from the review of the plan after the specification (P1, P4 and P5).
      - ``make undershoot-phase`` sweeps the step over one drift period in the model at
        every corner and runs the transistors at the model's worst instant at tt and
        fast_hot: worst 53.44 mV in the model (tt, 567.5 ns), 35.96 and 35.74 mV on
-       transistors. The row keeps the instant matched for the model's agreement, and the
-       datasheet says so.
+       transistors. The row keeps a phase matched for the model's agreement, and the
+       datasheet says so. After the wake-up by the approach tap the 400 ns instant no
+       longer matched at fast_hot (24.92 % in sign-off run 22), so the bench now chooses
+       it: 100 to 110 ns into the run, at the middle of the longest stretch of the
+       model's sweep over one clock period without a jump (R37).
      - undershoot phase record (``doc/records/undershoot_phase.csv``); datasheet.
    * - R34
      - S5. The fault said to move a model figure ran in a configuration where no model
        runs.
      - a claim without a run
      - Planted fault unit_length_slip in the macro's configuration: the power unit drawn
-       at L = 1.3 um carries 20 uA against 159 uA at tt and 0.9 V, the load-step bench
-       prints the unit conductance that the model reads ahead of the loop's figures, and
-       the loop cannot carry the 2 mA of the step (design run at tt: VOUT at 712.6 mV and
-       still falling at the end, no undershoot figure).
-     - undershoot row, through the fault.
+       at L = 0.31 um carries 73 uA against 159 uA at tt and 0.9 V, and every load-step
+       run prints the unit conductance that the model reads (243.7 against 525.5 uS at
+       tt in a design run). The model follows it, so model_agreement stays met (3.8 % at
+       tt); the 1 to 4 mA step of step_band catches it at slow_hot, where the array no
+       longer carries 4 mA (settled error 245.8 mV in a design run). A long step whose
+       VOUT never turns now prints its settled error. At L = 1.3 um (sign-off run 22,
+       aimed at the undershoot row) the runs gave no value, so it was not caught.
+     - step_band row, through the fault.
    * - R35
      - S6. The loop rows start near the settled code, so only the 1 mA wake row started
        the loop as a user does, which hid S1 and S2.
@@ -386,4 +392,21 @@ and from the review of the plan after the specification (P1, P4 and P5).
        (``make wake-model``, ``make undershoot-phase``), and the transistors run at a
        matched start.
      - CI wall time and each bench's core-minutes in the README.
-
+   * - R37
+     - Sign-off run 22: model_agreement 24.92 % at fast_hot. The undershoot is a sawtooth
+       over the step's clock phase, jumping by some 15 mV where the first decision moves
+       to the next edge, and at 400 ns the step met the transistors one sample after they
+       crossed the upper edge, and the model, whose drift was 1.3 mV lower by then, not.
+     - model_agreement unmet; the unit fault could not be judged on it
+     - The bench sweeps the model over 100 to 110 ns, where both drifts still agree within
+       0.2 mV, and steps both at the middle of the longest stretch without a jump: design
+       runs 0.69 to 4.18 % at every corner.
+     - model_agreement row; tests of the choice (``MatchedStep``).
+   * - R38
+     - Sign-off run 22: the three wake runs at slow_cold stopped with "Timestep too small"
+       1.4 ns after the PD release, where both StrongARMs evaluate exactly balanced inputs
+       (VOUT and every tap at 0 V).
+     - wake rows without a value at slow_cold
+     - A 0.1 ns step limit in the wake deck alone; the other options tried and their
+       results are in the failure note Wake runs stop at slow_cold.
+     - wake_time, wake_light and wake_heavy rows.

@@ -61,16 +61,12 @@ the load range).
 
 ## Results
 
-The figures below come from sign-off run 22 (the document Sign-off runs lists the runs), a
-`.ci/run` on a fresh clone of commit 3e24e0b with only the shared folder beside it and an
-empty HOME, the first with the wake-up by the approach tap, the wake rows at 0.2 mA and at
-4 mA with 1.1 V, the routed controller in the quiescent replay and the planted fault
-unit_length_slip. The macro's configuration ended `SIGNOFF FAIL`: the three wake rows gave
-no value at slow_cold, model_agreement missed at fast_hot, and the planted fault was not
-caught (its undershoot runs gave no value). Those rows are listed in `signoff/pending`
-with their reasons, and the fault now aims at model_agreement, which a design run at tt
-showed it fails (106.9 %). The window block's configuration ended `SIGNOFF PASS`. The run
-took about 45 min. Every figure of the window and the loop comes from the extracted window
+The figures below come from sign-off run 24 (the document Sign-off runs lists the runs), a
+`.ci/run` on a fresh clone of commit 8ed4e60 with only the shared folder beside it and an
+empty HOME. Both configurations ended `SIGNOFF PASS`: the macro's with every row met and
+both of its planted faults caught, and the window block's with DRC, LVS, extraction, its
+edge row and its four planted faults. 374 tests passed, and the run ended with exit code 0
+after 40.2 min. Every figure of the window and the loop comes from the extracted window
 (Magic, capacitance only), with the schematic power array, the d_cosim controller in the
 loop benches, the routed controller in the quiescent replay and the synthesized controller
 in the power-down bench. Worst means the worst of every condition and corner that the row
@@ -84,44 +80,45 @@ runs.
 | regulates_typical | 1 mA, every window, gains 1 and 4, tt | 17.35 mV | 35 mV | extracted window | met |
 | regulates | 1 mA, 20 mV window, gain 4, four corners | 17.20 mV | 35 mV | extracted window | met |
 | window_edge | 20 mV window, 16 mismatch samples, four corners | 5.22 mV | 8 mV | extracted window | met |
-| undershoot | 0.5 to 2 mA in 1 ns, gain 4, four corners | 40.84 mV (slow_cold) | 120 mV | extracted window | met |
-| model_agreement | the same step, model against transistors, four corners | 24.92 % (fast_hot) | 15 % | model and extracted window | missed, pending |
+| undershoot | 0.5 to 2 mA in 1 ns, gain 4, four corners, step at the matched phase | 34.05 mV (slow_cold) | 120 mV | extracted window | met |
+| model_agreement | the same step, model against transistors, four corners | 4.26 % (slow_cold) | 15 % | model and extracted window | met |
 | step_band (own row) | 1 to 4 mA in 1 ns, gain 4, 20 mV window, four corners | 7.70 mV | 35 mV | extracted window | met |
-| wake_time | 1 mA, gain 4, four corners | 461.0 ns (slow_hot); no value at slow_cold | 1000 ns | extracted window | pending |
-| wake_light (own row) | 0.2 mA, four corners | 422.7 ns (slow_hot); no value at slow_cold | 1000 ns | extracted window | pending |
-| wake_heavy (own row) | 4 mA at 1.1 V, four corners | no value at slow_cold | 1000 ns | extracted window | pending |
+| wake_time | 1 mA, gain 4, four corners | 461.1 ns (slow_hot) | 1000 ns | extracted window | met |
+| wake_light (own row) | 0.2 mA, four corners | 422.9 ns (slow_hot) | 1000 ns | extracted window | met |
+| wake_heavy (own row) | 4 mA at 1.1 V, four corners | 585.5 ns (slow_hot) | 1000 ns | extracted window | met |
 | quiescent | 1 mA, tt | 116.8 uA (controller 55.3 uA, rest 61.4 uA) | 120 uA | extracted window, routed controller | met |
 | power_down | fast_hot, clock running | 1.33 uA | 5 uA | extracted window | met |
 | logic_bench, logic_reset | controller RTL and netlist, Icarus | 0 failures, 0 unknown | 0 | RTL and synthesized netlist | met |
 | flow_setup_slack, flow_hold_slack | 100 MHz, slow and fast, 5 % derate | 0.221 ns setup, 0.117 ns hold | 0 ns | routed controller | met |
 | flow_violations, flow_derate, flow_period | routed controller | 0 violations, 5 %, 10 ns | 0, 5 %, 10 ns | routed controller | met |
 
-At slow_cold all three wake runs stopped with "Timestep too small" 1.4 ns after the PD
-release. The wake runs at the other corners, and the design runs at fast_hot from 10 uA to
-4 mA at both supply ends, came back into the band within 1 us with a peak of at most
-932 mV (document on the controller, section Wake sequence, and failure note Wake-up at the
-ends of the load range). The loop model gives every load from 10 uA to 4 mA back in the
-band within 753 ns at every corner and both supply ends (`make wake-model`). The datasheet
-is still drawn from sign-off run 20, because its generator needs a wake figure at every
-corner.
+The wake runs came back into the band with a peak VOUT of at most 924 mV (slow_cold,
+0.2 mA). The loop model gives every load from 10 uA to 4 mA back in the band within 753 ns
+at every corner and both supply ends (`make wake-model`), with a peak of up to 946 mV at
+fast_hot, 1.3 V and 3 mA, over the 935 mV aimed at, which `signoff/pending` lists. The
+datasheet is drawn from run 24.
 
-The quiescent figure now comes from the routed controller with its wire capacitance and its
-clock net charged from the measured rail, behind one master clock gate: 116.8 uA in run 22,
-against the 90 uA aimed at, which is not reached (document on the controller, section
-Quiescent results).
+The quiescent figure comes from the routed controller with its wire capacitance and its
+clock net charged from the measured rail, behind one master clock gate: 116.8 uA, against
+the 90 uA aimed at, which is not reached (document on the controller, section Quiescent
+results; OpenROAD's power report on the same activity gives the controller 51.8 uA against
+the replay's 49.9 uA).
 
-The undershoot depends on the point of the drift between the edges at which the load
-steps. The load-step bench starts in TM near its settled code with PD low, so that the model
-and the transistors meet the step at the same point (document Loop model). That start moved
-the tt undershoot from 37.3 mV to 17.1 mV. Over one whole drift period the model's worst is
-53.44 mV (tt, step at 567.5 ns), and the transistors gave 35.96 mV at that instant (document
-Loop model, section Undershoot against the drift phase), against the 120 mV limit.
+The undershoot is a sawtooth over the clock phase at which the load steps, and it also
+depends on the point of the drift between the edges. The load-step bench starts in TM near
+its settled code with PD low, sweeps the model over one clock period from 100 ns, and steps
+both the model and the transistors at the middle of the longest stretch of that sweep
+without a jump, so that they meet the step on the same decisions (document Loop model,
+section Matched phase of the step). In run 24 the step landed at 105 to 108 ns. Over one
+whole drift period the model's worst is 53.44 mV (tt, step at 567.5 ns), and the
+transistors gave 35.96 mV at that instant (document Loop model, section Undershoot against
+the drift phase), against the 120 mV limit.
 
 The window block's own row (`signoff/window.toml`, each edge within 8 mV with nominal
 devices) runs on the extracted window at reltol 1e-4 at every corner and at a fifth, fast_hot_low (ff,
 bcs passives, 1.1 V, 85 C), a crossing at which the schematic puts the edges up to 8.71 mV
 high (document Crossing runs), with DRC, LVS, extraction and four planted faults, and ended
-`SIGNOFF PASS` in run 22. The project's rule script (`make rules`) measures
+`SIGNOFF PASS` in run 24. The project's rule script (`make rules`) measures
 LU.b and the wide-line spacing rules on the drawn window in CI.
 
 ## Planted faults
@@ -134,44 +131,47 @@ check named must then fail.
 | swapped_ladder_tap | The layout script draws the 0.880 V and 0.890 V ladder taps to each other's wires | window block | LVS |
 | missing_substrate_tie | The layout script leaves out a substrate tie | window block | rule script, LU.b |
 | swapped_mux_taps | The window netlist feeds the lower multiplexer's 0.880 V and 0.890 V taps in each other's places | window block | LVS |
-| lower_mux_tap_slip | The lower multiplexer takes the 0.910 V tap for its 20 mV input in the netlist and the layout alike, so the lower edge moves 20 mV up, and with it the model's edge | window block | edge row |
-| test_mode_group_gates | The register's group clock gates lose their TM term, so TCODE is not loaded with VOUT inside the window | macro | logic_bench row |
-| unit_length_slip | The power unit is drawn at L = 0.31 um in place of 0.13 um, so each unit carries 73 uA against 159 uA at tt and 0.9 V and the unit conductance that the model reads from the array unit bench falls with it (243.7 uS printed at tt in a design run) | macro | model_agreement row (106.9 % at tt in a design run). In sign-off run 22 the fault was drawn at L = 1.3 um and aimed at the undershoot row, whose runs then gave no value, so it was not caught |
+| lower_mux_tap_slip | The lower multiplexer takes the 0.910 V tap for its 20 mV input in the netlist and the layout alike, so the lower edge moves 20 mV up | window block | edge row |
+| test_mode_group_gates | The register's group clock gates lose their TM term, so TCODE is not loaded with VOUT inside the window | macro | logic_bench row (1374 failures in run 24) |
+| unit_length_slip | The power unit is drawn at L = 0.31 um in place of 0.13 um, so each unit carries 73 uA against 159 uA at tt and 0.9 V. In run 24 it moved the unit conductance that the model reads from the array unit bench from 525.5 to 243.7 uS at tt, 662.7 to 256.3 uS at fast_hot, 427.9 to 234.2 uS at slow_cold and 397.9 to 192.7 uS at slow_hot, as every load-step run prints it | macro | step_band row: 245.8 mV at slow_hot and 109.3 mV at slow_cold against 35 mV in run 24, where the array no longer carries 4 mA. The model follows the moved conductance, so model_agreement does not catch it (3.8 % at tt in a design run) |
 
 Every part of the specification is built. `signoff/pending`, which `make test` prints, holds
-the rows that sign-off run 22 missed (the three wake rows at slow_cold and model_agreement at
-fast_hot) and the CI time, each with its reason. The notes in `doc/failures/` give the cause of each design failure, its fix and the
-attempts made.
+the CI time and the two aims not reached (the quiescent current of 90 uA and the wake-up
+peak of 935 mV in the model), each with its reason. The notes in `doc/failures/` give the
+cause of each design failure, its fix and the attempts made.
 
 ## CI time
 
-Sign-off run 22, the `.ci/run` of the results above, took about 45 min of wall time on 8
-cores (started 23:15, ended 00:00 by the clock of the run), over the aim of 30 min, which is
-listed in `signoff/pending`. Its macro configuration ran its rows in 38.2 min, and the four
-load-step runs of the planted fault came after them. The window block's configuration ran
-beside it and ended `SIGNOFF PASS`. Sign-off run 20, before the wake-up by the approach
-tap, the routed replay and the new rows, took 25.8 min.
+Sign-off run 24, the `.ci/run` of the results above, took 40.2 min (2410 s) of wall time on
+8 cores, over the aim of 30 min, which is listed in `signoff/pending`. Its macro
+configuration ran its rows in 36.3 min (2177 s) and its two planted faults in 3.6 min
+after them; the window block's configuration ran beside it. Sign-off run 20, before the
+wake-up by the approach tap, the routed replay and the new rows, took 25.8 min.
 
 signoff starts the runs in the order of the specification's rows, so the regulation and
 window runs come first and the quiescent, power-down, logic and flow runs last. Each bench's
-runs in run 22, in wall time with eight or more runs sharing the cores, read from the times
+runs in run 24, in wall time with eight or more runs sharing the cores, read from the times
 of the files in each run folder:
 
 | Bench | Runs | One run | Sum | Run 20 |
 |---|---|---|---|---|
-| regulation | 25 | 2.6 to 3.5 min | 75 core-min | 66 core-min |
-| window (16 samples at each corner) | 64 | 1.2 to 2.4 min | 90 core-min | 71 core-min |
-| load_step | 8 | 2.3 to 5.0 min | 28 core-min | 23 core-min |
-| wakeup | 12 | up to 3.0 min (three stopped early at slow_cold) | 23 core-min | 9 core-min |
-| quiescent | 1 | 16.1 min, the replays of the routed controller (3289 cells) side by side | 16 core-min | 14 core-min |
-| power_down | 1 | 7.9 min | 8 core-min | 4.5 core-min |
-| flow | 1 | 10.6 min | 11 core-min | 4 core-min |
+| regulation | 25 | 2.4 to 3.4 min | 69 core-min | 66 core-min |
+| window (16 samples at each corner) | 64 | 1.1 to 1.5 min | 82 core-min | 71 core-min |
+| load_step | 8 | 1.5 to 4.4 min | 23 core-min | 23 core-min |
+| wakeup | 12 | 2.5 to 3.5 min | 36 core-min | 9 core-min (4 runs) |
+| quiescent | 1 | 16.2 min: the loop 2.0 min, then three replays of the routed controller (3289 cells) side by side, 9.3 to 14.2 min | about 38 core-min | 14 core-min |
+| power_down | 1 | 8.2 min | 8 core-min | 4.5 core-min |
+| flow | 1 | 11.0 min | 11 core-min | 4 core-min |
 | logic | 1 | 0.1 min | 0.1 core-min | 0.1 core-min |
+| window block's configuration, reltol 1e-4 | 5 edge runs, DRC, LVS, extraction, four faults (the edge fault's 5 runs) | edge runs 2.1 to 3.1 min, the fault's 2.3 to 4.6 min | about 34 core-min | about 32 core-min |
+| macro's faults | 4 step_band runs, one logic run | 3.3 to 3.5 min | about 14 core-min | |
 
-The macro's rows sum to about 250 core-min. The window runs grew by a quarter with the
-approach tap's multiplexer devices, and the flow, power-down and quiescent benches grew
-with the controller, which the wake-up doubled in cells. The quiescent bench starts last
-and sets the end of the rows.
+The macro's rows sum to about 267 core-min, and with the faults and the window block's
+configuration some 315 core-min go through 8 cores, about 39 min. The quiescent bench starts
+20.0 min into the rows and sets their end. The wake-up, which the approach tap and the new
+rows tripled in runs, and the flow, power-down and quiescent benches, which grew with the
+controller that the wake-up doubled in cells, make the difference from run 20. The failure
+note Slow loop runs, section Sign-off runs 22 to 24, gives the analysis and what was tried.
 
 ## Using it
 

@@ -295,7 +295,7 @@ with `iq_controller_ua` less `iq_coreclk_ua`.
 ### Quiescent results
 
 The replay below comes from sign-off run 22 (`.ci/run` on a fresh clone of 3e24e0b, document
-Sign-off runs), whose quiescent run replayed the committed routed netlist of e1c7ddf, the
+Sign-off runs; run 24 gave the same figures), whose quiescent run replayed the committed routed netlist of e1c7ddf, the
 controller with the wake-up by the approach tap (3289 cells, 19.0 pF of routed wire). The
 power report comes from `make routed-power` on that run's folder
 (`spec/quiescent/tt_iload_0.001`) with the flow run behind the same netlist.

@@ -101,16 +101,15 @@ note Wake runs stop at slow_cold, and model_agreement at fast_hot gives the runs
 
 ## Agreement with the transistors
 
-Design runs on the bench with the matched phase (schematic power array, extracted window;
-`signoff sim ... load_step --corner CORNER`, the slow_cold row with `--at t_step_ns=109` by
-hand before the bench chose its step, the other three as the bench chose):
+Sign-off run 24 (document Sign-off runs; schematic power array, extracted window), with the
+step where the bench chose it:
 
-| Corner | Step | Transistors | Model | Error | Pre-step level, transistors and model |
+| Corner | Step | Transistors | Model | Error | Unit conductance |
 |---|---|---|---|---|---|
-| tt | 105 ns | 24.64 mV | 24.87 mV | 0.97 % | 895.1 and 895.1 mV |
-| fast_hot | 108 ns | 32.93 mV | 33.16 mV | 0.69 % | 900.6 and 900.5 mV |
-| slow_cold | 109 ns | 31.27 mV | 29.99 mV | 4.10 % | 890.9 and 891.0 mV |
-| slow_hot | 105 ns | 25.35 mV | 24.29 mV | 4.18 % | 888.3 and 888.4 mV |
+| tt | 105 ns | 24.63 mV | 24.87 mV | 0.97 % | 525.5 uS |
+| fast_hot | 108 ns | 32.93 mV | 33.16 mV | 0.69 % | 662.7 uS |
+| slow_cold | 107 ns | 34.05 mV | 32.60 mV | 4.26 % | 427.9 uS |
+| slow_hot | 105 ns | 25.35 mV | 24.29 mV | 4.18 % | 397.9 uS |
 
 The table below is older, from the bench with its step at 400 ns, before the wake-up by the
 approach tap. Each corner was run with `signoff sim signoff/picoregulator.toml load_step --corner CORNER -j 1`

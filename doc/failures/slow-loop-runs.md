@@ -324,3 +324,41 @@ macro configuration `SIGNOFF PASS`. The window block's own configuration stays a
 because at 1e-3 its fifth corner stopped with "Timestep too small". With that, sign-off
 run 20 ended `SIGNOFF PASS` on both configurations in 25.8 min. No bench was shortened and
 no run was left out.
+
+## Sign-off runs 22 to 24: the wake-up's cost
+
+### What was seen
+
+Sign-off run 20 took 25.8 min. Run 22, with the wake-up by the approach tap, took about
+45 min, run 23 (the same tree with its misses listed) 45.4 min, and run 24 40.2 min, each
+over the aim of 30 min.
+
+### What was read
+
+The times of the files in each run folder of run 24 (README, section CI time) give about
+267 core-min for the macro's rows, 14 for its faults and 34 for the window block's
+configuration, some 315 core-min in all, which 8 cores cannot turn round in less than about
+39 min. Against run 20, the wake-up's rows tripled the wake runs (9 to 36 core-min, and the
+0.1 ns step limit that slow_cold needs made each run about a fifth longer under the CI's
+load), and the controller, which the wake-up took from about 1700 to 3289 routed cells,
+made the quiescent replay (14 to about 38 core-min), the power-down bench (4.5 to 8.2 min)
+and the flow (4 to 11 min) longer. The quiescent bench starts 20 min into the rows, because
+signoff starts runs in the order of the specification's rows, and its replays of the routed
+controller then take 9 to 14 min each (66,619 circuit equations and about 1 s per accepted
+time point; one replay of run 22 spent 430 s loading the devices and 223 s factoring of its
+676 s), so it sets the end of the rows.
+
+### Attempts
+
+| Attempt | Result |
+|---|---|
+| 1. reltol 1e-3 in the macro's configuration (runs 19 and 20) | 25.8 min before the wake-up |
+| 2. The load step at 100 to 110 ns in place of 400 ns (run 24), which the matched phase allowed | load_step 28 to 23 core-min; the run took 40.2 min against about 45 min, with the slow_cold wake runs now running to their end |
+| 3. Looked at, not made: a step limit held only around the PD release by the corners of an idle PWL source in the wake deck (120 corners from 50 to 56 ns add some 500 time points in a test deck, against a 0.1 ns limit over the whole run); splitting the quiescent replays into runs of at most three cycles; a faster window ramp | at most 13 core-min from the first; the second starts replays inside a decision with the step flags cleared, so the replayed charge would no longer be the loop's, on a figure 3.2 uA under its 120 uA limit; the third coarsens the window_edge measure of a locked row. None brings the 315 core-min near the 240 that 30 min on 8 cores allow |
+
+### What it needs
+
+A controller of some 1700 cells again, with the wake-up's code moves folded into the loop's
+shifters, would shorten the quiescent replay, the power-down bench and the flow, and would
+lower the quiescent current towards its aim as well. That is a change to the register's
+logic, left open; the CI time stays in `signoff/pending`.

@@ -52,3 +52,7 @@ Fixes kept: attempt 3 for the wake deck, and attempt 5 for the load-step bench, 
 picks the step instant itself (the Loop model document, section on the drift phase, and the
 comment in `scripts/load_step.py`). An explicit `t_step_ns` still places the step exactly,
 for the undershoot phase record.
+
+Sign-off run 24 ran both fixes on every corner: the three slow_cold wake runs ended and met
+(451.7, 413.6 and 580.1 ns), and model_agreement gave 0.69 to 4.26 % with the step at 105 to
+108 ns.
