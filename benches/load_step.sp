@@ -39,7 +39,7 @@ Rshunt VOUT 0 1Meg
 
 .control
 save v(VOUT)
-tran 0.2n $&tstop 0 1n
+tran 0.2n $&tstop
 wrdata vout_wave.txt v(VOUT)
 let tend = time[length(time) - 1]
 let tbefore = tload - 100n

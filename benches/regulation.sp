@@ -30,7 +30,7 @@ Rload VOUT 0 {0.9/iload}
 
 .control
 save v(VOUT) v(xdut.regclk)
-tran 0.2n $&tstop 0 1n
+tran 0.2n $&tstop
 let tend = time[length(time) - 1]
 let tmeasure = tstop - 1u
 let vmax = -1

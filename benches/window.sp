@@ -64,7 +64,7 @@ Xbufabove above_load above vdd_logic 0 sg13g2_buf_1
 
 .control
 save v(below) v(above) v(cmpclk) v(vout) v(vdd_src) v(nom_lo) v(nom_hi) i(vsup) i(vref)
-tran 0.2n $&t_stop 0 1n
+tran 0.2n $&t_stop
 echo "window: transient done, measuring four crossings"
 let t_end = time[length(time) - 1]
 let t_begin = t_settle - 10n

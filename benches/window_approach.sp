@@ -62,7 +62,7 @@ Xbufabove above_load above vdd_logic 0 sg13g2_buf_1
 .control
 save v(below) v(above) v(cmpclk) v(vout) v(vdd_src) v(pd) v(xdut.t840) v(xdut.t890) v(xdut.t910)
 + v(xdut.vlo) v(xdut.vhi)
-tran 0.2n $&t_stop 0 1n
+tran 0.2n $&t_stop
 echo "window_approach: transient done"
 let t_end = time[length(time) - 1]
 let found = 1

@@ -93,7 +93,9 @@ runs.
 | flow_violations, flow_derate, flow_period | routed controller | 0 violations, 5 %, 10 ns | 0, 5 %, 10 ns | routed controller | met |
 
 The wake runs came back into the band with a peak VOUT of at most 924 mV (slow_cold,
-0.2 mA). The loop model gives every load from 10 uA to 4 mA back in the band within 753 ns
+0.2 mA). The wake deck as committed, with its step held to 0.1 ns only for 6 ns after the
+PD release, comes from run 25, whose twelve wake runs gave these figures within 0.6 ns; the
+other benches are those of run 24. The loop model gives every load from 10 uA to 4 mA back in the band within 753 ns
 at every corner and both supply ends (`make wake-model`), with a peak of up to 946 mV at
 fast_hot, 1.3 V and 3 mA, over the 935 mV aimed at, which `signoff/pending` lists. The
 datasheet is drawn from run 24.
@@ -146,7 +148,10 @@ Sign-off run 24, the `.ci/run` of the results above, took 40.2 min (2410 s) of w
 8 cores, over the aim of 30 min, which is listed in `signoff/pending`. Its macro
 configuration ran its rows in 36.3 min (2177 s) and its two planted faults in 3.6 min
 after them; the window block's configuration ran beside it. Sign-off run 20, before the
-wake-up by the approach tap, the routed replay and the new rows, took 25.8 min.
+wake-up by the approach tap, the routed replay and the new rows, took 25.8 min. Run 25,
+with a 1 ns step limit in the loop, window and load-step decks, took 39.1 min and lost two
+runs to "Timestep too small", so that limit was taken back from all but the wake deck, whose
+runs in run 25 took 28.8 core-min against the 36 below (failure note Slow loop runs).
 
 signoff starts the runs in the order of the specification's rows, so the regulation and
 window runs come first and the quiescent, power-down, logic and flow runs last. Each bench's

@@ -325,13 +325,13 @@ because at 1e-3 its fifth corner stopped with "Timestep too small". With that, s
 run 20 ended `SIGNOFF PASS` on both configurations in 25.8 min. No bench was shortened and
 no run was left out.
 
-## Sign-off runs 22 to 24: the wake-up's cost
+## Sign-off runs 22 to 25: the wake-up's cost
 
 ### What was seen
 
 Sign-off run 20 took 25.8 min. Run 22, with the wake-up by the approach tap, took about
-45 min, run 23 (the same tree with its misses listed) 45.4 min, and run 24 40.2 min, each
-over the aim of 30 min.
+45 min, run 23 (the same tree with its misses listed) 45.4 min, run 24 40.2 min and run 25
+39.1 min, each over the aim of 30 min.
 
 ### What was read
 
@@ -342,7 +342,7 @@ configuration, some 315 core-min in all, which 8 cores cannot turn round in less
 0.1 ns step limit that slow_cold needs made each run about a fifth longer under the CI's
 load), and the controller, which the wake-up took from about 1700 to 3289 routed cells,
 made the quiescent replay (14 to about 38 core-min), the power-down bench (4.5 to 8.2 min)
-and the flow (4 to 11 min) longer. The quiescent bench starts 20 min into the rows, because
+and the flow (4 to 11 min) longer. The quiescent bench starts 18 to 20 min into the rows, because
 signoff starts runs in the order of the specification's rows, and its replays of the routed
 controller then take 9 to 14 min each (66,619 circuit equations and about 1 s per accepted
 time point; one replay of run 22 spent 430 s loading the devices and 223 s factoring of its
@@ -354,11 +354,17 @@ time point; one replay of run 22 spent 430 s loading the devices and 223 s facto
 |---|---|
 | 1. reltol 1e-3 in the macro's configuration (runs 19 and 20) | 25.8 min before the wake-up |
 | 2. The load step at 100 to 110 ns in place of 400 ns (run 24), which the matched phase allowed | load_step 28 to 23 core-min; the run took 40.2 min against about 45 min, with the slow_cold wake runs now running to their end |
-| 3. Looked at, not made: a step limit held only around the PD release by the corners of an idle PWL source in the wake deck (120 corners from 50 to 56 ns add some 500 time points in a test deck, against a 0.1 ns limit over the whole run); splitting the quiescent replays into runs of at most three cycles; a faster window ramp | at most 13 core-min from the first; the second starts replays inside a decision with the step flags cleared, so the replayed charge would no longer be the loop's, on a figure 3.2 uA under its 120 uA limit; the third coarsens the window_edge measure of a locked row. None brings the 315 core-min near the 240 that 30 min on 8 cores allow |
+| 3. A step limit of 1 ns in place of the 0.2 ns print step in the regulation, window and load-step decks, and in the wake deck beside 0.1 ns for 6 ns from the PD release (run 25) | design runs gave the same figures: the window at tt, sample 1, every crossing within 0.0001 mV in 51 s against 67 s; regulation at tt and 1 mA within 0.003 mV in 73.5 s against 93.6 s (a 2 ns limit took 88.9 s); the load step at fast_hot within 0.04 mV; the window block's edge at fast_hot_low and reltol 1e-4 the same 1.211 mV. Sign-off run 25 then took 39.1 min with the rows at 224 core-min against 245, but two runs stopped with "Timestep too small": regulation at tt, gain 1, 10 mV window at 1121 ns, and the window at fast_hot, sample 2, at 1516 ns, so regulates_typical and window_edge gave no value there. The 1 ns limit was taken back from the regulation, window and load-step decks; the wake deck keeps it beside its 0.1 ns stretch, whose twelve runs in run 25 met with the figures of run 24 within 0.6 ns, at 28.8 core-min against 35.9 |
+| 4. Looked at, not made: splitting the quiescent replays into runs of at most three cycles; a faster window ramp | the first starts replays inside a decision with the step flags cleared, so the replayed charge would no longer be the loop's, on a figure 3.2 uA under its 120 uA limit; the second coarsens the window_edge measure of a locked row |
 
 ### What it needs
 
-A controller of some 1700 cells again, with the wake-up's code moves folded into the loop's
-shifters, would shorten the quiescent replay, the power-down bench and the flow, and would
+The project's own synthesis (`scripts/synth_controller.tcl`) gives the controller 2111 cells.
+Variants of the RTL, each synthesized the same way and not kept, show where they go: CODE
+taken from the register alone, without its candidates, gives 1300 cells; the wake-up's code
+held, without its moves, 1179; the loop's step fixed at one unit, without the variable
+shifters, 1667. A controller of some 1700 routed cells again, with the wake-up's code moves
+folded into the loop's shifters and CODE's candidates built from the few units around the
+thermometer boundary, would shorten the quiescent replay, the power-down bench and the flow, and would
 lower the quiescent current towards its aim as well. That is a change to the register's
 logic, left open; the CI time stays in `signoff/pending`.

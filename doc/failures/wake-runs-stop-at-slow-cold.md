@@ -46,9 +46,10 @@ model sweep of the step over 10 ns from 100 ns showed the jump right at 100 ns a
 | 2. The same deck with the OSDI start-up file: method trap, reltol 1e-4, a 0.05 ns step limit, gmin 1e-15, one run each | trap, reltol 1e-4 and the 0.05 ns limit ran to the end (settle 413.6 ns, peak 914 to 924 mV); gmin 1e-15 stopped at the same instant |
 | 3. A step limit of 0.1 ns in the wake deck alone (`tran 0.2n tstop 0 0.1n`), `signoff sim ... wakeup --corner slow_cold` | The three slow_cold runs ended and met: wake_time 451.7 ns, wake_light 413.6 ns, wake_heavy 580.1 ns, peaks 911, 924 and 894 mV, about 2.2 min each |
 | 4. The load step at 100 ns in place of 400 ns, every corner | fast_hot 0.84 %, slow_cold 3.98 %, slow_hot 3.63 %, tt 82.4 % (the jump above) |
+| 6. In place of attempt 3: a 1 ns step limit over the run, and 0.1 ns held for 6 ns from the release by the 61 corners of an idle PWL source, each a breakpoint | The three slow_cold runs ended with the same figures (451.7, 413.4 and 580.5 ns) in 1.8 min side by side, against 2.3 min with attempt 3; in sign-off run 25 all twelve wake runs met, within 0.6 ns of run 24, at 28.8 core-min against 35.9 |
 | 5. The step at the middle of the longest stretch without a jump of the model's sweep over one clock period from 100 ns, chosen in the bench | tt 0.97 % (step at 105 ns), fast_hot 0.69 % (108 ns), slow_cold 4.1 % (at 109 ns, by hand), slow_hot 4.18 % (105 ns), design runs |
 
-Fixes kept: attempt 3 for the wake deck, and attempt 5 for the load-step bench, which now
+Fixes kept: attempt 6 (attempt 3 until sign-off run 24) for the wake deck, and attempt 5 for the load-step bench, which now
 picks the step instant itself (the Loop model document, section on the drift phase, and the
 comment in `scripts/load_step.py`). An explicit `t_step_ns` still places the step exactly,
 for the undershoot phase record.
