@@ -96,7 +96,10 @@ transistors still stand within 0.2 mV of each other, and takes the middle of the
 stretch of that sweep in which the undershoot changes from one instant to the next by its
 usual amount (within 1 mV of the median change). The transistors and the model then run
 with the step there, so both meet it on the same decisions, a few ns from either jump. An
-explicit `t_step_ns` places the step exactly, as the undershoot phase record does. The failure
+explicit `t_step_ns` places the step exactly, as the undershoot phase record does. A sweep
+instant at which the model's run fails its own measure (VOUT still at its minimum at the
+end, as at 9 of the 108 instants of the fast_hot phase record) fails the bench; no sweep
+instant did in sign-off runs 24 and 25. The failure
 note Wake runs stop at slow_cold, and model_agreement at fast_hot gives the runs behind this.
 
 ## Agreement with the transistors
