@@ -399,14 +399,15 @@ and from the review of the plan after the specification (P1, P4 and P5).
        crossed the upper edge, and the model, whose drift was 1.3 mV lower by then, not.
      - model_agreement unmet; the unit fault could not be judged on it
      - The bench sweeps the model over 100 to 110 ns, where both drifts still agree within
-       0.2 mV, and steps both at the middle of the longest stretch without a jump: design
-       runs 0.69 to 4.18 % at every corner.
+       0.2 mV, and steps both at the middle of the longest stretch without a jump: 0.69
+       to 4.26 % at every corner in sign-off runs 24 and 26.
      - model_agreement row; tests of the choice (``MatchedStep``).
    * - R38
      - Sign-off run 22: the three wake runs at slow_cold stopped with "Timestep too small"
        1.4 ns after the PD release, where both StrongARMs evaluate exactly balanced inputs
        (VOUT and every tap at 0 V).
      - wake rows without a value at slow_cold
-     - A 0.1 ns step limit in the wake deck alone; the other options tried and their
-       results are in the failure note Wake runs stop at slow_cold.
+     - The wake deck holds its step to 0.1 ns for 6 ns from the release by the corners
+       of an idle source (1 ns elsewhere); every wake run met in sign-off run 26. The
+       other options tried are in the failure note Wake runs stop at slow_cold.
      - wake_time, wake_light and wake_heavy rows.
