@@ -420,7 +420,7 @@ def model_sweep(table, folder, out):
         period = drift_period(states[-DRIFT_TAIL_CYCLES:])
         first = settled_start(levels, period)
         instants = phase_instants(period, RECORD_STEP_NS + first * PERIOD_NS)
-        print(f"records: {corner} drifts over {period} cycles, settled {first} cycles after the row's step, "
+        print(f"records: {corner} drifts over {period} cycles, settled {first} cycles after the 400 ns step, "
               f"{len(instants)} phases", flush=True)
 
         # one model run for each step instant, two at a time

@@ -49,6 +49,9 @@ PHASE_SPAN_NS = 10.0
 PHASE_SPACING_NS = 1.0
 PHASE_JUMP_V = 1e-3
 
+# the load-step deck's error line where VOUT never turned from its minimum
+UNTURNED = "had not turned"
+
 # window block run and loop
 CLOCK_PERIOD_NS = 10.0
 RAMP_RATE = 0.1e6
@@ -433,6 +436,11 @@ def setting(name):
     return DEFAULTS[name] if value is None else float(value)
 
 
+def unturned(text):
+    """Whether the load-step deck printed that VOUT had not turned from its minimum."""
+    return any(re.match(r"^error", line, re.I) and UNTURNED in line for line in text.splitlines())
+
+
 def unit_conductance(array_log):
     """The array unit bench's figures, and the unit conductance in S fitted from its sweeps."""
     array = read_figures(array_log, ["supply_v", "clock_on_s", "clock_off_s", "clock_fall_s",
@@ -493,11 +501,11 @@ def main():
                                         stdcells, corner)
                 loop_log = simulate("load_step", root, folder, header, netlist, stdcells,
                                     loop_params(step),
-                                    tolerated=("had not turned",) if after > 1500 else ())
+                                    tolerated=(UNTURNED,) if after > 1500 else ())
                 array_log = array_run.result()
             print(f"model_unit_conductance_us = {unit_conductance(array_log)[1] * 1e6:.5g}", flush=True)
             names = ["settled_error_mv"] if after > 1500 else ["undershoot_mv", "prestep_mv"]
-            if after > 1500 and "had not turned" not in loop_log:
+            if after > 1500 and not unturned(loop_log):
                 names = ["undershoot_mv", "prestep_mv"] + names
             transistors = read_figures(loop_log, names)
             for name in names:

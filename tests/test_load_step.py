@@ -413,6 +413,12 @@ class NgspiceErrors(unittest.TestCase):
         with self.assertRaises(load_step.MeasureError):
             self.run_deck(self.UNTURNED, ())
 
+    def test_unturned_only_from_an_error_line(self):
+        self.assertTrue(load_step.unturned("x = 1\nerror: VOUT was still at its minimum, so the "
+                                           "undershoot had not turned\n"))
+        self.assertFalse(load_step.unturned('echo "the undershoot had not turned"\nsettled_error_mv = 3\n'))
+        self.assertFalse(load_step.unturned(""))
+
     def test_other_error_fails_beside_a_tolerated_one(self):
         with self.assertRaises(load_step.MeasureError):
             self.run_deck(self.UNTURNED + 'echo "error: the transient stopped at 1e-6 s"\n',

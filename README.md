@@ -102,8 +102,9 @@ datasheet is drawn from run 26.
 The quiescent figure comes from the routed controller with its wire capacitance and its
 clock net charged from the measured rail, behind one master clock gate: 116.8 uA, against
 the 90 uA aimed at, which is not reached (document on the controller, section Quiescent
-results; OpenROAD's power report on the same activity gives the controller 51.8 uA against
-the replay's 49.9 uA).
+results; on the quiescent run of sign-off run 22, with the same routed netlist and the same
+figures as run 26, OpenROAD's power report under the loop's activity gives the controller
+51.8 uA against the replay's 49.9 uA).
 
 The undershoot is a sawtooth over the clock phase at which the load steps, and it also
 depends on the point of the drift between the edges. The load-step bench starts in TM near
