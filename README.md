@@ -66,7 +66,8 @@ The figures below come from sign-off run 26 (the document Sign-off runs lists th
 empty HOME. Both configurations ended `SIGNOFF PASS`: the macro's with every row met and
 both of its planted faults caught, and the window block's with DRC, LVS, extraction, its
 edge row and its four planted faults. 374 tests passed, and the run ended with exit code 0
-after 41.1 min. Run 24, on 8ed4e60, whose benches differ only in the wake deck, gave every
+after 41.1 min. Run 27, on d16af30 (the review's mends to the load-step script and the
+documents), ended the same way with every macro figure the same, in 39.9 min. Run 24, on 8ed4e60, whose benches differ only in the wake deck, gave every
 figure the same but the wake rows, which moved by less than 0.6 ns. Every figure of the window and the loop comes from the extracted window
 (Magic, capacitance only), with the schematic power array, the d_cosim controller in the
 loop benches, the routed controller in the quiescent replay and the synthesized controller

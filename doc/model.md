@@ -99,7 +99,7 @@ with the step there, so both meet it on the same decisions, a few ns from either
 explicit `t_step_ns` places the step exactly, as the undershoot phase record does. A sweep
 instant at which the model's run fails its own measure (VOUT still at its minimum at the
 end, as at 9 of the 108 instants of the fast_hot phase record) fails the bench; no sweep
-instant did in sign-off runs 24 and 25. The failure
+instant did in sign-off runs 24 to 27. The failure
 note Wake runs stop at slow_cold, and model_agreement at fast_hot gives the runs behind this.
 
 ## Agreement with the transistors

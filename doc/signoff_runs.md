@@ -33,6 +33,7 @@ these runs come from the schematic; no layout is drawn yet.
 | 24 | the load step at the matched phase chosen in the bench from the model's sweep over one clock period, the 1 to 4 mA step judged by its settled error where VOUT never turns, the unit fault aimed at step_band, a 0.1 ns step limit in the wake deck, the datasheet's load-step curve against the time from the step | fresh clone of 8ed4e60 with only the shared folder beside it, empty HOME | `SIGNOFF PASS` for the macro, every row met (model_agreement 0.69 to 4.26 %, wake rows met at slow_cold: 451.7, 413.6 and 580.1 ns) and both faults caught (unit_length_slip by step_band, 245.8 mV at slow_hot); `SIGNOFF PASS` for the window block; 374 tests passed; exit code 0 | 40.2 min (2410 s) |
 | 25 | as run 24, with a 1 ns step limit in the regulation, window, load-step and wake decks, the wake deck holding 0.1 ns for 6 ns from the PD release | fresh clone of 314dd25 with only the shared folder beside it, empty HOME | `SIGNOFF FAIL` for the macro: the regulation run at tt, gain 1, 10 mV window and the window run at fast_hot, sample 2 stopped with "Timestep too small", so regulates_typical and window_edge gave no value there; every other row met and both faults were caught; `SIGNOFF PASS` for the window block; exit code 2. The step limit was then taken back from all but the wake deck | 39.1 min |
 | 26 | as run 24, with the wake deck of run 25 (a 1 ns step limit, 0.1 ns held for 6 ns from the PD release) and the other decks of run 24 | fresh clone of d0ba7a6 with only the shared folder beside it, empty HOME | `SIGNOFF PASS` for the macro, every row met and both faults caught, every figure as run 24 but the wake rows (461.0, 422.6 and 585.5 ns worst, within 0.6 ns of run 24); `SIGNOFF PASS` for the window block; 374 tests passed; exit code 0 | 41.1 min (2463 s) |
+| 27 | as run 26, with the load-step script reading an unturned loop from the deck's error line alone, and documents | fresh clone of d16af30 with only the shared folder beside it, empty HOME | `SIGNOFF PASS` for the macro and for the window block, every macro figure the same as run 26, 375 tests passed, exit code 0 | 39.9 min (2391 s) |
 
 Between runs 1 and 3 the circuits, the logic and the benches did not change; only the
 simulator options and the ripple row's unit declaration did. The tables of runs 5 and 7
