@@ -16,13 +16,13 @@ module controller (
     output logic        APPR
 );
 
-    localparam logic [63:0] PresetCode = 64'hFF;
+    localparam logic [6:0] Units = 7'd64;
+    localparam logic [6:0] PresetUnits = 7'd8;
     localparam logic [6:0] MaskCycles = 7'd3;
     localparam logic [6:0] FastCycles = 7'd38;
     localparam logic [6:0] WakeLimit = 7'd100;
     localparam logic [2:0] Cuts = 3'd2;
-    localparam int Boost = 8;
-    localparam int Groups = 8;
+    localparam logic [6:0] Boost = 7'd8;
 
     logic [1:0]  release_sync;
     logic        preset_done;
@@ -36,15 +36,12 @@ module controller (
     logic [2:0]  cut_count;
     logic        cutting;
     logic        cut_ready;
-    logic [63:0] wake_up_one;
-    logic [63:0] wake_up_two;
-    logic [63:0] wake_cut_code;
-    logic [63:0] wake_code;
+    logic [6:0]  wake_cut_units;
+    logic [6:0]  wake_units;
     logic        cut_pending;
     logic        cut_shown;
     logic [2:0]  move;
-    logic [63:0] boost_up_code;
-    logic [63:0] boost_down_code;
+    logic [2:0]  step_index;
     logic        cut_now;
     logic        wake_end;
     logic        loop_step;
@@ -53,11 +50,11 @@ module controller (
     logic        register_enable;
     logic        flag_enable;
     logic        flag_clock;
-    logic [63:0] test_code;
-    logic [63:0] up_code;
-    logic [63:0] down_code;
-    logic [63:0] next_code;
-    logic [63:0] count;
+    logic [6:0]  test_units;
+    logic [6:0]  up_units [1:4];
+    logic [6:0]  down_units [1:4];
+    logic [6:0]  next_units;
+    logic [6:0]  units;
     logic        running;
     logic        last_up;
     logic        last_down;
@@ -71,12 +68,30 @@ module controller (
     logic        down_whole;
     logic        going_up;
     logic        going_down;
-    logic [Groups-1:0] up_moves;
-    logic [Groups-1:0] down_moves;
-    logic [Groups-1:0] group_enable;
-    logic [Groups-1:0] group_clock;
+    logic        show_cut;
+    logic        show_up;
+    logic        show_down;
+    logic        show_cut_wide;
+    logic        show_lower;
+    logic        show_count;
+    logic [9:0]  over_count;
+    logic [9:0]  at_count;
+    logic [7:0]  rest_over;
+    logic [7:0]  over_code;
+    logic [7:0]  at_code;
     logic        master_enable;
     logic        master_clock;
+
+    // units added to or taken from a count, held between 0 and Units
+    function automatic logic [6:0] added(logic [6:0] value, logic [6:0] step);
+        logic [7:0] sum;
+        sum = {1'b0, value} + {1'b0, step};
+        return (sum > {1'b0, Units}) ? Units : sum[6:0];
+    endfunction
+
+    function automatic logic [6:0] taken(logic [6:0] value, logic [6:0] step);
+        return (value < step) ? 7'd0 : value - step;
+    endfunction
 
     // decision pins
     assign BELOW_PIN = TM & BELOW;
@@ -104,24 +119,21 @@ module controller (
     // A crossing shows in CODE at once and reaches the register one edge
     // later, so the register's wake-up code comes from the registers alone.
     assign cut_ready = settled & ~approach_last & ~cut_pending & (cut_count != Cuts);
-    assign wake_up_one = ~(~count << 1);
-    assign wake_up_two = ~(~count << 2);
-
-    assign wake_cut_code = (cut_count == 3'd0) ? count >> 16 : count >> 8;
+    assign wake_cut_units = (cut_count == 3'd0) ? taken(units, 7'd16) : taken(units, 7'd8);
 
     always_comb begin
         if (!settled)
-            wake_code = count;
+            wake_units = units;
         else if (cut_pending)
-            wake_code = wake_cut_code;
+            wake_units = wake_cut_units;
         else if (approach_last)
-            wake_code = wake_count[0] ? wake_up_one : count;
+            wake_units = wake_count[0] ? added(units, 7'd1) : units;
         else if (climbing)
-            wake_code = wake_up_one;
+            wake_units = added(units, 7'd1);
         else if (wake_count >= FastCycles)
-            wake_code = wake_up_two;
+            wake_units = added(units, 7'd2);
         else
-            wake_code = wake_count[0] ? wake_up_one : count;
+            wake_units = wake_count[0] ? added(units, 7'd1) : units;
     end
 
     // Stop the sequencer clock once the wake-up is over, because these flops
@@ -168,11 +180,11 @@ module controller (
         end
     end
 
-    // register clock gates
-    // REGCLK opens in every cycle in which the register moves, and the
-    // benches count its pulses as the register clock rate. The step flags
-    // have their own gate, which also opens on the re-entry after a single
-    // step to clear them while the register holds.
+    // register clock gate
+    // REGCLK clocks the register in every cycle in which it may move, and
+    // the benches count its pulses as the register clock rate. The step
+    // flags have their own gate, which also opens on the re-entry after a
+    // single step to clear them while the register holds.
     assign running = wake_done & ~TM;
     assign in_window = ~BELOW & ~ABOVE;
     assign loop_step = wake_done & (BELOW ^ ABOVE);
@@ -199,7 +211,7 @@ module controller (
     // enable is the OR of the inner enables, so each inner gate opens in the
     // same cycles as with CLK. A term added to an inner enable must be ORed
     // in here too, or that gate sees no edge in the cycles it adds.
-    assign master_enable = sequence_enable | register_enable | flag_enable | (|group_enable);
+    assign master_enable = sequence_enable | register_enable | flag_enable;
 
     sg13g2_lgcp_1 master_gate (
         .GCLK(master_clock),
@@ -207,11 +219,8 @@ module controller (
         .GATE(master_enable)
     );
 
-    // decode test code
-    always_comb begin
-        for (int unit = 0; unit < 64; unit++)
-            test_code[unit] = TCODE > 7'(unit);
-    end
+    // test code, as a count of units
+    assign test_units = (TCODE > Units) ? Units : TCODE;
 
     // step one unit, then GAIN + 1 units while the decision stands
     // The first cycle of a decision moves the register by one unit and
@@ -222,62 +231,48 @@ module controller (
     // back, less one unit.
     assign back = (run == 2'd2) ? {1'b0, GAIN} + 3'd1 : {1'b0, GAIN};
     assign move = take_back ? back : continuing ? {1'b0, GAIN} + 3'd1 : 3'd1;
-    assign up_code = ~(~count << move);
-    assign down_code = count >> move;
+
+    // Each step's result comes from the register alone, and the step, which
+    // the late decisions set, picks one last.
+    for (genvar step = 1; step <= 4; step++) begin : step_candidates
+        assign up_units[step] = added(units, 7'(step));
+        assign down_units[step] = taken(units, 7'(step));
+    end
+
+    // move is 1 to 4: GAIN + 1 is at most 4, and a take-back runs only with
+    // GAIN above 0.
+    assign step_index = (move == 3'd0 || move > 3'd4) ? 3'd4 : move;
 
     // A step is whole when the register does not saturate on it, and only
     // a whole step is taken back.
-    assign up_whole = ~count[7'd64 - 7'(move)];
-    assign down_whole = count[move - 3'd1];
+    assign up_whole = ({1'b0, units} + 8'(move)) <= {1'b0, Units};
+    assign down_whole = units >= 7'(move);
 
-    // select next code
-    // Groups that do not open keep their units, so the hold case needs no
-    // term here. The wake-up's code comes from the registers alone, so the
-    // decisions, which arrive late in the cycle, reach only the loop's step.
+    // select the next count
     assign going_up = (loop_step & BELOW) | (take_back & last_down);
     assign going_down = (loop_step & ABOVE) | (take_back & last_up);
 
     always_comb begin
         if (TM)
-            next_code = test_code;
+            next_units = test_units;
         else if (wake_load)
-            next_code = PresetCode;
+            next_units = PresetUnits;
         else if (waking)
-            next_code = wake_code;
+            next_units = wake_units;
         else if (going_up)
-            next_code = up_code;
+            next_units = up_units[step_index];
         else
-            next_code = down_code;
+            next_units = down_units[step_index];
     end
 
-    // clock the register in groups of eight units
-    // A move of at most 4 units changes a group only where the thermometer
-    // boundary lies within 4 units of it, so each group gate opens only
-    // there (at most two groups for a move).
-    for (genvar group = 0; group < Groups; group++) begin : register_group
-        if (group == 0)
-            assign up_moves[group] = ~count[7];
+    // the register, a count of units from 0 to 64
+    // A count in place of 64 thermometer flops keeps the register to seven
+    // flops, and the decoder below gives each unit its line of CODE.
+    always_ff @(posedge REGCLK or posedge PD) begin
+        if (PD)
+            units <= 7'd0;
         else
-            assign up_moves[group] = ~count[8 * group + 7] & count[8 * group - 4];
-        if (group == Groups - 1)
-            assign down_moves[group] = count[8 * group];
-        else
-            assign down_moves[group] = count[8 * group] & ~count[8 * group + 11];
-        assign group_enable[group] = TM | wake_load | waking | (going_up & up_moves[group])
-                                     | (going_down & down_moves[group]);
-
-        sg13g2_lgcp_1 group_gate (
-            .GCLK(group_clock[group]),
-            .CLK (master_clock),
-            .GATE(group_enable[group])
-        );
-
-        always_ff @(posedge group_clock[group] or posedge PD) begin
-            if (PD)
-                count[8 * group +: 8] <= '0;
-            else
-                count[8 * group +: 8] <= next_code[8 * group +: 8];
-        end
+            units <= next_units;
     end
 
     // remember the last step
@@ -309,19 +304,51 @@ module controller (
     // wake-up takes effect in the same way, ahead of the register.
     // During the wake-up ABOVE is the approach decision, which stands with
     // BELOW between the approach tap and the lower edge. A cut shows from
-    // the crossing until the register has taken it. Each candidate comes
-    // from the registers, and the decisions pick one in the last stage.
+    // the crossing until the register has taken it.
     assign cut_now = cut_shown | (waking & cut_ready);
-    assign boost_up_code = running ? ~(~count << Boost) : count;
-    assign boost_down_code = running ? count >> Boost : count;
+    assign show_cut = ABOVE ? cut_now : cut_shown;
+    assign show_up = ~show_cut & running & BELOW & ~ABOVE;
+    assign show_down = ~show_cut & running & ~BELOW & ABOVE;
+    assign show_cut_wide = show_cut & (cut_count == 3'd0);
+    assign show_lower = show_down | (show_cut & (cut_count != 3'd0));
+    assign show_count = ~show_cut & ~show_up & ~show_down;
 
-    always_comb begin
-        case ({BELOW, ABOVE})
-            2'b10:   CODE = cut_shown ? wake_cut_code : boost_up_code;
-            2'b01:   CODE = cut_now ? wake_cut_code : boost_down_code;
-            2'b11:   CODE = cut_now ? wake_cut_code : count;
-            default: CODE = cut_shown ? wake_cut_code : count;
-        endcase
+    // thermometer decoder
+    // Unit 8a + b is on when the count's eights exceed a, or equal a with its
+    // remainder above b. The register's eights are decoded from the
+    // register alone. The boost and the cuts move whole eights, 8 or 16
+    // units, so their decodes are the register's shifted by one or two
+    // eights, with 0 and 64 held, and the decisions pick one for each eight:
+    // a decision switches 16 select inputs and the few lines around the
+    // boundary, not a select line to every unit.
+    for (genvar eights = 0; eights < 10; eights++) begin : register_eights
+        assign over_count[eights] = units[6:3] > 4'(eights);
+        assign at_count[eights] = units[6:3] == 4'(eights);
+    end
+
+    for (genvar rest = 0; rest < 8; rest++) begin : register_rest
+        assign rest_over[rest] = units[2:0] > 3'(rest);
+    end
+
+    for (genvar eights = 0; eights < 8; eights++) begin : code_eights
+        logic over_up;
+        logic at_up;
+        if (eights == 0) begin : lowest
+            assign over_up = 1'b1;
+            assign at_up = 1'b0;
+        end else begin : higher
+            assign over_up = over_count[eights - 1];
+            assign at_up = at_count[eights - 1];
+        end
+        assign over_code[eights] = (show_count & over_count[eights]) | (show_up & over_up)
+                                   | (show_lower & over_count[eights + 1])
+                                   | (show_cut_wide & over_count[eights + 2]);
+        assign at_code[eights] = (show_count & at_count[eights]) | (show_up & at_up)
+                                 | (show_lower & at_count[eights + 1])
+                                 | (show_cut_wide & at_count[eights + 2]);
+        for (genvar rest = 0; rest < 8; rest++) begin : code_unit
+            assign CODE[8 * eights + rest] = over_code[eights] | (at_code[eights] & rest_over[rest]);
+        end
     end
 
 endmodule

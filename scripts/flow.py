@@ -18,8 +18,9 @@ CORNERS = {
     "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib",
 }
 
-# REGCLK is the step clock that the benches count. It drives no register in
-# the macro, so it is the one endpoint left without a timing check.
+# REGCLK is the register's gated clock, which also leaves the controller for
+# the benches to count. Its output pin drives nothing in the macro, so it is
+# the one endpoint left without a timing check.
 FREE_ENDPOINTS = {"REGCLK"}
 
 # Clock tree synthesis adds dummy loads whose outputs drive no net.

@@ -57,7 +57,7 @@ export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 export CTS_BUF_CELL = sg13g2_buf_2
 
-# REGCLK's gate drives only its output pin, so latency balancing put a chain
+# When REGCLK's gate drove only its output pin, latency balancing put a chain
 # of delay buffers ahead of it and hold repair then delayed the decision
 # paths. The gated branches are alike, so the tree is built unbalanced.
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets \

@@ -33,7 +33,7 @@ set_output_delay -clock coreclk -max 0.0 $code_pins
 set_output_delay -clock coreclk -min 0.0 $code_pins
 
 # PD clears every flop asynchronously. Its release passes a two-flop
-# synchronizer and the register's group clocks stay gated until the wake
+# synchronizer and the register's clock stays gated until the wake
 # load two cycles later, so recovery and removal from PD are not timed.
 set_input_delay -clock coreclk 0.0 [get_ports PD]
 set_false_path -from [get_ports PD]

@@ -19,7 +19,7 @@ report_worst_slack -max -digits 3
 report_worst_slack -min -digits 3
 
 # show setup into the register, the clock gates and CODE
-set register_pins [get_pins -of_objects [get_cells {count*}] -filter "direction == input"]
+set register_pins [get_pins -of_objects [get_cells {units*}] -filter "direction == input"]
 report_checks -path_delay max -format end -digits 3 -to $register_pins
 report_checks -path_delay max -format end -digits 3 -to [get_pins */GATE]
 report_checks -path_delay max -format end -digits 3 -to [get_ports {CODE[*]}]

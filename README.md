@@ -19,7 +19,7 @@ VREF ──┬─ PD switch ─ ladder (200 rppd units) ── taps 0.840 | 0.88
        └─ bias (rppd into a diode NMOS, off in PD) ─► preamp tails    │
 VOUT ─────────────────────────────────► other input of both preamps  │
 CLK ─┬─ NOR(CLK, PD) = CMPCLK: comparators evaluate while CLK is low   ▼
-     └─ CLK and not PD = CORECLK ─► controller: clock gates, thermometer register,
+     └─ CLK and not PD = CORECLK ─► controller: clock gates, register of 0 to 64 units,
                                     gain 1 to 4, boost, wake-up, TM ─► CODE[63:0], APPR
 CODE[63:0] ─► 64 × power_slice (NAND of CODE and PDB ─► sg13_lv PMOS unit, VDD to VOUT)
 ```
@@ -43,9 +43,9 @@ later one. When VOUT re-enters the window after two steps, the second comes back
 after three or more the last comes back less one unit, so a short excursion leaves a net
 step of one unit. Both damp the loop, which the register and the 1 nF would otherwise make
 a double integrator (failure notes Lasting oscillation at gain 4, Take-back that defeats the
-dead zone and Limit cycle after a 1 to 4 mA step at fast_hot). The register is clocked in eight groups
-of eight units, each behind its own clock gate, and only where the thermometer boundary can
-move. One master gate ahead of every other gate opens only on a decision, in TM, during the
+dead zone and Limit cycle after a 1 to 4 mA step at fast_hot). The register holds the count of units that
+are on, seven flops behind one clock gate, and a thermometer decoder gives each unit its
+line. One master gate ahead of every other gate opens only on a decision, in TM, during the
 wake-up and on the re-entry that clears the step flags, so while VOUT rests inside the
 window the free-running clock drives a single latch. In power-down a PMOS header takes the
 controller off VDD.
@@ -135,7 +135,7 @@ check named must then fail.
 | missing_substrate_tie | The layout script leaves out a substrate tie | window block | rule script, LU.b |
 | swapped_mux_taps | The window netlist feeds the lower multiplexer's 0.880 V and 0.890 V taps in each other's places | window block | LVS |
 | lower_mux_tap_slip | The lower multiplexer takes the 0.910 V tap for its 20 mV input in the netlist and the layout alike, so the lower edge moves 20 mV up | window block | edge row |
-| test_mode_group_gates | The register's group clock gates lose their TM term, so TCODE is not loaded with VOUT inside the window | macro | logic_bench row (1374 failures in run 26) |
+| test_mode_register_gate | The register's clock gate loses its TM term, so TCODE is not loaded with VOUT inside the window | macro | logic_bench row (1554 failures with `make logic` on a patched copy, a design run) |
 | unit_length_slip | The power unit is drawn at L = 0.31 um in place of 0.13 um, so each unit carries 73 uA against 159 uA at tt and 0.9 V. In runs 24 and 26 it moved the unit conductance that the model reads from the array unit bench from 525.5 to 243.7 uS at tt, 662.7 to 256.3 uS at fast_hot, 427.9 to 234.2 uS at slow_cold and 397.9 to 192.7 uS at slow_hot, as every load-step run prints it | macro | step_band row: 245.8 mV at slow_hot and 109.3 mV at slow_cold against 35 mV in runs 24 and 26, where the array no longer carries 4 mA. The model follows the moved conductance, so model_agreement does not catch it (3.8 % at tt in a design run) |
 
 Every part of the specification is built. `signoff/pending`, which `make test` prints, holds

@@ -2,15 +2,16 @@
 
 ## Design
 
-The controller is `rtl/controller.sv`, synthesized by Yosys on sg13g2_stdcell. It holds a
-64-bit thermometer register in eight groups of eight units, each behind its own kit clock
-gate (sg13g2_lgcp_1). A ninth gate gives REGCLK, which opens in every cycle in which the
-register moves and leaves the controller as an output that the benches count. A tenth gate
-clocks the step flags (the direction of the last whole step and the count of steps of the
+The controller is `rtl/controller.sv`, synthesized by Yosys on sg13g2_stdcell. Its register
+is a count of the units that are on, seven flops from 0 to 64, and a thermometer decoder
+gives each of the 64 units its line. The register sits behind a kit clock gate
+(sg13g2_lgcp_1) whose output is REGCLK, which opens in every cycle in which the register may
+move and leaves the controller as an output that the benches count. A second gate clocks
+the step flags (the direction of the last whole step and the count of steps of the
 excursion). It opens with REGCLK and also on the re-entry after a single step, to clear the
-flags while the register holds. An eleventh gate clocks the wake sequencer.
+flags while the register holds. A third gate clocks the wake sequencer.
 
-A master gate ahead of these eleven takes CLK and clocks every other gate and flop. Its
+A master gate ahead of these three takes CLK and clocks every other gate and flop. Its
 enable is the OR of their enables, so each inner gate opens in exactly the cycles it did
 with CLK, and the master gate opens only on a decision, in TM, during the wake sequence
 and on the re-entry that clears the flags. While VOUT stays inside the window the
@@ -25,7 +26,7 @@ edge. A term added to any inner enable must be ORed into the master enable as we
 | Re-entry after one step | Hold |
 | Re-entry after two steps | Take back the second step whole |
 | Re-entry after three steps or more | Take back the last step less one unit |
-| TM | Load the thermometer code of TCODE, 64 and above saturate |
+| TM | Load TCODE, 64 and above saturate |
 | PD (CLEAR at the top) | Clear asynchronously |
 
 CODE is the register plus 8 boost units while BELOW alone is asserted, and the register less
@@ -58,27 +59,41 @@ shorter than its size, and taking it back would overshoot the code it left, so a
 step ends the run and clears the flags. At gain 1 every step is one unit and nothing is taken
 back.
 
-### Clocking in groups
+### The register as a count
 
-A move is at most four units (a step of GAIN+1 or a take-back), so it changes a group only
-where the thermometer boundary lies within four units of it. The gate of group g opens on TM
-and on the wake load, and on a register move only where the boundary can move:
+Every code that the register takes is a thermometer code: TM loads the first TCODE units, the
+wake preset 8, and every move adds or takes whole units at the boundary, up to 64 and down
+to 0. The register therefore holds the count of units that are on, and the candidates of
+the next count (each step of one to four units up and down, the wake-up's climbs of one and
+two units and its cuts of 16 and 8) are seven-bit sums and differences held between 0 and 64,
+taken from the register alone; the decisions pick one last.
 
-| Direction | Group g opens when |
-|---|---|
-| Up (BELOW, or take-back of a down step) | unit 8g+7 is off and unit 8g-4 is on (group 0: unit 7 off) |
-| Down (ABOVE, or take-back of an up step) | unit 8g is on and unit 8g+11 is off (group 7: unit 56 on) |
+CODE is decoded by eights: unit 8a + b is on when the count's eights exceed a, or equal a
+with its remainder above b. The boost (8 units) and the wake-up's cuts (16 and 8 units)
+move whole eights, so the decode of each candidate is the register's own, shifted by one or
+two eights with 0 and 64 held. The decisions pick, for each of the eight eights, its two
+lines (over and at) among the shifted ones, and each unit's line is then one gate of its
+eight's two lines and the remainder's. A decision switches 16 select inputs and the few
+lines around the boundary, not a select line to every unit.
 
-At most two groups (16 flops) are clocked on a move, against all 64 flops in one register.
+An earlier controller held the 64 thermometer flops themselves in eight groups of eight
+units behind their own clock gates, and built every candidate as a 64-bit shift. It
+synthesized to 2111 cells, 85 of them flops (`scripts/synth_controller.tcl`); the count
+synthesizes to 543 cells, 28 of them flops. Two other forms of the count were built on the
+way and not kept: CODE selected for each unit among the shifted lines of the register's
+decoder, with four select lines to all 64 units (685 cells), and CODE decoded from a pick of
+four counts, which missed setup at the slow corner (553 cells); the section Quiescent
+results gives their currents.
 
-The grouped register was compared with a plain integer model of the register in a design run
-in Icarus, 3000 random cycles at each gain with TM load, saturation at both ends and
-take-backs, on the RTL and on the Yosys netlist `build/synth/controller.v`. That run was made
-on an earlier take-back. The present controller was checked in a directed Icarus run on the
-RTL and on the same netlist, with excursions of one, two and three cycles in both
-directions, a direct reversal, gain 1 and saturation at both ends. CODE, the boost and the
-REGCLK count matched the table above in every case. Neither run is part of the project. The
-logic bench below checks the same behaviour in CI.
+The grouped register and each form of the count were run side by side in Icarus from the
+same random inputs (design runs with the kit's cell models, not kept in the project):
+decisions that stand for 1 to 12 cycles, PD, TM, TCODE and GAIN changed at random while CLK
+is low, and a second stimulus that holds BELOW through the wake-up and moves the approach
+decision. Over 600,000 cycles of the first kind and 1,200,000 of the second, at seeds 1 to
+4, every output (CODE, REGCLK, BELOW_PIN, ABOVE_PIN, APPR) was the same 0.5 ns and 3.5 ns
+after each rising edge and 3 ns after each falling edge, with the register at 0 and 64,
+take-backs, wake-up cuts and climbs among the cycles. This is a simulation, not a proof of
+equivalence. The logic bench below checks the behaviour in CI.
 
 ## Power-down
 
@@ -143,9 +158,9 @@ from 10 uA to 4 mA at both supply ends and every corner.
 
 The three views have the same subcircuit and ports, with the output REGCLK after ABOVE_PIN.
 In the synthesis report that `make controller` writes (`build/synth/controller.stat`,
-typical Liberty), Yosys maps the design to 946 kit cells (15672 um²). Of these, 78 are
-flip-flops and 12 are clock gates (the master gate, the sequencer's, REGCLK's, the step
-flags' and those of the eight groups). The d_cosim bridges add about 150 ps from CLK to
+typical Liberty), Yosys maps the design to 543 kit cells (6179 um²). Of these, 28 are
+flip-flops and 4 are clock gates (the master gate, the sequencer's, REGCLK's and the step
+flags'). The d_cosim bridges add about 150 ps from CLK to
 CODE with 50 ps edges.
 
 The routed view is the flow's final netlist (`6_final.v`) with its clock and repair
@@ -239,17 +254,17 @@ prints one line and counts as an unknown output.
 | unknown_outputs | 0 | 2412 (1206 on each view) |
 
 These come from `signoff sim signoff/picoregulator.toml logic` on commit 4bc91f8, which met
-both logic rows in 3.3 s of wall time. The planted fault `test_mode_group_gates`
-(`tests/cases/fault_test_mode_group_gates.patch`) removes TM from the group clock gates.
-With it, the controller loads no TCODE while VOUT is inside the window, though REGCLK still
-pulses. `signoff run signoff/picoregulator.toml --only faults` applied it, rebuilt the
-controller and ran the logic_bench row, which failed with 1378 failed checks, the first in
-test_mode_inside at cycle 168 (CODE 10 where TCODE 0 was due). That run took 9.7 s.
+both logic rows in 3.3 s of wall time, on the controller of that commit. With the register
+as a count, `make logic` ran 30496 checks of the bench and 2448 of the reset test over the
+two views, with no failure and no unknown output.
 
-With the master clock gate, `signoff sim signoff/picoregulator.toml logic` on commit
-bc9d531 gave the same counts, and the fault's
-patch, applied by `signoff run signoff/picoregulator.toml --only faults` on the same commit,
-again failed the logic_bench row with 1378 failed checks.
+The planted fault `test_mode_register_gate` (`tests/cases/fault_test_mode_register_gate.patch`)
+removes TM from the register's clock gate. With it, the controller loads no TCODE while
+VOUT is inside the window. `make controller` and `make logic` on a patched copy of the tree
+failed 1554 checks, the first in wake_test_mode at cycle 261 (REGCLK expected 1, seen 0).
+The sign-off run applies the same patch as its fault and judges the logic_bench row. The
+earlier fault on the grouped register, TM taken from the group clock gates, failed 1378
+checks of the same bench; its gates are gone with the groups.
 
 ## Quiescent replay
 
@@ -294,61 +309,52 @@ with `iq_controller_ua` less `iq_coreclk_ua`.
 
 ### Quiescent results
 
-The replay below comes from sign-off run 22 (`.ci/run` on a fresh clone of 3e24e0b, document
-Sign-off runs; run 24 gave the same figures), whose quiescent run replayed the committed routed netlist of e1c7ddf, the
-controller with the wake-up by the approach tap (3289 cells, 19.0 pF of routed wire). The
-power report comes from `make routed-power` on that run's folder
-(`spec/quiescent/tt_iload_0.001`) with the flow run behind the same netlist.
+The figures below come from a design run of the quiescent bench on the controller whose
+register is a count (`signoff sim signoff/picoregulator.toml quiescent --corner tt`, extracted
+window), which replayed the routed netlist of the flow run in the document Controller flow,
+section Results (886 cells, 3.72 pF of routed wire). The power report comes from
+`make routed-power` on that run's folder (`spec/quiescent/tt_iload_0.001`) with the same
+flow run.
 
 | Figure | Value |
 |---|---|
-| Quiescent current, tt, 1 mA (`iq_ua`) | 116.8 uA, against 120 uA |
+| Quiescent current, tt, 1 mA (`iq_ua`) | 84.76 uA, against 120 uA and the aim of 90 uA |
 | Rest of the macro (`iq_analog_ua`) | 61.43 uA |
-| Routed controller with its CORECLK gate (`iq_controller_ua`) | 55.34 uA |
-| CORECLK gate alone (`iq_coreclk_ua`) | 5.433 uA |
-| Routed controller without the CORECLK gate, replay | 49.91 uA |
-| Routed controller, OpenROAD's report under the same activity | 51.8 uA (62.17 uW at 1.2 V: sequential 6.685, combinational 46.12, clock 9.358 uW) |
+| Routed controller with its CORECLK gate (`iq_controller_ua`) | 23.33 uA |
+| CORECLK gate alone (`iq_coreclk_ua`) | 2.468 uA |
+| Routed controller without the CORECLK gate, replay | 20.86 uA |
+| Routed controller, OpenROAD's report under the same activity | 22.67 uA (27.21 uW at 1.2 V: sequential 5.092, combinational 16.03, clock 6.088 uW) |
 | Mean VOUT, register clock rate | 895.6 mV, 4.348 per us |
 | Averaged and replayed | one drift period of 460 ns (515 to 975 ns), 12 of its 46 cycles in 3 replays |
 
-The replay and OpenROAD's report differ by 3.8 % on this netlist. Before the wake-up by
-the approach tap (the routed netlist of 6145616, 1789 cells and 9.92 pF, design run
-`signoff sim signoff/picoregulator.toml quiescent --corner tt` on 196c8d6) they gave 50.82
-and 50.72 uA, and the quiescent figure was also 116.8 uA.
+The replay's own record gives the charge of each replayed cycle. A cycle without a decision
+costs 1.5 to 1.7 uA on the controller's rail and 2.4 to 2.6 uA on the CORECLK gate's. The
+four cycles of the drift period in which a decision stands or the register moves cost 69 to
+355 uA each over 10 ns, and the two re-entry cycles that clear the flags 43 uA each; over
+the 46 cycles these six give about 19 uA.
 
-The paragraphs below read the per-cycle charges of the design run on 196c8d6, before the
-wake-up; they were not read again on run 22's replays. While the loop rests the master gate
-holds the controller almost still. A cycle without a decision costs 1.7 to 1.9 uA on the controller's rail and 4.5 uA on the CORECLK gate's, so the free-running clock tree, about
-43 uA by OpenROAD's report on the routed controller before the master gate (plan review,
-finding S3), now takes almost nothing while the loop rests. The figure is instead set by
-the four cycles of each drift period in which a decision stands or the register moves,
-which cost 210 to 920 uA each over 10 ns (2 to 9 pC), and by the two re-entry cycles that
-clear the flags, about 68 uA each. The boost and the shifters are selected by a few nets
-that fan out to all 64 units through buffer trees, and with 9.9 pF of routed wire in all
-each of those trees is a few hundred fF. Over the drift period of 46 cycles these six
-cycles give 49 uA.
+| Controller | Cells after routing | iq_controller_ua | iq_ua | Run |
+|---|---|---|---|---|
+| 64 thermometer flops in eight groups, CODE selected per unit | 3289 | 55.34 | 116.8 | sign-off run 22 (run 24 and 26 gave the same) |
+| count of units, CODE selected among shifted lines of its decoder, four select lines to every unit | 1115 | 29.44 | 90.86 | design run, same command |
+| count of units, CODE decoded from the pick of four counts (setup slack -0.482 ns, not kept) | 887 | 24.35 | 85.78 | design run, same command |
+| count of units, each eight of CODE picked among shifted eights (kept) | 886 | 23.33 | 84.76 | design run, same command |
 
-On that netlist the replay and OpenROAD's report agreed within 0.2 %. On the netlist of an earlier flow
-run with a setup margin of 0.4 ns and repair buffers up to sg13g2_buf_16 (run A below, the
-same bench with a lead cycle ahead of each replay, and the same loop record) they gave 55.6
-and 58.6 uA, and the quiescent figure was 120.9 uA.
+On the grouped register the replay and OpenROAD's report had given 49.91 and 51.8 uA, and
+before the wake-up by the approach tap 50.82 and 50.72 uA. On the present netlist they give
+20.86 and 22.67 uA. Every active cycle is cheaper because a decision now switches 16
+select inputs and the few decoder lines around the boundary, where it switched buffer trees
+to all 64 units, and the routed wire fell from 19.0 to 3.72 pF.
 
-The aim of 90 uA for the whole macro is not reached. Flow settings took the controller from
-58.6 to 50.7 uA in OpenROAD's report (document Controller flow, section Flow settings). A
-core utilization of 45 % in place of 30 % changed it by less than 1 %. Getting to 90 uA needs the decision logic to
-charge less per decision: the boost and the next code computed only from the few units
-around the thermometer boundary, or selects that reach only the groups whose clock gate
-opens. That is a change to the register's logic, not to its clocking.
+The bench's time on each netlist (runs A and B are design runs on the controller before the
+wake-up by the approach tap):
 
 | Run | Netlist and bench | Wall time | CPU |
 |---|---|---|---|
 | A | flow with setup margin 0.4 ns and no cells left out, replays with a lead cycle (56, 96 and 56 ns) | 11.3 min | 17.3 core-min |
 | B | the committed netlist, replays without a lead cycle (46, 86 and 46 ns) | 11.1 min | 17.4 core-min |
 | run 22 | the routed netlist with the wake-up (3289 cells), replays of 46, 86 and 46 ns, inside the sign-off run beside its other jobs | 16.1 min (the loop 2.1 min, replays 8.9 to 14.0 min) | about 36 core-min |
-
-In run B the loop took 1.9 min, and the three replays 5.0, 6.0 and 3.5 min, two at a time
-with other designers' runs on the machine. With the three side by side, as in sign-off, the
-bench should take about 8 min, the loop and the longest replay, but that was not run.
+| count | the routed netlist of the count (886 cells), replays of 46, 86 and 46 ns, design run with a few other runs on the machine | 5.2 min (the loop 2.6 min, replays 1.6 to 2.5 min) | 9.2 core-min |
 
 ## Results
 

@@ -29,7 +29,7 @@ the timing run reads them again on the routed result.
 | BELOW, ABOVE input delay | 1.1 ns (min) and 2.8 ns (max) after the CLK falling edge | The comparators' SR latches change in this range at every corner (window bench decision times of sign-off run 10, extracted window) and hold through the next rising edge |
 | CODE, BELOW_PIN, ABOVE_PIN output delay | 0 ns to the CLK rising edge, 10 fF load | The boost path from the decisions to CODE must settle within the half period before the next rising edge |
 | Clock gate enables | Liberty setup and hold of sg13g2_lgcp_1 | Checked against the CLK pin of each of the twelve gates, the master gate's at CLK itself |
-| PD | false path | Asynchronous clear. Its release passes a two-flop synchronizer and the group clocks stay gated until the wake load two cycles later |
+| PD | false path | Asynchronous clear. Its release passes a two-flop synchronizer and the register's clock stays gated until the wake load two cycles later |
 | TM, TCODE, GAIN | false path | Static pins |
 | REGCLK | no check | The step clock that the benches count. It drives no register in the macro |
 
@@ -68,9 +68,9 @@ run.
 CLK has one sink, the master clock gate, so clock tree synthesis leaves it as it is (CTS-0041,
 "has 1 sinks. Skipping") and the free-running side is a single net from the CLK pin to the
 gate, with no buffer. Behind the master gate it builds one tree for each gated clock, a root
-and two sink buffers of sg13g2_buf_2: on the master clock, which reaches the eleven inner
-gates, and on the clocks of the sequencer, the step flags and the eight groups. REGCLK's
-gate drives only its output pin and gets no tree. The quiescent replay runs this netlist on
+and sink buffers of sg13g2_buf_2: on the master clock, which reaches the three inner gates,
+and on the clocks of the sequencer, the step flags and the register (REGCLK, which also
+leaves as an output pin). The quiescent replay runs this netlist on
 transistors (document Controller, section Quiescent replay).
 
 ## Timing run
@@ -102,22 +102,31 @@ detailed router and the antenna checker see.
 
 ## Results
 
-These figures come from `make routed` on commit e1c7ddf (the controller with the wake-up by
-the approach tap, the settings above), timed on the extracted layout (OpenRCX parasitics of
-the routed controller) by `scripts/flow.py`. The flow ran on one thread in 579 s. The flow
-rows of the sign-off run judge the flow bench's own run of the same script (document
-Sign-off runs).
+These figures come from `make routed` on the controller whose register is a count of units
+(document Controller, section The register as a count), with the settings above, timed on
+the extracted layout (OpenRCX parasitics of the routed controller) by `scripts/flow.py`.
+The flow ran on one thread in 172 s. The flow rows of the sign-off run judge the flow
+bench's own run of the same script (document Sign-off runs).
 
 | Figure | Slow corner | Fast corner |
 |---|---|---|
-| Setup slack, worst | 0.221 ns (BELOW to CODE[36]) | 1.386 ns (BELOW to CODE[40]) |
-| Hold slack, worst | 0.276 ns | 0.117 ns |
+| Setup slack, worst | 0.215 ns (ABOVE to CODE[14]) | 1.370 ns (BELOW to CODE[34]) |
+| Hold slack, worst | 0.293 ns | 0.123 ns (CLK to the release synchronizer) |
 
 | Result | Value |
 |---|---|
 | Route DRC violations after the last pass | 0 |
-| Cells after routing, without fill | 3289, of which 673 buffers |
-| Wire capacitance | 19.0 pF in all, the sum of the OpenRCX net totals |
+| Cells after routing, without fill | 886, of which 204 buffers |
+| Wire capacitance | 3.72 pF in all, the sum of the OpenRCX net totals |
 
+A first version of the count, which selected each unit of CODE among the shifted lines of
+the register's decoder, routed to 1115 cells and 4.79 pF with setup slack 0.292 ns; a second,
+which decoded CODE from a pick of four counts, missed setup by 0.482 ns at the slow corner
+(the pick ahead of the whole decoder) and was not kept (document Controller, section
+Quiescent results).
+
+The controller before it, whose register was 64 thermometer flops in eight clock-gated
+groups, had 3289 cells after routing (673 buffers) and 19.0 pF of wire, with setup slack
+0.221 ns (BELOW to CODE[36]) and hold slack 0.117 ns; its flow took 579 s (commit e1c7ddf).
 Before the wake-up by the approach tap the routed controller had 1789 cells and 9.92 pF of
 wire, with a setup slack of 0.420 ns (run on commit 6145616).
