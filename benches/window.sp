@@ -13,13 +13,15 @@ window edge bench
 .param ramp_low = {edge_lo - 0.010}
 .param ramp_high = {edge_hi + 0.010}
 .param settle = 100n
-.param ramp_rate = 0.05e6
+.param clock_period = 10n
+.param ramp_rate = 0.1e6
 .param ramp_time = {(ramp_high - ramp_low)/ramp_rate}
 .param top = {settle + ramp_time}
 .param finish = {top + ramp_time + 40n}
 .csparam t_settle = {settle}
 .csparam t_top = {top}
 .csparam t_stop = {finish}
+.csparam t_clock = {clock_period}
 
 * window select (10 mV -> 0, 20 mV -> 1, 40 mV -> 2)
 .param win1_level = {window_mv > 30 ? vdd : 0}
@@ -33,7 +35,7 @@ Rref vref_src vref 100
 Vlogic vdd_logic 0 {vdd}
 
 * clock, power-down and window pins
-Vclk clk_src 0 PULSE(0 {vdd} 0 100p 100p 4.9n 10n)
+Vclk clk_src 0 PULSE(0 {vdd} 0 100p 100p {clock_period/2 - 100p} {clock_period})
 Rclk clk_src clk 50
 Vpd pd_src 0 0
 Rpd pd_src pd 1k
@@ -43,11 +45,11 @@ Vwin0 win0_src 0 PWL(0 0 1n 0 1.2n {win0_level})
 Rwin0 win0_src win0 1k
 Xn cmpclk clk pd vdd_logic 0 sg13g2_nor2_2
 
-* VOUT up through both edges and back down, 0.5 mV per cycle by default
+* VOUT up through both edges and back down, 1 mV per cycle by default
 * The ramp spans each edge by 10 mV, so an edge that misses by more is not found.
 * The selected tap settles within 100 ns of the window select, some ten time
 * constants of the ladder and its 1 pF hold capacitor, and the ramp reaches
-* the lower edge 200 ns later.
+* the lower edge 100 ns later.
 Vout vout_src 0 PWL(0 {ramp_low} {settle} {ramp_low} {top} {ramp_high} {top + ramp_time} {ramp_low}
 + {finish} {ramp_low})
 Rout vout_src vout 1
@@ -87,6 +89,8 @@ if (half <= 0) | (nominal_lo <= 0) | (nominal_hi <= nominal_lo)
 end
 
 * check the decisions before the ramp, at its top and at its end
+* The end is read 1 ns before the last point, where a measure at the last
+* point itself can fall outside the interval by rounding.
 if found > 0
   let below_start = -1
   let above_start = -1
@@ -98,8 +102,9 @@ if found > 0
   meas tran above_start find v(above) at=$&t_begin
   meas tran below_top find v(below) at=$&t_top
   meas tran above_top find v(above) at=$&t_top
-  meas tran below_end find v(below) at=$&t_end
-  meas tran above_end find v(above) at=$&t_end
+  let t_last = t_end - 1n
+  meas tran below_end find v(below) at=$&t_last
+  meas tran above_end find v(above) at=$&t_last
   if (below_start < half) | (below_end < half)
     echo "error: BELOW is low with VOUT under the lower edge"
     let found = 0
@@ -178,16 +183,32 @@ if found > 0
   end
 end
 
-* VOUT at those clock edges against the nominal edges
+* VOUT half a clock period before those clock edges against the nominal edges
+* Each edge lies between the sample that flipped its decision and the sample
+* a clock period before, which did not. On the ramp VOUT half a period before
+* the flipping edge is the midpoint of the two, so a crossing is found to
+* within half the ramp's step per cycle either way.
+if found > 0
+  let half_period = -1
+  let half_period = t_clock/2
+  if half_period <= 0
+    echo "error: the comparator clock period was not found"
+    let found = 0
+  end
+end
 if found > 0
   let v_low_up = -1
   let v_high_up = -1
   let v_high_down = -1
   let v_low_down = -1
-  meas tran v_low_up find v(vout) at=$&clock_low_up
-  meas tran v_high_up find v(vout) at=$&clock_high_up
-  meas tran v_high_down find v(vout) at=$&clock_high_down
-  meas tran v_low_down find v(vout) at=$&clock_low_down
+  let at_low_up = clock_low_up - half_period
+  let at_high_up = clock_high_up - half_period
+  let at_high_down = clock_high_down - half_period
+  let at_low_down = clock_low_down - half_period
+  meas tran v_low_up find v(vout) at=$&at_low_up
+  meas tran v_high_up find v(vout) at=$&at_high_up
+  meas tran v_high_down find v(vout) at=$&at_high_down
+  meas tran v_low_down find v(vout) at=$&at_low_down
   if (v_low_up <= 0) | (v_high_up <= 0) | (v_high_down <= 0) | (v_low_down <= 0)
     echo "error: VOUT was not found at a comparator clock edge"
     let found = 0

@@ -11,7 +11,8 @@ loop, and R16 to R20 from drawing the window and from the crossing runs. R21 to 
 from the logic bench, the model, the flow and the planted faults that came with the last
 parts, and R26 from repeating the crossing runs on the finished window. R27 comes from the
 review of the finished specification (its case S7), and R28 to R36 from its cases S1 to S6
-and from the review of the plan after the specification (P1, P4 and P5).
+and from the review of the plan after the specification (P1, P4 and P5). R37 and R38 come
+from sign-off runs 22 to 26, and R39 and R40 from the CI time and the quiescent aim.
 
 .. list-table::
    :header-rows: 1
@@ -411,3 +412,30 @@ and from the review of the plan after the specification (P1, P4 and P5).
        of an idle source (1 ns elsewhere); every wake run met in sign-off run 26. The
        other options tried are in the failure note Wake runs stop at slow_cold.
      - wake_time, wake_light and wake_heavy rows.
+   * - R39
+     - The quiescent replay of the routed controller (3289 cells, 19.0 pF of wire) gave
+       55.3 uA for the controller and 116.8 uA for the macro, against the aim of 90 uA, and
+       took 16 min of the CI's wall time. A decision switched select trees to all 64
+       units, and the 64 thermometer flops with their 64-bit shifters doubled the cells
+       with the wake-up's moves.
+     - misses the quiescent aim; CI over 30 min
+     - The register holds the count of units that are on (seven flops behind REGCLK's
+       gate, in place of 64 flops in eight groups, R11 and R21), and CODE is decoded by
+       eights, each eight picking its two lines among the register's own shifted by the
+       boost or the cut. 886 routed cells, 3.72 pF; a design run of the quiescent bench
+       gave 84.76 uA (controller 23.33 uA) in 5.2 min. The planted fault
+       ``test_mode_register_gate`` takes the place of ``test_mode_group_gates`` (R22),
+       whose gates are gone.
+     - quiescent row; logic_bench row and its fault; flow rows; a random side-by-side
+       design run against the grouped register (document Controller, section The register
+       as a count).
+   * - R40
+     - The window bench's ramp of 0.5 mV per cycle made its 64 runs and the window block's
+       ten the largest part of the CI (about 115 core-min in sign-off run 26).
+     - CI over 30 min
+     - The ramp moves 1 mV per cycle, and each crossing is read half a clock period
+       before the flipping edge, midway between the two samples around it, so a crossing
+       is still found to within 0.5 mV. The model's relay takes the bench's crossings as
+       printed. A design run at slow_hot moved every crossing by 0.72 mV or less against
+       sign-off run 27 (document Window, section The bench's ramp).
+     - window_edge and the window block's edge row; tests of the measure at both ramps.

@@ -55,7 +55,6 @@ UNTURNED = "had not turned"
 # window block run and loop
 CLOCK_PERIOD_NS = 10.0
 RAMP_RATE = 0.1e6
-RAMP_STEP_MV = RAMP_RATE * CLOCK_PERIOD_NS * 1e-9 * 1e3
 SUPPLY_RESISTANCE = 0.5
 CAPACITANCE = 1e-9
 SHUNT = 1e6
@@ -161,17 +160,17 @@ def read_record(path):
 
 # model parameters from the block runs
 
-def relay_edges(figures, vref, window_mv, step_mv, lag_mv=0.0):
+def relay_edges(figures, vref, window_mv, lag_mv=0.0):
     """Window relay crossings in V from the window bench figures.
 
-    The bench takes VOUT at the clock edge that flipped a decision, the first
-    sample past the crossing, so each crossing is moved back by half a ramp
-    step against the direction of its ramp. The relay adds the input lag
-    itself, so the lag's shift on the bench's ramp (lag_mv) comes off too.
+    The bench takes each crossing midway between the sample that flipped a
+    decision and the one before it, so the ramp's step is already out of it.
+    The relay adds the input lag itself, so the lag's shift on the bench's
+    ramp (lag_mv) comes off each crossing against the direction of its ramp.
     """
     low = 0.9 * vref - window_mv / 2000
     high = 0.9 * vref + window_mv / 2000
-    back = (step_mv / 2 + lag_mv) / 1000
+    back = lag_mv / 1000
     return {
         "LOW_UP": low + figures["edge_low_up_mv"] / 1000 - back,
         "LOW_DOWN": low + figures["edge_low_down_mv"] / 1000 + back,
@@ -533,7 +532,7 @@ def main():
                                            "edge_high_down_mv", "decision_ns"])
         ramp = read_figures(dynamics_log, ["ramp_start_s", "ramp_rate_v_per_s"])
         lag = preamp_lag(read_samples(dynamics_log), ramp["ramp_start_s"], ramp["ramp_rate_v_per_s"])
-        edges = relay_edges(window, vref, window_mv, RAMP_STEP_MV, RAMP_RATE * lag * 1e3)
+        edges = relay_edges(window, vref, window_mv, RAMP_RATE * lag * 1e3)
         delays = array_delays(array)
         parameters = dict(edges, DECISION_NS=window["decision_ns"], INPUT_LAG_NS=lag * 1e9,
                           UNIT_CONDUCTANCE=conductance, **delays)

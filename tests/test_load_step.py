@@ -128,24 +128,27 @@ class Figures(unittest.TestCase):
 
 
 class Edges(unittest.TestCase):
-    def test_crossings_moved_back_half_a_step(self):
+    def test_crossings_taken_as_the_bench_prints_them(self):
         figures = load_step.read_figures(case("model_window.log"), Figures.names)
-        edges = load_step.relay_edges(figures, 1.0, 20, 1.0)
-        # nominal 890 and 910 mV; rising crossings 0.5 mV lower, falling 0.5 mV higher
-        self.assertAlmostEqual(edges["LOW_UP"] * 1000, 890 + 1.5 - 0.5, places=6)
-        self.assertAlmostEqual(edges["LOW_DOWN"] * 1000, 890 - 2.5 + 0.5, places=6)
-        self.assertAlmostEqual(edges["HIGH_UP"] * 1000, 910 + 0.5 - 0.5, places=6)
-        self.assertAlmostEqual(edges["HIGH_DOWN"] * 1000, 910 - 1.0 + 0.5, places=6)
+        edges = load_step.relay_edges(figures, 1.0, 20)
+        # nominal 890 and 910 mV; the bench's crossings are already midway between samples
+        self.assertAlmostEqual(edges["LOW_UP"] * 1000, 890 + 1.5, places=6)
+        self.assertAlmostEqual(edges["LOW_DOWN"] * 1000, 890 - 2.5, places=6)
+        self.assertAlmostEqual(edges["HIGH_UP"] * 1000, 910 + 0.5, places=6)
+        self.assertAlmostEqual(edges["HIGH_DOWN"] * 1000, 910 - 1.0, places=6)
 
     def test_lag_on_the_bench_ramp_comes_off_each_crossing(self):
         figures = load_step.read_figures(case("model_window.log"), Figures.names)
-        edges = load_step.relay_edges(figures, 1.0, 20, 1.0, 0.25)
-        self.assertAlmostEqual(edges["LOW_UP"] * 1000, 890 + 1.5 - 0.75, places=6)
-        self.assertAlmostEqual(edges["HIGH_DOWN"] * 1000, 910 - 1.0 + 0.75, places=6)
+        edges = load_step.relay_edges(figures, 1.0, 20, 0.25)
+        # rising crossings 0.25 mV lower, falling ones 0.25 mV higher
+        self.assertAlmostEqual(edges["LOW_UP"] * 1000, 890 + 1.5 - 0.25, places=6)
+        self.assertAlmostEqual(edges["LOW_DOWN"] * 1000, 890 - 2.5 + 0.25, places=6)
+        self.assertAlmostEqual(edges["HIGH_UP"] * 1000, 910 + 0.5 - 0.25, places=6)
+        self.assertAlmostEqual(edges["HIGH_DOWN"] * 1000, 910 - 1.0 + 0.25, places=6)
 
     def test_window_width_and_reference_scale_the_nominal_edges(self):
         figures = dict.fromkeys(Figures.names, 0.0)
-        edges = load_step.relay_edges(figures, 1.1, 40, 0.0)
+        edges = load_step.relay_edges(figures, 1.1, 40)
         self.assertAlmostEqual(edges["LOW_DOWN"], 0.99 - 0.02, places=9)
         self.assertAlmostEqual(edges["HIGH_UP"], 0.99 + 0.02, places=9)
 

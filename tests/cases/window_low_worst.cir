@@ -2,6 +2,7 @@
 .csparam t_settle = 200n
 .csparam t_top = 1040n
 .csparam t_stop = 1920n
+.csparam t_clock = 10n
 Vsup vdd_src 0 1.2
 Rsup vdd_src 0 60000
 Vref vref_src 0 1.0

@@ -78,7 +78,7 @@ array as schematic, and the controller as its RTL in co-simulation. The quiescen
 adds the routed controller on transistors, with the wire capacitance of its routed nets
 and its clock and repair buffers, replayed under the loop's own clock and decisions. The model rows come from the real-number model at the same corner. The runs are
 made at ngspice's reltol 1e-3. At tt, runs at 1e-4 gave every loop figure within 0.35 mV,
-every window crossing within one 0.5 mV step of the bench's ramp, and a quiescent current
+every window crossing within one 0.5 mV step of the bench's ramp of that time, and a quiescent current
 1.6 uA lower (document Sign-off runs, section Solver tolerance).
 
 <!-- characteristics table: begin -->
@@ -226,12 +226,13 @@ window edge with a forced VOUT. Keep PD low, CLK running and VREF at 1.0 V throu
 1. Set WIN for the window to be measured, raise TM, set TCODE to 0, and drive VOUT from a
    low-impedance source with at least 1 nF on the pin.
 2. Start with VOUT 10 mV below the lower edge. BELOW must be high and ABOVE low.
-3. Ramp VOUT up at no more than 0.5 mV per clock cycle to 10 mV above the upper edge, and
+3. Ramp VOUT up at no more than 1 mV per clock cycle to 10 mV above the upper edge, and
    then back down at the same rate.
 4. Read BELOW and ABOVE at each CLK rising edge. The decisions change within 5 ns of the CLK
    falling edge and hold until the next one, so the rising edge reads a settled decision.
-5. Each edge is the VOUT at the CLK falling edge before the first cycle whose decision has
-   flipped: BELOW falling on the way up (lower edge, rising), ABOVE rising on the way up
+5. Each edge is the mean of VOUT at the CLK falling edge before the first cycle whose
+   decision has flipped and at the CLK falling edge one cycle earlier, which is VOUT half a
+   cycle before the flipping edge on the ramp: BELOW falling on the way up (lower edge, rising), ABOVE rising on the way up
    (upper edge, rising), ABOVE falling on the way down (upper edge, falling), and BELOW
    rising on the way down (lower edge, falling).
 6. The difference between the rising and falling crossings of one edge is its hysteresis.

@@ -43,7 +43,7 @@ is its extracted layout. They run side by side with the transistor load step.
 
 | Parameter | Block run | How it is taken |
 |---|---|---|
-| LOW_DOWN, LOW_UP, HIGH_UP, HIGH_DOWN | `benches/window.sp` at 1 mV per cycle | The four crossings of the window bench, each moved back by half a ramp step and by the lag's shift on the bench's ramp (rate times INPUT_LAG) |
+| LOW_DOWN, LOW_UP, HIGH_UP, HIGH_DOWN | `benches/window.sp` at 1 mV per cycle | The four crossings of the window bench, which takes each midway between the sample that flipped the decision and the one before, each moved back by the lag's shift on the bench's ramp (rate times INPUT_LAG) |
 | DECISION_NS | `benches/window.sp` | decision_ns, the latest decision after the CMPCLK edge |
 | INPUT_LAG_NS | `benches/window_dynamics.sp` | The preamp outputs at each sample, at two VOUT levels for gain and offset and on a 0.5 mV/ns fall through the lower edge. The input that they stand for trails VOUT less the tap before the ramp, and a first-order lag behind a ramp gives the time constant |
 | UNIT_CONDUCTANCE | `benches/array_unit.sp` | Pin current of the array with unit 0 on less with it off, on the same sweep of VOUT, fitted through the origin against VDD - VOUT at 0.89 and 0.90 V |

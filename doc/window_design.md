@@ -85,9 +85,9 @@ Every bulk is on VSS (NMOS) or VDD (PMOS), and every rppd body on VSS.
 
 ## Measured at the typical corner
 
-The window bench ramps VOUT up through both edges and back down at 0.5 mV per cycle from a
-1 Ohm source with 1 nF, and takes VOUT at the comparator edge that flipped each decision.
-The figures below come from the schematic with its estimated wire loads, by
+The window bench ramped VOUT up through both edges and back down at 0.5 mV per cycle from a
+1 Ohm source with 1 nF, and took VOUT at the comparator edge that flipped each decision
+(the section The bench's ramp gives its present form). The figures below come from the schematic with its estimated wire loads, by
 `signoff sim signoff/picoregulator.toml window --corner tt --samples 0`.
 
 | Figure | Value |
@@ -160,6 +160,22 @@ not been split again.
 In the nominal runs at fast_hot, slow_hot and slow_cold, the node of ON and OP that loses
 the decision dipped to 0.52 V at the lowest, and the lower of S and R never rose above
 0.05 V, so the NOR latch was never set and reset at once.
+
+## The bench's ramp
+
+The window bench now ramps VOUT at 1 mV per cycle, which halves its runs (940 ns in place of
+1740 ns), and takes each crossing as VOUT half a clock period before the comparator edge that
+flipped the decision. On the ramp that is the midpoint of the sample that flipped and the one
+before it, which did not, so a crossing is found to within 0.5 mV either way, as the earlier
+ramp found it to within its 0.5 mV step on one side. A faster ramp also lets VOUT run further
+past an edge within the comparator's lag, which moves a rising crossing up and a falling one
+down, by the ramp's rate times that lag.
+
+`signoff sim signoff/picoregulator.toml window --corner slow_hot --samples 16 -j 4` (extracted
+window, design run, 2.3 min of wall time for the 16 runs) against the same samples of sign-off
+run 27: rising crossings moved by -0.28 to +0.72 mV and falling ones by -0.72 to +0.29 mV,
+the hysteresis by -0.57 to +0.43 mV (0.87 to 1.87 mV against at most 1.43 mV in run 27). The
+worst edge error was 4.93 mV at sample 9 against 5.216 mV in run 27.
 
 ## Drawn and extracted
 
