@@ -49,3 +49,22 @@ StrongARM rework of the failure note Late StrongARM decision at slow_cold. That 
 the window block's VDD current at tt from 42.0 to 39.0 uA and the extracted CMPCLK net from
 72.6 to 41.6 fF, which lowers the analog part further. The row is off `signoff/pending`. Sign-off run 10, with the reworked StrongARM, gave 113.4 uA
 (controller 51.5 uA, the rest 61.8 uA, against 69.0 uA in attempt 3), 6.6 uA under the limit.
+
+## The aim of 90 uA
+
+With the routed controller replayed on transistors and the wake-up by the approach tap, the
+figure was 116.8 uA in sign-off runs 22 to 27 (routed controller 55.3 uA, 3289 cells), 3.2 uA
+under the limit and 26.8 uA over the plan's aim of 90 uA. Most of the controller's charge
+came in the four cycles of each drift period in which a decision stands or the register
+moves: a decision switched the select lines of the boost and of the shifters, which reach
+all 64 units through buffer trees.
+
+| Attempt | Change | Figure at tt, 1 mA | Run |
+|---|---|---|---|
+| 4 | The register as a count of units (seven flops), CODE selected for each unit among the shifted lines of the register's decoder | 90.86 uA (controller 29.44 uA), 1115 routed cells | `signoff sim signoff/picoregulator.toml quiescent --corner tt`, extracted window, design run |
+| 5 | As 4, CODE decoded from the pick of four counts | 85.78 uA (controller 24.35 uA), 887 routed cells, setup slack -0.482 ns, not kept | the same command |
+| 6 | As 4, each eight of CODE picking its two lines among the register's own shifted by one or two eights (kept) | 84.76 uA (controller 23.33 uA), 886 routed cells, setup slack 0.215 ns | the same command |
+
+The aim is reached with attempt 6 in a design run (document Controller, sections The register
+as a count and Quiescent results); the sign-off run that the README names gives the figure
+of the committed design.

@@ -368,3 +368,27 @@ folded into the loop's shifters and CODE's candidates built from the few units a
 thermometer boundary, would shorten the quiescent replay, the power-down bench and the flow, and would
 lower the quiescent current towards its aim as well. That is a change to the register's
 logic, left open; the CI time stays in `signoff/pending`.
+
+## After sign-off run 27: a smaller controller and a faster window ramp
+
+### What was read
+
+Sign-off run 27 took 39.9 min. The times of the files in its run folders give, for the
+macro's rows, regulation 72.6 core-min (25 runs), window 73.4 (64 runs), load step 22.3,
+wake-up 23.5, quiescent 15.9 min of wall time from 19.5 min into the rows (its replays
+three at a time), power-down 8.0 and flow 10.5 min; the rows ended 35.4 min in. The window
+block's own configuration ran beside them, and the macro's faults after them.
+
+### Attempts
+
+| Attempt | Result |
+|---|---|
+| 5. The controller's register as a count of units, and CODE decoded by eights (document Controller, section The register as a count) | 886 routed cells in place of 3289; the flow in 172 s against 579 s (one thread, design run); the quiescent bench in 5.2 min (loop 2.6 min, replays 1.6 to 2.5 min) against 15.9 min in run 27, and the power-down bench in 2.4 min, each a design run with a few other runs on the machine |
+| 6. The window bench's ramp at 1 mV per cycle, each crossing read midway between the samples around its flip (document Window, section The bench's ramp) | 940 ns a run in place of 1740 ns; 16 runs at slow_hot in 2.3 min on four jobs, every crossing within 0.72 mV of run 27; the window block's edge run at fast_hot_low in 79 s with edge 0.92 mV (1.21 mV in run 27) |
+
+A list schedule of run 27's runs in their order on 8 slots, each with its duration in run
+27, ends the rows at 35.5 min, as run 27 did. With the window runs at 0.54 of their
+duration, the quiescent bench at 6.5 min and the power-down and flow benches at 3.5 min each,
+it ends them at 21.9 min, with the quiescent bench from 15.4 to 21.9 min. The faults and the
+build come on top, some 4.5 min in run 27. This is an estimate from run 27's durations, not
+a run.
