@@ -437,5 +437,8 @@ from sign-off runs 22 to 26, and R39 and R40 from the CI time and the quiescent 
        before the flipping edge, midway between the two samples around it, so a crossing
        is still found to within 0.5 mV. The model's relay takes the bench's crossings as
        printed. A design run at slow_hot moved every crossing by 0.72 mV or less against
-       sign-off run 27 (document Window, section The bench's ramp).
+       sign-off run 27 (document Window, section The bench's ramp). The decision time,
+       read at the flipping sample, reads shorter with the larger overdrive (2.395 ns worst
+       in sign-off run 28 against 2.851 ns in run 26), so the 5 ns check of R20 sees small
+       overdrives less often, as the document Window, section The bench's ramp, records.
      - window_edge and the window block's edge row; tests of the measure at both ramps.

@@ -61,14 +61,14 @@ the load range).
 
 ## Results
 
-The figures below come from sign-off run 26 (the document Sign-off runs lists the runs), a
-`.ci/run` on a fresh clone of commit d0ba7a6 with only the shared folder beside it and an
+The figures below come from sign-off run 28 (the document Sign-off runs lists the runs), a
+`.ci/run` on a fresh clone of commit f87df4d with only the shared folder beside it and an
 empty HOME. Both configurations ended `SIGNOFF PASS`: the macro's with every row met and
 both of its planted faults caught, and the window block's with DRC, LVS, extraction, its
-edge row and its four planted faults. 374 tests passed, and the run ended with exit code 0
-after 41.1 min. Run 27, on d16af30 (the review's mends to the load-step script and the
-documents), ended the same way with every macro figure the same, in 39.9 min. Run 24, on 8ed4e60, whose benches differ only in the wake deck, gave every
-figure the same but the wake rows, which moved by less than 0.6 ns. Every figure of the window and the loop comes from the extracted window
+edge row and its four planted faults. 377 tests passed, and the run ended with exit code 0
+after 27.2 min. Against runs 26 and 27, run 28 has the controller whose register is a count
+of units and the window bench's ramp of 1 mV per cycle; every loop, load-step and wake-up
+figure is the same as theirs. Every figure of the window and the loop comes from the extracted window
 (Magic, capacitance only), with the schematic power array, the d_cosim controller in the
 loop benches, the routed controller in the quiescent replay and the synthesized controller
 in the power-down bench. Worst means the worst of every condition and corner that the row
@@ -81,38 +81,39 @@ runs.
 | vout_band_6ma | 6 mA, 1.2 V, four corners (stretch) | 9.06 mV | 35 mV | extracted window | met |
 | regulates_typical | 1 mA, every window, gains 1 and 4, tt | 17.35 mV | 35 mV | extracted window | met |
 | regulates | 1 mA, 20 mV window, gain 4, four corners | 17.20 mV | 35 mV | extracted window | met |
-| window_edge | 20 mV window, 16 mismatch samples, four corners | 5.22 mV | 8 mV | extracted window | met |
+| window_edge | 20 mV window, 16 mismatch samples, four corners | 4.93 mV | 8 mV | extracted window | met |
 | undershoot | 0.5 to 2 mA in 1 ns, gain 4, four corners, step at the matched phase | 34.05 mV (slow_cold) | 120 mV | extracted window | met |
 | model_agreement | the same step, model against transistors, four corners | 4.26 % (slow_cold) | 15 % | model and extracted window | met |
 | step_band (own row) | 1 to 4 mA in 1 ns, gain 4, 20 mV window, four corners | 7.70 mV | 35 mV | extracted window | met |
 | wake_time | 1 mA, gain 4, four corners | 461.0 ns (slow_hot) | 1000 ns | extracted window | met |
 | wake_light (own row) | 0.2 mA, four corners | 422.6 ns (slow_hot) | 1000 ns | extracted window | met |
 | wake_heavy (own row) | 4 mA at 1.1 V, four corners | 585.5 ns (slow_hot) | 1000 ns | extracted window | met |
-| quiescent | 1 mA, tt | 116.8 uA (controller 55.3 uA, rest 61.4 uA) | 120 uA | extracted window, routed controller | met |
-| power_down | fast_hot, clock running | 1.33 uA | 5 uA | extracted window | met |
+| quiescent | 1 mA, tt | 84.76 uA (controller 23.33 uA, rest 61.43 uA) | 120 uA | extracted window, routed controller | met |
+| power_down | fast_hot, clock running | 1.32 uA | 5 uA | extracted window | met |
 | logic_bench, logic_reset | controller RTL and netlist, Icarus | 0 failures, 0 unknown | 0 | RTL and synthesized netlist | met |
-| flow_setup_slack, flow_hold_slack | 100 MHz, slow and fast, 5 % derate | 0.221 ns setup, 0.117 ns hold | 0 ns | routed controller | met |
+| flow_setup_slack, flow_hold_slack | 100 MHz, slow and fast, 5 % derate | 0.215 ns setup, 0.123 ns hold | 0 ns | routed controller | met |
 | flow_violations, flow_derate, flow_period | routed controller | 0 violations, 5 %, 10 ns | 0, 5 %, 10 ns | routed controller | met |
 
 The wake runs came back into the band with a peak VOUT of at most 924 mV (slow_cold,
 0.2 mA). The loop model gives every load from 10 uA to 4 mA back in the band within 753 ns
 at every corner and both supply ends (`make wake-model`), with a peak of up to 946 mV at
 fast_hot, 1.3 V and 3 mA, over the 935 mV aimed at, which `signoff/pending` lists. The
-datasheet is drawn from run 26.
+datasheet is drawn from run 28.
 
 The quiescent figure comes from the routed controller with its wire capacitance and its
-clock net charged from the measured rail, behind one master clock gate: 116.8 uA, against
-the 90 uA aimed at, which is not reached (document on the controller, section Quiescent
-results; on the quiescent run of sign-off run 22, with the same routed netlist and the same
-figures as run 26, OpenROAD's power report under the loop's activity gives the controller
-51.8 uA against the replay's 49.9 uA).
+clock net charged from the measured rail, behind one master clock gate: 84.76 uA, within
+the 90 uA aimed at. OpenROAD's power report under the loop's activity gives the controller
+22.67 uA against the replay's 20.86 uA without the CORECLK gate (`make routed-power` on the
+quiescent run of a design run with the same netlist and figures; document on the
+controller, section Quiescent results). Runs 22 to 27, with the register as 64 thermometer
+flops in eight groups (3289 routed cells), gave 116.8 uA.
 
 The undershoot is a sawtooth over the clock phase at which the load steps, and it also
 depends on the point of the drift between the edges. The load-step bench starts in TM near
 its settled code with PD low, sweeps the model over one clock period from 100 ns, and steps
 both the model and the transistors at the middle of the longest stretch of that sweep
 without a jump, so that they meet the step on the same decisions (document Loop model,
-section Matched phase of the step). In run 26 the step landed at 105 to 108 ns. Over one
+section Matched phase of the step). In runs 26 to 28 the step landed at 105 to 108 ns. Over one
 whole drift period the model's worst is 53.44 mV (tt, step at 567.5 ns), and the
 transistors gave 35.96 mV at that instant (document Loop model, section Undershoot against
 the drift phase), against the 120 mV limit.
@@ -121,7 +122,7 @@ The window block's own row (`signoff/window.toml`, each edge within 8 mV with no
 devices) runs on the extracted window at reltol 1e-4 at every corner and at a fifth, fast_hot_low (ff,
 bcs passives, 1.1 V, 85 C), a crossing at which the schematic puts the edges up to 8.71 mV
 high (document Crossing runs), with DRC, LVS, extraction and four planted faults, and ended
-`SIGNOFF PASS` in run 26. The project's rule script (`make rules`) measures
+`SIGNOFF PASS` in run 28 (1.93 mV worst, at slow_hot). The project's rule script (`make rules`) measures
 LU.b and the wide-line spacing rules on the drawn window in CI.
 
 ## Planted faults
@@ -135,8 +136,8 @@ check named must then fail.
 | missing_substrate_tie | The layout script leaves out a substrate tie | window block | rule script, LU.b |
 | swapped_mux_taps | The window netlist feeds the lower multiplexer's 0.880 V and 0.890 V taps in each other's places | window block | LVS |
 | lower_mux_tap_slip | The lower multiplexer takes the 0.910 V tap for its 20 mV input in the netlist and the layout alike, so the lower edge moves 20 mV up | window block | edge row |
-| test_mode_register_gate | The register's clock gate loses its TM term, so TCODE is not loaded with VOUT inside the window | macro | logic_bench row (1554 failures with `make logic` on a patched copy, a design run) |
-| unit_length_slip | The power unit is drawn at L = 0.31 um in place of 0.13 um, so each unit carries 73 uA against 159 uA at tt and 0.9 V. In runs 24 and 26 it moved the unit conductance that the model reads from the array unit bench from 525.5 to 243.7 uS at tt, 662.7 to 256.3 uS at fast_hot, 427.9 to 234.2 uS at slow_cold and 397.9 to 192.7 uS at slow_hot, as every load-step run prints it | macro | step_band row: 245.8 mV at slow_hot and 109.3 mV at slow_cold against 35 mV in runs 24 and 26, where the array no longer carries 4 mA. The model follows the moved conductance, so model_agreement does not catch it (3.8 % at tt in a design run) |
+| test_mode_register_gate | The register's clock gate loses its TM term, so TCODE is not loaded with VOUT inside the window | macro | logic_bench row (1554 failures in run 28) |
+| unit_length_slip | The power unit is drawn at L = 0.31 um in place of 0.13 um, so each unit carries 73 uA against 159 uA at tt and 0.9 V. In runs 24, 26 and 28 it moved the unit conductance that the model reads from the array unit bench from 525.5 to 243.7 uS at tt, 662.7 to 256.3 uS at fast_hot, 427.9 to 234.2 uS at slow_cold and 397.9 to 192.7 uS at slow_hot, as every load-step run prints it | macro | step_band row: 245.8 mV at slow_hot and 109.3 mV at slow_cold against 35 mV in runs 24, 26 and 28, where the array no longer carries 4 mA. The model follows the moved conductance, so model_agreement does not catch it (3.8 % at tt in a design run) |
 
 Every part of the specification is built. `signoff/pending`, which `make test` prints, holds
 the CI time and the aim not reached (the wake-up peak of 935 mV in the model), each with its
@@ -145,39 +146,37 @@ cause of each design failure, its fix and the attempts made.
 
 ## CI time
 
-Sign-off run 26, the `.ci/run` of the results above, took 41.1 min (2463 s) of wall time on
-8 cores, over the aim of 30 min, which is listed in `signoff/pending`. Its macro
-configuration ran its rows in 36.6 min (2199 s) and its two planted faults in 4.1 min
-after them; the window block's configuration ran beside it. Runs 24 and 25 took 40.2 and
-39.1 min. Sign-off run 20, before the wake-up by the approach tap, the routed replay and
-the new rows, took 25.8 min. Run 25, with a 1 ns step limit in the loop, window and
-load-step decks as well, lost two runs to "Timestep too small", so that limit stays in the
-wake deck alone (failure note Slow loop runs).
+Sign-off run 28, the `.ci/run` of the results above, took 27.2 min (1631 s) of wall time on
+8 cores, within the 30 min that CI is given. Its macro configuration ran its rows in 23.3 min
+(1400 s) and its two planted faults in 3.5 min (208 s) after them; the window block's
+configuration ran beside it, three runs at a time, its edge row in 4.0 min and its four
+faults in 7.4 min. Runs 26 and 27 took 41.1 and 39.9 min.
 
 signoff starts the runs in the order of the specification's rows, so the regulation and
-window runs come first and the quiescent, power-down, logic and flow runs last. Each bench's
-runs in run 26, in wall time with eight or more runs sharing the cores, read from the times
-of the files in each run folder:
+window runs come first and the quiescent, power-down, logic and flow runs after them. Each
+bench's runs in run 28, in wall time with eight or more runs sharing the cores, read from the
+times of the files in each run folder:
 
-| Bench | Runs | One run | Sum | Run 20 |
+| Bench | Runs | One run | Sum | Run 26 |
 |---|---|---|---|---|
-| regulation | 25 | 2.6 to 3.4 min | 73 core-min | 66 core-min |
-| window (16 samples at each corner) | 64 | 1.1 to 1.5 min | 79 core-min | 71 core-min |
-| load_step | 8 | 2.0 to 4.1 min | 24 core-min | 23 core-min |
-| wakeup | 12 | 1.6 to 2.5 min | 25 core-min | 9 core-min (4 runs) |
-| quiescent | 1 | 16.1 min: the loop 2.2 min, then three replays of the routed controller (3289 cells) side by side, 8.8 to 13.9 min | about 37 core-min | 14 core-min |
-| power_down | 1 | 8.0 min | 8 core-min | 4.5 core-min |
-| flow | 1 | 10.7 min | 11 core-min | 4 core-min |
+| regulation | 25 | 2.7 to 3.8 min | 79 core-min | 73 core-min |
+| window (16 samples at each corner) | 64 | 0.6 to 0.9 min | 42 core-min | 79 core-min |
+| load_step | 8 | 1.8 to 4.2 min | 24 core-min | 24 core-min |
+| wakeup | 12 | 1.8 to 2.4 min | 24 core-min | 25 core-min |
+| quiescent | 1 | 5.0 min: the loop 2.1 min, then three replays of the routed controller (886 cells) side by side, 1.8 to 2.9 min | about 10 core-min | about 37 core-min |
+| power_down | 1 | 1.8 min | 2 core-min | 8 core-min |
+| flow | 1 | 3.0 min | 3 core-min | 11 core-min |
 | logic | 1 | 0.1 min | 0.1 core-min | 0.1 core-min |
-| window block's configuration, reltol 1e-4 | 5 edge runs, DRC, LVS, extraction, four faults (the edge fault's 5 runs) | edge runs 2.4 to 3.3 min, the fault's 2.4 to 4.7 min | about 35 core-min | about 32 core-min |
-| macro's faults | 4 step_band runs, one logic run | 3.8 to 4.0 min | about 16 core-min | |
+| window block's configuration, reltol 1e-4 | 5 edge runs, DRC, LVS, extraction, four faults (the edge fault's 5 runs) | edge runs 1.8 to 2.5 min, the fault's 1.5 to 3.0 min | about 24 core-min | about 35 core-min |
+| macro's faults | 4 step_band runs, one logic run | 3.3 to 3.4 min | about 14 core-min | about 16 core-min |
 
-The macro's rows sum to about 258 core-min, and with the faults and the window block's
-configuration some 308 core-min go through 8 cores, about 39 min. The quiescent bench starts
-20.5 min into the rows and sets their end. The wake-up, which the approach tap and the new
-rows tripled in runs, and the flow, power-down and quiescent benches, which grew with the
-controller that the wake-up doubled in cells, make the difference from run 20. The failure
-note Slow loop runs, section Sign-off runs 22 to 25, gives the analysis and what was tried.
+The macro's rows sum to about 184 core-min, and with the faults and the window block's
+configuration some 222 core-min go through 8 cores. The quiescent bench starts 16.6 min into
+the rows and ends at 21.6 min; the last wake-up runs end the rows at 23.3 min. Against run
+26, the controller whose register is a count of units (886 routed cells in place of 3289)
+shortened the quiescent, power-down and flow benches, and the window bench's ramp of 1 mV
+per cycle halved the window runs (failure note Slow loop runs, section After sign-off run
+27).
 
 ## Using it
 

@@ -177,6 +177,14 @@ run 27: rising crossings moved by -0.28 to +0.72 mV and falling ones by -0.72 to
 the hysteresis by -0.57 to +0.43 mV (0.87 to 1.87 mV against at most 1.43 mV in run 27). The
 worst edge error was 4.93 mV at sample 9 against 5.216 mV in run 27.
 
+The decision time is read at the flipping sample, whose overdrive is now up to 1 mV in place
+of 0.5 mV, so it reads shorter: over the 64 runs of sign-off run 28 it was at most 2.395 ns
+against 2.851 ns in run 26. The bench's check that fails a run whose decision comes more
+than 5 ns after the clock edge (design review R20) therefore sees the smallest overdrives
+less often than it did; a decision near that limit at a small overdrive, like the 5.07 ns
+of the failure note Late StrongARM decision at slow_cold, would now be found only where a
+sample happens to land within a fraction of a millivolt of the edge.
+
 ## Drawn and extracted
 
 The block is drawn as the document Window block layout describes, and every loop bench and

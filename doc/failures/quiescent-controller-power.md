@@ -65,6 +65,6 @@ all 64 units through buffer trees.
 | 5 | As 4, CODE decoded from the pick of four counts | 85.78 uA (controller 24.35 uA), 887 routed cells, setup slack -0.482 ns, not kept | the same command |
 | 6 | As 4, each eight of CODE picking its two lines among the register's own shifted by one or two eights (kept) | 84.76 uA (controller 23.33 uA), 886 routed cells, setup slack 0.215 ns | the same command |
 
-The aim is reached with attempt 6 in a design run (document Controller, sections The register
-as a count and Quiescent results); the sign-off run that the README names gives the figure
-of the committed design.
+The aim is reached with attempt 6 (document Controller, sections The register as a count and
+Quiescent results). Sign-off run 28 gave the same 84.76 uA on the committed design, and the
+aim is off `signoff/pending`.

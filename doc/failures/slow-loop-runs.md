@@ -392,3 +392,13 @@ duration, the quiescent bench at 6.5 min and the power-down and flow benches at 
 it ends them at 21.9 min, with the quiescent bench from 15.4 to 21.9 min. The faults and the
 build come on top, some 4.5 min in run 27. This is an estimate from run 27's durations, not
 a run.
+
+### Result
+
+Sign-off run 28, a `.ci/run` on a fresh clone of f87df4d with both changes, took 27.2 min
+(1631 s): the macro's rows 23.3 min, its faults 3.5 min, the window block's configuration
+beside them. The window runs took 0.6 to 0.9 min each (42 core-min for 64 runs), the
+quiescent bench 5.0 min from 16.6 min into the rows, the power-down bench 1.8 min and the flow
+3.0 min. Every figure but the window edges, the quiescent current, the power-down current
+and the flow's slacks was the same as in run 27. The CI time is off `signoff/pending`. The
+README's section CI time gives each bench's core-minutes.
