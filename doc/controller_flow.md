@@ -111,7 +111,7 @@ bench's own run of the same script (document Sign-off runs).
 | Figure | Slow corner | Fast corner |
 |---|---|---|
 | Setup slack, worst | 0.215 ns (ABOVE to CODE[14]) | 1.370 ns (BELOW to CODE[34]) |
-| Hold slack, worst | 0.293 ns | 0.123 ns (CLK to the release synchronizer) |
+| Hold slack, worst | 0.293 ns | 0.123 ns (between the two flops of the release synchronizer) |
 
 | Result | Value |
 |---|---|

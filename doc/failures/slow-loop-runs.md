@@ -399,6 +399,6 @@ Sign-off run 28, a `.ci/run` on a fresh clone of f87df4d with both changes, took
 (1631 s): the macro's rows 23.3 min, its faults 3.5 min, the window block's configuration
 beside them. The window runs took 0.6 to 0.9 min each (42 core-min for 64 runs), the
 quiescent bench 5.0 min from 16.6 min into the rows, the power-down bench 1.8 min and the flow
-3.0 min. Every figure but the window edges, the quiescent current, the power-down current
+3.0 min. Every figure but the window bench's, the quiescent current, the power-down current
 and the flow's slacks was the same as in run 27. The CI time is off `signoff/pending`. The
 README's section CI time gives each bench's core-minutes.
