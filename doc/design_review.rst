@@ -423,7 +423,9 @@ from sign-off runs 22 to 26, and R39 and R40 from the CI time and the quiescent 
        gate, in place of 64 flops in eight groups, R11 and R21), and CODE is decoded by
        eights, each eight picking its two lines among the register's own shifted by the
        boost or the cut. 886 routed cells, 3.72 pF; a design run of the quiescent bench
-       gave 84.76 uA (controller 23.33 uA) in 5.2 min. The planted fault
+       (extracted window, routed controller on transistors) gave 84.76 uA (controller
+       23.33 uA) in 5.2 min, and sign-off run 28 the same. Without an unused signal the
+       netlist has 927 cells and 3.66 pF, and a design run gave 84.06 uA. The planted fault
        ``test_mode_register_gate`` takes the place of ``test_mode_group_gates`` (R22),
        whose gates are gone.
      - quiescent row; logic_bench row and its fault; flow rows; a random side-by-side
@@ -436,8 +438,9 @@ from sign-off runs 22 to 26, and R39 and R40 from the CI time and the quiescent 
      - The ramp moves 1 mV per cycle, and each crossing is read half a clock period
        before the flipping edge, midway between the two samples around it, so a crossing
        is still found to within 0.5 mV. The model's relay takes the bench's crossings as
-       printed. A design run at slow_hot moved every crossing by 0.72 mV or less against
-       sign-off run 27 (document Window, section The bench's ramp). The decision time,
+       printed. A design run at slow_hot (extracted window, 16 samples) moved every
+       crossing by 0.72 mV or less against sign-off run 27 (document Window, section The
+       bench's ramp). The decision time,
        read at the flipping sample, reads shorter with the larger overdrive (2.395 ns worst
        in sign-off run 28 against 2.851 ns in run 26), so the 5 ns check of R20 sees small
        overdrives less often, as the document Window, section The bench's ramp, records.

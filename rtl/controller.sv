@@ -67,7 +67,6 @@ module controller (
     logic        up_whole;
     logic        down_whole;
     logic        going_up;
-    logic        going_down;
     logic        show_cut;
     logic        show_up;
     logic        show_down;
@@ -249,8 +248,9 @@ module controller (
     assign down_whole = units >= 7'(move);
 
     // select the next count
+    // REGCLK stays shut where the register holds, so a loop move that is not
+    // up (BELOW, or the take-back of a step down) is down.
     assign going_up = (loop_step & BELOW) | (take_back & last_down);
-    assign going_down = (loop_step & ABOVE) | (take_back & last_up);
 
     always_comb begin
         if (TM)

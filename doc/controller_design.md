@@ -79,7 +79,7 @@ lines around the boundary, not a select line to every unit.
 An earlier controller held the 64 thermometer flops themselves in eight groups of eight
 units behind their own clock gates, and built every candidate as a 64-bit shift. It
 synthesized to 2111 cells, 85 of them flops (`scripts/synth_controller.tcl`); the count
-synthesizes to 543 cells, 28 of them flops. Two other forms of the count were built on the
+synthesizes to 541 cells, 28 of them flops. Two other forms of the count were built on the
 way and not kept: CODE selected for each unit among the shifted lines of the register's
 decoder, with four select lines to all 64 units (685 cells), and CODE decoded from a pick of
 four counts, which missed setup at the slow corner (553 cells); the section Quiescent
@@ -158,7 +158,7 @@ from 10 uA to 4 mA at both supply ends and every corner.
 
 The three views have the same subcircuit and ports, with the output REGCLK after ABOVE_PIN.
 In the synthesis report that `make controller` writes (`build/synth/controller.stat`,
-typical Liberty), Yosys maps the design to 543 kit cells (6179 um²). Of these, 28 are
+typical Liberty), Yosys maps the design to 541 kit cells (6143 um²). Of these, 28 are
 flip-flops and 4 are clock gates (the master gate, the sequencer's, REGCLK's and the step
 flags'). The d_cosim bridges add about 150 ps from CLK to
 CODE with 50 ps edges.
@@ -309,25 +309,26 @@ with `iq_controller_ua` less `iq_coreclk_ua`.
 
 ### Quiescent results
 
-Sign-off run 28 gave the same quiescent figures on the committed netlist. The figures below
-come from a design run of the quiescent bench on the controller whose register is a count (`signoff sim signoff/picoregulator.toml quiescent --corner tt`, extracted
+The figures below come from a design run of the quiescent bench on the controller whose
+register is a count (`signoff sim signoff/picoregulator.toml quiescent --corner tt`, extracted
 window), which replayed the routed netlist of the flow run in the document Controller flow,
-section Results (886 cells, 3.72 pF of routed wire). The power report comes from
+section Results (927 cells, 3.66 pF of routed wire). The power report comes from
 `make routed-power` on that run's folder (`spec/quiescent/tt_iload_0.001`) with the same
 flow run.
 
 | Figure | Value |
 |---|---|
-| Quiescent current, tt, 1 mA (`iq_ua`) | 84.76 uA, against 120 uA and the aim of 90 uA |
+| Quiescent current, tt, 1 mA (`iq_ua`) | 84.06 uA, against 120 uA and the aim of 90 uA |
 | Rest of the macro (`iq_analog_ua`) | 61.43 uA |
-| Routed controller with its CORECLK gate (`iq_controller_ua`) | 23.33 uA |
-| CORECLK gate alone (`iq_coreclk_ua`) | 2.468 uA |
-| Routed controller without the CORECLK gate, replay | 20.86 uA |
-| Routed controller, OpenROAD's report under the same activity | 22.67 uA (27.21 uW at 1.2 V: sequential 5.092, combinational 16.03, clock 6.088 uW) |
+| Routed controller with its CORECLK gate (`iq_controller_ua`) | 22.63 uA |
+| CORECLK gate alone (`iq_coreclk_ua`) | 2.522 uA |
+| Routed controller without the CORECLK gate, replay | 20.11 uA |
+| Routed controller, OpenROAD's report under the same activity | 22.08 uA (26.49 uW at 1.2 V: sequential 5.011, combinational 15.48, clock 6.008 uW) |
 | Mean VOUT, register clock rate | 895.6 mV, 4.348 per us |
 | Averaged and replayed | one drift period of 460 ns (515 to 975 ns), 12 of its 46 cycles in 3 replays |
 
-The replay's own record gives the charge of each replayed cycle. A cycle without a decision
+The record of the design run on the netlist of sign-off run 28 (886 cells) gives the charge
+of each replayed cycle. A cycle without a decision
 costs 1.5 to 1.7 uA on the controller's rail and 2.4 to 2.6 uA on the CORECLK gate's. The
 four cycles of the drift period in which a decision stands or the register moves cost 69 to
 355 uA each over 10 ns, and the two re-entry cycles that clear the flags 43 uA each; over
@@ -338,13 +339,14 @@ the 46 cycles these six give about 19 uA.
 | 64 thermometer flops in eight groups, CODE selected per unit | 3289 | 55.34 | 116.8 | sign-off run 22 (run 24 and 26 gave the same) |
 | count of units, CODE selected among shifted lines of its decoder, four select lines to every unit | 1115 | 29.44 | 90.86 | design run, same command |
 | count of units, CODE decoded from the pick of four counts (setup slack -0.482 ns, not kept) | 887 | 24.35 | 85.78 | design run, same command |
-| count of units, each eight of CODE picked among shifted eights (kept) | 886 | 23.33 | 84.76 | design run, same command |
+| count of units, each eight of CODE picked among shifted eights | 886 | 23.33 | 84.76 | design run, same command, and sign-off run 28 |
+| the same without an unused signal (kept) | 927 | 22.63 | 84.06 | design run, same command |
 
 On the grouped register the replay and OpenROAD's report had given 49.91 and 51.8 uA, and
 before the wake-up by the approach tap 50.82 and 50.72 uA. On the present netlist they give
-20.86 and 22.67 uA. Every active cycle is cheaper because a decision now switches 16
+20.11 and 22.08 uA (20.86 and 22.67 uA on the netlist of sign-off run 28). Every active cycle is cheaper because a decision now switches 16
 select inputs and the few decoder lines around the boundary, where it switched buffer trees
-to all 64 units, and the routed wire fell from 19.0 to 3.72 pF.
+to all 64 units, and the routed wire fell from 19.0 to 3.66 pF.
 
 The bench's time on each netlist (runs A and B are design runs on the controller before the
 wake-up by the approach tap):
@@ -355,6 +357,7 @@ wake-up by the approach tap):
 | B | the committed netlist, replays without a lead cycle (46, 86 and 46 ns) | 11.1 min | 17.4 core-min |
 | run 22 | the routed netlist with the wake-up (3289 cells), replays of 46, 86 and 46 ns, inside the sign-off run beside its other jobs | 16.1 min (the loop 2.1 min, replays 8.9 to 14.0 min) | about 36 core-min |
 | count | the routed netlist of the count (886 cells), replays of 46, 86 and 46 ns, design run with a few other runs on the machine | 5.2 min (the loop 2.6 min, replays 1.6 to 2.5 min) | 9.2 core-min |
+| count, kept | the routed netlist of 927 cells, the same replays, design run | 5.1 min | 9.6 core-min |
 
 ## Results
 

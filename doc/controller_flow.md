@@ -105,19 +105,23 @@ detailed router and the antenna checker see.
 These figures come from `make routed` on the controller whose register is a count of units
 (document Controller, section The register as a count), with the settings above, timed on
 the extracted layout (OpenRCX parasitics of the routed controller) by `scripts/flow.py`.
-The flow ran on one thread in 172 s. The flow rows of the sign-off run judge the flow
+The flow ran on one thread in 212 s. The flow rows of the sign-off run judge the flow
 bench's own run of the same script (document Sign-off runs).
 
 | Figure | Slow corner | Fast corner |
 |---|---|---|
-| Setup slack, worst | 0.215 ns (ABOVE to CODE[14]) | 1.370 ns (BELOW to CODE[34]) |
-| Hold slack, worst | 0.293 ns | 0.123 ns (between the two flops of the release synchronizer) |
+| Setup slack, worst | 0.295 ns (BELOW to CODE[5]) | 1.400 ns (BELOW to CODE[4]) |
+| Hold slack, worst | 0.301 ns | 0.127 ns (between the two flops of the release synchronizer) |
 
 | Result | Value |
 |---|---|
 | Route DRC violations after the last pass | 0 |
-| Cells after routing, without fill | 886, of which 204 buffers |
-| Wire capacitance | 3.72 pF in all, the sum of the OpenRCX net totals |
+| Cells after routing, without fill | 927, of which 192 buffers |
+| Wire capacitance | 3.66 pF in all, the sum of the OpenRCX net totals |
+
+The netlist of sign-off run 28, from the same RTL with one unused signal more, which Yosys
+removed, synthesized to 543 cells in place of 541 and routed to 886 cells and 3.72 pF, with
+setup slack 0.215 ns (ABOVE to CODE[14]) and hold slack 0.123 ns; its flow took 172 s.
 
 A first version of the count, which selected each unit of CODE among the shifted lines of
 the register's decoder, routed to 1115 cells and 4.79 pF with setup slack 0.292 ns; a second,

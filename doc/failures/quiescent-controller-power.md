@@ -66,5 +66,6 @@ all 64 units through buffer trees.
 | 6 | As 4, each eight of CODE picking its two lines among the register's own shifted by one or two eights (kept) | 84.76 uA (controller 23.33 uA), 886 routed cells, setup slack 0.215 ns | the same command |
 
 The aim is reached with attempt 6 (document Controller, sections The register as a count and
-Quiescent results). Sign-off run 28 gave the same 84.76 uA on the committed design, and the
-aim is off `signoff/pending`.
+Quiescent results). Sign-off run 28 gave the same 84.76 uA, and the aim is off
+`signoff/pending`. The same RTL without an unused signal routed to 927 cells and gave
+84.06 uA in a design run.

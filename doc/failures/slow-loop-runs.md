@@ -384,7 +384,7 @@ block's own configuration ran beside them, and the macro's faults after them.
 | Attempt | Result |
 |---|---|
 | 5. The controller's register as a count of units, and CODE decoded by eights (document Controller, section The register as a count) | 886 routed cells in place of 3289; the flow in 172 s against 579 s (one thread, design run); the quiescent bench in 5.2 min (loop 2.6 min, replays 1.6 to 2.5 min) against 15.9 min in run 27, and the power-down bench in 2.4 min, each a design run with a few other runs on the machine |
-| 6. The window bench's ramp at 1 mV per cycle, each crossing read midway between the samples around its flip (document Window, section The bench's ramp) | 940 ns a run in place of 1740 ns; 16 runs at slow_hot in 2.3 min on four jobs, every crossing within 0.72 mV of run 27; the window block's edge run at fast_hot_low in 79 s with edge 0.92 mV (1.21 mV in run 27) |
+| 6. The window bench's ramp at 1 mV per cycle, each crossing read midway between the samples around its flip (document Window, section The bench's ramp) | 940 ns a run in place of 1740 ns; 16 runs at slow_hot (extracted window, design run) in 2.3 min on four jobs, every crossing within 0.72 mV of run 27; the window block's edge run at fast_hot_low in 79 s with edge 0.92 mV (1.21 mV in run 27) |
 
 A list schedule of run 27's runs in their order on 8 slots, each with its duration in run
 27, ends the rows at 35.5 min, as run 27 did. With the window runs at 0.54 of their
