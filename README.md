@@ -61,14 +61,16 @@ the load range).
 
 ## Results
 
-The figures below come from sign-off run 28 (the document Sign-off runs lists the runs), a
-`.ci/run` on a fresh clone of commit f87df4d with only the shared folder beside it and an
+The figures below come from sign-off run 29 (the document Sign-off runs lists the runs), a
+`.ci/run` on a fresh clone of commit 5132199 with only the shared folder beside it and an
 empty HOME. Both configurations ended `SIGNOFF PASS`: the macro's with every row met and
 both of its planted faults caught, and the window block's with DRC, LVS, extraction, its
 edge row and its four planted faults. 377 tests passed, and the run ended with exit code 0
-after 27.2 min. Against runs 26 and 27, run 28 has the controller whose register is a count
-of units and the window bench's ramp of 1 mV per cycle; every loop, load-step and wake-up
-figure is the same as theirs. Every figure of the window and the loop comes from the extracted window
+after 26.7 min. Against runs 26 and 27, runs 28 and 29 have the controller whose register is
+a count of units and the window bench's ramp of 1 mV per cycle; every loop, load-step and
+wake-up figure is the same as theirs. Run 29 differs from run 28 only in the routed
+controller, whose RTL lost an unused signal (quiescent 84.06 against 84.76 uA, power-down
+1.33 against 1.32 uA, the flow's slacks). Every figure of the window and the loop comes from the extracted window
 (Magic, capacitance only), with the schematic power array, the d_cosim controller in the
 loop benches, the routed controller in the quiescent replay and the synthesized controller
 in the power-down bench. Worst means the worst of every condition and corner that the row
@@ -88,22 +90,22 @@ runs.
 | wake_time | 1 mA, gain 4, four corners | 461.0 ns (slow_hot) | 1000 ns | extracted window | met |
 | wake_light (own row) | 0.2 mA, four corners | 422.6 ns (slow_hot) | 1000 ns | extracted window | met |
 | wake_heavy (own row) | 4 mA at 1.1 V, four corners | 585.5 ns (slow_hot) | 1000 ns | extracted window | met |
-| quiescent | 1 mA, tt | 84.76 uA (controller 23.33 uA, rest 61.43 uA) | 120 uA | extracted window, routed controller | met |
-| power_down | fast_hot, clock running | 1.32 uA | 5 uA | extracted window | met |
+| quiescent | 1 mA, tt | 84.06 uA (controller 22.63 uA, rest 61.43 uA) | 120 uA | extracted window, routed controller | met |
+| power_down | fast_hot, clock running | 1.33 uA | 5 uA | extracted window | met |
 | logic_bench, logic_reset | controller RTL and netlist, Icarus | 0 failures, 0 unknown | 0 | RTL and synthesized netlist | met |
-| flow_setup_slack, flow_hold_slack | 100 MHz, slow and fast, 5 % derate | 0.215 ns setup, 0.123 ns hold | 0 ns | routed controller | met |
+| flow_setup_slack, flow_hold_slack | 100 MHz, slow and fast, 5 % derate | 0.295 ns setup, 0.127 ns hold | 0 ns | routed controller | met |
 | flow_violations, flow_derate, flow_period | routed controller | 0 violations, 5 %, 10 ns | 0, 5 %, 10 ns | routed controller | met |
 
 The wake runs came back into the band with a peak VOUT of at most 924 mV (slow_cold,
 0.2 mA). The loop model gives every load from 10 uA to 4 mA back in the band within 753 ns
 at every corner and both supply ends (`make wake-model`), with a peak of up to 946 mV at
 fast_hot, 1.3 V and 3 mA, over the 935 mV aimed at, which `signoff/pending` lists. The
-datasheet is drawn from run 28.
+datasheet is drawn from run 29.
 
 The quiescent figure comes from the routed controller with its wire capacitance and its
-clock net charged from the measured rail, behind one master clock gate: 84.76 uA, within
+clock net charged from the measured rail, behind one master clock gate: 84.06 uA, within
 the 90 uA aimed at. OpenROAD's power report under the loop's activity gives the controller
-22.67 uA against the replay's 20.86 uA without the CORECLK gate (`make routed-power` on the
+22.08 uA against the replay's 20.11 uA without the CORECLK gate (`make routed-power` on the
 quiescent run of a design run with the same netlist and figures; document on the
 controller, section Quiescent results). Runs 22 to 27, with the register as 64 thermometer
 flops in eight groups (3289 routed cells), gave 116.8 uA.
@@ -122,7 +124,7 @@ The window block's own row (`signoff/window.toml`, each edge within 8 mV with no
 devices) runs on the extracted window at reltol 1e-4 at every corner and at a fifth, fast_hot_low (ff,
 bcs passives, 1.1 V, 85 C), a crossing at which the schematic puts the edges up to 8.71 mV
 high (document Crossing runs), with DRC, LVS, extraction and four planted faults, and ended
-`SIGNOFF PASS` in run 28 (1.93 mV worst, at slow_hot). The project's rule script (`make rules`) measures
+`SIGNOFF PASS` in runs 28 and 29 (1.93 mV worst, at slow_hot). The project's rule script (`make rules`) measures
 LU.b and the wide-line spacing rules on the drawn window in CI.
 
 ## Planted faults
@@ -136,8 +138,8 @@ check named must then fail.
 | missing_substrate_tie | The layout script leaves out a substrate tie | window block | rule script, LU.b |
 | swapped_mux_taps | The window netlist feeds the lower multiplexer's 0.880 V and 0.890 V taps in each other's places | window block | LVS |
 | lower_mux_tap_slip | The lower multiplexer takes the 0.910 V tap for its 20 mV input in the netlist and the layout alike, so the lower edge moves 20 mV up | window block | edge row |
-| test_mode_register_gate | The register's clock gate loses its TM term, so TCODE is not loaded with VOUT inside the window | macro | logic_bench row (1554 failures in run 28) |
-| unit_length_slip | The power unit is drawn at L = 0.31 um in place of 0.13 um, so each unit carries 73 uA against 159 uA at tt and 0.9 V. In runs 24, 26 and 28 it moved the unit conductance that the model reads from the array unit bench from 525.5 to 243.7 uS at tt, 662.7 to 256.3 uS at fast_hot, 427.9 to 234.2 uS at slow_cold and 397.9 to 192.7 uS at slow_hot, as every load-step run prints it | macro | step_band row: 245.8 mV at slow_hot and 109.3 mV at slow_cold against 35 mV in runs 24, 26 and 28, where the array no longer carries 4 mA. The model follows the moved conductance, so model_agreement does not catch it (3.8 % at tt in a design run) |
+| test_mode_register_gate | The register's clock gate loses its TM term, so TCODE is not loaded with VOUT inside the window | macro | logic_bench row (1554 failures in runs 28 and 29) |
+| unit_length_slip | The power unit is drawn at L = 0.31 um in place of 0.13 um, so each unit carries 73 uA against 159 uA at tt and 0.9 V. In runs 24, 26, 28 and 29 it moved the unit conductance that the model reads from the array unit bench from 525.5 to 243.7 uS at tt, 662.7 to 256.3 uS at fast_hot, 427.9 to 234.2 uS at slow_cold and 397.9 to 192.7 uS at slow_hot, as every load-step run prints it | macro | step_band row: 245.8 mV at slow_hot and 109.3 mV at slow_cold against 35 mV in runs 24, 26, 28 and 29, where the array no longer carries 4 mA. The model follows the moved conductance, so model_agreement does not catch it (3.8 % at tt in a design run) |
 
 Every row of the specification is built. The second array and adaptive gain, which it names
 as later work, are not. `signoff/pending`, which `make test` prints, lists those two and the
@@ -146,34 +148,34 @@ cause of each design failure, its fix and the attempts made.
 
 ## CI time
 
-Sign-off run 28, the `.ci/run` of the results above, took 27.2 min (1631 s) of wall time on
-8 cores, within the 30 min that CI is given. Its macro configuration ran its rows in 23.3 min
-(1400 s) and its two planted faults in 3.5 min (208 s) after them; the window block's
-configuration ran beside it, three runs at a time, its edge row in 4.0 min and its four
-faults in 7.4 min. Runs 26 and 27 took 41.1 and 39.9 min.
+Sign-off run 29, the `.ci/run` of the results above, took 26.7 min (1604 s) of wall time on
+8 cores, within the 30 min that CI is given. Its macro configuration ran its rows in 22.9 min
+(1376 s) and its two planted faults in 3.4 min (206 s) after them; the window block's
+configuration ran beside it, three runs at a time, its edge row in 3.7 min and its four
+faults in 7.2 min. Run 28 took 27.2 min, and runs 26 and 27 41.1 and 39.9 min.
 
 signoff starts the runs in the order of the specification's rows, so the regulation and
 window runs come first and the quiescent, power-down, logic and flow runs after them. Each
-bench's runs in run 28, in wall time with eight or more runs sharing the cores, read from the
+bench's runs in run 29, in wall time with eight or more runs sharing the cores, read from the
 times of the files in each run folder:
 
 | Bench | Runs | One run | Sum | Run 26 |
 |---|---|---|---|---|
-| regulation | 25 | 2.7 to 3.8 min | 79 core-min | 73 core-min |
-| window (16 samples at each corner) | 64 | 0.6 to 0.9 min | 42 core-min | 79 core-min |
-| load_step | 8 | 1.8 to 4.2 min | 24 core-min | 24 core-min |
-| wakeup | 12 | 1.8 to 2.4 min | 24 core-min | 25 core-min |
-| quiescent | 1 | 5.0 min: the loop 2.1 min, then three replays of the routed controller (886 cells) side by side, 1.8 to 2.9 min | about 10 core-min | about 37 core-min |
-| power_down | 1 | 1.8 min | 2 core-min | 8 core-min |
-| flow | 1 | 3.0 min | 3 core-min | 11 core-min |
+| regulation | 25 | 2.6 to 4.0 min | 76 core-min | 73 core-min |
+| window (16 samples at each corner) | 64 | 0.6 to 1.0 min | 45 core-min | 79 core-min |
+| load_step | 8 | 1.9 to 4.1 min | 23 core-min | 24 core-min |
+| wakeup | 12 | 1.6 to 2.2 min | 23 core-min | 25 core-min |
+| quiescent | 1 | 4.8 min: the loop 2.1 min, then three replays of the routed controller (927 cells) side by side, 1.8 to 2.7 min | about 9 core-min | about 37 core-min |
+| power_down | 1 | 1.9 min | 2 core-min | 8 core-min |
+| flow | 1 | 4.0 min | 4 core-min | 11 core-min |
 | logic | 1 | 0.1 min | 0.1 core-min | 0.1 core-min |
-| window block's configuration, reltol 1e-4 | 5 edge runs, DRC, LVS, extraction, four faults (the edge fault's 5 runs) | edge runs 1.8 to 2.5 min, the fault's 1.5 to 3.0 min | about 24 core-min | about 35 core-min |
-| macro's faults | 4 step_band runs, one logic run | 3.3 to 3.4 min | about 14 core-min | about 16 core-min |
+| window block's configuration, reltol 1e-4 | 5 edge runs, DRC, LVS, extraction, four faults (the edge fault's 5 runs) | edge runs 1.6 to 2.1 min, the fault's 1.3 to 3.0 min | about 23 core-min | about 35 core-min |
+| macro's faults | 4 step_band runs, one logic run | 3.1 to 3.4 min | about 13 core-min | about 16 core-min |
 
-The macro's rows sum to about 184 core-min, and with the faults and the window block's
-configuration some 222 core-min go through 8 cores. The quiescent bench starts 16.6 min into
-the rows and ends at 21.6 min; the last wake-up runs end the rows at 23.3 min. Against run
-26, the controller whose register is a count of units (886 routed cells in place of 3289)
+The macro's rows sum to about 182 core-min, and with the faults and the window block's
+configuration some 218 core-min go through 8 cores. The quiescent bench starts 16.6 min into
+the rows and ends at 21.4 min; the last wake-up runs end the rows at 22.9 min. Against run
+26, the controller whose register is a count of units (927 routed cells in place of 3289)
 shortened the quiescent, power-down and flow benches, and the window bench's ramp of 1 mV
 per cycle halved the window runs (failure note Slow loop runs, section After sign-off run
 27).

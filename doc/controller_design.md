@@ -309,8 +309,8 @@ with `iq_controller_ua` less `iq_coreclk_ua`.
 
 ### Quiescent results
 
-The figures below come from a design run of the quiescent bench on the controller whose
-register is a count (`signoff sim signoff/picoregulator.toml quiescent --corner tt`, extracted
+Sign-off run 29 gave the same quiescent figures on the committed netlist. The figures below
+come from a design run of the quiescent bench on the controller whose register is a count (`signoff sim signoff/picoregulator.toml quiescent --corner tt`, extracted
 window), which replayed the routed netlist of the flow run in the document Controller flow,
 section Results (927 cells, 3.66 pF of routed wire). The power report comes from
 `make routed-power` on that run's folder (`spec/quiescent/tt_iload_0.001`) with the same

@@ -402,3 +402,5 @@ quiescent bench 5.0 min from 16.6 min into the rows, the power-down bench 1.8 mi
 3.0 min. Every figure but the window bench's, the quiescent current, the power-down current
 and the flow's slacks was the same as in run 27. The CI time is off `signoff/pending`. The
 README's section CI time gives each bench's core-minutes.
+Sign-off run 29, on the same design with one unused signal taken out of the controller,
+took 26.7 min (1604 s), the macro's rows 22.9 min.
