@@ -445,3 +445,8 @@ from sign-off runs 22 to 26, and R39 and R40 from the CI time and the quiescent 
        in sign-off run 28 against 2.851 ns in run 26), so the 5 ns check of R20 sees small
        overdrives less often, as the document Window, section The bench's ramp, records.
      - window_edge and the window block's edge row; tests of the measure at both ramps.
+   * - R41
+     - The operating conditions gave a 0 mA minimum load, which the least-load text excludes.
+     - misstates the load range
+     - Minimum 0.01 mA; the text says that without load the units' leakage holds VOUT at VDD.
+     - least-load row

@@ -141,9 +141,10 @@ check named must then fail.
 | test_mode_register_gate | The register's clock gate loses its TM term, so TCODE is not loaded with VOUT inside the window | macro | logic_bench row (1554 failures in runs 28 and 29) |
 | unit_length_slip | The power unit is drawn at L = 0.31 um in place of 0.13 um, so each unit carries 73 uA against 159 uA at tt and 0.9 V. In runs 24, 26, 28 and 29 it moved the unit conductance that the model reads from the array unit bench from 525.5 to 243.7 uS at tt, 662.7 to 256.3 uS at fast_hot, 427.9 to 234.2 uS at slow_cold and 397.9 to 192.7 uS at slow_hot, as every load-step run prints it | macro | step_band row: 245.8 mV at slow_hot and 109.3 mV at slow_cold against 35 mV in runs 24, 26, 28 and 29, where the array no longer carries 4 mA. The model follows the moved conductance, so model_agreement does not catch it (3.8 % at tt in a design run) |
 
-Every row of the specification is built. The second array and adaptive gain, which it names
-as later work, are not. `signoff/pending`, which `make test` prints, lists those two and the
-aim not reached (the wake-up peak of 935 mV in the model), each with its reason. The notes in `doc/failures/` give the
+Every row of the macro's and the window block's locked limits is built. The drawn power
+array, whose locked limits no configuration includes yet, and the second array and adaptive
+gain, which the specification names as later work, are not. `signoff/pending`, which `make
+test` prints, lists those three and the aim not reached (the wake-up peak of 935 mV in the model), each with its reason. The notes in `doc/failures/` give the
 cause of each design failure, its fix and the attempts made.
 
 ## CI time

@@ -59,7 +59,7 @@ CODE[63:0] ─► 64 × power_slice (NAND of CODE and PDB ─► sg13_lv PMOS un
 | VREF | | 1.0 | | V |
 | VREF source resistance | | | 100 | Ohm |
 | CLK frequency | | 100 | | MHz |
-| Load current | 0 | | 4 | mA |
+| Load current | 0.01 | | 4 | mA |
 | Decoupling capacitance on VOUT | | 1 | | nF |
 | Junction temperature | -20 | | 85 | C |
 
@@ -129,8 +129,10 @@ last exit from 0.9 V +/- 35 mV. The peak row is the highest VOUT after the relea
 wake-up run of the sign-off run. The least load row comes from the light-load record
 (`make wake-light-loads`, outside the sign-off run), which runs the wake-up at fast_hot, where
 the units are strongest and the supply highest, at 10 uA, 50 uA and 0.2 mA. Because the
-array can only source current, VOUT above the band after a wake-up would drain through the
-load alone, so a load smaller than that row's figure is not covered. The peak row covers
+array can only source current, VOUT above the band after a wake-up drains through the load
+alone. With less load than that row's figure VOUT is not regulated, and with none the units'
+off leakage charges VOUT to VDD in power-down and while every unit is off, where it stays
+after the release (it fails at fast_hot). The peak row covers
 the three loads of the sign-off run. The loop model, run at every load from 10 uA to 4 mA at
 both supply ends and every corner (`make wake-model`, document Loop model, section Wake-up
 at every load), gives a peak of up to 946 mV at fast_hot, 1.3 V and 3 mA, above the 935 mV
