@@ -404,3 +404,23 @@ and the flow's slacks was the same as in run 27. The CI time is off `signoff/pen
 README's section CI time gives each bench's core-minutes.
 Sign-off run 29, on the same design with one unused signal taken out of the controller,
 took 26.7 min (1604 s), the macro's rows 22.9 min.
+
+## Sign-off run 30: a slower machine
+
+### What was seen
+
+Run 30, on a fresh clone of a commit whose benches, circuits and logic are those of run 29,
+took 44.6 min (2676 s) and 314 min of CPU, past the 30 min and the 240 CPU-minutes that CI
+is given. Every bench ran slower: the macro's rows took 37.4 min (2246 s) against 22.9 min,
+its faults 400 s against 206 s; the regulation runs took 4.0 to 5.4 min each (114 core-min
+for 25 runs) against 2.6 to 4.0 min (76 core-min), the window runs 0.9 to 1.6 min (76
+core-min for 64) against 0.6 to 1.0 min (45), the wake-up runs 2.9 to 4.2 min (41 core-min
+for 12) against 23 core-min. No other process ran on the machine, and its steal time was
+12 s since it started. Three regulation runs at tt and 1 mA, one after another on the idle
+machine afterwards (`signoff sim`, a design run), took 10.0 min together.
+
+### Still open
+
+The cause was not looked into beyond this, and nothing was changed or cut. `signoff/pending`
+lists the CI time again.
+
