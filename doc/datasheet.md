@@ -132,8 +132,8 @@ the units are strongest and the supply highest, at 10 uA, 50 uA and 0.2 mA. Beca
 array can only source current, VOUT above the band after a wake-up drains through the load
 alone. With less load than that row's figure VOUT is not regulated, and with none the units'
 off leakage charges VOUT to VDD in power-down and while every unit is off, where it stays
-after the release (it fails at fast_hot). The peak row covers
-the three loads of the sign-off run. The loop model, run at every load from 10 uA to 4 mA at
+after the release (it fails at fast_hot). No loop run of the project has a load under 10 uA. The
+peak row covers the three loads of the sign-off run. The loop model, run at every load from 10 uA to 4 mA at
 both supply ends and every corner (`make wake-model`, document Loop model, section Wake-up
 at every load), gives a peak of up to 946 mV at fast_hot, 1.3 V and 3 mA, above the 935 mV
 aimed at, and back in the band within 753 ns at every load.

@@ -2,8 +2,9 @@
 
 Each whole sign-off run below is one `.ci/run` (which calls `make test`, and so `signoff run`
 on every configuration in `signoff/`) on the design machine, 8 cores, eight single-thread
-ngspice runs at a time. The docs name a figure's run by its number here. All figures of
-these runs come from the schematic; no layout is drawn yet.
+ngspice runs at a time. The docs name a figure's run by its number here. Up to run 7 every
+figure comes from the schematic; from run 8 on, the window is drawn and extracted in every
+loop bench and in the window_edge row, and the other analog blocks stay schematic.
 
 | Run | Circuits and benches | Where | Ended | Wall time |
 |---|---|---|---|---|

@@ -415,8 +415,9 @@ is given. Every bench ran slower: the macro's rows took 37.4 min (2246 s) agains
 its faults 400 s against 206 s; the regulation runs took 4.0 to 5.4 min each (114 core-min
 for 25 runs) against 2.6 to 4.0 min (76 core-min), the window runs 0.9 to 1.6 min (76
 core-min for 64) against 0.6 to 1.0 min (45), the wake-up runs 2.9 to 4.2 min (41 core-min
-for 12) against 23 core-min. No other process ran on the machine, and its steal time was
-12 s since it started. Three regulation runs at tt and 1 mA, one after another on the idle
+for 12) against 23 core-min. `ps` after the run showed no other busy process (the machine
+was not watched during it), and the steal time since the machine started was 12 s. Three
+regulation runs at tt and 1 mA (two at 1.2 V, one at 1.1 V), one after another on the idle
 machine afterwards (`signoff sim`, a design run), took 10.0 min together.
 
 ### Still open
