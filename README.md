@@ -145,7 +145,7 @@ Every row of the macro's and the window block's locked limits is built. The draw
 array, whose locked limits no configuration includes yet, and the second array and adaptive
 gain, which the specification names as later work, are not. `signoff/pending`, which `make
 test` prints, lists those three, the aim not reached (the wake-up peak of 935 mV in the model)
-and the CI time of sign-off run 30, each with its reason. The notes in `doc/failures/` give the
+and the CI time of sign-off runs 30 and 31, each with its reason. The notes in `doc/failures/` give the
 cause of each design failure, its fix and the attempts made.
 
 ## CI time
@@ -154,9 +154,10 @@ Sign-off run 29, the `.ci/run` of the results above, took 26.7 min (1604 s) of w
 8 cores, within the 30 min that CI is given. Its macro configuration ran its rows in 22.9 min
 (1376 s) and its two planted faults in 3.4 min (206 s) after them; the window block's
 configuration ran beside it, three runs at a time, its edge row in 3.7 min and its four
-faults in 7.2 min. Run 28 took 27.2 min, and runs 26 and 27 41.1 and 39.9 min. Run 30,
-with the same benches, took 44.6 min and 314 CPU-min on a machine where every run was
-slower, past both limits; `signoff/pending` lists it (failure note Slow loop runs).
+faults in 7.2 min. Run 28 took 27.2 min, and runs 26 and 27 41.1 and 39.9 min. Runs 30
+and 31, with the same benches, took 44.6 and 47.5 min and 314 and 336 CPU-min on a machine
+where every run was slower, past both limits; `signoff/pending` lists it (failure note Slow
+loop runs).
 
 signoff starts the runs in the order of the specification's rows, so the regulation and
 window runs come first and the quiescent, power-down, logic and flow runs after them. Each

@@ -38,6 +38,7 @@ loop bench and in the window_edge row, and the other analog blocks stay schemati
 | 28 | the controller's register as a count of units with CODE decoded by eights (886 routed cells), the window bench's ramp at 1 mV per cycle with each crossing read midway between its samples, the planted fault test_mode_register_gate in place of test_mode_group_gates | fresh clone of f87df4d with only the shared folder beside it, empty HOME | `SIGNOFF PASS` for the macro, every row met and both faults caught (logic_bench 1554 failures; step_band 245.8 mV at slow_hot), window_edge 4.93 mV, quiescent 84.76 uA (controller 23.33 uA), power_down 1.32 uA, flow setup 0.215 and hold 0.123 ns, every other figure as run 27; `SIGNOFF PASS` for the window block (edge 1.93 mV worst, at slow_hot, against 2.22 mV in run 27); 377 tests passed, exit code 0 | 27.2 min (1631 s) |
 | 29 | as run 28, with the controller's unused signal going_down taken out (927 routed cells), the second array and adaptive gain listed as not built | fresh clone of 5132199 with only the shared folder beside it, empty HOME | `SIGNOFF PASS` for the macro, every row met and both faults caught (logic_bench 1554 failures; step_band 245.8 mV at slow_hot), quiescent 84.06 uA (controller 22.63 uA), power_down 1.33 uA, flow setup 0.295 and hold 0.127 ns, every other figure as run 28; `SIGNOFF PASS` for the window block (edge 1.93 mV worst, at slow_hot); 377 tests passed, exit code 0 | 26.7 min (1604 s) |
 | 30 | as run 29; documents only (the datasheet's least load), the locked power-array limits copied into `signoff/` and included by no configuration, the drawn power array listed as not built | fresh clone of 1c3b131 with only the shared folder beside it, empty HOME | `SIGNOFF PASS` for the macro and for the window block, 377 tests passed, exit code 0 | 44.6 min (2676 s; 314 min of CPU, user and system) |
+| 31 | as run 30, with documents only (the datasheet's note on loads under 10 uA, the notes on run 30) | fresh clone of 439b0a2 with only the shared folder beside it, empty HOME | `SIGNOFF PASS` for the macro and for the window block, 377 tests passed, exit code 0 | 47.5 min (2848 s; 336 min of CPU, user and system) |
 
 Between runs 1 and 3 the circuits, the logic and the benches did not change; only the
 simulator options and the ripple row's unit declaration did. The tables of runs 5 and 7

@@ -420,6 +420,12 @@ was not watched during it), and the steal time since the machine started was 12 
 regulation runs at tt and 1 mA (two at 1.2 V, one at 1.1 V), one after another on the idle
 machine afterwards (`signoff sim`, a design run), took 10.0 min together.
 
+Run 31, on the same benches with documents changed, took 47.5 min (2848 s) and 336 min of
+CPU: the macro's rows 40.2 min (2414 s), its faults 410 s, the regulation runs 4.0 to 5.2 min
+(118 core-min), the window runs 1.1 to 1.8 min (83 core-min), the wake-up runs 3.4 to 4.3 min
+(46 core-min). `ps`, read about 10, 20 and 30 min into the run, showed only the run's own
+processes busy, and the steal time grew by 8 s during it.
+
 ### Still open
 
 The cause was not looked into beyond this, and nothing was changed or cut. `signoff/pending`
